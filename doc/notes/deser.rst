@@ -1,0 +1,212 @@
+Deserialiser and divider
+========================
+
+1. Design
+---------
+
+Each path has one ``deser`` cell. It retimes the data bit ``d`` and the
+auxiliary bit ``a`` on the 6 GHz quadrature clocks until both leave on the
+rising edge of the cell's own ``cq``, and then collects four bits of each on
+the divided clocks. The ``divider`` makes ``ck3g`` and ``ck1g5`` from I for
+both paths. Every storage element is an 11-device true single-phase clock
+flip-flop (``deser_dff``, ``divider_dff``) with SLVT devices. Its dynamic
+nodes hold for the 333 ps low phase of ``ck1g5`` with a few tens of millivolts
+of leakage droop at ss_hot.
+
+The cell's clock pins are named as the path sees them, so ``ci`` is always the
+path's own sampling clock. The odd path is connected with ``ci`` and ``cib``
+swapped and ``cq`` and ``cqb`` swapped, while ``ck3g`` and ``ck1g5`` always
+follow rising edges of I. The last 6 GHz stage therefore launches on the cell's
+``cq``, which is a quarter period away from I in both paths (Q for the even
+path, QB for the odd one). An IB stage at that place would suit the even path
+alone, since in the odd cell it becomes I and races the divided clocks.
+
+The stages are listed below for the even path, with clock edges in ps after the
+rising edge of ``ci`` on which the data bit is decided (T = 166.7 ps).
+
+=====  ================  ==============================  ====================
+Stage  Clock             Edge (ps)                       Input
+=====  ================  ==============================  ====================
+D1     ``ci``            166.7                           ``d``
+D2     ``cib``           250                             D1
+D3     ``cq``            375                             D2
+E      sel clock         83.3, 125, 166.7, 208.3         ``a``
+                         (sel 2, 3, 0, 1)
+F1     ``cq``            208.3                           E, used for sel 2, 3
+F2     ``cqb``           291.7                           F1 (sel 2, 3) or E
+F3     ``cq``            375                             F2
+A2     ``ck3g`` rise     I edges p0, p2                  D3 or F3
+A1     ``ck1g5`` rise    I edge p1                       D3 or F3
+A0     ``ck1g5`` rise    I edge p1                       A2
+O3-O0  ``ck1g5`` fall    I edge p3                       D3/F3, A2, A1, A0
+=====  ================  ==============================  ====================
+
+D3 and F3 drive the divided-clock stages through two inverters. The inverter
+that makes ``ck1g5b`` for the output stages has 6 fins, so O3 samples within a
+few ps of A2 and A1. Each 6 GHz transfer is 83 or 125 ps long. The sel clock
+is chosen by two levels of transmission gates from ``sel[1:0]`` and buffered
+by two inverters, and ``sel[1]`` also chooses between F1 and E at the input of
+F2.
+
+The cell holds 34 devices and 21 flip-flops, 265 transistors in all. The
+divider holds 16 devices and 3 flip-flops, 49 transistors.
+
+2. Divider
+----------
+
+``rstb`` is taken by a flip-flop on the rising edge of ``cib``, so the counter
+leaves reset half a period before its next counting edge. The counter holds
+``ck3g`` and ``ck1g5`` low in reset. ``ck3g`` rises on the first rising edge of
+``ci`` after the ``cib`` edge that takes ``rstb`` high and toggles on every
+rising edge of ``ci`` after that. ``ck1g5`` toggles on each rising edge of
+``ci`` on which ``ck3g`` falls, so it rises on the second and first falls on
+the fourth. Both outputs come from one flip-flop delay and one inverter after
+the same ``ci`` edge. Within the 1.5 GHz cycle these edges are called p0 to p3,
+with ``ck3g`` rising on p0 and p2, ``ck1g5`` rising on p1 and falling on p3.
+
+3. Bit order, latency and sel
+-----------------------------
+
+A word is presented on the falling edge of ``ck1g5`` that follows I edge k.
+Its ``word[j]`` is the data bit decided on I edge k-6+j for the even path, and
+on the IB edge that follows I edge k-6+j for the odd path, so ``word[0]`` is
+the oldest and the odd word holds the bits that follow the even ones. ``err[j]``
+is the auxiliary bit paired with ``word[j]``.
+
+The latency from the deciding edge is shown below for the even path at tt
+(``benches/tb_deser.sp``, schematic). The odd path has T/2 less from its own
+deciding edge on IB.
+
+=================================================  ==========================
+Interval                                           Latency at tt
+=================================================  ==========================
+decision to the ``ck1g5`` fall presenting word[3]  3T + 22 ps = 522 ps
+decision to the word[3] output                     555 ps
+decision to the word[0] output                     6T + 55 ps = 1055 ps
+=================================================  ==========================
+
+An auxiliary bit that changes at time t_a after the path's own ``ci`` edge is
+retimed on the quadrature edge nearest to t_a + T/2, which is the edge
+farthest from its decision. In the cell's own clock names the rule is given in
+the table below. For the odd path t_a is counted from the rising edge of IB,
+so a logic that names the edges of the lane (0 = I, 1 = Q, 2 = IB, 3 = QB)
+drives the odd cell with that code XOR 2.
+
+==========================  ========  ==================
+t_a after own ``ci`` (ps)   sel       retiming edge
+==========================  ========  ==================
+-20.8 to 20.8               2         ``cib``
+20.8 to 62.5                3         ``cqb``
+62.5 to 104.2               0         ``ci`` (next)
+104.2 to 145.8              1         ``cq`` (next)
+==========================  ========  ==================
+
+An auxiliary bit pairs with the data bit decided on the same ``ci`` edge when
+t_a lies from -20.8 to 145.8 ps, which is the span of the table. With D from
+40 to 85 ps, auxiliary clock phases from about -61 to +61 ps around the data
+sampling edge always pair with that data bit, so the scan of a data eye never
+crosses a pairing boundary. Outside that span the pairing moves by whole
+bits. A change of sel can spoil the auxiliary bits of the word in flight, so
+the logic should discard the first word after a change.
+
+4. Results
+----------
+
+The figures below are from the schematic, ``benches/tb_deser.sp`` (both paths
+on one divider) and ``benches/tb_divider.sp`` (the divider loaded by both
+deserialisers), run with ``python3 -m benches.run_deck`` at each corner. The
+pattern check compares 84 data bits and 68 auxiliary bits of each path with
+the bits sent, with the auxiliary bit at 50 ps (sel 3) for 36 bits and at eight
+phases within 4 ps of the sel boundaries. ``d`` settles 44 to 64 ps after its
+edge at tt and ff_cold and 45 to 86 ps at the slow corners. Margins are the
+edge slack at each stage less the flip-flop's own setup or hold time, which the
+bench measures at the same corner on lone copies.
+
+====================================  =======  =======  =======  =======
+Figure                                tt       ss_hot   ss_cold  ff_cold
+====================================  =======  =======  =======  =======
+deser_errors (of 304 bits)            0        0        0        0
+setup_margin_ps (worst stage)         33.0     30.7     32.1     34.6
+hold_margin_ps (worst stage)          29.9     26.9     30.2     32.2
+deser_latency_ck_ps (word[3])         522      528      524      518
+deser_latency_ps (word[3])            555      573      563      543
+flop_setup_ps / flop_hold_ps          5.6/5.2  6.8/6.8  6.0/4.6  4.7/3.7
+deser_power_uw (even path)            37.4     35.1     30.1     43.7
+divider_ok                            1        1        1        1
+ck1g5_fall_edge (I edges)             4        4        4        4
+ck1g5_fall_ps (after rstb rises)      645      648      646      643
+divider_delay_max_ps                  27.1     35.6     30.0     21.5
+divider_power_uw                      15.6     13.9     12.5     18.8
+====================================  =======  =======  =======  =======
+
+The setup and hold margin of each stage, the worse of both paths and of the
+data and auxiliary streams, is given below in ps.
+
+=====  =========  =========  =========  =========
+Stage  tt         ss_hot     ss_cold    ff_cold
+=====  =========  =========  =========  =========
+E      68/52      69/48      68/52      67/56
+D1     97/39      74/38      76/40      99/39
+D2     62/89      55/90      59/91      66/88
+D3     104/46     98/48      101/48     108/46
+F1     50/58      38/64      45/62      57/55
+F2     46/64      35/71      41/68      54/59
+F3     62/88      56/89      60/90      66/88
+A2     33/35      31/32      32/35      35/37
+A1     36/32      34/29      35/32      37/34
+O3     38/30      36/27      37/30      39/32
+A0     145/173    138/174    142/176    150/172
+O2     146/170    139/171    143/172    151/169
+O1-O0  312/338    304/340    309/341    317/337
+=====  =========  =========  =========  =========
+
+The tightest stages at every corner are those that sample the handed-over bit
+on the divided clocks (A2, A1 and O3), as expected from their quarter period
+spacing. With doubled wire loads at tt (``--wire-scale 2``) the pattern check
+still passes and the worst margins are 28.9 ps of setup and 29.9 ps of hold.
+At tt the deserialiser uses 37 uW of its 500 uW budget. The switching of its
+clock input gates is drawn from the clock drivers and is not in that figure.
+
+5. Design failures
+------------------
+
+The first and last were met in simulation of the cells. The second and third
+were found in the timing plan before the cell was drawn, and the fourth from a
+characterisation of the flip-flop alone.
+
+Operating point of the flip-flops
+  A transient that started from an operating point failed with NaN node
+  voltages, because the dynamic nodes of the flip-flops have no DC path. Every
+  bench ramps its supplies from 0 V over 100 ps, which gives a trivial
+  starting point.
+
+IB stage in a shared cell
+  The first plan put an IB stage last, as the design review asks for the even
+  path. In the odd cell, where ``cib`` is I, that stage would launch on the
+  same edge that clocks the divider, which is the race it was meant to remove. The
+  hand-over now launches on the cell's ``cq``, a quarter period from I in both
+  paths, and the bench runs both paths on one divider.
+
+Path-clock retiming of the auxiliary bit
+  Retiming the auxiliary bit on ``ci`` after its sel stage would leave about a
+  flip-flop delay of hold for sel 0 (same edge) and too little setup for sel 3.
+  Choosing between ``ci`` and ``cib`` fixed the margins but put the pairing
+  boundary 19 ps after the data sampling edge for D of 85 ps, inside the eye
+  that the scan measures. The quadrature chain (``cq`` for sel 2 and 3, then ``cqb`` and
+  ``cq``) keeps every transfer at 83 or 125 ps and centres the pairing span on
+  the data edge.
+
+LVT flip-flops at ss_hot
+  The LVT flip-flop alone had a clock-to-output delay of 41 ps and a setup time
+  of 14 ps at ss_hot. With about 12 ps of sel multiplexer that leaves about
+  15 ps of setup on the 83 ps transfer from the sel stage to F1 for sel 3.
+  SLVT devices, with two fins on the input pull-up and the output latch
+  pull-up, bring the delay to about 31 ps, and F1 keeps 38 ps at ss_hot.
+
+Late sampling of the newest bit
+  O3 samples the handed-over bit on ``ck1g5b``, which a 3-fin inverter made
+  about 8 ps later than ``ck1g5``. At tt it kept 28 ps of hold on the even
+  path against 33 ps for A2 and A1. Two 1-fin inverters in its data input
+  balanced it at tt, but with doubled wire loads they slowed more than the
+  clock and its setup on the odd path fell to 19.8 ps. The inverters were
+  removed and the ``ck1g5b`` inverter was made 6 fins wide instead.

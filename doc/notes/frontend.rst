@@ -1,0 +1,235 @@
+==============================
+Front end: design notes
+==============================
+
+1. Design
+=========
+
+The termination (``rx_term``) has two 25 + 25 ohm legs per side from the pad
+to vcm, with the CTLE taken at the leg midpoints, and 150 fF of pad and ESD
+load on each pad. In calibration (cal_en = 1) a transmission gate of 16 + 16
+SLVT fins between each midpoint and outp/outn opens and a gate of 8 + 8 fins
+ties outp/outn to vcm. The cell has its own inverter for cal_en. vcm is held
+by a unity-gain five-transistor OTA (SLVT pair of 8 fins, 160-fin PMOS
+mirror, 40 uA tail from vbn) that follows 5/7 of vdd, with 1 pF on vcm. With
+a transmitter attached, its common mode sets vcm through the legs.
+
+The CTLE (``ctle``) is an SLVT pair of 120 fins per side with split tails of
+100 nmos_lvt fins (0.5 mA each, mirrored from vbn), RS = 1.3 kohm between the
+sources and a binary capacitor bank of 14, 28, 56 and 112 fF from each source
+to vss through NMOS switches of 12, 24, 48 and 96 fins. The 800 ohm loads
+carry only about half the tail current. A 500-fin pmos_lvt bleed source on
+each output supplies the rest, and a common-mode loop (40 kohm sense
+resistors, an SLVT error pair and a 32-fin PMOS mirror) sets the bleed so
+that the output common mode sits at 5/7 of vdd. The drain of the inp device
+is outn, so the stage does not invert.
+
+The bench, ``python3 -m benches.frontend``, loads the CTLE with the summer
+cells of both paths when ``build/netlists/summer.sp`` exists, and otherwise
+with two nmos_slvt pairs of 8 fins per side (``--stand-in-load`` forces the
+stand-in). Every net between blocks carries 1 fF x wire_scale. The bench
+writes the pad-to-output and gate-to-output transfer of every code to
+``frontend_ac.csv`` in its run folder, with the columns listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Column
+     - Content
+   * - ``code``
+     - CTLE code, 0 to 15
+   * - ``freq_hz``
+     - frequency, 1 MHz to 50 GHz, 40 points a decade
+   * - ``pad_re``, ``pad_im``
+     - (ctle_outp - ctle_outn) / (padp - padn)
+   * - ``gate_re``, ``gate_im``
+     - (ctle_outp - ctle_outn) / (rx_term outp - outn)
+
+The figures are defined as follows. Return loss is the worst over codes and
+over 10 MHz to 6 GHz, referred to 100 ohm. Peaking and DC gain are taken from
+the CTLE gates, with the gain at 1 MHz as DC. Isolation is the RMS of the
+differential CTLE output over 64 bits of PRBS7 on the pads (1000 mVppd, 20 ps
+edges, code 15) with cal_en = 1 relative to the same with cal_en = 0.
+Compression is the small-signal gain over the average gain across plus and
+minus 125 mV per side at the gates, from a DC sweep of the transmitter, so a
+positive figure means gain lost. The Vds margins are Vds minus the model's
+vdssat at the operating point, over every transistor in a current path
+(diode-connected devices and switches are left out).
+
+2. Results
+==========
+
+The figures below come from the schematic, one ``python3 -m benches.frontend
+--corner NAME`` run per corner, with the summer cells of both paths as the
+load (the summer netlist as it stood when these runs were made).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - return_loss_db
+     - -17.1
+     - -14.7
+     - -14.7
+     - -17.3
+   * - isolation_db (PRBS7, code 15)
+     - -107
+     - -58
+     - -126
+     - -166
+   * - compression_db
+     - 0.83
+     - 1.30
+     - 0.64
+     - 0.45
+   * - ctle_peaking_db_code15
+     - 9.44
+     - 9.03
+     - 10.50
+     - 8.63
+   * - ctle_dc_gain_db_code15
+     - -0.61
+     - -1.15
+     - -0.31
+     - -0.38
+   * - ctle_hf_gain_db_code15
+     - 8.83
+     - 7.88
+     - 10.19
+     - 8.25
+   * - ctle_peaking_db_code0
+     - -0.20
+     - -0.06
+     - -0.25
+     - -0.19
+   * - ctle_out_cm_v
+     - 0.494
+     - 0.465
+     - 0.469
+     - 0.520
+   * - vcm_v (transmitter at 0.5 V)
+     - 0.500
+     - 0.500
+     - 0.499
+     - 0.501
+   * - vcm_no_tx_v (pads open)
+     - 0.505
+     - 0.492
+     - 0.476
+     - 0.528
+   * - term_power_mw
+     - 0.043
+     - 0.038
+     - 0.032
+     - 0.055
+   * - ctle_power_mw
+     - 0.69
+     - 0.65
+     - 0.64
+     - 0.73
+   * - ctle_vds_margin_mv
+     - 109
+     - 74
+     - 87
+     - 115
+   * - term_vds_margin_mv
+     - 122
+     - 60
+     - 104
+     - 174
+
+3. Failures met
+===============
+
+3.1 CTLE compression at ss_cold
+-------------------------------
+
+The first CTLE (160-fin pair, RS = 1 kohm, output common mode 0.52 V) lost
+1.77 dB at plus and minus 125 mV per side at ss_cold. At the extreme the pair
+device with the high gate had 67 mV of Vds against a vdssat of 118 mV, the
+tail on the low side sat at its edge and the bleed PMOS on the rising output
+was in triode. The swing at the output, with a DC gain near 0 dB, leaves too
+little room between a gate 125 mV above vcm and a drain 125 mV below the
+output common mode. RS was raised to 1.3 kohm (DC gain -0.6 dB at tt), the
+pair went to 120 fins so that its Vgs rises, and the common-mode target came
+down to 5/7 of vdd. Compression at ss_cold is now 0.64 dB.
+
+3.2 Raising the output common mode made it worse
+------------------------------------------------
+
+Moving the output common mode up to 0.55 V, to give the pair more Vds,
+raised the compression to 2.2 dB and lowered the gain, because the bleed
+PMOS then ran out of Vsd first. Its Vsd is vdd minus the output common mode,
+so the output common mode has to stay near 0.5 V at tt.
+
+3.3 Bleed and loop devices short of margin at ss_hot
+----------------------------------------------------
+
+With a 300-fin SLVT bleed the margin at ss_hot was 38 mV (vdssat 142 mV
+against 180 mV of Vsd), and the output PMOS of the common-mode amplifier was
+23 mV into triode, because it sits at the bleed device's Vsg. The bleed is now
+500 fins of pmos_lvt at about 0.45 uA a fin, which lowers vdssat and raises
+Vsg, and the amplifier mirror is 32 SLVT fins at low density. The smallest
+CTLE margin at ss_hot is now 74 mV.
+
+3.4 vcm buffer output device at ss_hot
+--------------------------------------
+
+The buffer's output PMOS has only vdd minus vcm (165 mV at ss) of Vsd. With
+16 fins at 50 uA it was 18 mV into triode at ss_hot. It now runs 20 uA in 160
+fins, which brings its margin to 60 mV. That is the limit, because the
+model's vdssat does not fall below about 105 mV at 125 C however low the
+current density, so the margin has no spare while the transmitter holds vcm
+at 0.5 V.
+
+3.5 Inverting CTLE
+------------------
+
+The first netlist took outp from the drain of the inp device, so the stage
+inverted. The drains were exchanged.
+
+3.6 Isolation transient too slow with the summer load
+-----------------------------------------------------
+
+With two summer cells as the load, 143 bits of PRBS7 at a fixed 1 ps step cost
+about 170 s of CPU for the two transients. The run now measures 64 bits after
+8 settling bits with a 2 ps maximum step. At tt this changed the RMS of the
+reference output by 0.04% and the isolation by 0.01 dB against a 1 ps step,
+and one bench run takes about 40 to 60 s of CPU, depending on the summer
+netlist.
+
+3.7 Bench faults
+----------------
+
+Three faults in the first deck showed up as ngspice errors: a vector made
+with ``let`` after the operating point is not visible from the later ac plots
+(the supply level is now copied into a control variable), a behavioural
+source has no current vector (0 V sense sources now measure the pad
+currents), and a PWL point repeated at t = 0 (the first bit now starts one UI
+in). A linear fit for the small-signal gain read 0.02 dB low on a tanh test
+curve, so the compression measure now takes the slope of a cubic fit.
+
+3.8 Summer load without an operating point
+-------------------------------------------
+
+An earlier summer netlist had no DC operating point at ss_cold and ff_cold,
+even alone with static inputs. Every later analysis in the deck then retried
+gmin and source stepping, and the run took 8 to 23 minutes before it failed.
+The bench now solves the operating point alone first, so such a netlist fails
+the run within seconds. ``--stand-in-load`` runs the CTLE against the
+input-pair stand-in when the summer is the cause.
+
+4. Open points
+==============
+
+Compression at ss_hot is 1.3 dB. The 1 dB limit holds at ss_cold, where it
+is specified. Lowering it at ss_hot would need a lower DC gain (RS = 1.5 kohm
+gives 1.07 dB and -1.45 dB of DC gain at tt).
+
+The isolation figure has no mismatch behind it, since the models have none,
+and the off gates couple only through the model's capacitances. It shows that
+the switch arrangement leaks very little, not what silicon would give.

@@ -1,0 +1,211 @@
+# ============================================================================
+# test_frontend.py  front-end bench measurements on known signals
+# ============================================================================
+import numpy as np
+import pytest
+
+from benches import frontend as fe
+
+
+def port(z_diff, current=1e-3):
+    """Pad voltages and currents of a balanced drive into z_diff."""
+    z_diff = np.asarray(z_diff, dtype=complex)
+    v = z_diff * current / 2
+    return v, -v, np.full_like(v, current), np.full_like(v, -current)
+
+
+# ----------------------------------------------------------------------------
+# Return loss
+# ----------------------------------------------------------------------------
+
+def test_matched_load_has_no_return_loss():
+    z = fe.differential_impedance(*port(np.full(5, 100.0)))
+    assert np.allclose(z, 100.0)
+    assert np.all(fe.return_loss_db(z) < -100)
+
+
+@pytest.mark.parametrize("ohms", [50.0, 200.0])
+def test_resistive_mismatch(ohms):
+    z = fe.differential_impedance(*port(np.full(3, ohms)))
+    assert fe.return_loss_db(z) == pytest.approx(-9.54, abs=0.01)
+
+
+def test_pad_capacitance_at_6ghz():
+    # 100 ohm with 150 fF a side (75 fF across the pads): |gamma| = x / |2 + jx|, x = wRC
+    freq = np.array([6e9])
+    z = 100 / (1 + 2j * np.pi * freq * 100 * 75e-15)
+    rl = fe.return_loss_db(fe.differential_impedance(*port(z)))
+    assert rl[0] == pytest.approx(-17.08, abs=0.03)
+
+
+def test_worst_in_band_takes_highest_inside_band():
+    freq = np.array([1e6, 1e7, 1e8, 1e9, 6e9, 2e10])
+    rising = np.array([0.0, -30.0, -25.0, -20.0, -15.0, -1.0])
+    assert fe.worst_in_band(freq, rising, 10e6, 6e9) == -15.0
+    falling = np.array([0.0, -12.0, -18.0, -20.0, -25.0, -1.0])
+    assert fe.worst_in_band(freq, falling, 10e6, 6e9) == -12.0
+
+
+def test_worst_in_band_needs_the_whole_band():
+    freq = np.array([1e7, 1e8, 1e9])
+    with pytest.raises(fe.MeasureError):
+        fe.worst_in_band(freq, np.zeros(3), 10e6, 6e9)
+    with pytest.raises(fe.MeasureError):
+        fe.worst_in_band(freq, np.zeros(2), 10e6, 1e9)
+
+
+def test_missing_or_garbled_port_data_fails():
+    with pytest.raises(fe.MeasureError):
+        fe.differential_impedance([], [], [], [])
+    with pytest.raises(fe.MeasureError):
+        fe.differential_impedance([1.0], [np.nan], [1e-3], [-1e-3])
+    with pytest.raises(fe.MeasureError):
+        fe.differential_impedance([1.0], [0.0], [0.0], [0.0])
+
+
+# ----------------------------------------------------------------------------
+# Gain and peaking
+# ----------------------------------------------------------------------------
+
+def zero_pole(freq, zero=1e9, pole=10e9, gain=1.0):
+    return gain * (1 + 1j * freq / zero) / (1 + 1j * freq / pole)
+
+
+def test_peaking_of_a_zero_and_pole():
+    freq = np.logspace(6, 10.5, 181)
+    # |1 + 6j| / |1 + 0.6j| = 5.216
+    assert fe.peaking_db(freq, zero_pole(freq)) == pytest.approx(14.35, abs=0.05)
+
+
+def test_peaking_ignores_gain_and_sign():
+    freq = np.logspace(6, 10.5, 181)
+    reference = fe.peaking_db(freq, zero_pole(freq))
+    assert fe.peaking_db(freq, zero_pole(freq, gain=-2.0)) == pytest.approx(reference, abs=1e-9)
+    assert fe.gain_db_at(freq, zero_pole(freq, gain=2.0), 1e6) == pytest.approx(6.02, abs=0.01)
+
+
+def test_peaking_outside_data_fails():
+    freq = np.logspace(6, 9, 61)
+    with pytest.raises(fe.MeasureError):
+        fe.peaking_db(freq, zero_pole(freq))
+
+
+# ----------------------------------------------------------------------------
+# Compression
+# ----------------------------------------------------------------------------
+
+def test_linear_stage_does_not_compress():
+    v_in = np.linspace(-0.3, 0.3, 121)
+    assert fe.compression_db(v_in, 0.8 * v_in + 0.1, 0.25) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_tanh_compression():
+    v_in = np.linspace(-0.3, 0.3, 1201)
+    # at amplitude = V0 the loss is 20 log10(1 / tanh(1)) = 2.365 dB
+    assert fe.compression_db(v_in, np.tanh(v_in / 0.25), 0.25) == pytest.approx(2.365, abs=0.01)
+    assert fe.compression_db(v_in[::-1], -np.tanh(v_in[::-1] / 0.25), 0.25) == pytest.approx(2.365, abs=0.01)
+
+
+def test_expansion_reads_negative():
+    v_in = np.linspace(-0.3, 0.3, 1201)
+    assert fe.compression_db(v_in, np.sinh(v_in / 0.25), 0.25) < -1.0
+
+
+def test_short_sweep_fails():
+    v_in = np.linspace(-0.2, 0.2, 81)
+    with pytest.raises(fe.MeasureError):
+        fe.compression_db(v_in, v_in, 0.25)
+    with pytest.raises(fe.MeasureError):
+        fe.compression_db([], [], 0.25)
+
+
+# ----------------------------------------------------------------------------
+# Isolation
+# ----------------------------------------------------------------------------
+
+def test_rms_of_a_sine_on_uneven_steps():
+    rng = np.random.default_rng(7)
+    t = np.sort(np.concatenate(([0.0, 2e-9], rng.uniform(0, 2e-9, 4000))))
+    wave = 0.3 + 0.2 * np.sin(2 * np.pi * 3e9 * t)
+    assert fe.rms_ac(t, wave, 0.0, 2e-9) == pytest.approx(0.2 / np.sqrt(2), rel=0.01)
+
+
+def test_isolation_ratio_and_order():
+    assert fe.ratio_db(0.001, 0.1) == pytest.approx(-40.0)
+    assert fe.ratio_db(0.1, 0.001) == pytest.approx(40.0)
+    with pytest.raises(fe.MeasureError):
+        fe.ratio_db(0.0, 0.1)
+
+
+def test_rms_window_outside_waveform_fails():
+    t = np.linspace(0, 1e-9, 100)
+    with pytest.raises(fe.MeasureError):
+        fe.rms_ac(t, np.zeros(100), 0.5e-9, 2e-9)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus and files
+# ----------------------------------------------------------------------------
+
+def test_prbs7_period_and_balance():
+    bits = fe.prbs7(254)
+    assert bits[:127] == bits[127:]
+    assert sum(bits[:127]) == 64
+    assert len({tuple(bits[i:i + 7]) for i in range(127)}) == 127
+
+
+def test_pwl_times_rise():
+    fields = fe.pwl_text([1, 0, 0, 1], 1.0, 0.0).split()
+    times = [float(f[:-1]) for f in fields[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(fe.MeasureError):
+        fe.read_table(tmp_path / "absent.txt", 5)
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time a b\n0 1 2\n1 2 3\n")
+    with pytest.raises(fe.MeasureError):
+        fe.read_table(bad, 5)
+
+
+def test_ac_file_round_trip(tmp_path):
+    freq = np.logspace(6, 10, 41)
+    z = np.full(freq.shape, 50.0 + 0j)
+    v_p, v_n, i_p, i_n = port(z)
+    gate_p, gate_n = v_p / 2, v_n / 2
+    out = zero_pole(freq) * (gate_p - gate_n)
+    columns = [v_p, v_n, i_p, i_n, gate_p, gate_n, out / 2, -out / 2]
+    table = np.column_stack([freq] + [part for c in columns for part in (c.real, c.imag)])
+    path = tmp_path / "ac.txt"
+    np.savetxt(path, table, header="frequency ...", comments="")
+    f, z_read, pad_gain, gate_gain = fe.read_ac(path)
+    assert np.allclose(z_read, 50.0)
+    assert np.allclose(gate_gain, zero_pole(freq))
+    assert np.allclose(pad_gain, zero_pole(freq) / 2)
+
+
+def test_margins_parse():
+    log = "margin xctle_n1 0.25 0.10\nmargin xterm_n4 0.2 0.15\nother = 1\n"
+    assert fe.vds_margins(log) == pytest.approx({"xctle_n1": 0.15, "xterm_n4": 0.05})
+
+
+def test_missing_figure_in_log_fails(tmp_path):
+    log = "term_power_mw = 0.04\nctle_power_mw = 0.7\nvcm_v = 0.5\n"
+    with pytest.raises(fe.MeasureError):
+        fe.evaluate(tmp_path, log, 0)
+
+
+def test_margin_lines_skip_diodes_and_switches():
+    netlist = """.subckt ctle inp inn outp outn code[3] code[2] code[1] code[0] vbn vdd vss
+N1 outn inp sp vss nmos_slvt nfin=120 l=20n
+N7 bank_p0 code[0] vss vss nmos_slvt nfin=12 l=20n
+N17 cmfb_x cmfb_x vdd vdd pmos_slvt nfin=32 l=20n
+.ends
+"""
+    connections = "a b c d e f g h vbn vddc 0".split()
+    lines = fe.margin_lines(netlist, "ctle", "xctle", connections)
+    assert lines == ["let vds_xctle_n1 = abs(v(d) - v(xctle.sp))",
+                     'echo "margin xctle_n1 $&vds_xctle_n1 $&@n.xctle.n1[vdssat]"']
+    with pytest.raises(fe.MeasureError):
+        fe.margin_lines(netlist, "rx_term", "xterm", connections)

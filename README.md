@@ -1,0 +1,58 @@
+# Cinra
+
+Cinra is a 12 Gb/s NRZ receiver slice with on-die eye scan, designed at
+transistor level on the ASAP7 predictive FinFET kit at 0.7 V. It takes a
+medium-reach chip-to-chip channel (daughter card, connector and backplane,
+14 dB at 6 GHz) through a half-rate front end with a CTLE and a two-tap
+current-mode DFE, and hands 4-bit words at 1.5 GHz to its SystemVerilog logic.
+One auxiliary slicer per path is both the sign-sign LMS error slicer and the
+eye monitor, so the eye that is scanned is the eye that the data slicer sees.
+
+```
+ padp/padn -> rx_term -> ctle -+-> summer_e -+-> strongarm data_e -> sr_latch -+-> deser_e -> word_e[3:0], err_e[3:0]
+ 150 fF/side  25+25 ohm legs   |   tap1 tap2  +-> strongarm aux_e  -> sr_latch -+
+              cal isolation    |   (odd) (even)
+              vcm buffer       +-> summer_o -+-> strongarm data_o -> sr_latch -+-> deser_o -> word_o[3:0], err_o[3:0]
+                                             +-> strongarm aux_o  -> sr_latch -+
+ ckip/ckin, ckqp/ckqn (6 GHz) -> clkbuf -> I, IB, Q, QB -> slicers, deserialisers, divider (3 GHz, 1.5 GHz)
+                                        -> pi (64 codes over 360 degrees) -> auxiliary slicer clocks
+ iref (20 uA) -> bias -> vbn to every tail and DAC
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+Two commands set up a fresh machine (the machine image provides ngspice 45,
+xschem, the ASAP7 kit under `$PDK_ROOT` and `signoff`):
+
+    python3 -m pip install numpy scipy numba scikit-rf matplotlib cocotb pytest
+    make netlists
+
+One command runs the lane at a corner (tt, ss_hot, ss_cold or ff_cold), and
+one runs the tests:
+
+    make lane CORNER=tt
+    make test
+
+The project is signed off by `signoff`, a tool it needs but does not contain:
+`signoff run signoff/cinra.toml` runs every bench at every corner and holds
+each figure to the specification's limits. Only a run whose last line is
+SIGNOFF PASS is signed off. Items that are not met yet are listed in
+`signoff/pending` and printed by CI.
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells as xschem schematics, and the project's ASAP7 device symbols |
+| `spice/` | `rx_path.sp` and `rx_lane.sp`, the levels above the leaf cells |
+| `channel/` | RLGC channel description, its generated SPICE ladder `channel.sp` |
+| `benches/` | testbench decks and the bench scripts (lane, frontend, interpolator) |
+| `model/` | bit-by-bit link model and reference SS-LMS |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `doc/` | datasheet, design review, design notes and plots |
+| `tests/` | pytest tests; planted faults in `tests/faults/` |
+| `tools/` | netlister for the xschem cells |
