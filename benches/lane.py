@@ -48,7 +48,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
     # supplies, one per energy group, ramped so that the operating point
     # starts from an unpowered lane
     lines += [f"vdd_{g} vdd_{g} 0 pwl(0 0 100p {vdd})" for g in GROUPS]
-    lines += ["iref vdd_term iref 20u"]
+    lines += ["iref vdd_term iref pwl(0 0 100p 20u)"]
 
     # transmitter and channel
     lines += tx_lines
@@ -94,8 +94,9 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
     lines += [".save " + " ".join(f"v({s})" for s in saves) + " " + " ".join(f"i(vdd_{g})" for g in GROUPS)]
     # The whole lane has no operating point at full supply, so it powers up
     # from zero. abstol is raised because the gate leakage of the code inputs
-    # otherwise stops the time step at clock edges.
-    lines += [".options abstol=1e-10"]
+    # otherwise stops the time step at clock edges, and 10 Gohm on every node
+    # gives the unpowered lane an operating point at -40 C.
+    lines += [".options abstol=1e-10 rshunt=1e10"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
                f"tran 1p {stop:.6e} 0 1p",
                "wrdata lane_wave.txt " + " ".join(probes),

@@ -105,3 +105,58 @@ The faults of the first review are listed below.
      - low
      - About 380 UI, with settling bits counted from the first received bit.
      - prbs7_bits at every corner.
+
+2. Second review of the plan
+----------------------------
+
+A second review read the plan and the specification and found the cases
+below. Each was checked against the design as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With the auxiliary decision 0.6 UI after its clock, a phase of +0.25 UI
+       retimed the auxiliary bit on the next I edge, one path bit late, so an
+       open eye read as 50% disagreement and alignment found a wrong centre.
+     - medium
+     - The deserialiser retimes the auxiliary bit on the edge that sel
+       chooses and, for sel 2 and 3, through one more quadrature stage, so
+       the auxiliary bit stays paired with the data bit of the same I edge
+       for clock phases within about 61 ps of the data edge at D of 40 to
+       85 ps. The logic's shift of the error stream for phases beyond that
+       is not built.
+     - tb_deser at phases beside each sel boundary (schematic, every corner).
+       Pending: all 64 codes on the transistor deserialiser, and the logic.
+   * - S2
+     - The bit order of the words and the pairing of even and odd words were
+       undefined, so the RTL and the lane bench could each pass in their own
+       order.
+     - medium
+     - word[0] is the oldest bit, and the time order is e[0], o[0], e[1],
+       o[1] and so on, for data and error words alike.
+     - Lane bench, which compares the transistor words in that order with
+       the bits sent. Pending: replay of the captured words through the RTL's
+       PRBS checker.
+   * - S3
+     - The word transfer from the deserialiser to the logic had no timing
+       contract, so a hold failure could pass every row.
+     - medium
+     - Words change on the falling edge of ck1g5 and are captured on its
+       rising edge.
+     - tb_deser (launch edge). Pending: input delays measured on the
+       transistor deserialiser in the flow's constraints.
+   * - S4
+     - err_slips passed with a dead auxiliary path, since it counts only
+       error bits set on a sent zero.
+     - medium
+     - The lane bench also compares every error bit with the sign of the
+       summer voltage minus the auxiliary threshold at its sampling instant
+       (outside a 10 mV guard band), and reports whether both values occur.
+     - Lane bench, err_disagreements and err_both_values.

@@ -37,3 +37,28 @@ DAC nodes c3 and z7 where the code sources drive c_3 and z_7. The nodes
 floated, every CTLE code gave the same response, and the noise of all codes
 was identical to seven digits. The deck now uses the code source names, and
 an identical response for every code is a symptom to look for.
+
+4. No initial operating point at ff_cold
+----------------------------------------
+
+With the supplies at 0 V the lane still found no initial operating point at
+ff_cold and at ss_cold with doubled wires ("trouble with node iref"). At
+-40 C the unpowered devices leak so little that many nodes have no
+conductance to anything. Every node now carries 10 Gohm to ground
+(rshunt), which at 0.7 V is 70 pA a node, and the reference current ramps up
+with the supplies.
+
+5. Slicer thresholds drift at the slow corners
+----------------------------------------------
+
+The characterisation finds each slicer threshold with a coarse ramp and then
+a fine ramp up and down. At ss_hot and ss_cold the code-40 threshold from
+the coarse ramp (about 129 mV at ss_hot) lies outside the threshold seen by
+the fine ramp that follows (below 50 mV), so the fine ramp never sees the
+decision change and the bench stops. At tt the code-40 threshold moved from
+13 mV to 56 mV when the settling time before the ramps went from 0.7 ns to
+8 ns, so the DAC current settles slowly after power-up. The StrongARM's DAC
+bias nodes, 200 fF on a one-fin diode, are the likely cause, and at the slow
+corners 8 ns is not enough. The fix belongs in the slicer (a faster DAC
+bias) or in a longer settling time, and the slow-corner lane rows stay open
+until it is made.

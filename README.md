@@ -21,7 +21,28 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one sign-off run of the lane bench and its
+companion benches (`signoff run signoff/cinra.toml`) on the schematic with
+estimated wire loads. A transistor lane run compares 298 bits of PRBS7 after
+64 settling bits; that short run proves no low error rate, and ngspice's
+devices are noiseless in transient. Model figures are estimates.
+
+| Figure | Limit | tt | Source |
+|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 | 0 in 298 bits | schematic, lane |
+| Eye height, worse summer output | at least 40 mVppd (slow corners) | 68.5 mVppd | schematic, lane |
+| Eye width, worse summer output | at least 0.30 UI (slow corners) | 0.92 UI | schematic, lane |
+| Energy per bit, logic excluded | at most 1.2 pJ/bit | 0.131 pJ/bit | schematic, lane |
+| Error bits set on a sent zero | 0 | 0 | schematic, lane |
+| Tap-1 loop, latch plus tap settling | under 83.3 ps | 39.4 ps | schematic, lane and summer deck |
+| Return loss at the pad to 6 GHz | -10 dB or better | -17.1 dB | schematic, frontend |
+| Interpolator steps per UI, reversals, INL | at least 32, 0, at most 15 deg | 32, 0, 4.8 deg | schematic, pi |
+| Model eye height against transistors | within 20% | 169 against 68.5 mVppd | model and schematic |
+| Model margin at 1e-12 | 25 mVppd, 0.25 UI (stretch) | 133 mVppd, 0.71 UI | model, 2.4 mV rms noise, 1 ps rms jitter |
+
+At ss_hot and ss_cold the lane bench stops in the slicer characterisation,
+so no slow-corner lane figures exist yet. Every open item is listed in
+`signoff/pending` with its reason.
 
 ## Use
 
