@@ -5,11 +5,10 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had only the
-requirements and the plan. Each fault below was shown with a failing case. The
-table gives the fix that is now in the design and the test or run that covers
-it. "Pending" names the part that will carry the test and is listed in
-``signoff/pending``.
+Faults found in the plan before design work are listed below, each with the
+case that showed it. The tables give the fix that is now in the design and
+the test or run that covers it. "Pending" names the part that will carry the
+test and is listed in ``signoff/pending``.
 
 1. Review of the plan
 ---------------------
@@ -109,8 +108,8 @@ The faults of the first review are listed below.
 2. Second review of the plan
 ----------------------------
 
-A second review read the plan and the specification and found the cases
-below. Each was checked against the design as built.
+A second reading of the plan and the specification found the cases below.
+Each is set against the design as built.
 
 .. list-table::
    :header-rows: 1
