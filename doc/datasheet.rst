@@ -87,8 +87,9 @@ DAC bias settles slowly after power-up), and at ff_cold the recorded run
 found no initial operating point, which 10 Gohm on every node has since
 fixed (see the lane notes). The model's eye is 2.5 times the transistor
 eye at tt. The model is linear, and the error level that it trains (93 mV)
-lies above every transistor summer sample, so the transistor error stream
-stays at zero. Both are open items.
+sits at the top of the transistor summer samples, so the transistor error
+stream fires rarely and 20 error bits disagree with the summer voltage
+outside the 10 mV guard band. Both are open items.
 
 The energy at tt is broken down below, from the six group supplies of the
 lane bench.
