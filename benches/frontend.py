@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicelib
+from channel.description import LAUNCH_MVPPD
 
 CODES = range(16)
 REFERENCE_OHMS = 100.0
@@ -23,7 +24,7 @@ SETTLE_BITS = 8
 MEASURED_BITS = 64
 TRAN_MAX_STEP = 2e-12
 TX_COMMON_MODE = 0.5
-TX_SWING = 0.5
+TX_SWING = LAUNCH_MVPPD / 2e3                # per side, open circuit
 
 
 class MeasureError(RuntimeError):

@@ -19,9 +19,9 @@ after 127 bits.
 Transmitter
 -----------
 Each side is a piecewise-linear source around the common mode, swinging
-+-swing/4 so that the differential open-circuit swing is `swing_vppd`
-(1000 mVppd by default), with straight edges of `edge_s` centred on each
-bit boundary.  Bit k is sent from t0 + k ui to t0 + (k + 1) ui.  Each side
++-swing/2 open circuit, so that a matched 100 ohm load sees `swing_vppd`
+(the launch of 1000 mVppd by default), with straight edges of `edge_s`
+centred on each bit boundary.  Bit k is sent from t0 + k ui to t0 + (k + 1) ui.  Each side
 then has one RC pole (ideal R and C, 9 GHz), an ideal unity buffer and a
 50 ohm series resistor into the node that the caller names.  This is the
 bench, not the IP: the ideal parts stand outside the receiver.
@@ -29,7 +29,7 @@ bench, not the IP: the ideal parts stand outside the receiver.
 The description's pulse (channel.description.pulse) uses the same pole and
 edge, so the bench and the model launch the same waveform.
 """
-from channel.description import TX_EDGE_S, TX_POLE_HZ, UI_S
+from channel.description import LAUNCH_MVPPD, TX_EDGE_S, TX_POLE_HZ, UI_S
 
 PRBS7_SEED_ALL_ONES = 0x7F          # the usual reset state of a PRBS7 register
 PRBS7_SEED_LANE = 0x2A              # a second start state, 0101010, for runs that must differ
@@ -39,7 +39,7 @@ PRBS31_SEED_LANE = 0x1234_5678      # a second start state
 PRBS7_PERIOD = 2 ** 7 - 1
 PRBS31_PERIOD = 2 ** 31 - 1
 
-SWING_VPPD = 1.0                    # open-circuit differential swing, V peak-to-peak
+SWING_VPPD = LAUNCH_MVPPD / 1e3     # differential swing into a matched load, V peak-to-peak
 VCM = 0.5                           # common mode, V
 R_SERIES = 50.0                     # source resistance per side, ohm
 R_POLE = 1000.0                     # the pole's ideal resistor, ohm
@@ -174,12 +174,12 @@ def transmitter_lines(bits, ui_s, out_p, out_n, name="tx", swing_vppd=SWING_VPPD
     if pole_hz <= 0:
         raise ValueError("pole_hz must be positive")
     c_pole = 1 / (2 * 3.141592653589793 * pole_hz * R_POLE)
-    half = swing_vppd / 4          # per side: +-swing/4 gives swing_vppd differential
+    half = swing_vppd / 2          # per side open circuit; half of it reaches a matched load
     ones = sum(bits)
     lines = [
         f"* bench transmitter {name}: {len(bits)} bits ({ones} ones) at {ui_s * 1e12:.3f} ps a bit "
         f"from {t0 * 1e12:.3f} ps,",
-        f"* {swing_vppd * 1e3:.0f} mVppd open circuit around {vcm} V, one RC pole at "
+        f"* {swing_vppd * 1e3:.0f} mVppd into a matched load around {vcm} V, one RC pole at "
         f"{pole_hz / 1e9:g} GHz, {r_series:g} ohm per side",
     ]
     for side, sign, out in (("p", 1, out_p), ("n", -1, out_n)):

@@ -67,6 +67,7 @@ LOSS_TARGET_DB = 14.0
 UI_S           = 1 / 12e9
 TX_POLE_HZ     = 9e9                     # bench transmitter's single RC pole
 TX_EDGE_S      = 2e-12                   # its PWL edge, 0 to 100 %
+LAUNCH_MVPPD   = 1000.0                  # into a matched 100 ohm load, +-0.5 V a side open circuit
 
 
 @dataclass(frozen=True)

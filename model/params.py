@@ -3,10 +3,12 @@
 # ============================================================================
 import math
 
+from channel.description import LAUNCH_MVPPD
+
 # name: (unit, default or None when a bench must give it, bench that measures it)
 FIELDS = {
     "ui_s":                 ("s",         1 / 12e9, "fixed by the 12 Gb/s rate"),
-    "launch_mvppd":         ("mVppd",     1000.0,   "fixed by the bench transmitter, into a matched 100 ohm load"),
+    "launch_mvppd":         ("mVppd",     LAUNCH_MVPPD,   "fixed by the bench transmitter, into a matched 100 ohm load"),
     "tx_pole_hz":           ("Hz",        9e9,      "fixed by the bench transmitter"),
     "tap1_lsb_mv_e":        ("mV/step",   None,     "blocks: summer tap-1 weight per code, even summer"),
     "tap1_lsb_mv_o":        ("mV/step",   None,     "blocks: summer tap-1 weight per code, odd summer"),

@@ -153,7 +153,8 @@ def spice_pulse():
     t, v = data[:, 0], data[:, 1]
     launch = lead * ui
     tp, vp = d.pulse(ui_s=ui)
-    vs = np.interp(tp + launch, t, v) - v[0]
+    # a one steps the source from -1 V to +1 V open circuit, twice the 1 V pulse
+    vs = (np.interp(tp + launch, t, v) - v[0]) / 2
     return tp, vp, vs, v[0]
 
 
@@ -171,6 +172,6 @@ def test_spice_pulse_matches_fft_pulse(spice_pulse):
 
 
 def test_spice_pulse_baseline_is_the_dc_level(spice_pulse):
-    # zeros are -0.5 V differential at the source
+    # zeros are -1 V differential at the source, open circuit
     baseline = spice_pulse[3]
-    assert baseline == pytest.approx(-0.5 * abs(d.transfer(0.0)), rel=0.01)
+    assert baseline == pytest.approx(-1.0 * abs(d.transfer(0.0)), rel=0.01)

@@ -142,9 +142,10 @@ def test_launch_levels_and_polarity(launched):
     ui, t, p, n = launched
     one = (t > 13.5 * ui) & (t < 14 * ui)
     zero = t < 5 * ui
-    assert np.mean(p[one] - n[one]) == pytest.approx(0.25, abs=0.002)
-    assert np.mean(p[zero] - n[zero]) == pytest.approx(-0.25, abs=0.002)
-    assert np.mean(p[one]) == pytest.approx(0.625, abs=0.002)
+    # 1000 mVppd into the matched load: +-0.5 V differential, +-0.25 V a side
+    assert np.mean(p[one] - n[one]) == pytest.approx(0.5, abs=0.003)
+    assert np.mean(p[zero] - n[zero]) == pytest.approx(-0.5, abs=0.003)
+    assert np.mean(p[one]) == pytest.approx(0.75, abs=0.002)
     assert np.allclose((p + n) / 2, 0.5, atol=1e-3)
 
 
@@ -153,9 +154,9 @@ def test_launch_edge_is_the_9ghz_pole(launched):
     diff = p - n
     rising = (t > 5.5 * ui) & (t < 8 * ui)
     tr, vr = t[rising], diff[rising]
-    t10 = np.interp(-0.2, vr, tr)
+    t10 = np.interp(-0.4, vr, tr)
     t50 = np.interp(0.0, vr, tr)
-    t90 = np.interp(0.2, vr, tr)
+    t90 = np.interp(0.4, vr, tr)
     tau = 1 / (2 * math.pi * 9e9)
     assert t90 - t10 == pytest.approx(tau * math.log(9), abs=2e-12)
     assert t50 - 6 * ui == pytest.approx(tau * math.log(2), abs=1.5e-12)
