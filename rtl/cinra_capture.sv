@@ -1,0 +1,77 @@
+// ============================================================================
+// cinra_capture.sv  word capture, 8:16 step and ck750 divider
+// ============================================================================
+`timescale 1ps/1fs
+
+module cinra_capture (
+  input  logic        ck1g5,
+  input  logic        rst_n,
+  input  logic [3:0]  word_e,
+  input  logic [3:0]  err_e,
+  input  logic [3:0]  word_o,
+  input  logic [3:0]  err_o,
+  output logic        ck750,
+  output logic [15:0] data_word,
+  output logic [15:0] error_word
+);
+
+  // --------------------------------------------------------------------------
+  // Reset release
+  // --------------------------------------------------------------------------
+
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge ck1g5 or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // --------------------------------------------------------------------------
+  // Capture in serial order
+  // --------------------------------------------------------------------------
+
+  logic [7:0] data_byte,  error_byte;
+  logic [7:0] data_first, error_first;
+
+  always_ff @(posedge ck1g5 or negedge reset_n) begin
+    if (!reset_n) begin
+      data_byte  <= '0;
+      error_byte <= '0;
+    end else begin
+      for (int i = 0; i < 4; i++) begin
+        data_byte[2 * i]      <= word_e[i];
+        data_byte[2 * i + 1]  <= word_o[i];
+        error_byte[2 * i]     <= err_e[i];
+        error_byte[2 * i + 1] <= err_o[i];
+      end
+    end
+  end
+
+  // --------------------------------------------------------------------------
+  // Divider and 8:16 step
+  // --------------------------------------------------------------------------
+  // The 16-bit word is loaded on the edge where ck750 falls, so it is stable
+  // for a whole ck1g5 period before ck750 rises and samples it.
+
+  always_ff @(posedge ck1g5 or negedge reset_n) begin
+    if (!reset_n) begin
+      ck750       <= 1'b0;
+      data_first  <= '0;
+      error_first <= '0;
+      data_word   <= '0;
+      error_word  <= '0;
+    end else begin
+      ck750 <= ~ck750;
+      if (!ck750) begin
+        data_first  <= data_byte;
+        error_first <= error_byte;
+      end else begin
+        data_word  <= {data_byte, data_first};
+        error_word <= {error_byte, error_first};
+      end
+    end
+  end
+
+endmodule

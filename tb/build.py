@@ -1,0 +1,82 @@
+# ============================================================================
+# build.py  Icarus build and run of the receiver logic
+# ============================================================================
+import contextlib
+import os
+import shutil
+import sys
+import xml.etree.ElementTree as ElementTree
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TOP = "cinra_logic"
+PACKAGE = "cinra_pkg.sv"
+TIMESCALE = ("1ps", "1fs")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def sources():
+    """RTL files with the package first, as Icarus reads them in order."""
+    files = sorted(RTL.glob("*.sv"))
+    package = RTL / PACKAGE
+    if package not in files:
+        raise SimulationError(f"{package} is missing")
+    return [package] + [f for f in files if f != package]
+
+
+def work_folder(default):
+    """$SIGNOFF_DIR when set, else the given folder under the tree."""
+    folder = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else Path(default)
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder.resolve()
+
+
+def build(folder):
+    """Compile the RTL for Icarus in folder/sim_build; returns the runner."""
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise SimulationError("Icarus (iverilog, vvp) is not installed")
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    log = Path(folder) / "build.log"
+    # The runner's own messages go to stderr, so that stdout carries only figures.
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder) / "sim_build",
+                         build_args=["-g2012"], timescale=TIMESCALE, always=True, log_file=log)
+    except Exception as error:
+        raise SimulationError(f"Icarus build failed, see {log}: {error}") from error
+    return runner
+
+
+def run(runner, folder, test_module, environment, name="results"):
+    """Run one cocotb module; returns {test name: passed} from its results file.
+
+    A run that leaves no results file, or one without a test, has crashed.
+    """
+    folder = Path(folder)
+    results = folder / f"{name}.xml"
+    results.unlink(missing_ok=True)
+    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
+                   **environment}
+    try:
+        with contextlib.redirect_stdout(sys.stderr):
+            runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                        test_dir=folder, results_xml=str(results), extra_env=environment,
+                        timescale=TIMESCALE, log_file=folder / f"{name}.log")
+    except Exception as error:
+        raise SimulationError(f"simulation of {test_module} failed, see {folder / (name + '.log')}: "
+                              f"{error}") from error
+    if not results.exists():
+        raise SimulationError(f"simulation of {test_module} wrote no results")
+    outcome = {}
+    for case in ElementTree.parse(results).getroot().iter("testcase"):
+        failed = case.find("failure") is not None or case.find("error") is not None
+        outcome[case.get("name")] = not failed and case.find("skipped") is None
+    if not outcome:
+        raise SimulationError(f"simulation of {test_module} ran no test")
+    return outcome
