@@ -6,19 +6,29 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CELLS   := bias rx_term ctle summer strongarm sr_latch clkbuf pi divider deser
 NETLIST := $(CELLS:%=build/netlists/%.sp)
+DECKS   := $(patsubst benches/tb_%.sp,deck-%,$(wildcard benches/tb_*.sp))
 
-.PHONY: all netlists channel channel-fit plots lane blocks frontend test signoff clean
+.PHONY: all netlists channel channel-fit plots lane blocks frontend pi logic \
+        decks $(DECKS) test signoff clean
 
 all: netlists channel
 
 # ----------------------------------------------------------------------------
 # Netlists
 # ----------------------------------------------------------------------------
+# A schematic that places a symbol with a schematic of the same name in
+# xschem/ holds that sub-schematic, so its netlist depends on both files.
+
+subcells = $(foreach symbol,$(shell sed -n 's/^C {\([A-Za-z0-9_]*\)\.sym}.*/\1/p' xschem/$(1).sch | sort -u),\
+             $(if $(wildcard xschem/$(symbol).sch),$(symbol) $(call subcells,$(symbol))))
 
 netlists: $(NETLIST)
 
-build/netlists/%.sp: xschem/%.sch tools/netlist.py xschem/asap7/*.sym
+build/netlists/%.sp: xschem/%.sch tools/netlist.py xschem/xschemrc xschem/asap7/*.sym
 	$(PYTHON) tools/netlist.py $*
+
+$(foreach cell,$(CELLS),$(eval build/netlists/$(cell).sp: $(wildcard xschem/$(cell).sym) \
+    $(foreach sub,$(sort $(call subcells,$(cell))),xschem/$(sub).sch xschem/$(sub).sym)))
 
 # ----------------------------------------------------------------------------
 # Channel
@@ -41,11 +51,28 @@ plots:
 lane: netlists channel
 	$(PYTHON) -m benches.lane --corner $(CORNER)
 
-frontend: netlists
-	$(PYTHON) -m benches.frontend
-
 blocks: netlists channel
 	$(PYTHON) -m benches.lane --corner $(CORNER) --blocks-only
+
+frontend: netlists
+	$(PYTHON) -m benches.frontend --corner $(CORNER)
+
+pi: netlists
+	$(PYTHON) -m benches.pi_sweep --corner $(CORNER)
+
+logic:
+	$(PYTHON) -m tb.logic
+
+# ----------------------------------------------------------------------------
+# Block testbench decks
+# ----------------------------------------------------------------------------
+# make deck-slicer CORNER=ss_hot runs benches/tb_slicer.sp, and make decks
+# runs every deck at one corner.
+
+decks: $(DECKS)
+
+$(DECKS): deck-%: benches/tb_%.sp netlists
+	$(PYTHON) -m benches.run_deck $< --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -71,6 +71,10 @@ cqb    qb  0 {0.6f + 1f*wire_scale}
 cqd    qd  0 {2f + 1f*wire_scale}
 cqdb   qdb 0 {2f + 1f*wire_scale}
 
+* 10 Gohm from every node to ground. Without it the operating point at
+* ss_cold fails at code -127, where one input lies above the supply.
+.option rshunt=1e10
+
 .control
 set num_threads=1
 save v(outp) v(outn)

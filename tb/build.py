@@ -61,8 +61,10 @@ def run(runner, folder, test_module, environment, name="results"):
     folder = Path(folder)
     results = folder / f"{name}.xml"
     results.unlink(missing_ok=True)
-    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])),
-                   **environment}
+    # The runner hands the simulator's Python its own sys.path as PYTHONPATH
+    # and drops any given one, so the tree must be on sys.path itself.
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     try:
         with contextlib.redirect_stdout(sys.stderr):
             runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=folder / "sim_build",

@@ -73,6 +73,9 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed in
 | `channel/` | RLGC channel description, its generated SPICE ladder `channel.sp` |
 | `benches/` | testbench decks and the bench scripts (lane, frontend, interpolator) |
 | `model/` | bit-by-bit link model and reference SS-LMS |
+| `rtl/` | SystemVerilog logic |
+| `tb/` | cocotb benches of the logic against the model |
+| `flow/` | OpenROAD flow for the logic, not built yet |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | pytest tests; planted faults in `tests/faults/` |
