@@ -27,7 +27,7 @@ def supplies(vdd, ramp=False):
     return lines
 
 
-def bench_clocks(delay, vdd_unused=None):
+def bench_clocks(delay):
     """CML-like bench clocks, 0.40 to 0.70 V with 30 ps edges, from 50 ohm per side."""
     high_time = PERIOD / 2 - 30e-12
     lines = []
@@ -250,12 +250,24 @@ def slicer_thresholds(folder, header_text, cells_text, vdd, codes, input_cm):
     down, and the threshold is the middle of the two, with the hysteresis
     (up minus down) reported beside it.
     """
+    from concurrent.futures import ThreadPoolExecutor
+
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
     coarse = ramp_thresholds(folder, vdd, codes, input_cm, [0.0] * len(codes), COARSE, "coarse")
     centres = [coarse["threshold_mv"][code] * 1e-3 for code in codes]
-    up = ramp_thresholds(folder, vdd, codes, input_cm, centres, FINE, "up")
-    down = ramp_thresholds(folder, vdd, codes, input_cm, centres, FINE, "down", direction=-1)
+
+    # fine ramps side by side, each in a folder of its own
+    fine = {}
+    for name in ("up", "down"):
+        fine[name] = spicelib.prepare_folder(folder / name)
+        (fine[name] / "header.spice").write_text(header_text)
+        (fine[name] / "cells.spice").write_text(cells_text)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        up = pool.submit(ramp_thresholds, fine["up"], vdd, codes, input_cm, centres, FINE, "up")
+        down = pool.submit(ramp_thresholds, fine["down"], vdd, codes, input_cm, centres, FINE, "down",
+                           direction=-1)
+        up, down = up.result(), down.result()
     return {"threshold_mv": {c: (up["threshold_mv"][c] + down["threshold_mv"][c]) / 2 for c in codes},
             "hysteresis_mv": {c: up["threshold_mv"][c] - down["threshold_mv"][c] for c in codes},
             "clk_to_q_ps": up["clk_to_q_ps"]}
@@ -295,26 +307,73 @@ def ramp_thresholds(folder, vdd, codes, input_cm, centres, ramp, name, direction
 # Clock buffer and interpolator phases
 # ----------------------------------------------------------------------------
 
+# The clock receivers settle for 2 ns, and then each code is held for two
+# periods with its ck edge read in the second. At tt that edge came within
+# 0.3 ps of the edges read three and four periods after the code change, and
+# a 2 ps step moved the phases by 0.06 ps at most against a 1 ps step.
+PHASE_START        = 2.0e-9
+PHASE_MAX_STEP     = 2e-12
+PHASE_HOLD         = 2
+PHASE_SKIP         = 1
+BENCH_CLOCK_MIDDLE = 15e-12
+
+
+def phase_schedule(codes):
+    """Start time of each code in the phase deck."""
+    return [PHASE_START + index * PHASE_HOLD * PERIOD for index in range(len(codes))]
+
+
 def pi_phases(folder, header_text, cells_text, vdd, codes=range(64)):
-    """Phase of ck after ci for each interpolator code, from the interpolator sweep deck."""
+    """Phase of ck after ci for each interpolator code, from a short clkbuf and pi deck."""
     from benches import pi_sweep
 
     codes = list(codes)
-    starts = pi_sweep.code_schedule(codes)
-    stop = starts[-1] + pi_sweep.HOLD_PERIODS * PERIOD
-    spicelib.run(pi_sweep.deck(header_text, cells_text, codes, starts, stop), folder, name="phases")
+    starts = phase_schedule(codes)
+    stop = starts[-1] + PHASE_HOLD * PERIOD
+    deck = pi_sweep.deck(header_text, cells_text, codes, starts, stop, max_step=PHASE_MAX_STEP)
+    spicelib.run(deck, folder, name="phases")
     data = spicelib.read_wrdata(folder / "waves.txt")
-    if data[-1, 0] < 0.99 * stop:
-        raise spicelib.SimulationError("the interpolator transient did not reach the last code")
-    phases_deg, _ = pi_sweep.analyse(data, codes, starts)
-    time, ci = data[:, 0], data[:, 3]
-    # the bench clock crosses its middle 15 ps after each period starts
-    rises = edges(time, ci, vdd / 2, rising=True)
-    rises = rises[rises > pi_sweep.SETTLE]
-    clkbuf_delay = float(np.median((rises - 15e-12) % PERIOD)) * 1e12
+    if data.shape[1] < 6:
+        raise spicelib.SimulationError("the phase deck wrote no ci or ck")
+    return phase_table(data[:, 0], data[:, 3], data[:, 5], codes, starts, vdd)
+
+
+def phase_table(time, ci, ck, codes, starts, vdd):
+    """ck after ci for each code's window, and the clock-buffer delay from the bench clock.
+
+    The bench clock crosses its middle 15 ps after each period starts, so the
+    clock-buffer delay is the ci rise less that, modulo the period.
+    """
+    from benches import pi_sweep
+
+    time, ci, ck = (np.asarray(v, dtype=float) for v in (time, ci, ck))
+    if not (time.ndim == 1 and time.shape == ci.shape == ck.shape and time.size > 1):
+        raise ValueError("time, ci and ck must be one-dimensional and of equal length")
+    if len(codes) != len(starts) or not codes:
+        raise ValueError("every code needs one start time")
+    # ngspice writes a repeated time point at some breakpoints
+    keep = np.concatenate(([True], np.diff(time) != 0))
+    time, ci, ck = time[keep], ci[keep], ck[keep]
+    stop = starts[-1] + PHASE_HOLD * PERIOD
+    if time[-1] < stop - 1e-12:
+        raise spicelib.SimulationError("the phase transient ended before the last code")
+
+    ci_rises = pi_sweep.rising_edges(time, ci, vdd / 2)
+    ck_rises = pi_sweep.rising_edges(time, ck, vdd / 2)
     period_ps = PERIOD * 1e12
-    return {"ck_minus_ci_ps": {c: float(p) / 360.0 * period_ps for c, p in zip(codes, phases_deg)},
-            "clkbuf_delay_ps": clkbuf_delay}
+    table = {}
+    for code, start in zip(codes, starts):
+        window = ck_rises[(ck_rises >= start + PHASE_SKIP * PERIOD) & (ck_rises < start + PHASE_HOLD * PERIOD)]
+        table[code] = pi_sweep.edge_phase(ci_rises, window, PERIOD) / 360.0 * period_ps
+
+    rises = ci_rises[(ci_rises > starts[0]) & (ci_rises < stop)]
+    if rises.size < len(codes):
+        raise spicelib.SimulationError(f"ci rose {rises.size} times over {len(codes)} codes")
+    # unwrap around the first delay so that a delay near a whole period keeps its median
+    delays = (rises - BENCH_CLOCK_MIDDLE) % PERIOD
+    delays = delays[0] + (delays - delays[0] + PERIOD / 2) % PERIOD - PERIOD / 2
+    clkbuf_delay = float(np.median(delays) % PERIOD) * 1e12
+    return {"ck_minus_ci_ps": table, "clkbuf_delay_ps": clkbuf_delay}
 
 
 def choose_sel(aux_decision_ps):

@@ -4,20 +4,27 @@
 import argparse
 import json
 import math
+import os
 import sys
-import time
-from pathlib import Path
 
 import numpy as np
 
-from benches import blocks, spicelib
+from benches import blocks, logic_training, spicelib
 from benches.codes import level_sources, sign_magnitude, unsigned
 
 ROOT = spicelib.ROOT
 UI = blocks.UI
 PERIOD = blocks.PERIOD
-SETTLING_BITS = 64
+# The first compared bit must come after the bias has settled, 7.1 ns at tt
+# from the supply ramp, so 48 bits settle rather than the 24 of the plan.
+SETTLING_BITS = 48
 COMPARED_BITS = 254
+# the oldest word bit is read on the ck1g5 rise eight periods after its decision
+DESER_LATENCY = 8 * PERIOD + 100e-12
+LAUNCH_TIME   = 200e-12
+RESET_AT      = 300e-12
+MAX_STEP      = 2e-12
+ERR_GUARD_MV  = 10.0
 GROUPS = ["term", "ctle", "sum", "slc", "clk", "des"]
 GROUP_FIGURES = {
     "term": "energy_termination_pj_per_bit",
@@ -27,7 +34,6 @@ GROUP_FIGURES = {
     "clk": "energy_clock_pj_per_bit",
     "des": "energy_deserialisers_pj_per_bit",
 }
-PRBS_SEED_NAME = "lane_prbs7"
 
 
 # ----------------------------------------------------------------------------
@@ -84,7 +90,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
     for net in outputs.split() + ["ck1g5"]:
         lines.append(f"cin_{net} {net} 0 {{0.5f + 1f * wire_scale}}")
 
-    probes = (["v(ck1g5)", "v(xlane.ci)", "v(xlane.cib)", "v(xlane.ck)", "v(xlane.ckb)",
+    probes = (["v(ck1g5)", "v(xlane.vbn)", "v(xlane.ci)", "v(xlane.cib)", "v(xlane.ck)", "v(xlane.ckb)",
                "v(xlane.xeven.sump,xlane.xeven.sumn)", "v(xlane.xodd.sump,xlane.xodd.sumn)",
                "v(xlane.qe,xlane.qeb)", "v(xlane.qo,xlane.qob)", "v(padp,padn)"]
               + [f"v({n})" for n in outputs.split()]
@@ -98,7 +104,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
     # gives the unpowered lane an operating point at -40 C.
     lines += [".options abstol=1e-10 rshunt=1e10"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 1p {stop:.6e} 0 1p",
+               f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
                "wrdata lane_wave.txt " + " ".join(probes),
                "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", probes
@@ -108,21 +114,40 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
 # Blocks and model
 # ----------------------------------------------------------------------------
 
+def cpu_seconds():
+    """User and system time of this process and of its finished children."""
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
 def characterise(folder, corner, header_text, cells_text):
     """Block figures at this corner, as the link model takes them."""
+    from concurrent.futures import ThreadPoolExecutor
+
     vdd = spicelib.corners()[corner]["vdd"]
     sub = lambda name: spicelib.prepare_folder(folder / name)
-    response, fe_values = blocks.frontend_response(sub("frontend"), header_text, cells_text, vdd)
-    if "out_cm" not in fe_values or "noise_mv" not in fe_values:
-        raise spicelib.SimulationError("frontend deck printed no out_cm or noise_mv")
+
+    def front_end_and_slicer():
+        response, fe_values = blocks.frontend_response(sub("frontend"), header_text, cells_text, vdd)
+        if "out_cm" not in fe_values or "noise_mv" not in fe_values:
+            raise spicelib.SimulationError("frontend deck printed no out_cm or noise_mv")
+        slicer = blocks.slicer_thresholds(sub("slicer"), header_text, cells_text, vdd,
+                                          [0, 40, -40], fe_values["out_cm"])
+        return response, fe_values, slicer
+
+    def taps_and_phases():
+        return (blocks.tap_weights(sub("taps"), header_text, cells_text, vdd),
+                blocks.pi_phases(sub("phases"), header_text, cells_text, vdd))
+
+    # the slicer ramps set the time, so the other decks run beside them
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        first = pool.submit(front_end_and_slicer)
+        second = pool.submit(taps_and_phases)
+        response, fe_values, slicer = first.result()
+        taps, phases = second.result()
     input_cm = fe_values["out_cm"]
-    taps = blocks.tap_weights(sub("taps"), header_text, cells_text, vdd)
-    slicer = blocks.slicer_thresholds(sub("slicer"), header_text, cells_text, vdd,
-                                      [0, 40, -40], input_cm)
     thresholds = slicer["threshold_mv"]
     dac_step = (thresholds[40] - thresholds[-40]) / 80
-    phases = blocks.pi_phases(sub("phases"), header_text, cells_text, vdd)
-    settle_ps, _ = blocks.tap1_settle(sub("settle"), header_text, cells_text, vdd, input_cm)
     params = {
         "tap1_lsb_mv_e": taps["tap1_lsb_mv"], "tap1_lsb_mv_o": taps["tap1_lsb_mv"],
         "tap2_lsb_mv_e": taps["tap2_lsb_mv"], "tap2_lsb_mv_o": taps["tap2_lsb_mv"],
@@ -133,37 +158,28 @@ def characterise(folder, corner, header_text, cells_text):
         "noise_sigma_mv": fe_values["noise_mv"],
     }
     return {"response": response, "params": params, "slicer": slicer, "phases": phases,
-            "settle_ps": settle_ps, "input_cm": input_cm, "vdd": vdd}
+            "input_cm": input_cm, "vdd": vdd}
 
 
-def train(blocks_figures, corner):
-    from channel import description
-    from model.pulse import FrontEnd, Transfer, frequency_grid
-    from model.training import train_link, training_record
-
-    grid = frequency_grid(UI)[0]
-    channel = Transfer(grid, description.transfer(grid))
-    response = blocks_figures["response"]
-    codes = sorted(response)
-    freqs = response[codes[0]][0]
-    frontend = FrontEnd(freqs, np.array([response[c][1].real for c in codes]),
-                        np.array([response[c][1].imag for c in codes]))
-    training = train_link(channel, frontend, blocks_figures["params"])
-    return training_record(training, blocks_figures["params"], corner)
+def figures_record(figures):
+    """Block figures as a JSON-ready dictionary, read back by model.lane.from_figures."""
+    response = {str(code): {"freq_hz": [float(f) for f in freq],
+                            "re": [float(v.real) for v in h], "im": [float(v.imag) for v in h]}
+                for code, (freq, h) in figures["response"].items()}
+    slicer = {key: {str(code): float(value) for code, value in table.items()}
+              for key, table in figures["slicer"].items()}
+    phases = {"ck_minus_ci_ps": {str(code): float(value)
+                                 for code, value in figures["phases"]["ck_minus_ci_ps"].items()},
+              "clkbuf_delay_ps": float(figures["phases"]["clkbuf_delay_ps"])}
+    return {"source": "schematic block benches", "response": response, "params": figures["params"],
+            "slicer": slicer, "phases": phases, "input_cm": figures["input_cm"], "vdd": figures["vdd"]}
 
 
-def interpolator_setting(phases, aux_delay_ps):
-    """Interpolator code whose ck edge lies closest to ci, and the retiming edge for it."""
+def aux_offset_ps(phases, pi_code):
+    """Auxiliary clock edge after the data clock edge at this code, in [-P/2, P/2)."""
     period_ps = PERIOD * 1e12
-    table = phases["ck_minus_ci_ps"]
-
-    def circular(value):
-        value = value % period_ps
-        return min(value, period_ps - value)
-
-    code = min(table, key=lambda c: circular(table[c]))
-    offset = table[code] if table[code] < period_ps / 2 else table[code] - period_ps
-    return code, offset, blocks.choose_sel(offset + aux_delay_ps)
+    offset = phases["ck_minus_ci_ps"][pi_code] % period_ps
+    return offset - period_ps if offset >= period_ps / 2 else offset
 
 
 # ----------------------------------------------------------------------------
@@ -183,18 +199,31 @@ def load_waves(path, probes):
     return waves
 
 
+def probe(waves, name):
+    """One waveform of the lane, which must be present, finite and as long as time."""
+    if "time" not in waves or name not in waves:
+        raise spicelib.SimulationError(f"the lane waveforms hold no {name}")
+    wave = np.asarray(waves[name], dtype=float)
+    if wave.shape != np.shape(waves["time"]) or not np.all(np.isfinite(wave)):
+        raise ValueError(f"{name} is not a finite waveform on the time axis")
+    return wave
+
+
 def received_streams(waves, vdd):
     """Data and error streams in time order e0 o0 e1 o1 e2 o2 e3 o3, one word at each ck1g5 rise."""
-    time = waves["time"]
-    rises = blocks.edges(time, waves["v(ck1g5)"], vdd / 2, rising=True)
-    data, errors, when = [], [], []
-    for edge in rises:
-        for index in range(4):
-            for path in ("e", "o"):
-                data.append(int(np.interp(edge, time, waves[f"v(word{path}_{index})"]) > vdd / 2))
-                errors.append(int(np.interp(edge, time, waves[f"v(err{path}_{index})"]) > vdd / 2))
-                when.append(edge)
-    return np.array(data, dtype=np.int8), np.array(errors, dtype=np.int8), np.array(when)
+    time = probe(waves, "time")
+    rises = blocks.edges(time, probe(waves, "v(ck1g5)"), vdd / 2, rising=True)
+    if len(rises) == 0:
+        raise spicelib.SimulationError("ck1g5 never rose")
+    data, errors = [], []
+    for index in range(4):
+        for path in ("e", "o"):
+            data.append(np.interp(rises, time, probe(waves, f"v(word{path}_{index})")) > vdd / 2)
+            errors.append(np.interp(rises, time, probe(waves, f"v(err{path}_{index})")) > vdd / 2)
+    # one row a rise, eight bits a row in serial order
+    data = np.stack(data, axis=1).reshape(-1).astype(np.int8)
+    errors = np.stack(errors, axis=1).reshape(-1).astype(np.int8)
+    return data, errors, np.repeat(rises, 8)
 
 
 def compare_bits(sent, received, settling):
@@ -215,19 +244,99 @@ def sampling_times(waves, clock, vdd, t_first, t_last):
 
 
 def latch_delay_ps(waves, vdd, t_first):
-    """Slowest data clock edge to q/qb crossing of the even latch."""
-    time = waves["time"]
-    clocks = blocks.edges(time, waves["v(xlane.ci)"], vdd / 2, rising=True)
-    crossings = np.concatenate([blocks.edges(time, waves["v(xlane.qe,xlane.qeb)"], 0.0, rising=r)
-                                for r in (True, False)])
-    delays = []
-    for crossing in crossings[crossings > t_first]:
-        before = clocks[clocks < crossing]
-        if len(before):
-            delays.append(crossing - before[-1])
-    if not delays:
-        raise spicelib.SimulationError("the even latch never changed state")
-    return max(delays) * 1e12
+    """Slowest data clock edge to q/qb crossing of the even and odd data latches."""
+    time = probe(waves, "time")
+    worst = []
+    for clock, latch in (("v(xlane.ci)", "v(xlane.qe,xlane.qeb)"), ("v(xlane.cib)", "v(xlane.qo,xlane.qob)")):
+        clocks = blocks.edges(time, probe(waves, clock), vdd / 2, rising=True)
+        output = probe(waves, latch)
+        crossings = np.concatenate([blocks.edges(time, output, 0.0, rising=r) for r in (True, False)])
+        delays = []
+        for crossing in crossings[crossings > t_first]:
+            before = clocks[clocks < crossing]
+            if len(before):
+                delays.append(crossing - before[-1])
+        if not delays:
+            raise spicelib.SimulationError(f"{latch} never changed state after its clock")
+        worst.append(max(delays))
+    return max(worst) * 1e12
+
+
+def settling_time(time, wave, fraction=0.01, tail=1e-9):
+    """Time after which a waveform stays within a fraction of its final value.
+
+    The final value is the mean over the last tail seconds.
+    """
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and waveform must be one-dimensional and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise ValueError("the waveform must be finite on an increasing time axis")
+    final = float(np.mean(wave[time >= time[-1] - tail]))
+    band = fraction * abs(final)
+    if band == 0:
+        raise ValueError("the final value is zero")
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == time.size - 1:
+        raise ValueError("the waveform ends outside its settling band")
+    # crossing into the band between the last point outside and the next
+    edge = final + band * np.sign(wave[last] - final)
+    step = wave[last + 1] - wave[last]
+    part = (edge - wave[last]) / step if step != 0 else 0.0
+    return float(time[last] + np.clip(part, 0.0, 1.0) * (time[last + 1] - time[last]))
+
+
+AUX_PATHS = (("e", 0, "v(xlane.ck)", "v(xlane.xeven.sump,xlane.xeven.sumn)"),
+             ("o", 1, "v(xlane.ckb)", "v(xlane.xodd.sump,xlane.xodd.sumn)"))
+
+
+def pair_error_bits(waves, vdd, errors, sent, shift, first_bit_time, aux_offset_s, levels_mv,
+                    settling=SETTLING_BITS, guard_mv=ERR_GUARD_MV):
+    """Error bits of both paths against the summer minus the auxiliary level.
+
+    Received bit p holds sent bit p - shift, and even positions belong to the
+    even path. Each error bit is read against the summer at the auxiliary
+    clock edge nearest to its bit's data instant plus the auxiliary offset.
+    Disagreements count only where the summer lies outside the guard band
+    around the level.
+    """
+    from benches.measure import ErrCheck, err_check
+
+    time = probe(waves, "time")
+    errors = np.asarray(errors)
+    sent = np.asarray(sent)
+    if errors.ndim != 1 or sent.ndim != 1:
+        raise ValueError("the error and sent streams must be one-dimensional")
+    positions = np.arange(errors.size)
+    slips, disagreements, both = 0, 0, True
+    for path, slot, clock, summer in AUX_PATHS:
+        chosen = positions[(positions % 2 == slot) & (positions - shift >= settling)
+                           & (positions - shift < sent.size)]
+        if chosen.size == 0:
+            raise ValueError(f"no error bit of path {path} after the settling bits")
+        sent_index = chosen - shift
+        aux_times = blocks.edges(time, probe(waves, clock), vdd / 2, rising=True)
+        if aux_times.size == 0:
+            raise spicelib.SimulationError(f"{clock} never rose")
+        expected = first_bit_time + sent_index * UI + aux_offset_s
+        nearest = aux_times[np.argmin(np.abs(aux_times[None, :] - expected[:, None]), axis=1)]
+        far = np.abs(nearest - expected) > UI / 2
+        if far.any():
+            raise spicelib.SimulationError(f"no {clock} edge within half a UI of sent bit "
+                                           f"{sent_index[far][0]}")
+        summer_mv = 1e3 * np.interp(nearest, time, probe(waves, summer))
+        level = levels_mv[path]
+        check = err_check(sent[sent_index], errors[chosen], summer_mv, level)
+        slips += check.err_slips
+        both = both and check.both_values
+        clear = np.abs(summer_mv - level) > guard_mv
+        disagreements += err_check(sent[sent_index][clear], errors[chosen][clear],
+                                   summer_mv[clear], level).err_disagreements
+    return ErrCheck(slips, disagreements, both)
 
 
 # ----------------------------------------------------------------------------
@@ -238,90 +347,84 @@ def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"   ({unit})" if unit else ""), flush=True)
 
 
-def run_lane(folder, corner, header_text, cells_text, figures, record, reuse=False):
+def run_lane(folder, corner, header_text, cells_text, figures, record):
     from benches import tx
-    from benches.measure import eye_from_waveform, energy_by_supply, err_check, worse_eye
+    from benches.measure import eye_from_waveform, energy_by_supply, worse_eye
 
+    started = cpu_seconds()
     vdd = figures["vdd"]
     codes = dict(record["codes"])
-    aux_delay_ps = figures["slicer"]["clk_to_q_ps"][0]
-    pi_code, aux_offset_ps, sel = interpolator_setting(figures["phases"], aux_delay_ps)
-    codes.update(pi_code=pi_code, sel_e=sel, sel_o=sel)
     names = {"tap1e": "tap1_e", "tap2e": "tap2_e", "tap1o": "tap1_o", "tap2o": "tap2_o",
              "dacde": "dac_de", "dacae": "dac_ae", "dacdo": "dac_do", "dacao": "dac_ao"}
-    for lane_name, model_name in names.items():
-        codes[lane_name] = int(record["codes"][model_name])
+    for lane_name, register in names.items():
+        codes[lane_name] = int(record["codes"][register])
+    aux_offset = aux_offset_ps(figures["phases"], codes["pi_code"])
 
-    # timing: bit k leaves at t0 + k UI and is sampled sample_time_s later
-    t0 = 200e-12
+    # bit plan: bit k leaves at LAUNCH_TIME + k UI and is decided sample_time
+    # later, and the transient ends when the last compared bit has been read
     sample_time = record["sample_time_s"]
+    first_bit_time = LAUNCH_TIME + sample_time
     clkbuf_delay = figures["phases"]["clkbuf_delay_ps"] * 1e-12
-    clock_delay = (t0 + sample_time - clkbuf_delay - 15e-12) % PERIOD
-    latency_allowance = 1.5e-9
-    stop = t0 + sample_time + (SETTLING_BITS + COMPARED_BITS + 40) * UI + latency_allowance
-    bit_count = int(math.ceil((stop - t0) / UI)) + 2
+    clock_delay = (first_bit_time - clkbuf_delay - blocks.BENCH_CLOCK_MIDDLE) % PERIOD
+    stop = first_bit_time + (SETTLING_BITS + COMPARED_BITS - 1) * UI + DESER_LATENCY
+    bit_count = int(math.ceil((stop - LAUNCH_TIME) / UI)) + 2
     bits = np.array(tx.prbs7(bit_count, seed=tx.PRBS7_SEED_LANE), dtype=np.int8)
-    tx_text = tx.transmitter_lines([int(b) for b in bits], UI, "txp", "txn", t0=t0)
-    deck, probes = lane_deck(vdd, codes, tx_text.splitlines(), clock_delay, stop, reset_at=300e-12)
+    tx_text = tx.transmitter_lines([int(b) for b in bits], UI, "txp", "txn", t0=LAUNCH_TIME)
+    deck, probes = lane_deck(vdd, codes, tx_text.splitlines(), clock_delay, stop, reset_at=RESET_AT)
 
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
-    started = time.process_time()
-    if not reuse:
-        spicelib.run(deck, folder, name="lane")
+    spicelib.run(deck, folder, name="lane")
     waves = load_waves(folder / "lane_wave.txt", probes)
+    if waves["time"][-1] < stop - 1e-12:
+        raise spicelib.SimulationError(f"the lane transient ended at {waves['time'][-1]:.4g} s")
 
     # bits
     data, errors, _ = received_streams(waves, vdd)
     prbs_errors, compared, shift = compare_bits(bits, data, SETTLING_BITS)
 
+    # the same words through the RTL's checker
+    from tb.replay import replay_words
+
+    first = shift + SETTLING_BITS
+    words = (data.size - first) // 16
+    rtl_errors = replay_words([int(b) for b in data[first:first + 16 * words]], "prbs7",
+                              folder=folder / "replay")
+    rtl_bits = 16 * (words - 1)
+
     # eyes at the summer outputs, at the data clock edges
-    first_sample = t0 + sample_time + SETTLING_BITS * UI
-    last_sample = min(t0 + sample_time + (bit_count - 1) * UI, waves["time"][-1] - UI)
+    first_sample = first_bit_time + SETTLING_BITS * UI
+    last_sample = min(first_bit_time + (bit_count - 1) * UI, waves["time"][-1] - UI)
     eyes = []
     for clock, summer in (("v(xlane.ci)", "v(xlane.xeven.sump,xlane.xeven.sumn)"),
                           ("v(xlane.cib)", "v(xlane.xodd.sump,xlane.xodd.sumn)")):
         times = sampling_times(waves, clock, vdd, first_sample, last_sample)
-        index = np.rint((times - t0 - sample_time) / UI).astype(int)
+        index = np.rint((times - first_bit_time) / UI).astype(int)
         keep = (index >= 0) & (index < bit_count)
         eyes.append(eye_from_waveform(waves["time"], waves[summer], times[keep], bits[index[keep]], UI))
     worst = worse_eye(*eyes)
 
     # error bits against the summer at the auxiliary clock
-    step = record["parameters"]["aux_dac_step_mv_e"]
-    offset = record["parameters"]["aux_offset_mv_e"]
-    slips, disagreements, both = 0, 0, True
-    guard_mv = 10.0
-    for path, clock, summer, dac in (("e", "v(xlane.ck)", "v(xlane.xeven.sump,xlane.xeven.sumn)", "dac_ae"),
-                                     ("o", "v(xlane.ckb)", "v(xlane.xodd.sump,xlane.xodd.sumn)", "dac_ao")):
-        slot = 0 if path == "e" else 1
-        positions = np.arange(len(data))
-        chosen = positions[(positions % 2 == slot) & (positions - shift >= SETTLING_BITS)
-                           & (positions - shift < bit_count)]
-        sent_index = chosen - shift
-        aux_times = sampling_times(waves, clock, vdd, first_sample - UI, waves["time"][-1])
-        expected_at = t0 + sample_time + sent_index * UI + aux_offset_ps * 1e-12
-        nearest = aux_times[np.argmin(np.abs(aux_times[None, :] - expected_at[:, None]), axis=1)]
-        summer_mv = 1e3 * np.interp(nearest, waves["time"], waves[summer])
-        threshold = record["codes"][dac] * step + offset
-        clear = np.abs(summer_mv - threshold) > guard_mv
-        check = err_check(bits[sent_index], errors[chosen], summer_mv, threshold)
-        slips += check.err_slips
-        both = both and check.both_values
-        disagreements += err_check(bits[sent_index][clear], errors[chosen][clear],
-                                   summer_mv[clear], threshold).err_disagreements
+    parameters = record["parameters"]
+    levels_mv = {path: record["codes"][f"dac_a{path}"] * parameters[f"aux_dac_step_mv_{path}"]
+                 + parameters[f"aux_offset_mv_{path}"] for path in ("e", "o")}
+    pairing = pair_error_bits(waves, vdd, errors, bits, shift, first_bit_time, aux_offset * 1e-12,
+                              levels_mv)
 
     # energy by supply group
     currents = {g: -waves[f"i(vdd_{g})"] for g in GROUPS}
     energy = energy_by_supply(waves["time"], currents, vdd, 1 / UI, t_start=first_sample,
                               t_stop=waves["time"][-1])
-    cpu_s = time.process_time() - started
 
-    loop_ps = latch_delay_ps(waves, vdd, first_sample) + figures["settle_ps"]
+    latch_ps = latch_delay_ps(waves, vdd, first_sample)
+    vbn_settle = settling_time(waves["time"], probe(waves, "v(xlane.vbn)"))
     model_height = record["eye"]["height_mv"]
+    cpu_s = cpu_seconds() - started
 
     report("prbs7_errors", prbs_errors, "schematic, bits compared below")
     report("prbs7_bits", compared)
+    report("rtl_prbs7_errors", rtl_errors, "RTL checker on the received words, first word seeds it")
+    report("rtl_prbs7_bits", rtl_bits)
     report("eye_height_mv", worst.height_mv, "schematic, worse summer output")
     report("eye_width_ui", worst.width_ui)
     report("eye_height_even_mv", eyes[0].height_mv)
@@ -329,21 +432,29 @@ def run_lane(folder, corner, header_text, cells_text, figures, record, reuse=Fal
     report("energy_pj_per_bit", energy["total_pj_per_bit"])
     for group in GROUPS:
         report(GROUP_FIGURES[group], energy["pj_per_bit"][group])
-    report("err_slips", slips)
-    report("err_disagreements", disagreements, f"error bits against summer minus level, {guard_mv:g} mV guard")
-    report("err_both_values", int(both))
-    report("tap1_loop_ps", loop_ps, "latch delay in the lane plus tap-1 settling")
+    report("err_slips", pairing.err_slips)
+    report("err_disagreements", pairing.err_disagreements,
+           f"error bits against summer minus level, {ERR_GUARD_MV:g} mV guard")
+    report("err_both_values", int(pairing.both_values))
+    report("latch_delay_ps", latch_ps, "data clock to latch output, slower path")
+    report("vbn_settle_ns", vbn_settle * 1e9, "vbn within 1% of its final value")
+    report("first_compared_ns", first_sample * 1e9)
     report("model_eye_height_mv", model_height, "model")
     report("model_eye_error_pct", abs(model_height - worst.height_mv) / abs(worst.height_mv) * 100
            if worst.height_mv != 0 else 1e3)
     report("received_shift_bits", shift)
-    report("lane_cpu_s", cpu_s)
+    report("lane_ui", bit_count, "bits sent")
+    report("lane_stop_ns", stop * 1e9)
+    report("lane_cpu_s", cpu_s, "this process and ngspice")
     summary = {"corner": corner, "codes": codes, "prbs7_errors": prbs_errors, "prbs7_bits": compared,
+               "rtl_prbs7_errors": rtl_errors, "rtl_prbs7_bits": rtl_bits,
                "eye": {"height_mv": worst.height_mv, "width_ui": worst.width_ui,
                        "even": list(eyes[0]), "odd": list(eyes[1])},
-               "energy": energy, "err_slips": slips, "err_disagreements": disagreements,
-               "tap1_loop_ps": loop_ps, "model_eye_height_mv": model_height,
-               "clock_delay_s": clock_delay, "stop_s": stop, "bits_sent": bit_count}
+               "energy": energy, "err_slips": pairing.err_slips,
+               "err_disagreements": pairing.err_disagreements, "latch_delay_ps": latch_ps,
+               "vbn_settle_s": vbn_settle, "first_compared_s": first_sample,
+               "model_eye_height_mv": model_height, "clock_delay_s": clock_delay, "stop_s": stop,
+               "bits_sent": bit_count, "cpu_s": cpu_s}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=2, default=float))
     return summary
 
@@ -360,20 +471,38 @@ def main():
     header_text = spicelib.header(args.corner, args.wire_scale)
     cells_text = spicelib.cells_text()
     try:
+        started = cpu_seconds()
         figures = characterise(folder, args.corner, header_text, cells_text)
-        record = train(figures, args.corner)
-        (folder / "training.json").write_text(json.dumps(record, indent=2, default=float))
-        if record["status"] != "converged":
-            raise spicelib.SimulationError(f"model training ended with {record['status']}")
+        blocks_cpu = cpu_seconds() - started
+        record_figures = figures_record(figures)
+        (folder / "blocks_figures.json").write_text(json.dumps(record_figures, indent=1))
         for key in ("tap1_lsb_mv_e", "tap2_lsb_mv_e", "data_dac_step_mv_e", "data_offset_mv_e",
                     "noise_sigma_mv"):
-            report(key, record["parameters"][key], "schematic block bench")
-        report("tap1_settle_ps", figures["settle_ps"])
+            report(key, figures["params"][key], "schematic block bench")
         report("clkbuf_delay_ps", figures["phases"]["clkbuf_delay_ps"])
+        report("clk_to_q_ps", figures["slicer"]["clk_to_q_ps"][0], "slicer at code 0")
+        report("blocks_cpu_s", blocks_cpu, "this process and ngspice, characterisation")
+
+        started = cpu_seconds()
+        record = logic_training.train(record_figures, folder / "logic", args.corner)
+        (folder / "training.json").write_text(json.dumps(record, indent=2, default=float))
+        report("adapt_word_clocks", logic_training.adapt_figure(record),
+               f"RTL on the model, {record['status']}")
+        report("training_cpu_s", cpu_seconds() - started)
         report("ctle_code", record["ctle_code"], "model")
-        report("margin_1e12_mv", record["eye"]["margin_1e12_mv"], "model estimate, noise and 1 ps rms jitter")
-        report("margin_1e12_ui", record["eye"]["margin_1e12_ui"])
-        report("model_adapt_word_clocks", record["adapt_word_clocks"], "reference SS-LMS in the model")
+        report("aux_phase_offset", record["aux_phase_offset"], "model")
+        for name in ("pi_code", "tap1_e", "tap2_e", "tap1_o", "tap2_o", "dac_de", "dac_do",
+                     "dac_ae", "dac_ao", "sel_e", "sel_o"):
+            report(f"code_{name}", record["codes"][name], "RTL")
+        if record["eye"] is not None:
+            if args.blocks_only:
+                report("model_eye_height_mv", record["eye"]["height_mv"], "model, RTL codes")
+            report("margin_1e12_mv", record["eye"]["margin_1e12_mv"],
+                   "model estimate, noise and 1 ps rms jitter")
+            report("margin_1e12_ui", record["eye"]["margin_1e12_ui"])
+        elif not args.blocks_only:
+            raise spicelib.SimulationError(f"the RTL ended its bring-up with {record['status']}, "
+                                           "so the lane has no trained codes")
         if not args.blocks_only:
             run_lane(folder, args.corner, header_text, cells_text, figures, record)
     except (spicelib.SimulationError, ValueError, KeyError) as error:

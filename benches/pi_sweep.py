@@ -131,7 +131,8 @@ def code_sources(codes, starts):
     return "\n".join(lines)
 
 
-def deck(header_text, cells, codes, starts, stop):
+def deck(header_text, cells, codes, starts, stop, max_step=1e-12):
+    step = f"{max_step * 1e12:g}p"
     return f"""* pi_sweep  clkbuf and interpolator over every code
 {header_text}
 {cells}
@@ -168,7 +169,7 @@ cck  ck  0 {{2f + 1f*wire_scale}}
 cckb ckb 0 {{2f + 1f*wire_scale}}
 
 .control
-tran 1p {stop:.6g} 0 1p
+tran {step} {stop:.6g} 0 {step}
 wrdata waves.txt v(vdd) v(ci) v(ck) v(ckb) i(vpi) i(vclk)
 .endc
 .end

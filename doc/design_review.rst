@@ -31,7 +31,8 @@ The faults of the first review are listed below.
      - The offset bench measures each slicer's raw offset through the front
        end with cal_en set, loads it into the model, lets the RTL trim against
        it, and simulates the same seed with those codes.
-     - Pending: offset bench and RTL sequencer.
+     - Logic bench, trim_loaded_offsets (four unequal offsets loaded in the
+       model, each trimmed within one code). Pending: offset bench.
    * - R2
      - A switch across the pads left about 45 mV of PRBS from a transmitting
        partner, so the trim stopped anywhere.
@@ -44,8 +45,8 @@ The faults of the first review are listed below.
      - high
      - q and qb drive only the far tap-1 pair, a buffered copy drives tap 2
        and the deserialiser, SLVT latch devices.
-     - Lane bench, tap1_loop_ps at every corner; prbs7 and eye rows at ss_hot
-       and ss_cold.
+     - Lane bench, latch_delay_ps at every corner with tap-1 settling from
+       the tb_summer deck; prbs7 and eye rows at ss_hot and ss_cold.
    * - R4
      - The CTLE gate fell to 0.21 V at ss_cold with the full pad swing.
      - medium
@@ -57,15 +58,16 @@ The faults of the first review are listed below.
      - medium
      - 8-bit DAC at 3 mV a step (381 mV), main cursor 60 to 150 mV at the
        summer output.
-     - Lane bench (blocks step prints the DAC step); adaptation row pending
-       with the RTL.
+     - Blocks bench prints the DAC step; adaptation row at every corner
+       (met at tt, the slow corners stop in the slicer characterisation).
    * - R6
      - Nothing found the auxiliary data-phase code before SS-LMS.
      - medium
      - Phase alignment state before SS-LMS; the blocks step measures each
        interpolator code's phase.
-     - Lane bench picks the code from the measured phases; the alignment
-       state is pending with the RTL.
+     - Logic bench, bring_up_to_ready and error_pairing on the model with the
+       measured phase table; the lane runs at the code that the align state
+       found.
    * - R7
      - Bits retimed on I raced the divided clocks.
      - medium
@@ -87,8 +89,8 @@ The faults of the first review are listed below.
      - A tap pinned at its rail read as trained.
      - medium
      - SS-LMS ends only on reversals within two codes and no code at a rail.
-     - Model's reference SS-LMS reports a rail as a failure; the planted tap-2
-       fault is pending with the RTL.
+     - Logic bench, tap_at_rail (flagged adapt_fail, never ready); the planted
+       tap-2 polarity fault against the adaptation row.
    * - R11
      - pi_steps_per_ui sat exactly on its limit.
      - medium
@@ -102,7 +104,8 @@ The faults of the first review are listed below.
    * - R13
      - The lane run was too short for 254 compared bits.
      - low
-     - About 380 UI, with settling bits counted from the first received bit.
+     - 48 settling bits after the first received bit, 254 compared bits and
+       the deserialiser latency, about 357 UI.
      - prbs7_bits at every corner.
 
 2. Second review of the plan
@@ -129,10 +132,11 @@ Each is set against the design as built.
        chooses and, for sel 2 and 3, through one more quadrature stage, so
        the auxiliary bit stays paired with the data bit of the same I edge
        for clock phases within about 61 ps of the data edge at D of 40 to
-       85 ps. The logic's shift of the error stream for phases beyond that
-       is not built.
-     - tb_deser at phases beside each sel boundary (schematic, every corner).
-       Pending: all 64 codes on the transistor deserialiser, and the logic.
+       85 ps. Beyond that the logic shifts the error stream by one path bit
+       either way, from pi_code, pi_align and aux_phase_offset.
+     - tb_deser at phases beside each sel boundary (schematic, every corner);
+       logic bench, error_pairing with shifts of -1, 0 and +1. Pending: all 64
+       codes on the transistor deserialiser.
    * - S2
      - The bit order of the words and the pairing of even and odd words were
        undefined, so the RTL and the lane bench could each pass in their own
@@ -141,8 +145,8 @@ Each is set against the design as built.
      - word[0] is the oldest bit, and the time order is e[0], o[0], e[1],
        o[1] and so on, for data and error words alike.
      - Lane bench, which compares the transistor words in that order with
-       the bits sent. Pending: replay of the captured words through the RTL's
-       PRBS checker.
+       the bits sent and replays them through the RTL's PRBS7 checker
+       (rtl_prbs7_errors).
    * - S3
      - The word transfer from the deserialiser to the logic had no timing
        contract, so a hold failure could pass every row.
@@ -159,3 +163,126 @@ Each is set against the design as built.
        summer voltage minus the auxiliary threshold at its sampling instant
        (outside a 10 mV guard band), and reports whether both values occur.
      - Lane bench, err_disagreements and err_both_values.
+
+3. Review of the first lane
+---------------------------
+
+The first lane was reviewed as built. The faults below were shown by a run,
+a computed figure or a line of the code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The bench transmitter launched 500 mVppd into a matched load against
+       the model's 1000 mVppd, so the trained taps cancelled h1 and h2 twice
+       over.
+     - critical
+     - One launch constant for the bench transmitter, the frontend bench and
+       the model (plus or minus 0.5 V a side open circuit).
+     - tests/test_launch.py (pad main cursor and long-run level within 2%,
+       and the half launch caught); model_eye_agreement, err_agreement and
+       err_both_values in the lane.
+   * - L2
+     - The StrongARM DAC bias was slew-limited and its idle bank parked, so
+       the threshold took about 24 ns to settle at the slow corners.
+     - high
+     - One bias for both unit banks, never parked, with the sign in the unit
+       switches.
+     - Pending: the slicer is not yet revised (slicer_dac_settling), and the
+       slow-corner lanes stop in the slicer characterisation.
+   * - L3
+     - The front end was modelled small-signal only, on decks biased and
+       loaded unlike the lane.
+     - high
+     - A clockless transient pulse of the loaded front end at the chosen
+       code, fitted at the sampling instants.
+     - Pending: model_eye_agreement at every corner.
+   * - L4
+     - vbn settled after the first compared bit at power-up.
+     - medium
+     - The lane prints vbn_settle_ns against first_compared_ns and settles
+       for 48 bits, which covers tt. A faster bias start-up is not built.
+     - Lane bench at every corner. Pending: the faster start-up.
+   * - L5
+     - No device carried delvtrand, so no mismatch could be simulated.
+     - medium
+     - delvtrand on the summer and StrongARM input devices.
+     - Pending: offset bench and the lane's mismatch seed.
+   * - L6
+     - A CI run took about 100 minutes on eight cores.
+     - high
+     - The blocks bench measures only what the model takes: the phase table
+       from a short clkbuf and pi deck at a 2 ps step, no tap-1 settling, the
+       two fine slicer ramps and the other block decks side by side. The lane
+       sends no spare UI and runs at a 2 ps maximum step. .ci/run prints its
+       wall and CPU time.
+     - The closing line of .ci/run, recorded in the datasheet.
+   * - L7
+     - Figures did not name the run that made them.
+     - medium
+     - Every figure in the README and the datasheet names its run and says
+       model or schematic.
+     - Reading at each review.
+   * - L8
+     - The measurements that feed the model had no tests.
+     - medium
+     - Known-answer tests on synthetic waveforms, with unequal values in both
+       orders where a worst is picked.
+     - tests/test_blocks_measures.py (tap weights, slicer ramps, tap-1
+       settling), tests/test_blocks_phases.py (phase table, clock-buffer
+       delay), tests/test_lane_measures.py (bit order, latch delay, vbn
+       settling, error-bit pairing), tests/test_launch.py.
+   * - L9
+     - The auxiliary DAC step fell to 0.61 mV at ff_cold, so the error level
+       plus a trim reached the rail.
+     - high
+     - A DAC whose input-referred step holds within a factor of 1.5 over the
+       corners.
+     - Pending: the slicer revision and the adaptation row at every corner
+       on the lane's mismatch seed.
+
+4. Review of the revised plan
+-----------------------------
+
+The plan was revised after the lane review and read again. The faults below
+were worked through with numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - A bias that is never parked still charges from zero at power-up, about
+       16 ns with both banks on one bias, while comparison starts at about
+       5 ns.
+     - high
+     - The bias settles within 2 ns of the supply ramp at ss_cold.
+     - Pending: the slicer revision and its power-up bench
+       (slicer_dac_settling).
+   * - P2
+     - The trim ran with the auxiliary slicers away from the data instant, so
+       their kickback in use was not trimmed out.
+     - medium
+     - A retrim state after adapt, with cal_en set, taps at zero, pi_code
+       aligned and the auxiliary slicers at their trained levels, keeps the
+       code of the two around the crossing that is nearer 50%.
+     - Logic bench, retrim_at_trained_levels on the model. Pending: the
+       offset bench's residual in that state.
+   * - P3
+     - The CPU budget did not hold the benches of the plan.
+     - medium
+     - The blocks bench takes its phase table from a short clkbuf and pi deck;
+       the offset bench runs every seed side by side in one deck.
+     - The wall and CPU time printed by .ci/run. Pending: the offset bench.

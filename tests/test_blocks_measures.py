@@ -170,7 +170,9 @@ def test_slicer_thresholds_known_answer(tmp_path, monkeypatch, codes):
     monkeypatch.setattr(spicelib, "run", fake)
     result = blocks.slicer_thresholds(tmp_path, HEADER, CELLS, VDD, codes, INPUT_CM)
 
-    assert [name for name, _ in fake.calls] == ["slicer_coarse", "slicer_up", "slicer_down"]
+    # the two fine ramps run side by side after the coarse one
+    names = [name for name, _ in fake.calls]
+    assert names[0] == "slicer_coarse" and sorted(names[1:]) == ["slicer_down", "slicer_up"]
     for code in codes:
         threshold, hysteresis, delay = SLICERS[code]
         # the fine ramp moves 2 mV a clock, so each edge lands within 1 mV

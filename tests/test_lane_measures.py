@@ -1,10 +1,10 @@
 # ============================================================================
-# test_lane_measures.py  lane bench edges, retiming edge and bit comparison
+# test_lane_measures.py  lane bench measures on synthetic waveforms
 # ============================================================================
 import numpy as np
 import pytest
 
-from benches import blocks, lane
+from benches import blocks, lane, spicelib
 
 
 def test_edges_known_crossings():
@@ -63,13 +63,307 @@ def test_compare_bits_short_stream_fails():
         lane.compare_bits(sent, np.ones(100, np.int8), settling=64)
 
 
-def test_interpolator_setting_picks_nearest_code():
-    phases = {"ck_minus_ci_ps": {0: 80.0, 1: 160.0, 2: 1.0, 3: 50.0}, "clkbuf_delay_ps": 25.0}
-    code, offset, sel = lane.interpolator_setting(phases, aux_delay_ps=46.0)
-    assert code == 2
-    assert offset == pytest.approx(1.0)
-    assert sel == 3
-    phases["ck_minus_ci_ps"][2] = 10.0
-    code, offset, _ = lane.interpolator_setting(phases, aux_delay_ps=46.0)
-    assert code == 1
-    assert offset == pytest.approx(160.0 - 1e12 * blocks.PERIOD)
+def test_aux_offset_wraps_into_half_a_period_either_side():
+    period_ps = 1e12 * blocks.PERIOD
+    phases = {"ck_minus_ci_ps": {0: 80.0, 1: 90.0, 2: 1.0, 3: period_ps - 5.0}, "clkbuf_delay_ps": 25.0}
+    assert lane.aux_offset_ps(phases, 0) == pytest.approx(80.0)
+    assert lane.aux_offset_ps(phases, 1) == pytest.approx(90.0 - period_ps)
+    assert lane.aux_offset_ps(phases, 2) == pytest.approx(1.0)
+    assert lane.aux_offset_ps(phases, 3) == pytest.approx(-5.0)
+    with pytest.raises(KeyError):
+        lane.aux_offset_ps(phases, 4)
+
+
+# ----------------------------------------------------------------------------
+# Received streams
+# ----------------------------------------------------------------------------
+
+VDD = 0.7
+WORD_PERIOD = 4 * blocks.PERIOD
+
+
+def square(time, rises, high_time):
+    """0 to VDD levels, high from each rise for high_time, with 10 ps edges."""
+    points_t, points_v = [0.0], [0.0]
+    for rise in rises:
+        points_t += [rise - 5e-12, rise + 5e-12, rise + high_time - 5e-12, rise + high_time + 5e-12]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(time, points_t, points_v)
+
+
+def word_waves(words_e, words_o, errs_e, errs_o):
+    """ck1g5 and word outputs, each word presented half a ck1g5 cycle before the rise that reads it."""
+    count = len(words_e)
+    rises = 0.5e-9 + WORD_PERIOD * np.arange(count)
+    time = np.arange(0.0, rises[-1] + WORD_PERIOD, 1e-12)
+    waves = {"time": time, "v(ck1g5)": square(time, rises, WORD_PERIOD / 2)}
+    changes = rises - WORD_PERIOD / 2
+    slot = np.clip(np.searchsorted(changes, time, side="right") - 1, 0, count - 1)
+    for name, words in (("worde", words_e), ("wordo", words_o), ("erre", errs_e), ("erro", errs_o)):
+        for bit in range(4):
+            levels = np.array([VDD if word[bit] else 0.0 for word in words])
+            waves[f"v({name}_{bit})"] = levels[slot]
+    return waves, rises
+
+
+def test_received_streams_bit_order():
+    words_e = [[1, 0, 0, 0], [0, 0, 1, 1]]
+    words_o = [[0, 1, 1, 0], [1, 0, 0, 0]]
+    errs_e = [[0, 0, 1, 0], [0, 0, 0, 0]]
+    errs_o = [[0, 0, 0, 0], [0, 0, 0, 1]]
+    waves, rises = word_waves(words_e, words_o, errs_e, errs_o)
+    data, errors, when = lane.received_streams(waves, VDD)
+    # e0 o0 e1 o1 e2 o2 e3 o3, bit 0 the oldest
+    assert data.tolist() == [1, 0, 0, 1, 0, 1, 0, 0,
+                             0, 1, 0, 0, 1, 0, 1, 0]
+    assert errors.tolist() == [0, 0, 0, 0, 1, 0, 0, 0,
+                               0, 0, 0, 0, 0, 0, 0, 1]
+    assert when == pytest.approx(np.repeat(rises, 8), abs=1e-13)
+
+
+def test_received_streams_missing_word_bit_fails():
+    waves, _ = word_waves([[1, 0, 1, 0]], [[0, 1, 0, 1]], [[0] * 4], [[0] * 4])
+    del waves["v(wordo_2)"]
+    with pytest.raises(spicelib.SimulationError):
+        lane.received_streams(waves, VDD)
+
+
+def test_received_streams_without_ck1g5_fails():
+    waves, _ = word_waves([[1, 0, 1, 0]], [[0, 1, 0, 1]], [[0] * 4], [[0] * 4])
+    waves["v(ck1g5)"] = np.zeros_like(waves["time"])
+    with pytest.raises(spicelib.SimulationError):
+        lane.received_streams(waves, VDD)
+
+
+def test_received_streams_garbled_word_bit_fails():
+    waves, _ = word_waves([[1, 0, 1, 0]], [[0, 1, 0, 1]], [[0] * 4], [[0] * 4])
+    waves["v(erre_1)"] = waves["v(erre_1)"][:-3]
+    with pytest.raises(ValueError):
+        lane.received_streams(waves, VDD)
+
+
+# ----------------------------------------------------------------------------
+# Latch delay
+# ----------------------------------------------------------------------------
+
+def latch_waves(delays_even, delays_odd):
+    """Data clocks and latch outputs, each latch toggling once every two periods after the given delays."""
+    period = blocks.PERIOD
+    time = np.arange(0.0, 4e-9, 0.5e-12)
+    rises = 0.2e-9 + period * np.arange(int(3.8e-9 / period))
+    waves = {"time": time,
+             "v(xlane.ci)": square(time, rises, period / 2),
+             "v(xlane.cib)": square(time, rises + period / 2, period / 2)}
+    for name, clock_rises, delays in (("v(xlane.qe,xlane.qeb)", rises, delays_even),
+                                      ("v(xlane.qo,xlane.qob)", rises + period / 2, delays_odd)):
+        points_t, points_v, level = [0.0], [-0.3], -0.3
+        for index, rise in enumerate(clock_rises[::2]):
+            crossing = rise + delays[index % len(delays)]
+            points_t += [crossing - 4e-12, crossing + 4e-12]
+            points_v += [level, -level]
+            level = -level
+        waves[name] = np.interp(time, points_t, points_v)
+    return waves
+
+
+@pytest.mark.parametrize("even, odd, worst", [
+    ([20e-12, 35e-12], [25e-12], 35.0),
+    ([35e-12, 20e-12], [25e-12], 35.0),
+    ([25e-12], [20e-12, 35e-12], 35.0),
+    ([25e-12], [35e-12, 20e-12], 35.0),
+    ([18e-12, 22e-12], [21e-12], 22.0),
+])
+def test_latch_delay_picks_the_slowest_edge(even, odd, worst):
+    assert lane.latch_delay_ps(latch_waves(even, odd), VDD, 0.5e-9) == pytest.approx(worst, abs=0.05)
+
+
+def test_latch_delay_counts_only_after_t_first():
+    waves = latch_waves([20e-12], [20e-12])
+    # a slow early toggle of the even latch, before t_first
+    late = (waves["time"] > 0.2e-9) & (waves["time"] < 0.2e-9 + 60e-12)
+    waves["v(xlane.qe,xlane.qeb)"][late] = -0.3
+    assert lane.latch_delay_ps(waves, VDD, 0.5e-9) == pytest.approx(20.0, abs=0.05)
+
+
+def test_latch_that_never_toggles_fails():
+    waves = latch_waves([20e-12], [20e-12])
+    waves["v(xlane.qo,xlane.qob)"] = np.full_like(waves["time"], 0.3)
+    with pytest.raises(spicelib.SimulationError):
+        lane.latch_delay_ps(waves, VDD, 0.5e-9)
+
+
+def test_latch_delay_missing_clock_fails():
+    waves = latch_waves([20e-12], [20e-12])
+    del waves["v(xlane.cib)"]
+    with pytest.raises(spicelib.SimulationError):
+        lane.latch_delay_ps(waves, VDD, 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Bias settling
+# ----------------------------------------------------------------------------
+
+def test_settling_time_of_an_exponential():
+    tau = 0.4e-9
+    time = np.linspace(0, 20 * tau, 40001)
+    wave = 0.45 * (1 - np.exp(-time / tau))
+    assert lane.settling_time(time, wave) == pytest.approx(tau * np.log(100), rel=2e-3)
+    assert lane.settling_time(time, wave, fraction=0.1) == pytest.approx(tau * np.log(10), rel=2e-3)
+
+
+def test_settling_time_counts_a_late_overshoot():
+    time = np.linspace(0, 10e-9, 10001)
+    wave = np.where(time < 1e-9, time / 1e-9, 1.0)
+    wave[(time > 3e-9) & (time < 3.5e-9)] = 1.05
+    assert lane.settling_time(time, wave) == pytest.approx(3.5e-9, abs=2e-12)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "zero", "unsettled"])
+def test_settling_time_garbled_input_fails(garble):
+    time = np.linspace(0, 10e-9, 1001)
+    wave = 1 - np.exp(-time / 1e-9)
+    if garble == "nan":
+        wave[5] = np.nan
+    elif garble == "short":
+        wave = wave[:-1]
+    elif garble == "zero":
+        wave = np.zeros_like(time)
+    else:
+        wave = np.where(time < 9.999e-9, 1.0, 1.2)
+    with pytest.raises(ValueError):
+        lane.settling_time(time, wave)
+
+
+# ----------------------------------------------------------------------------
+# Error-bit pairing
+# ----------------------------------------------------------------------------
+
+UI = blocks.UI
+FIRST_BIT = 1.0e-9
+AUX_OFFSET = 3e-12
+SHIFT = 10
+LEVELS = {"e": 95.0, "o": 55.0}
+ONES_MV = (40.0, 75.0, 120.0)
+
+
+def pairing_case(count=120, seed_name="pairing", offset=AUX_OFFSET):
+    """Sent bits, summers held at a known value around each bit's instant, and matching error bits."""
+    rng = np.random.default_rng(sum(map(ord, seed_name)))
+    sent = rng.integers(0, 2, count).astype(np.int8)
+    values = np.where(sent == 1, np.array(ONES_MV)[np.arange(count) % 3], -100.0)
+    instants = FIRST_BIT + UI * np.arange(count)
+    time = np.arange(0.0, instants[-1] + 2 * UI, 0.5e-12)
+    waves = {"time": time}
+    for path, slot, clock, summer in lane.AUX_PATHS:
+        own = np.arange(count) % 2 == slot
+        points_t = np.ravel(np.column_stack([instants[own] - 0.4 * UI, instants[own] + 0.4 * UI]))
+        points_v = np.repeat(values[own], 2) * 1e-3
+        waves[summer] = np.interp(time, points_t, points_v)
+        waves[clock] = square(time, instants[own] + offset, UI)
+    errors = np.zeros(SHIFT + count, np.int8)
+    for k in range(count):
+        level = LEVELS["e" if (k + SHIFT) % 2 == 0 else "o"]
+        errors[k + SHIFT] = int(values[k] > level)
+    return waves, sent, errors, values
+
+
+def pair(waves, errors, sent, shift=SHIFT, offset=AUX_OFFSET, levels=LEVELS):
+    return lane.pair_error_bits(waves, VDD, errors, sent, shift, FIRST_BIT, offset, levels, settling=24)
+
+
+def test_pairing_of_a_clean_stream():
+    waves, sent, errors, _ = pairing_case()
+    assert tuple(pair(waves, errors, sent)) == (0, 0, True)
+
+
+@pytest.mark.parametrize("offset", [-30e-12, 30e-12])
+def test_pairing_follows_the_auxiliary_offset(offset):
+    waves, sent, errors, _ = pairing_case(offset=offset)
+    assert tuple(pair(waves, errors, sent, offset=offset)) == (0, 0, True)
+    with pytest.raises(spicelib.SimulationError):
+        pair(waves, errors, sent, offset=-offset)
+
+
+def test_pairing_counts_one_slip_and_one_disagreement():
+    waves, sent, errors, _ = pairing_case()
+    zero = SHIFT + int(np.nonzero(sent[30:] == 0)[0][0]) + 30
+    errors[zero] = 1
+    assert tuple(pair(waves, errors, sent)) == (1, 1, True)
+
+
+def test_pairing_guard_band():
+    waves, sent, errors, values = pairing_case()
+    even_one = [k for k in range(40, 120) if sent[k] == 1 and (k + SHIFT) % 2 == 0]
+    near, clear = even_one[0], even_one[1]
+    for k, above in ((near, 5.0), (clear, 15.0)):
+        hold = np.abs(waves["time"] - (FIRST_BIT + k * UI)) < 0.4 * UI
+        waves["v(xlane.xeven.sump,xlane.xeven.sumn)"][hold] = (LEVELS["e"] + above) * 1e-3
+        errors[k + SHIFT] = 0
+    assert tuple(pair(waves, errors, sent)) == (0, 1, True)
+
+
+def test_pairing_ignores_the_settling_bits():
+    waves, sent, errors, _ = pairing_case()
+    errors[SHIFT:SHIFT + 24] ^= 1
+    assert tuple(pair(waves, errors, sent)) == (0, 0, True)
+
+
+def test_pairing_level_off_by_a_factor_of_two():
+    waves, sent, errors, values = pairing_case()
+    doubled = {path: 2 * level for path, level in LEVELS.items()}
+    expected = 0
+    for k in range(24, len(sent)):
+        level = doubled["e" if (k + SHIFT) % 2 == 0 else "o"]
+        if abs(values[k] - level) > 10 and (values[k] > level) != bool(errors[k + SHIFT]):
+            expected += 1
+    assert expected > 10
+    assert pair(waves, errors, sent, levels=doubled).err_disagreements == expected
+
+
+def test_pairing_levels_swapped_between_paths():
+    waves, sent, errors, _ = pairing_case()
+    swapped = {"e": LEVELS["o"], "o": LEVELS["e"]}
+    assert pair(waves, errors, sent, levels=swapped).err_disagreements > 10
+
+
+def test_pairing_summers_swapped_between_paths():
+    waves, sent, errors, _ = pairing_case()
+    even, odd = "v(xlane.xeven.sump,xlane.xeven.sumn)", "v(xlane.xodd.sump,xlane.xodd.sumn)"
+    waves[even], waves[odd] = waves[odd], waves[even]
+    assert pair(waves, errors, sent).err_disagreements > 10
+
+
+def test_pairing_of_a_stream_slipped_by_one_path_bit():
+    waves, sent, errors, _ = pairing_case()
+    check = pair(waves, np.roll(errors, 2), sent)
+    assert check.err_slips > 5 and check.err_disagreements > 10
+
+
+def test_pairing_without_error_ones_has_one_value():
+    waves, sent, _, _ = pairing_case()
+    errors = np.zeros(SHIFT + len(sent), np.int8)
+    high = {"e": 500.0, "o": 500.0}
+    assert tuple(pair(waves, errors, sent, levels=high)) == (0, 0, False)
+
+
+@pytest.mark.parametrize("garble", ["odd shift", "offset a UI late", "flat clock", "missing clock",
+                                    "missing summer", "error value 2", "short waveform"])
+def test_pairing_garbled_input_fails(garble):
+    waves, sent, errors, _ = pairing_case()
+    shift, offset = SHIFT, AUX_OFFSET
+    if garble == "odd shift":
+        shift += 1
+    elif garble == "offset a UI late":
+        offset += UI
+    elif garble == "flat clock":
+        waves["v(xlane.ckb)"] = np.zeros_like(waves["time"])
+    elif garble == "missing clock":
+        del waves["v(xlane.ck)"]
+    elif garble == "missing summer":
+        del waves["v(xlane.xodd.sump,xlane.xodd.sumn)"]
+    elif garble == "error value 2":
+        errors[60] = 2
+    else:
+        waves["v(xlane.ck)"] = waves["v(xlane.ck)"][:-10]
+    with pytest.raises((ValueError, spicelib.SimulationError)):
+        pair(waves, errors, sent, shift=shift, offset=offset)

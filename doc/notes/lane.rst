@@ -16,7 +16,7 @@ so the lane has many nodes whose DC value is metastable. The lane bench now
 ramps every group supply from 0 V to vdd in 100 ps, so the operating point is
 that of an unpowered lane, and the circuit powers up in the transient. The
 clock receivers need about 2 ns to settle in any case, and the bench compares
-bits only after 64 settling bits.
+bits only after its settling bits (section 7).
 
 2. Time step collapse at bench clock edges
 ------------------------------------------
@@ -62,3 +62,34 @@ bias nodes, 200 fF on a one-fin diode, are the likely cause, and at the slow
 corners 8 ns is not enough. The fix belongs in the slicer (a faster DAC
 bias) or in a longer settling time, and the slow-corner lane rows stay open
 until it is made.
+
+6. Bench transmitter at half the launch
+---------------------------------------
+
+The bench transmitter swung each side by a quarter of its swing argument
+around the common mode, which gave 500 mVppd into a matched load, while the
+model launched 1000 mVppd. The pad main cursor was 102.6 mV on the bench
+against 205 mV in the model. The taps and the error level trained on the
+model were therefore twice what the lane needed, the feedback cancelled h1
+and h2 twice over, and the transistor eye fell back to about the eye
+without feedback (68.5 mVppd against the model's 169 mVppd). Each side's
+tests checked its own convention, so nothing failed. One constant,
+LAUNCH_MVPPD in the channel description, now sets the bench transmitter
+(plus or minus 0.5 V a side open circuit), the frontend bench and the model,
+and tests/test_launch.py runs the bench transmitter through the SPICE
+channel and compares the pad with the model's pad pulse (main cursor 204.7
+against 205.3 mV, level of 40 ones 465.9 against 468.5 mV, tt). A tt lane of
+the fixed tree with the model's reference codes, 298 bits compared at a 2 ps
+maximum step, gave 0 errors, an eye of 144.9 mVppd and 0.86 UI against the
+model's 169 mVppd (17%), and 15 error bits that disagree with the summer.
+
+7. Bias still settling at the first compared bit
+------------------------------------------------
+
+With 24 settling bits after the first received bit, the first compared bit
+of the tt lane is decided 5.21 ns after the supply ramp, while vbn reaches
+99% of its final 0.337 V only at 7.10 ns (95.5% at the first compared bit).
+The lane now settles for 48 bits, so the first compared bit comes at
+7.21 ns at tt, and it prints vbn_settle_ns and first_compared_ns. At the slow
+corners vbn settles later (about 8.7 ns at ss_hot), so a faster bias
+start-up is needed there rather than more settling bits.
