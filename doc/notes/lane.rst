@@ -61,7 +61,11 @@ decision change and the bench stops. At tt the code-40 threshold moved from
 bias nodes, 200 fF on a one-fin diode, are the likely cause, and at the slow
 corners 8 ns is not enough. The fix belongs in the slicer (a faster DAC
 bias) or in a longer settling time, and the slow-corner lane rows stay open
-until it is made.
+until it is made. Shortening the ramps gives the same picture: a coarse ramp
+of 50 clocks and fine ramps of 40 clocks, with the same 8 ns before them,
+gave a DAC step of 0.92 mV at tt against 1.43 mV with the ramps of 100 and
+80 clocks (blocks bench, schematic), while the slicer_dac deck, whose bias
+has settled, gives 3.01 mV. The shorter ramps were therefore not taken.
 
 6. Bench transmitter at half the launch
 ---------------------------------------
@@ -93,3 +97,14 @@ The lane now settles for 48 bits, so the first compared bit comes at
 7.21 ns at tt, and it prints vbn_settle_ns and first_compared_ns. At the slow
 corners vbn settles later (about 8.7 ns at ss_hot), so a faster bias
 start-up is needed there rather than more settling bits.
+
+8. Maximum time step
+--------------------
+
+The lane transient runs at a 2 ps maximum step. Two tt lanes of the same
+deck (reference codes of the model, 298 bits compared, 415 UI) were run at
+1 ps and at 2 ps. The summer outputs differ by at most 0.86 mV over the
+whole run after 8 ns, and the eye heights by 0.43 mV (144.45 against
+144.88 mVppd), the widths by 0.001 UI, the energy by 0.04%, and both gave 0
+errors and the same 15 error bits against the summer. The 2 ps run took
+50 wall minutes against 62 for the 1 ps run, side by side on a shared machine.
