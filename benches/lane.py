@@ -24,6 +24,9 @@ DESER_LATENCY = 8 * PERIOD + 100e-12
 LAUNCH_TIME   = 200e-12
 RESET_AT      = 300e-12
 MAX_STEP      = 2e-12
+# Under a 2 ps maximum step the ff_cold lane stops 6.5 ns in with a time
+# step too small at node iref, so the fast process runs at 1 ps.
+MAX_STEP_FAST = 1e-12
 ERR_GUARD_MV  = 10.0
 GROUPS = ["term", "ctle", "sum", "slc", "clk", "des"]
 GROUP_FIGURES = {
@@ -44,7 +47,7 @@ def bus(name, count):
     return " ".join(f"{name}_{i}" for i in range(count - 1, -1, -1))
 
 
-def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
+def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_STEP):
     lines = ["* Cinra lane  PRBS7 through pads and channel",
              ".include header.spice", ".include cells.spice",
              f'.include "{ROOT / "spice" / "rx_path.sp"}"',
@@ -104,7 +107,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at):
     # gives the unpowered lane an operating point at -40 C.
     lines += [".options abstol=1e-10 rshunt=1e10"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
+               f"tran {max_step:.3g} {stop:.6e} 0 {max_step:.3g}",
                "wrdata lane_wave.txt " + " ".join(probes),
                "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", probes
@@ -370,7 +373,9 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     bit_count = int(math.ceil((stop - LAUNCH_TIME) / UI)) + 2
     bits = np.array(tx.prbs7(bit_count, seed=tx.PRBS7_SEED_LANE), dtype=np.int8)
     tx_text = tx.transmitter_lines([int(b) for b in bits], UI, "txp", "txn", t0=LAUNCH_TIME)
-    deck, probes = lane_deck(vdd, codes, tx_text.splitlines(), clock_delay, stop, reset_at=RESET_AT)
+    max_step = MAX_STEP_FAST if spicelib.corners()[corner]["process"] == "ff" else MAX_STEP
+    deck, probes = lane_deck(vdd, codes, tx_text.splitlines(), clock_delay, stop, reset_at=RESET_AT,
+                             max_step=max_step)
 
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
@@ -445,6 +450,7 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     report("received_shift_bits", shift)
     report("lane_ui", bit_count, "bits sent")
     report("lane_stop_ns", stop * 1e9)
+    report("lane_max_step_ps", max_step * 1e12)
     report("lane_cpu_s", cpu_s, "this process and ngspice")
     summary = {"corner": corner, "codes": codes, "prbs7_errors": prbs_errors, "prbs7_bits": compared,
                "rtl_prbs7_errors": rtl_errors, "rtl_prbs7_bits": rtl_bits,

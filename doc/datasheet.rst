@@ -57,60 +57,127 @@ for data and error words alike.
 3. Results
 ----------
 
-The figures below come from one sign-off run (``signoff run
-signoff/cinra.toml``) on the schematic with estimated wire loads, at the
-corners of the specification. The lane bench trains the codes on the link
-model at the corner, sets the bench clock phase at the model's eye centre,
-and simulates the transistor lane for about 400 UI, comparing 298 bits of
-PRBS7 after 64 settling bits. A run this short proves no low error rate, and
-the devices are noiseless in transient.
+The figures below come from the sign-off run in CI of commit 6c4347b
+(``signoff run signoff/cinra.toml``) on the schematic with estimated wire
+loads, at the corners of the specification. The tt lane figures are the
+same in that run and in a run of the lane bench by hand (``make lane
+CORNER=tt``). The ff_cold lane of that run stopped under a 2 ps step, so its
+column holds the same deck rerun by hand at a 1 ps step and analysed by the
+lane bench's own code, which is the deck that the bench now writes. The lane bench characterises the blocks at
+the corner, trains the SystemVerilog logic in Icarus on the link model built
+from them, sets the bench clock phase at the model's eye centre, and
+simulates the transistor lane with the logic's codes for 357 UI at a 2 ps
+maximum step, comparing 258 bits of PRBS7 after 48 settling bits. A run this
+short proves no low error rate, and the devices are noiseless in transient.
+Model figures are estimates with 2.39 mV rms noise (tt, from the front end's
+.noise run) and 1 ps rms random jitter.
 
 =====================================  ============  ==========  ==========  ==========  ==========
 Figure                                 Limit         tt          ss_hot      ss_cold     ff_cold
 =====================================  ============  ==========  ==========  ==========  ==========
-PRBS7 errors (lane, schematic)         0             0 of 298    not run     not run     not run
-Eye height, worse summer (mVppd)       40 at ss      68.5        not run     not run     not run
-Eye width, worse summer (UI)           0.30 at ss    0.92        not run     not run     not run
-Energy (pJ/bit)                        1.2 at tt     0.131
+PRBS7 errors (lane, schematic)         0             0 of 258    not run     not run     0 of 258
+PRBS7 errors, RTL replay of the words  0             0 of 240    not run     not run     0 of 240
+Eye height, worse summer (mVppd)       40 at ss      135.4       not run     not run     99.5
+Eye width, worse summer (UI)           0.30 at ss    0.84        not run     not run     0.87
+Error bits on a sent zero (lane)       0             0           not run     not run     0
+Error bits against the summer (lane)   0             22          not run     not run     13
+Energy (pJ/bit)                        1.2 at tt     0.131                               0.146
+Model eye height (mVppd, model)                      157.2       not run     not run     112.2
+Model eye against transistors (%)      20            16          not run     not run     13
+Adaptation (word clocks, RTL, model)   50,000        4586        not run     not run     2877
+Model margin at 1e-12 (mVppd, model)   25 stretch    121         not run     not run     80
+Model margin at 1e-12 (UI, model)      0.25 stretch  0.71        not run     not run     0.67
 Return loss to 6 GHz (dB)              -10           -17.1       -14.7       -14.7       -17.3
 CTLE compression, +-125 mV (dB)        1 at ss_cold  0.83        1.30        0.64        0.45
 PI steps per UI                        32            32          32          32          32
 PI reversals                           0             0           0           0           0
 PI INL (deg of 6 GHz)                  15            4.8         5.0         6.4         3.3
-Model eye height (mVppd, model)                      169
-Model margin at 1e-12 (mVppd, model)   25 stretch    133                                 82
 =====================================  ============  ==========  ==========  ==========  ==========
 
-"Not run" means the lane bench stopped before its transient. At ss_hot and
-ss_cold the slicer characterisation found no stable code-40 threshold (the
-DAC bias settles slowly after power-up), and at ff_cold the recorded run
-found no initial operating point, which 10 Gohm on every node has since
-fixed (see the lane notes). The model's eye is 2.5 times the transistor
-eye at tt. The model is linear, and the error level that it trains (93 mV)
-sits at the top of the transistor summer samples, so the transistor error
-stream fires rarely and 20 error bits disagree with the summer voltage
-outside the 10 mV guard band. Both are open items.
+"Not run" means that the bench stopped in the slicer characterisation. At
+ss_hot and ss_cold the code-40 threshold of the coarse ramp lies outside the
+fine ramp that follows, because the StrongARM DAC bias is still settling
+after power-up (see the slicer and lane notes). The ff_cold lane transient of
+the sign-off run stopped 6.49 ns in with a time step too small under the
+2 ps maximum step, and the fast process now runs at 1 ps. At ff_cold the trained auxiliary level sits at code 122 of
+127, because the DAC step there is 0.61 mV against 1.43 mV at tt.
+
+At tt the model's eye is 16% above the transistor eye. 22 error bits
+disagree with the summer voltage against the level that the logic trained on
+the model (66 codes of 1.43 mV), outside a 10 mV guard band. The DAC step
+that the model takes is read before the DAC bias has settled, so the level
+in the lane is not the one the model assumes. Both are open items.
 
 The energy at tt is broken down below, from the six group supplies of the
-lane bench.
+same tt lane run.
 
 ==========================  ===========
 Group                       pJ/bit
 ==========================  ===========
 termination bias            0.0013
-CTLE                        0.0574
-summers with DFE            0.0234
+CTLE                        0.0571
+summers with DFE            0.0233
 slicers and latches         0.0145
 clock distribution          0.0284
-deserialisers               0.0060
+deserialisers               0.0059
 total                       0.131
 ==========================  ===========
 
-4. Not run
-----------
+4. Logic
+--------
 
-The offset bench with its fixed-seed mismatch run, the SystemVerilog logic
-and its cocotb bench, the OpenROAD flow, the on-die scan in the model and
-the kickback measurement are not built. The lane with doubled wire loads
-ran no transient at ss_hot and ss_cold for the reasons above. Each is listed
-in ``signoff/pending``.
+The SystemVerilog logic captures the words on the rising edge of ck1g5,
+makes one 16-bit word a 750 MHz cycle, and runs its bring-up sequencer
+(trim, align, adapt, retrim, ready) with SS-LMS on both taps and the error
+level of each path. Its registers, states and design failures are in the
+logic notes. The codes that it trained on the tt model, which the tt lane
+uses, are listed below (lane bench at tt, RTL in Icarus on the model).
+
+==================  ==========  ==========
+Register            Even        Odd
+==================  ==========  ==========
+tap1                2           3
+tap2                -2          -1
+data trim (dac_d)   1           1
+level (dac_a)       66          66
+sel                 3           3
+==================  ==========  ==========
+
+ctle_code is 15 and aux_phase_offset 49, both written from the model, and
+the align state set pi_code to 36. Ready came after 4586 word clocks. The
+logic bench (``make logic``, RTL in Icarus against the model of the tt
+block figures in tests/cases) passes its 11 cases: reset with no unknown
+output, registers, bring-up to ready, a slicer offset beyond the trim range
+(flagged trim failure), offsets loaded per slicer, a tap at its rail
+(flagged), the retrim at the trained levels, the eye scan, the error-stream
+pairing with shifts of -1, 0 and +1, and the PRBS7 and PRBS31 checkers with
+injected errors. The planted SS-LMS sign fault makes 5 of them fail.
+
+5. Simulation cost
+------------------
+
+The CI run of commit 6c4347b took 4437 s of wall time on eight cores and
+18996 s of CPU time, against the 60 minutes that the plan allows, so the
+budget is not met. Two lane decks of ff_cold ran beside it by hand for part
+of that time. The sign-off spec check took 3570 s and its fault reruns
+805 s after it. The longest path is a lane at a corner whose slicer
+characterisation passes (tt, ff_cold, and ss_cold with doubled wires): about
+14 minutes of characterisation while the other benches start, then 35 to
+42 minutes of transient. A tt lane bench alone takes about 44 wall minutes:
+8 minutes of block characterisation with its decks side by side, 40 seconds
+of training, and 35 minutes of transient (2086 CPU seconds, 5.8 a UI at a
+2 ps step). The ff_cold lane at a 1 ps step takes about 41 minutes of
+transient on a loaded machine.
+
+The same run also carried the ss_cold lane with doubled wire loads, a
+stretch row, whose slicer characterisation passed. It gave 0 errors in 256
+bits, an eye of 164.0 mVppd and 0.85 UI against the model's 179.7 mVppd,
+with the auxiliary level trained to code 125 of 127.
+
+6. Not built
+------------
+
+The offset bench with its fixed-seed mismatch run, the OpenROAD flow, the
+on-die scan in the model and the kickback measurement are not built, and no
+input device carries a mismatch parameter yet. Each is listed in
+``signoff/pending``.

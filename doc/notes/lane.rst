@@ -108,3 +108,12 @@ whole run after 8 ns, and the eye heights by 0.43 mV (144.45 against
 144.88 mVppd), the widths by 0.001 UI, the energy by 0.04%, and both gave 0
 errors and the same 15 error bits against the summer. The 2 ps run took
 50 wall minutes against 62 for the 1 ps run, side by side on a shared machine.
+
+At ff_cold the 2 ps step fails. The sign-off run stopped the ff_cold lane
+6.49 ns into the transient with a time step too small at node iref, and the
+same deck stopped at the same instant with a 1 ps starting step and a 2 ps
+maximum, while it ran on past that instant at a 1 ps maximum step. The
+fast process therefore runs at a 1 ps maximum step, which costs it about a
+fifth more CPU time. Rerun at 1 ps and analysed by the lane bench's code,
+the ff_cold deck gave 0 errors in 258 bits, an eye of 99.5 mVppd and
+0.87 UI. Why the step control fails at iref has not been traced.

@@ -21,33 +21,43 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below come from one sign-off run of the lane bench and its
-companion benches (`signoff run signoff/cinra.toml`) on the schematic with
-estimated wire loads. A transistor lane run compares 298 bits of PRBS7 after
-64 settling bits; that short run proves no low error rate, and ngspice's
-devices are noiseless in transient. Model figures are estimates.
+The figures below are from the sign-off run in CI of commit 6c4347b
+(`signoff run signoff/cinra.toml`) at tt, on the schematic with estimated
+wire loads; a run of the lane bench by hand (`make lane CORNER=tt`) gave the
+same lane figures. The lane's codes come from the SystemVerilog logic,
+trained in Icarus on the link model of the same corner. A transistor lane
+run compares 258 bits of PRBS7 after 48 settling bits; that short run proves
+no low error rate, and ngspice's devices are noiseless in transient. Model
+figures are estimates.
 
 | Figure | Limit | tt | Source |
 |---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 0 in 298 bits | schematic, lane |
-| Eye height, worse summer output | at least 40 mVppd (slow corners) | 68.5 mVppd | schematic, lane |
-| Eye width, worse summer output | at least 0.30 UI (slow corners) | 0.92 UI | schematic, lane |
+| PRBS7 errors through pads and channel | 0 | 0 in 258 bits | schematic, lane |
+| The same words through the RTL's PRBS7 checker | 0 | 0 in 240 bits | RTL replay of the lane's words |
+| Eye height, worse summer output | at least 40 mVppd (slow corners) | 135.4 mVppd | schematic, lane |
+| Eye width, worse summer output | at least 0.30 UI (slow corners) | 0.84 UI | schematic, lane |
 | Energy per bit, logic excluded | at most 1.2 pJ/bit | 0.131 pJ/bit | schematic, lane |
 | Error bits set on a sent zero | 0 | 0 | schematic, lane |
-| Tap-1 loop, latch plus tap settling | under 83.3 ps | 39.4 ps | schematic, lane and summer deck |
+| Error bits against the summer minus the level | 0 | 22 (unmet) | schematic, lane |
+| Model eye height against transistors | within 20% | 157.2 against 135.4 mVppd (16%) | model and schematic |
+| Adaptation from reset | at most 50,000 word clocks | 4586 | RTL on the model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus |
 | Return loss at the pad to 6 GHz | -10 dB or better | -17.1 dB | schematic, frontend |
 | Interpolator steps per UI, reversals, INL | at least 32, 0, at most 15 deg | 32, 0, 4.8 deg | schematic, pi |
-| Model eye height against transistors | within 20% | 169 against 68.5 mVppd | model and schematic |
-| Model margin at 1e-12 | 25 mVppd, 0.25 UI (stretch) | 133 mVppd, 0.71 UI | model, 2.4 mV rms noise, 1 ps rms jitter |
+| Model margin at 1e-12 | 25 mVppd, 0.25 UI (stretch) | 121 mVppd, 0.71 UI | model, 2.39 mV rms noise, 1 ps rms jitter |
 
-At ss_hot and ss_cold the lane bench stops in the slicer characterisation,
-so no slow-corner lane figures exist yet. Every open item is listed in
+At ff_cold the lane carries PRBS7 too (0 errors in 258 bits, 99.5 mVppd),
+from the sign-off run's deck rerun at a 1 ps step. At ss_hot and ss_cold
+the lane and blocks benches stop in the slicer characterisation, because the
+StrongARM DAC bias settles slowly after power-up, so no slow-corner lane
+figures exist yet. The per-corner results, with the run that made each
+figure, are in the datasheet. Every open item is listed in
 `signoff/pending` with its reason.
 
 ## Use
 
 Two commands set up a fresh machine (the machine image provides ngspice 45,
-xschem, the ASAP7 kit under `$PDK_ROOT` and `signoff`):
+xschem, Icarus Verilog, the ASAP7 kit under `$PDK_ROOT` and `signoff`):
 
     python3 -m pip install numpy scipy numba scikit-rf matplotlib cocotb pytest
     make netlists
@@ -71,8 +81,8 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed in
 | `xschem/` | leaf cells as xschem schematics, and the project's ASAP7 device symbols |
 | `spice/` | `rx_path.sp` and `rx_lane.sp`, the levels above the leaf cells |
 | `channel/` | RLGC channel description, its generated SPICE ladder `channel.sp` |
-| `benches/` | testbench decks and the bench scripts (lane, frontend, interpolator) |
-| `model/` | bit-by-bit link model and reference SS-LMS |
+| `benches/` | hand testbench decks and the bench scripts (lane, blocks, frontend, interpolator) |
+| `model/` | bit-by-bit link model, its lane object for the logic bench, reference SS-LMS |
 | `rtl/` | SystemVerilog logic |
 | `tb/` | cocotb benches of the logic against the model |
 | `flow/` | OpenROAD flow for the logic, not built yet |
