@@ -57,17 +57,14 @@ for data and error words alike.
 3. Results
 ----------
 
-The figures below come from the sign-off run in CI of commit 6c4347b
+The figures below come from the sign-off run in CI of commit 22f2ab9
 (``signoff run signoff/cinra.toml``) on the schematic with estimated wire
-loads, at the corners of the specification. The tt lane figures are the
-same in that run and in a run of the lane bench by hand (``make lane
-CORNER=tt``). The ff_cold lane of that run stopped under a 2 ps step, so its
-column holds the same deck rerun by hand at a 1 ps step and analysed by the
-lane bench's own code, which is the deck that the bench now writes. The lane bench characterises the blocks at
+loads, at the corners of the specification. A run of the lane bench by hand
+at tt (``make lane CORNER=tt``) gave the same lane figures. The lane bench characterises the blocks at
 the corner, trains the SystemVerilog logic in Icarus on the link model built
 from them, sets the bench clock phase at the model's eye centre, and
 simulates the transistor lane with the logic's codes for 357 UI at a 2 ps
-maximum step, comparing 258 bits of PRBS7 after 48 settling bits. A run this
+maximum step (1 ps for the fast process), comparing 258 bits of PRBS7 after 48 settling bits. A run this
 short proves no low error rate, and the devices are noiseless in transient.
 Model figures are estimates with 2.39 mV rms noise (tt, from the front end's
 .noise run) and 1 ps rms random jitter.
@@ -97,10 +94,11 @@ PI INL (deg of 6 GHz)                  15            4.8         5.0         6.4
 "Not run" means that the bench stopped in the slicer characterisation. At
 ss_hot and ss_cold the code-40 threshold of the coarse ramp lies outside the
 fine ramp that follows, because the StrongARM DAC bias is still settling
-after power-up (see the slicer and lane notes). The ff_cold lane transient of
-the sign-off run stopped 6.49 ns in with a time step too small under the
-2 ps maximum step, and the fast process now runs at 1 ps. At ff_cold the trained auxiliary level sits at code 122 of
-127, because the DAC step there is 0.61 mV against 1.43 mV at tt.
+after power-up (see the slicer and lane notes). The ff_cold lane runs at a
+1 ps maximum step, because under 2 ps its transient stopped 6.49 ns in with
+a time step too small (CI run of commit 6c4347b). At ff_cold the trained
+auxiliary level sits at code 122 of 127, because the DAC step there is
+0.61 mV against 1.43 mV at tt.
 
 At tt the model's eye is 16% above the transistor eye. 22 error bits
 disagree with the summer voltage against the level that the logic trained on
@@ -156,18 +154,18 @@ injected errors. The planted SS-LMS sign fault makes 5 of them fail.
 5. Simulation cost
 ------------------
 
-The CI run of commit 6c4347b took 4437 s of wall time on eight cores and
-18996 s of CPU time, against the 60 minutes that the plan allows, so the
-budget is not met. Two lane decks of ff_cold ran beside it by hand for part
-of that time. The sign-off spec check took 3570 s and its fault reruns
-805 s after it. The longest path is a lane at a corner whose slicer
-characterisation passes (tt, ff_cold, and ss_cold with doubled wires): about
-14 minutes of characterisation while the other benches start, then 35 to
-42 minutes of transient. A tt lane bench alone takes about 44 wall minutes:
+The CI run of commit 22f2ab9 took 3871 s of wall time on eight cores and
+17839 s of CPU time, against the 60 minutes that the plan allows, so the
+budget is not met. The sign-off spec check took 3084 s and its fault reruns
+750 s after it. An earlier CI run of commit 6c4347b, with the ff_cold lane
+at 2 ps and two hand-run decks beside it, took 4437 s. The longest path is a
+lane at a corner whose slicer characterisation passes (tt, ff_cold, and
+ss_cold with doubled wires): 11 to 14 minutes of characterisation while the
+other benches start, then 32 to 40 minutes of transient. A tt lane bench alone takes about 44 wall minutes:
 8 minutes of block characterisation with its decks side by side, 40 seconds
 of training, and 35 minutes of transient (2086 CPU seconds, 5.8 a UI at a
-2 ps step). The ff_cold lane at a 1 ps step takes about 41 minutes of
-transient on a loaded machine.
+2 ps step). The ff_cold lane at a 1 ps step takes 2281 CPU seconds of
+transient.
 
 The same run also carried the ss_cold lane with doubled wire loads, a
 stretch row, whose slicer characterisation passed. It gave 0 errors in 256

@@ -21,7 +21,7 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below are from the sign-off run in CI of commit 6c4347b
+The figures below are from the sign-off run in CI of commit 22f2ab9
 (`signoff run signoff/cinra.toml`) at tt, on the schematic with estimated
 wire loads; a run of the lane bench by hand (`make lane CORNER=tt`) gave the
 same lane figures. The lane's codes come from the SystemVerilog logic,
@@ -46,8 +46,8 @@ figures are estimates.
 | Interpolator steps per UI, reversals, INL | at least 32, 0, at most 15 deg | 32, 0, 4.8 deg | schematic, pi |
 | Model margin at 1e-12 | 25 mVppd, 0.25 UI (stretch) | 121 mVppd, 0.71 UI | model, 2.39 mV rms noise, 1 ps rms jitter |
 
-At ff_cold the lane carries PRBS7 too (0 errors in 258 bits, 99.5 mVppd),
-from the sign-off run's deck rerun at a 1 ps step. At ss_hot and ss_cold
+At ff_cold the lane carries PRBS7 too (0 errors in 258 bits, 99.5 mVppd,
+same run). At ss_hot and ss_cold
 the lane and blocks benches stop in the slicer characterisation, because the
 StrongARM DAC bias settles slowly after power-up, so no slow-corner lane
 figures exist yet. The per-corner results, with the run that made each
