@@ -8,8 +8,8 @@ CELLS   := bias rx_term ctle summer strongarm sr_latch clkbuf pi divider deser
 NETLIST := $(CELLS:%=build/netlists/%.sp)
 DECKS   := $(patsubst benches/tb_%.sp,deck-%,$(wildcard benches/tb_*.sp))
 
-.PHONY: all netlists channel channel-fit plots lane blocks frontend pi logic \
-        decks $(DECKS) test signoff clean
+.PHONY: all netlists channel channel-fit plots lane blocks frontend pi slicer offset logic \
+        decks $(DECKS) crossed test signoff clean
 
 all: netlists channel
 
@@ -60,6 +60,12 @@ frontend: netlists
 pi: netlists
 	$(PYTHON) -m benches.pi_sweep --corner $(CORNER)
 
+slicer: netlists
+	$(PYTHON) -m benches.slicer --corner $(CORNER)
+
+offset: netlists channel
+	$(PYTHON) -m benches.offset --corner $(CORNER)
+
 logic:
 	$(PYTHON) -m tb.logic
 
@@ -73,6 +79,15 @@ decks: $(DECKS)
 
 $(DECKS): deck-%: benches/tb_%.sp netlists
 	$(PYTHON) -m benches.run_deck $< --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossed corners
+# ----------------------------------------------------------------------------
+# Run once before the corners are closed, outside CI. The table goes to
+# build/crossed/results.md.
+
+crossed: netlists
+	$(PYTHON) -m benches.crossed
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

@@ -3,15 +3,17 @@
 # ============================================================================
 import json
 import math
+import re
 
 import numpy as np
 
-from benches import spicelib
+from benches import spicelib, tx
 from benches.codes import level_sources, sign_magnitude, unsigned
+from benches.tx import VCM as PAD_CM
+from channel import description
 
 UI = 1.0 / 12e9
 PERIOD = 2 * UI
-INPUT_CM = 0.5
 
 
 def supplies(vdd, ramp=False):
@@ -24,6 +26,9 @@ def supplies(vdd, ramp=False):
     lines = [f"vdd vdd 0 {source}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias"]
     if ramp:
         lines.append(".options abstol=1e-10")
+    # At -40 C the summers and slicers have no operating point without a
+    # shunt on every node (the lane deck carries the same 10 Gohm)
+    lines.append(".options rshunt=1e10")
     return lines
 
 
@@ -49,6 +54,57 @@ def wires(nets):
 
 
 # ----------------------------------------------------------------------------
+# Front end as the lane loads it
+# ----------------------------------------------------------------------------
+
+PATHS = ("e", "o")
+CHANNEL = spicelib.ROOT / "channel" / "channel.sp"
+
+
+def front_end(ctle_code=0):
+    """Termination and CTLE from padp and padn, with the CTLE code on sources."""
+    lines = ["vcal cal 0 0",
+             "xterm padp padn tp tn cal vbn vdd 0 rx_term",
+             "xctle tp tn cp cn c_3 c_2 c_1 c_0 vbn vdd 0 ctle"]
+    lines += level_sources("c", "c", unsigned(ctle_code, 4))
+    lines += wires(["tp", "tn", "cp", "cn", "vbn"])
+    return lines
+
+
+def loaded_summers(vdd, inputs=("cp", "cn")):
+    """Both summers on one input pair, each with its data and auxiliary slicer, clocks low.
+
+    Each path has its own tap code sources (t1e_5 .. t2o_0) at code 0, and
+    the tap data inputs are held static with d = +1.
+    """
+    lines = [f"vd1p d1p 0 {vdd}", "vd1n d1n 0 0", f"vd2p d2p 0 {vdd}", "vd2n d2n 0 0",
+             "vclk clk 0 0"]
+    dac = " ".join(f"z_{i}" for i in range(7, -1, -1))
+    for path in PATHS:
+        taps1 = " ".join(f"t1{path}_{i}" for i in range(5, -1, -1))
+        taps2 = " ".join(f"t2{path}_{i}" for i in range(5, -1, -1))
+        lines += [
+            f"xsum_{path} {inputs[0]} {inputs[1]} d1p d1n d2p d2n {taps1} {taps2} "
+            f"sp_{path} sn_{path} vbn vdd 0 summer",
+            f"xsad_{path} sp_{path} sn_{path} clk sadp_{path} sadn_{path} {dac} vbn vdd 0 strongarm",
+            f"xsaa_{path} sp_{path} sn_{path} clk saap_{path} saan_{path} {dac} vbn vdd 0 strongarm",
+        ]
+        lines += level_sources(f"t1{path}", f"t1{path}", sign_magnitude(0, 6))
+        lines += level_sources(f"t2{path}", f"t2{path}", sign_magnitude(0, 6))
+        lines += wires([f"sp_{path}", f"sn_{path}"])
+    lines += level_sources("z", "z", sign_magnitude(0, 8))
+    return lines
+
+
+def pad_sources(ac=False):
+    """Pads driven at the bench transmitter's common mode through 50 ohm a side."""
+    stimulus = " ac 0.5" if ac else ""
+    return [f"vsrcp srcp 0 dc {PAD_CM}{stimulus}",
+            f"vsrcn srcn 0 dc {PAD_CM}{stimulus}{' 180' if ac else ''}",
+            "rsrcp srcp padp 50", "rsrcn srcn padn 50"]
+
+
+# ----------------------------------------------------------------------------
 # Front end: pad to summer output, every CTLE code
 # ----------------------------------------------------------------------------
 
@@ -56,34 +112,18 @@ def frontend_deck(vdd):
     lines = ["* frontend response  pad to summer output for every CTLE code",
              ".include header.spice", ".include cells.spice"]
     lines += supplies(vdd)
-    lines += [
-        f"vsrcp srcp 0 dc {INPUT_CM} ac 0.5",
-        f"vsrcn srcn 0 dc {INPUT_CM} ac 0.5 180",
-        "rsrcp srcp padp 50",
-        "rsrcn srcn padn 50",
-        "vcal cal 0 0",
-        "xterm padp padn tp tn cal vbn vdd 0 rx_term",
-        "xctle tp tn cp cn c_3 c_2 c_1 c_0 vbn vdd 0 ctle",
-        f"vd1p d1p 0 {vdd}", "vd1n d1n 0 0", f"vd2p d2p 0 {vdd}", "vd2n d2n 0 0",
-        "xsum cp cn d1p d1n d2p d2n t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 sp sn vbn vdd 0 summer",
-        "vclk clk 0 0",
-        "xsa1 sp sn clk a1p a1n z_7 z_6 z_5 z_4 z_3 z_2 z_1 z_0 vbn vdd 0 strongarm",
-        "xsa2 sp sn clk a2p a2n z_7 z_6 z_5 z_4 z_3 z_2 z_1 z_0 vbn vdd 0 strongarm",
-    ]
-    lines += level_sources("c", "c", unsigned(0, 4))
-    lines += level_sources("t1", "t1", sign_magnitude(0, 6))
-    lines += level_sources("t2", "t2", sign_magnitude(0, 6))
-    lines += level_sources("z", "z", sign_magnitude(0, 8))
-    lines += wires(["tp", "tn", "cp", "cn", "sp", "sn", "vbn"])
+    lines += pad_sources(ac=True)
+    lines += front_end()
+    lines += loaded_summers(vdd)
     control = [".control", "set wr_singlescale", "set wr_vecnames", "op",
-               "let out_cm = (v(sp) + v(sn)) / 2", "print out_cm",
+               "let out_cm = (v(sp_e) + v(sn_e)) / 2", "print out_cm",
                "let ctle_cm = (v(cp) + v(cn)) / 2", "print ctle_cm"]
     for code in range(16):
         for index, bit in enumerate(reversed(unsigned(code, 4))):
             control.append(f"alter vc_{index} dc = {vdd if bit else 0}")
         control += ["ac dec 25 1e7 4e10",
-                    f"wrdata frontend_ac_{code}.txt v(sp,sn) v(padp,padn)",
-                    "noise v(sp,sn) vsrcp dec 10 1e7 4e10",
+                    f"wrdata frontend_ac_{code}.txt v(sp_e,sn_e) v(padp,padn)",
+                    "noise v(sp_e,sn_e) vsrcp dec 10 1e7 4e10",
                     f"let noise_mv_{code} = onoise_total * 1e3",
                     f"print noise_mv_{code}",
                     "destroy all"]
@@ -121,21 +161,18 @@ def frontend_response(folder, header_text, cells_text, vdd):
 # ----------------------------------------------------------------------------
 
 def tap_deck(vdd):
-    """Summer output for each tap state, from short transients after power-up."""
+    """Even summer output for each tap state, from operating points.
+
+    The summers hang on the CTLE, whose pads sit at the transmitter's common
+    mode, so their inputs take the CTLE's own output common mode. No clock
+    runs and no node is bistable, so each state is a plain operating point.
+    """
     lines = ["* summer tap weights  output change per tap step",
              ".include header.spice", ".include cells.spice"]
-    lines += supplies(vdd, ramp=True)
-    lines += [
-        f"vinp inp 0 {INPUT_CM}", f"vinn inn 0 {INPUT_CM}",
-        f"vd1p d1p 0 {vdd}", "vd1n d1n 0 0", f"vd2p d2p 0 {vdd}", "vd2n d2n 0 0",
-        "xsum inp inn d1p d1n d2p d2n t1_5 t1_4 t1_3 t1_2 t1_1 t1_0 t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 sp sn vbn vdd 0 summer",
-        "vclk clk 0 0",
-        "xsa1 sp sn clk a1p a1n z_7 z_6 z_5 z_4 z_3 z_2 z_1 z_0 vbn vdd 0 strongarm",
-        "xsa2 sp sn clk a2p a2n z_7 z_6 z_5 z_4 z_3 z_2 z_1 z_0 vbn vdd 0 strongarm",
-    ]
-    lines += level_sources("t1", "t1", sign_magnitude(0, 6))
-    lines += level_sources("t2", "t2", sign_magnitude(0, 6))
-    lines += level_sources("z", "z", sign_magnitude(0, 8))
+    lines += supplies(vdd)
+    lines += pad_sources()
+    lines += front_end()
+    lines += loaded_summers(vdd)
     control = [".control"]
 
     def set_code(prefix, value):
@@ -147,44 +184,168 @@ def tap_deck(vdd):
         control.append(f"alter vd{tap}n dc = {0 if high else vdd}")
 
     def settle(name):
-        control.extend(["tran 1p 600p 0 1p",
-                        "meas tran outp_end find v(sp) at=590p",
-                        "meas tran outn_end find v(sn) at=590p",
-                        f"let {name} = outp_end - outn_end",
-                        f"print {name}", "destroy all"])
+        control.extend(["op", f"let {name} = v(sp_e) - v(sn_e)", f"print {name}", "destroy all"])
 
-    settle("base")
+    control.extend(["op", "let ctle_cm = (v(cp) + v(cn)) / 2", "print ctle_cm",
+                    "let base = v(sp_e) - v(sn_e)", "print base", "destroy all"])
     for tap in (1, 2):
-        set_code(f"t{tap}", 31)
+        set_code(f"t{tap}e", 31)
         for high in (True, False):
             set_data(tap, high)
             settle(f"tap{tap}_{'one' if high else 'zero'}")
         set_data(tap, True)
-        set_code(f"t{tap}", 0)
+        set_code(f"t{tap}e", 0)
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def tap_weights(folder, header_text, cells_text, vdd):
+    """Tap LSBs in mV a step, and the CTLE output common mode (ctle_cm, V) that biased them."""
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
     log = spicelib.run(tap_deck(vdd), folder, name="taps")
     values = spicelib.measures(log)
-    needed = ["tap1_one", "tap1_zero", "tap2_one", "tap2_zero"]
+    needed = ["tap1_one", "tap1_zero", "tap2_one", "tap2_zero", "ctle_cm"]
     missing = [n for n in needed if n not in values]
     if missing:
         raise spicelib.SimulationError(f"tap deck printed no {missing}")
     # b = +1 lowers the output by w, b = -1 raises it by w
-    return {f"tap{t}_lsb_mv": (values[f"tap{t}_zero"] - values[f"tap{t}_one"]) / 2 / 31 * 1e3
-            for t in (1, 2)}
+    result = {f"tap{t}_lsb_mv": (values[f"tap{t}_zero"] - values[f"tap{t}_one"]) / 2 / 31 * 1e3
+              for t in (1, 2)}
+    result["ctle_cm"] = values["ctle_cm"]
+    return result
+
+
+# ----------------------------------------------------------------------------
+# Large-signal pulse at the summer output
+# ----------------------------------------------------------------------------
+
+# The 30 lags reach 25 UI past the main cursor, where the tt tail is below
+# 0.2 mV a cursor. The rms residual is refused above 5% of the main cursor.
+PULSE_PHASES       = 32
+PULSE_EARLY_UI     = 3
+PULSE_LAGS         = 30
+PULSE_ROWS         = tx.PRBS7_PERIOD
+PULSE_MAX_STEP     = 2e-12
+PULSE_MAX_RESIDUAL = 0.05
+
+
+def pulse_plan():
+    """First lag, bits sent and transient stop of the pulse deck.
+
+    The first fitted row must have a sent bit in every lag. The operating
+    point is a run of one level far longer than any in PRBS7, and rows that
+    reach back into it tripled the worst residual at tt.
+    """
+    first_lag = int(math.floor(description.flight_time() / UI)) - PULSE_EARLY_UI
+    bit_count = PULSE_LAGS - 1 + PULSE_ROWS
+    stop = (first_lag + bit_count) * UI
+    return first_lag, bit_count, stop
+
+
+def pulse_deck(vdd, ctle_code, bits, stop):
+    """PRBS from the bench transmitter through the channel into the loaded front end, no clocks."""
+    lines = ["* large-signal pulse  bench transmitter, channel and loaded front end, clocks low",
+             ".include header.spice", ".include cells.spice", f'.include "{CHANNEL}"']
+    lines += supplies(vdd)
+    lines += tx.transmitter_lines([int(b) for b in bits], UI, "txp", "txn").splitlines()
+    lines += ["xch txp txn padp padn channel"]
+    lines += front_end(ctle_code)
+    lines += loaded_summers(vdd)
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {PULSE_MAX_STEP:.3g} {stop:.6e} 0 {PULSE_MAX_STEP:.3g}",
+               "wrdata pulse_wave.txt v(sp_e,sn_e)", "rusage time", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def pulse_response(folder, header_text, cells_text, vdd, ctle_code):
+    """Summer pulse of one +1 bit at this CTLE code, fitted to a PRBS transient (model.pulse.fit_pulse)."""
+    from model.pulse import fit_pulse
+
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    first_lag, bit_count, stop = pulse_plan()
+    bits = np.array(tx.prbs7(bit_count), dtype=np.int8)
+    log = spicelib.run(pulse_deck(vdd, ctle_code, bits, stop), folder, name="pulse")
+    data = spicelib.read_wrdata(folder / "pulse_wave.txt")
+    if data.shape[1] != 2:
+        raise spicelib.SimulationError("the pulse deck wrote no summer output")
+    try:
+        fit = fit_pulse(data[:, 0], data[:, 1] * 1e3, bits, UI, first_lag, PULSE_LAGS, PULSE_PHASES)
+    except ValueError as error:
+        raise spicelib.SimulationError(f"pulse deck: {error}") from error
+    main = float(np.max(fit.p_mv))
+    if main <= 0 or fit.residual_rms_mv > PULSE_MAX_RESIDUAL * main:
+        raise spicelib.SimulationError(f"pulse fit residual {fit.residual_rms_mv:.3g} mV rms against a "
+                                       f"main cursor of {main:.3g} mV")
+    elapsed = re.search(r"total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.I)
+    return {"ctle_code": int(ctle_code), "t_s": fit.t_s, "p_mv": fit.p_mv, "offset_mv": fit.offset_mv,
+            "residual_rms_mv": fit.residual_rms_mv, "residual_worst_mv": fit.residual_worst_mv,
+            "rows": fit.rows, "condition": fit.condition, "bits": int(bit_count),
+            "stop_s": stop, "analysis_s": float(elapsed.group(1)) if elapsed else None}
+
+
+# ----------------------------------------------------------------------------
+# Model parameters and CTLE choice
+# ----------------------------------------------------------------------------
+
+def model_parameters(taps, thresholds, noise_mv):
+    """Link model parameters from the tap weights, the slicer thresholds by code and the noise."""
+    dac_step = (thresholds[40] - thresholds[-40]) / 80
+    return {
+        "tap1_lsb_mv_e": taps["tap1_lsb_mv"], "tap1_lsb_mv_o": taps["tap1_lsb_mv"],
+        "tap2_lsb_mv_e": taps["tap2_lsb_mv"], "tap2_lsb_mv_o": taps["tap2_lsb_mv"],
+        "data_dac_step_mv_e": dac_step, "data_dac_step_mv_o": dac_step,
+        "aux_dac_step_mv_e": dac_step, "aux_dac_step_mv_o": dac_step,
+        "data_offset_mv_e": thresholds[0], "data_offset_mv_o": thresholds[0],
+        "aux_offset_mv_e": thresholds[0], "aux_offset_mv_o": thresholds[0],
+        "noise_sigma_mv": noise_mv,
+    }
+
+
+def response_record(response):
+    return {str(code): {"freq_hz": [float(f) for f in freq],
+                        "re": [float(v.real) for v in h], "im": [float(v.imag) for v in h]}
+            for code, (freq, h) in response.items()}
+
+
+def ctle_choice(response, params):
+    """CTLE code that the model's small-signal sweep chooses."""
+    from model.lane import choose_ctle_code, small_signal_pulses
+    from model.params import check_parameters
+
+    params = check_parameters(params)
+    pulses = small_signal_pulses({"response": response_record(response)}, params)
+    return choose_ctle_code(pulses, params)[0]
+
+
+def pulse_check(response, params, pulse):
+    """Large-signal peak against the small-signal pulse of the same code; a garbled pulse raises."""
+    from model.lane import small_signal_pulses
+    from model.params import check_parameters
+    from model.pulse import against_small_signal, padded_pulse
+
+    params = check_parameters(params)
+    code = pulse["ctle_code"]
+    # the one code goes in as code 0, the only table a single response makes
+    t_ref, p_ref = small_signal_pulses({"response": response_record({0: response[code]})}, params)[0]
+    try:
+        t, p = padded_pulse(pulse["t_s"], pulse["p_mv"], params["ui_s"])
+        ratio, shift = against_small_signal(t, p, t_ref, p_ref, params["ui_s"])
+    except ValueError as error:
+        raise spicelib.SimulationError(f"pulse deck: {error}") from error
+    return {"peak_mv": float(p.max()), "small_signal_peak_mv": float(p_ref.max()),
+            "peak_ratio": ratio, "peak_shift_s": shift}
 
 
 # ----------------------------------------------------------------------------
 # Slicer threshold against DAC code
 # ----------------------------------------------------------------------------
 
-# the DAC bias nodes of the StrongARM settle with a 4 ns time constant
-SLICER_SETTLE = 48 * PERIOD
+# The StrongARM DAC bias settles within 1 ns of the supply ramp at every
+# corner (doc/notes/slicer.rst), and the deck uses no other bias, so 2 ns
+# leaves margin before the ramps start.
+SLICER_SETTLE = 12 * PERIOD
 COARSE = (100, 0.8)
 FINE = (80, 0.16)
 
@@ -392,7 +553,11 @@ def choose_sel(aux_decision_ps):
 # ----------------------------------------------------------------------------
 
 def settle_deck(vdd, input_cm):
-    """Summer output step for a tap-1 edge driven through a real latch."""
+    """Summer output step for a tap-1 edge driven through a real latch.
+
+    input_cm must be the CTLE's output common mode at this corner (ctle_cm
+    of the tap or front-end deck), since the CTLE drives the summer in the lane.
+    """
     step_at = 300e-12
     lines = ["* tap-1 settling  summer output after a tap-1 edge at full tap",
              ".include header.spice", ".include cells.spice"]

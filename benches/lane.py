@@ -15,9 +15,9 @@ from benches.codes import level_sources, sign_magnitude, unsigned
 ROOT = spicelib.ROOT
 UI = blocks.UI
 PERIOD = blocks.PERIOD
-# The first compared bit must come after the bias has settled, 7.1 ns at tt
-# from the supply ramp, so 48 bits settle rather than the 24 of the plan.
-SETTLING_BITS = 48
+# The first compared bit must come after vbn and the slicer DAC bias have
+# settled, both within 2 ns of the supply ramp, and comes at about 5.2 ns.
+SETTLING_BITS = 24
 COMPARED_BITS = 254
 # the oldest word bit is read on the ck1g5 rise eight periods after its decision
 DESER_LATENCY = 8 * PERIOD + 100e-12
@@ -28,6 +28,8 @@ MAX_STEP      = 2e-12
 # step too small at node iref, so the fast process runs at 1 ps.
 MAX_STEP_FAST = 1e-12
 ERR_GUARD_MV  = 10.0
+# 12 mV sigma of delvtrand on each of the two input devices of a slicer
+SLICER_OFFSET_SIGMA_MV = 12.0 * math.sqrt(2)
 GROUPS = ["term", "ctle", "sum", "slc", "clk", "des"]
 GROUP_FIGURES = {
     "term": "energy_termination_pj_per_bit",
@@ -47,7 +49,25 @@ def bus(name, count):
     return " ".join(f"{name}_{i}" for i in range(count - 1, -1, -1))
 
 
-def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_STEP):
+MISMATCH_PARAMS = tuple(f"dvt_{device}_{side}_{path}" for path in ("e", "o")
+                        for device in ("sum", "data", "aux") for side in ("p", "n"))
+
+
+def mismatch_line(mismatch):
+    """rx_lane parameters for a mismatched die, delvtrand in volts."""
+    if not mismatch:
+        return []
+    unknown = sorted(set(mismatch) - set(MISMATCH_PARAMS))
+    if unknown:
+        raise KeyError(f"unknown mismatch parameters {unknown}")
+    values = {name: float(mismatch.get(name, 0.0)) for name in MISMATCH_PARAMS}
+    if not all(math.isfinite(v) and abs(v) < 0.2 for v in values.values()):
+        raise ValueError("mismatch delvtrand must be finite and under 200 mV")
+    return ["+ " + " ".join(f"{name}={values[name]:.6g}" for name in MISMATCH_PARAMS[i:i + 6])
+            for i in range(0, len(MISMATCH_PARAMS), 6)]
+
+
+def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_STEP, mismatch=None):
     lines = ["* Cinra lane  PRBS7 through pads and channel",
              ".include header.spice", ".include cells.spice",
              f'.include "{ROOT / "spice" / "rx_path.sp"}"',
@@ -88,6 +108,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_ST
         f"+ {outputs} ck1g5",
         "+ " + " ".join(f"vdd_{g}" for g in GROUPS) + " 0 rx_lane",
     ]
+    lines += mismatch_line(mismatch)
 
     # logic inputs as loads
     for net in outputs.split() + ["ck1g5"]:
@@ -125,57 +146,125 @@ def cpu_seconds():
 
 def characterise(folder, corner, header_text, cells_text):
     """Block figures at this corner, as the link model takes them."""
-    from concurrent.futures import ThreadPoolExecutor
+    from concurrent.futures import Future, ThreadPoolExecutor
 
     vdd = spicelib.corners()[corner]["vdd"]
     sub = lambda name: spicelib.prepare_folder(folder / name)
+    front_end = Future()
 
     def front_end_and_slicer():
-        response, fe_values = blocks.frontend_response(sub("frontend"), header_text, cells_text, vdd)
-        if "out_cm" not in fe_values or "noise_mv" not in fe_values:
-            raise spicelib.SimulationError("frontend deck printed no out_cm or noise_mv")
+        try:
+            response, fe_values = blocks.frontend_response(sub("frontend"), header_text, cells_text, vdd)
+            missing = [key for key in ("out_cm", "ctle_cm", "noise_mv") if key not in fe_values]
+            if missing:
+                raise spicelib.SimulationError(f"frontend deck printed no {missing}")
+        except BaseException as error:
+            front_end.set_exception(error)
+            raise
+        front_end.set_result((response, fe_values))
         slicer = blocks.slicer_thresholds(sub("slicer"), header_text, cells_text, vdd,
                                           [0, 40, -40], fe_values["out_cm"])
         return response, fe_values, slicer
 
-    def taps_and_phases():
-        return (blocks.tap_weights(sub("taps"), header_text, cells_text, vdd),
-                blocks.pi_phases(sub("phases"), header_text, cells_text, vdd))
+    def taps_phases_and_pulse():
+        taps = blocks.tap_weights(sub("taps"), header_text, cells_text, vdd)
+        phases = blocks.pi_phases(sub("phases"), header_text, cells_text, vdd)
+        response, fe_values = front_end.result()
+        # The slicer figures come last, so the pulse is taken at the code chosen
+        # without the level's DAC range, and checked against the full choice below.
+        guess = blocks.model_parameters(taps, {0: 0.0, 40: 1e3, -40: -1e3}, fe_values["noise_mv"])
+        return taps, phases, pulse_at(blocks.ctle_choice(response, guess), response, guess)
+
+    def pulse_at(code, response, params):
+        pulse = blocks.pulse_response(sub("pulse"), header_text, cells_text, vdd, code)
+        pulse.update(blocks.pulse_check(response, params, pulse))
+        report("pulse_ctle_code", pulse["ctle_code"], "small-signal sweep")
+        report("pulse_peak_mv", pulse["peak_mv"], "schematic, large-signal transient, fitted")
+        report("pulse_small_signal_peak_mv", pulse["small_signal_peak_mv"], "schematic, small-signal")
+        report("pulse_fit_residual_mv", pulse["residual_rms_mv"], "rms over every row and phase")
+        report("pulse_fit_worst_mv", pulse["residual_worst_mv"])
+        report("pulse_fit_offset_mv", pulse["offset_mv"])
+        report("pulse_bits", pulse["bits"], "PRBS7 bits sent")
+        if pulse["analysis_s"] is not None:
+            report("pulse_analysis_s", pulse["analysis_s"], "ngspice analysis time of the pulse deck, wall")
+        return pulse
 
     # the slicer ramps set the time, so the other decks run beside them
     with ThreadPoolExecutor(max_workers=2) as pool:
         first = pool.submit(front_end_and_slicer)
-        second = pool.submit(taps_and_phases)
+        second = pool.submit(taps_phases_and_pulse)
         response, fe_values, slicer = first.result()
-        taps, phases = second.result()
-    input_cm = fe_values["out_cm"]
-    thresholds = slicer["threshold_mv"]
-    dac_step = (thresholds[40] - thresholds[-40]) / 80
-    params = {
-        "tap1_lsb_mv_e": taps["tap1_lsb_mv"], "tap1_lsb_mv_o": taps["tap1_lsb_mv"],
-        "tap2_lsb_mv_e": taps["tap2_lsb_mv"], "tap2_lsb_mv_o": taps["tap2_lsb_mv"],
-        "data_dac_step_mv_e": dac_step, "data_dac_step_mv_o": dac_step,
-        "aux_dac_step_mv_e": dac_step, "aux_dac_step_mv_o": dac_step,
-        "data_offset_mv_e": thresholds[0], "data_offset_mv_o": thresholds[0],
-        "aux_offset_mv_e": thresholds[0], "aux_offset_mv_o": thresholds[0],
-        "noise_sigma_mv": fe_values["noise_mv"],
-    }
+        taps, phases, pulse = second.result()
+    params = blocks.model_parameters(taps, slicer["threshold_mv"], fe_values["noise_mv"])
+    code = blocks.ctle_choice(response, params)
+    if code != pulse["ctle_code"]:
+        report("pulse_rerun_code", code, f"the slicer's DAC range moved the choice from {pulse['ctle_code']}")
+        pulse = pulse_at(code, response, params)
+    report("ctle_cm_v", taps["ctle_cm"], "schematic, CTLE output common mode under both summers")
     return {"response": response, "params": params, "slicer": slicer, "phases": phases,
-            "input_cm": input_cm, "vdd": vdd}
+            "pulse": pulse, "input_cm": fe_values["out_cm"], "ctle_cm": taps["ctle_cm"], "vdd": vdd}
 
 
 def figures_record(figures):
     """Block figures as a JSON-ready dictionary, read back by model.lane.from_figures."""
-    response = {str(code): {"freq_hz": [float(f) for f in freq],
-                            "re": [float(v.real) for v in h], "im": [float(v.imag) for v in h]}
-                for code, (freq, h) in figures["response"].items()}
     slicer = {key: {str(code): float(value) for code, value in table.items()}
               for key, table in figures["slicer"].items()}
     phases = {"ck_minus_ci_ps": {str(code): float(value)
                                  for code, value in figures["phases"]["ck_minus_ci_ps"].items()},
               "clkbuf_delay_ps": float(figures["phases"]["clkbuf_delay_ps"])}
-    return {"source": "schematic block benches", "response": response, "params": figures["params"],
-            "slicer": slicer, "phases": phases, "input_cm": figures["input_cm"], "vdd": figures["vdd"]}
+    pulse = {key: ([float(v) for v in value] if key in ("t_s", "p_mv") else value)
+             for key, value in figures["pulse"].items()}
+    return {"source": "schematic block benches", "response": blocks.response_record(figures["response"]),
+            "params": figures["params"], "slicer": slicer, "phases": phases, "pulse": pulse,
+            "input_cm": figures["input_cm"], "ctle_cm": figures["ctle_cm"], "vdd": figures["vdd"]}
+
+
+# The lane's die: one mismatch seed a path, drawn as the offset bench draws
+# its seeds, even path first
+DIE_SEEDS = ("ibis", "juniper")
+
+
+def die_mismatch(seeds=DIE_SEEDS):
+    """rx_lane delvtrand parameters of the die, volts."""
+    from benches import offset
+
+    mismatch = {}
+    for name, path in zip(seeds, ("e", "o")):
+        for device, value in offset.draw(name).items():
+            kind, side = device.split("_")
+            mismatch[f"dvt_{kind}_{side}_{path}"] = value
+    return mismatch
+
+
+def die_offsets(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
+    """Offsets of the die's four slicers at the summer outputs, mV, cal state."""
+    from benches import offset
+
+    common_folder = spicelib.prepare_folder(folder / "common_mode")
+    (common_folder / "header.spice").write_text(header_text)
+    (common_folder / "cells.spice").write_text(cells_text)
+    common, gain, _ = offset.common_mode(common_folder, vdd)
+    paths = [{"name": name, "dvt": offset.draw(name), "codes": {"data": 0, "aux": 0},
+              "levels_v": [level * 1e-3 / gain for level in offset.RAW_LEVELS_MV]} for name in seeds]
+    entries, _ = offset.run_slicers(folder / "slicers", header_text, cells_text, vdd, common, paths, "die")
+    by_name = {entry["name"]: entry for entry in entries}
+    offsets = {}
+    for name, path in zip(seeds, ("e", "o")):
+        for kind in ("data", "aux"):
+            offsets[f"{kind}_{path}"] = float(by_name[name][kind]["offset_mv"])
+    return offsets
+
+
+def level_rail_margin(record):
+    """Codes between the DAC rail and the larger auxiliary level plus a 4-sigma slicer trim."""
+    margins = []
+    for path in ("e", "o"):
+        step = float(record["parameters"][f"aux_dac_step_mv_{path}"])
+        if not (math.isfinite(step) and step > 0):
+            raise ValueError(f"auxiliary DAC step of path {path} is {step}")
+        trim = math.ceil(4 * SLICER_OFFSET_SIGMA_MV / step)
+        margins.append(127 - abs(int(record["codes"][f"dac_a{path}"])) - trim)
+    return min(margins)
 
 
 def aux_offset_ps(phases, pi_code):
@@ -375,7 +464,7 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     tx_text = tx.transmitter_lines([int(b) for b in bits], UI, "txp", "txn", t0=LAUNCH_TIME)
     max_step = MAX_STEP_FAST if spicelib.corners()[corner]["process"] == "ff" else MAX_STEP
     deck, probes = lane_deck(vdd, codes, tx_text.splitlines(), clock_delay, stop, reset_at=RESET_AT,
-                             max_step=max_step)
+                             max_step=max_step, mismatch=die_mismatch())
 
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
@@ -444,6 +533,7 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     report("latch_delay_ps", latch_ps, "data clock to latch output, slower path")
     report("vbn_settle_ns", vbn_settle * 1e9, "vbn within 1% of its final value")
     report("first_compared_ns", first_sample * 1e9)
+    report("vbn_margin_ns", (first_sample - vbn_settle) * 1e9, "first compared bit after vbn settles")
     report("model_eye_height_mv", model_height, "model")
     report("model_eye_error_pct", abs(model_height - worst.height_mv) / abs(worst.height_mv) * 100
            if worst.height_mv != 0 else 1e3)
@@ -473,7 +563,7 @@ def main():
     args = parser.parse_args()
 
     name = "blocks" if args.blocks_only else "lane"
-    folder = spicelib.run_folder(name)
+    folder = spicelib.run_folder(name, args.corner)
     header_text = spicelib.header(args.corner, args.wire_scale)
     cells_text = spicelib.cells_text()
     try:
@@ -490,7 +580,14 @@ def main():
         report("blocks_cpu_s", blocks_cpu, "this process and ngspice, characterisation")
 
         started = cpu_seconds()
-        record = logic_training.train(record_figures, folder / "logic", args.corner)
+        offsets = die_offsets(spicelib.prepare_folder(folder / "die"), header_text, cells_text,
+                              figures["vdd"])
+        for name, value in offsets.items():
+            report(f"die_offset_{name}_mv", value, f"schematic, seeds {', '.join(DIE_SEEDS)}, cal state")
+        report("die_cpu_s", cpu_seconds() - started)
+
+        started = cpu_seconds()
+        record = logic_training.train(record_figures, folder / "logic", args.corner, offsets=offsets)
         (folder / "training.json").write_text(json.dumps(record, indent=2, default=float))
         report("adapt_word_clocks", logic_training.adapt_figure(record),
                f"RTL on the model, {record['status']}")
@@ -500,6 +597,9 @@ def main():
         for name in ("pi_code", "tap1_e", "tap2_e", "tap1_o", "tap2_o", "dac_de", "dac_do",
                      "dac_ae", "dac_ao", "sel_e", "sel_o"):
             report(f"code_{name}", record["codes"][name], "RTL")
+        if record["status"] == "ready":
+            report("level_rail_margin_codes", level_rail_margin(record),
+                   "auxiliary level plus a 4-sigma trim, codes inside the rail")
         if record["eye"] is not None:
             if args.blocks_only:
                 report("model_eye_height_mv", record["eye"]["height_mv"], "model, RTL codes")

@@ -23,7 +23,13 @@ def model_eye(model, codes):
     return eye
 
 
-def train(figures, folder, corner, seed=LOGIC_TRAINING_SEED):
+def die_parameters(offsets):
+    """Model parameters of a die's slicer offsets, mV at the summer output."""
+    return {f"{name.split('_')[0]}_offset_mv_{name.split('_')[1]}": float(value)
+            for name, value in (offsets or {}).items()}
+
+
+def train(figures, folder, corner, seed=LOGIC_TRAINING_SEED, offsets=None):
     """Bring the RTL up on the model of these blocks figures and record its codes.
 
     figures is the blocks_figures.json dictionary. Only a lane that reached
@@ -33,7 +39,9 @@ def train(figures, folder, corner, seed=LOGIC_TRAINING_SEED):
     from tb.train import train_rtl
 
     model = LaneModel.from_figures(figures, seed=seed)
-    result = train_rtl(figures, folder, seed=seed)
+    if offsets:
+        model.set_offsets(**offsets)
+    result = train_rtl(figures, folder, seed=seed, offsets=offsets)
     record = {
         "source": "RTL trained on the link model",
         "corner": corner,
@@ -43,9 +51,11 @@ def train(figures, folder, corner, seed=LOGIC_TRAINING_SEED):
         "ctle_code": model.ctle_code,
         "aux_phase_offset": model.aux_phase_offset,
         "sample_time_s": model.sample_time_s,
+        "pulse_source": model.pulse_source,
         "codes": dict(result["codes"]),
         "registers": result["registers"],
-        "parameters": dict(model.params),
+        "parameters": dict(model.params, **die_parameters(offsets)),
+        "die_offsets_mv": dict(offsets or {}),
         "assumptions": {"noise_sigma_mv": model.params["noise_sigma_mv"],
                         "jitter_rms_s": model.params["jitter_rms_s"], "seed": seed},
         "eye": None,

@@ -141,9 +141,9 @@ def cells_text(cells=None):
     return cell_includes(cells)
 
 
-def run_folder(name):
+def run_folder(name, corner=None):
     """Run folder of a bench: signoff's own under signoff, else build/work/NAME/CORNER."""
     signed = os.environ.get("SIGNOFF_DIR")
     if signed:
         return prepare_folder(Path(signed) / name)
-    return prepare_folder(ROOT / "build" / "work" / name / current_corner())
+    return prepare_folder(ROOT / "build" / "work" / name / (corner or current_corner()))

@@ -30,18 +30,19 @@ Nck2n  clk ck1 0 0 nmos_slvt nfin=10 l=20n
 cclk   clk 0 {1f*wire_scale}
 
 * ----------------------------------------------------------------------------
-* Input: trial level after one cycle at a fixed level, 200 ohm a side
+* Input: trial level after three cycles at a fixed level, 200 ohm a side
 * ----------------------------------------------------------------------------
 * Each side is vcm + trial/2 (vtp, vtn) plus a step (vpp, vpn) that holds
-* the first cycle 150 mV below or above the trial level, so the trial cycle
-* always follows a known decision. The control section alters all four
-* sources.
+* the first three cycles 150 mV below or above the trial level, so the trial
+* cycle always follows a known decision. Three cycles let the DAC unit bias
+* reach the state of a running slicer, which one cycle does not at the high
+* codes. The control section alters all four sources.
 vcmp   cmp 0 {vcm}
 vtp    tp cmp dc 0
-vpp    sp tp pulse(0 0 {per-5p} 10p 10p 10n 20n)
+vpp    sp tp pulse(0 0 {3*per-5p} 10p 10p 10n 20n)
 vcmn   cmn 0 {vcm}
 vtn    tn cmn dc 0
-vpn    sn tn pulse(0 0 {per-5p} 10p 10p 10n 20n)
+vpn    sn tn pulse(0 0 {3*per-5p} 10p 10p 10n 20n)
 rsp    sp inp 200
 rsn    sn inn 200
 cinp   inp 0 {1f*wire_scale}
@@ -101,8 +102,8 @@ let steps = 12
 let span = 0.2
 let limit = 0.6
 let prev_offset = 0.15
-let t_step = period - 5p
-let t_read = period + 120p
+let t_step = 3*period - 5p
+let t_read = 3*period + 120p
 let unresolved = 0
 let railed = 0
 

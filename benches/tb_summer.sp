@@ -99,6 +99,8 @@ cwire_d2p  d2p  0 {1f*wire_scale}
 cwire_d2n  d2n  0 {1f*wire_scale}
 cwire_vbn  vbn  0 {1f*wire_scale}
 
+* the summer has no operating point at -40 C without a shunt on every node
+.options rshunt=1e10
 .control
 set noaskquit
 
@@ -181,6 +183,59 @@ echo "tap2_lsb_sign1_mv = $&tap2_lsb_sign1_mv"
 if tap2_lsb_sign1_mv < 0.5
   echo "ERROR: tap2 sign bit does not reverse the weight"
 end
+
+* ----------------------------------------------------------------------------
+* Tap linearity over every signed code, b1 = b2 = +1
+* ----------------------------------------------------------------------------
+* The weight at code c is the output drop from codes 0, with sign 1 taken as
+* the negative codes. INL is from the line through -31 and +31, DNL is each
+* step against the mean step, both in LSB and worst over the codes.
+setplot new
+set sweep = "$curplot"
+let weight = vector(63)
+foreach tap 1 2
+  alterparam t1m=0
+  alterparam t1s=0
+  alterparam t2m=0
+  alterparam t2s=0
+  let index = 0
+  while index < 63
+    let magnitude = abs(index - 31)
+    let negative = index lt 31
+    alterparam t{$tap}m=$&magnitude
+    alterparam t{$tap}s=$&negative
+    reset
+    op
+    let {$sweep}.weight[{$sweep}.index] = $diff0 - (v(outp) - v(outn))
+    setplot $sweep
+    let index = index + 1
+  end
+  setplot $sweep
+  let lsb = (weight[62] - weight[0]) / 62
+  let inl = 0
+  let dnl = 0
+  let index = 1
+  while index < 63
+    let error = abs((weight[index] - weight[0]) / lsb - index)
+    if error > inl
+      let inl = error
+    end
+    let error = abs((weight[index] - weight[index - 1]) / lsb - 1)
+    if error > dnl
+      let dnl = error
+    end
+    let index = index + 1
+  end
+  let lsb_mv = lsb * 1e3
+  echo "tap{$tap}_lsb_signed_mv = $&lsb_mv"
+  echo "tap{$tap}_inl_lsb = $&inl"
+  echo "tap{$tap}_dnl_lsb = $&dnl"
+  if lsb_mv < 0.5
+    echo "ERROR: tap{$tap} sweep found no step"
+  end
+end
+alterparam t1m=0
+alterparam t1s=0
 
 * ----------------------------------------------------------------------------
 * Small-signal gain and bandwidth, codes 0

@@ -89,9 +89,10 @@ reset
 * pair) or with both taps at 31 of opposite signs (DAC current in pair a of
 * tap 1 and pair b of tap 2, output balanced), b1 = b2 = +1 and no input
 * signal. The last case puts both taps at 31 pulling the same output down and
-* is reported on its own. A stacked mirror is judged by its top device, from
-* its drain to the node above the lower devices. The tap pairs and steering
-* switches are switches and run in triode by design.
+* is reported on its own. A DAC unit stack is judged by its top device, from
+* its drain to the node below it. Codes 0 give the dump path and the opposite
+* signs at 31 give both sign switches with every bit switch in the bank path.
+* The tap pairs and the bit, sign and dump switches run in triode by design.
 set tail_min = 1
 set pair_min = 1
 set dac_min = 1
@@ -152,7 +153,7 @@ foreach case 1 2 3 4 5 6 7
   let dac = 1
   foreach tap 1 2
     foreach k 0 1 2 3 4
-      let cell = v(xsum.tap{$tap}_m{$k}) - v(xsum.tap{$tap}_s{$k}_1) - @n.xsum.ntap{$tap}_mirror{$k}[vdssat]
+      let cell = v(xsum.tap{$tap}_c{$k}) - v(xsum.tap{$tap}_m{$k}) - @n.xsum.ntap{$tap}_unit{$k}[vdssat]
       if cell < dac
         let dac = cell
       end

@@ -57,54 +57,53 @@ for data and error words alike.
 3. Results
 ----------
 
-The figures below come from the sign-off run in CI of commit 22f2ab9
-(``signoff run signoff/cinra.toml``) on the schematic with estimated wire
-loads, at the corners of the specification. A run of the lane bench by hand
-at tt (``make lane CORNER=tt``) gave the same lane figures. The lane bench characterises the blocks at
-the corner, trains the SystemVerilog logic in Icarus on the link model built
-from them, sets the bench clock phase at the model's eye centre, and
-simulates the transistor lane with the logic's codes for 357 UI at a 2 ps
-maximum step (1 ps for the fast process), comparing 258 bits of PRBS7 after 48 settling bits. A run this
-short proves no low error rate, and the devices are noiseless in transient.
-Model figures are estimates with 2.39 mV rms noise (tt, from the front end's
-.noise run) and 1 ps rms random jitter.
+The figures below come from runs of the lane bench by hand at each corner
+(``make lane CORNER=...``) on the schematic with estimated wire loads, on
+the circuits and benches of the revision that carries this table. The lane bench characterises
+the blocks at the corner, measures the four slicer offsets of its
+mismatched die (seeds ibis and juniper), trains the SystemVerilog logic in
+Icarus on the link model built from both, sets the bench clock phase at the
+model's eye centre, and simulates the transistor lane of that die with the
+logic's codes for 333 UI at a 2 ps maximum step (1 ps for the fast
+process), comparing 256 to 258 bits of PRBS7 after 24 settling bits. A run
+this short proves no low error rate, and the devices are noiseless in
+transient. Model figures are estimates with the noise of the front end's
+.noise run (2.18 to 2.49 mV rms over the corners) and 1 ps rms random
+jitter.
 
 =====================================  ============  ==========  ==========  ==========  ==========
 Figure                                 Limit         tt          ss_hot      ss_cold     ff_cold
 =====================================  ============  ==========  ==========  ==========  ==========
-PRBS7 errors (lane, schematic)         0             0 of 258    not run     not run     0 of 258
-PRBS7 errors, RTL replay of the words  0             0 of 240    not run     not run     0 of 240
-Eye height, worse summer (mVppd)       40 at ss      135.4       not run     not run     99.5
-Eye width, worse summer (UI)           0.30 at ss    0.84        not run     not run     0.87
-Error bits on a sent zero (lane)       0             0           not run     not run     0
-Error bits against the summer (lane)   0             22          not run     not run     13
-Energy (pJ/bit)                        1.2 at tt     0.131                               0.146
-Model eye height (mVppd, model)                      157.2       not run     not run     112.2
-Model eye against transistors (%)      20            16          not run     not run     13
-Adaptation (word clocks, RTL, model)   50,000        4586        not run     not run     2877
-Model margin at 1e-12 (mVppd, model)   25 stretch    121         not run     not run     80
-Model margin at 1e-12 (UI, model)      0.25 stretch  0.71        not run     not run     0.67
-Return loss to 6 GHz (dB)              -10           -17.1       -14.7       -14.7       -17.3
-CTLE compression, +-125 mV (dB)        1 at ss_cold  0.83        1.30        0.64        0.45
-PI steps per UI                        32            32          32          32          32
-PI reversals                           0             0           0           0           0
-PI INL (deg of 6 GHz)                  15            4.8         5.0         6.4         3.3
+PRBS7 errors (lane, schematic)         0             0 of 256    0 of 256    0 of 256    0 of 258
+PRBS7 errors, RTL replay of the words  0             0 of 240    0 of 240    0 of 240    0 of 240
+Eye height, worse summer (mVppd)       40 at ss      135.0       110.8       187.0       127.8
+Eye width, worse summer (UI)           0.30 at ss    0.89        0.85        0.93        0.92
+Error bits on a sent zero (lane)       0             0           0           0           0
+Error bits against the summer (lane)   0             0           1           3           0
+Both error values occur (lane)         yes           no          no          no          no
+Energy (pJ/bit)                        1.2 at tt     0.145       0.128       0.123       0.168
+Model eye height (mVppd, model)                      141.3       119.0       194.6       131.7
+Model eye against transistors (%)      20            4.7         7.4         4.1         3.1
+Adaptation (word clocks, RTL, model)   50,000        2189        3312        2079        2682
+Level inside the DAC rail (codes)      10            61          84          67          38
+vbn settled before first bit (ns)      0             3.64        4.22        3.99        3.84
+Model margin at 1e-12 (mVppd, model)   25 stretch    106.7       82.6        159.2       99.8
+Model margin at 1e-12 (UI, model)      0.25 stretch  0.71        0.69        0.74        0.70
 =====================================  ============  ==========  ==========  ==========  ==========
 
-"Not run" means that the bench stopped in the slicer characterisation. At
-ss_hot and ss_cold the code-40 threshold of the coarse ramp lies outside the
-fine ramp that follows, because the StrongARM DAC bias is still settling
-after power-up (see the slicer and lane notes). The ff_cold lane runs at a
-1 ps maximum step, because under 2 ps its transient stopped 6.49 ns in with
-a time step too small (CI run of commit 6c4347b). At ff_cold the trained
-auxiliary level sits at code 122 of 127, because the DAC step there is
-0.61 mV against 1.43 mV at tt.
+The die's slicer offsets, measured at the summer outputs in the cal state,
+were -12.5 and +12.7 mV (data, even and odd) and +22.2 and +47.4 mV
+(auxiliary) at tt, within 3 mV of that at the other corners. The logic
+trimmed the data slicers to codes +7 and -7 at tt and trained the
+auxiliary levels to codes 31 and 18.
 
-At tt the model's eye is 16% above the transistor eye. 22 error bits
-disagree with the summer voltage against the level that the logic trained on
-the model (66 codes of 1.43 mV), outside a 10 mV guard band. The DAC step
-that the model takes is read before the DAC bias has settled, so the level
-in the lane is not the one the model assumes. Both are open items.
+The error bits never take both values, and at the slow corners some
+disagree with the summer against the level that the logic trained on the
+model. The StrongARM DAC moves its threshold by far less than the model's
+code times step at codes 1 to 4 (slicer notes, section 3.10), and the
+auxiliary slicer's level moves the data slicer's threshold, which the model
+does not hold, so the auxiliary thresholds in the lane lie above the summer
+on every sent one. Both are open items in ``signoff/pending``.
 
 The energy at tt is broken down below, from the six group supplies of the
 same tt lane run.
@@ -113,69 +112,158 @@ same tt lane run.
 Group                       pJ/bit
 ==========================  ===========
 termination bias            0.0013
-CTLE                        0.0571
-summers with DFE            0.0233
-slicers and latches         0.0145
+CTLE                        0.0573
+summers with DFE            0.0234
+slicers and latches         0.0281
 clock distribution          0.0284
-deserialisers               0.0059
-total                       0.131
+deserialisers               0.0060
+total                       0.145
 ==========================  ===========
 
-4. Logic
+4. Blocks at the corners
+------------------------
+
+The block figures below come from the blocks' own benches, run by hand on
+the schematic at each corner (command named with each table).
+
+The StrongARM threshold DAC is given below (``make slicer CORNER=...``,
+input common mode 0.5 V). The step is taken over codes -40 to +40, where the
+trim and the trained levels lie, and the level step over codes +40 to +127.
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+DAC step, codes -40 to +40 (mV)     3.20      3.01      2.69      3.21
+DAC step, codes +40 to +127 (mV)    1.88      1.96      1.63      1.64
+Threshold at code 127 (mV)          288.8     288.6     247.0     267.9
+Settling after a code change (ns)   0.20      0.21      0.20      0.20
+Settling after power-up (ns)        0.64      0.81      0.80      1.80
+Shift for +12 mV on Ninp (mV)       -12.19    -11.95    -12.07    -11.95
+Clock to output at 10 mV (ps)       26.4      35.0      30.6      20.4
+==================================  ========  ========  ========  ========
+
+The bias cell's start-up is given below (``make deck-bias CORNER=...``,
+supply and iref ramped from 0 in 100 ps, 660 fins of load on vbn).
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+vbn within 1% (ns)                  1.90      1.03      1.21      1.29
+vbn (V)                             0.3372    0.3431    0.3682    0.3291
+Mirror unit current (uA)            4.929     4.912     4.882     4.939
+vbn ripple (mVpp)                   1.71      1.58      1.40      2.01
+==================================  ========  ========  ========  ========
+
+The offset bench draws eight named seeds (alder, basalt, cinder, dunlin,
+egret, fennel, garnet and heron), each setting a 12 mV sigma delvtrand on
+the six input devices of one path. Its figures are given below
+(``make offset CORNER=...``). Offsets are referred to the summer output and
+include the summer's own.
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+Worst offset before trim (mV)       54.4      52.8      55.1      55.1
+Worst offset after trim (mV), 8     8.54      5.58      none      9.56
+CPU time (s)                        781       503       358       519
+==================================  ========  ========  ========  ========
+
+At ss_cold the logic ended one lane of seeds (garnet, heron) in adapt_fail,
+so no residual was measured. The residual misses its limit at tt and ff_cold,
+because the DAC moves the threshold by far less than a step, or the wrong
+way, at codes 1 to 4, and because the auxiliary slicer's level moves the
+data slicer's threshold by about 3.5 mV, which the model does not hold
+(offset notes). Both are open items.
+
+5. Logic
 --------
 
 The SystemVerilog logic captures the words on the rising edge of ck1g5,
 makes one 16-bit word a 750 MHz cycle, and runs its bring-up sequencer
 (trim, align, adapt, retrim, ready) with SS-LMS on both taps and the error
 level of each path. Its registers, states and design failures are in the
-logic notes. The codes that it trained on the tt model, which the tt lane
-uses, are listed below (lane bench at tt, RTL in Icarus on the model).
+logic notes. The codes that it trained on the tt model of the lane's die,
+which the tt lane uses, are listed below (``make lane CORNER=tt``, RTL in
+Icarus on the model).
 
 ==================  ==========  ==========
 Register            Even        Odd
 ==================  ==========  ==========
-tap1                2           3
-tap2                -2          -1
-data trim (dac_d)   1           1
-level (dac_a)       66          66
+tap1                3           3
+tap2                0           -1
+data trim (dac_d)   7           -7
+level (dac_a)       31          18
 sel                 3           3
 ==================  ==========  ==========
 
-ctle_code is 15 and aux_phase_offset 49, both written from the model, and
-the align state set pi_code to 36. Ready came after 4586 word clocks. The
-logic bench (``make logic``, RTL in Icarus against the model of the tt
-block figures in tests/cases) passes its 11 cases: reset with no unknown
-output, registers, bring-up to ready, a slicer offset beyond the trim range
-(flagged trim failure), offsets loaded per slicer, a tap at its rail
-(flagged), the retrim at the trained levels, the eye scan, the error-stream
-pairing with shifts of -1, 0 and +1, and the PRBS7 and PRBS31 checkers with
-injected errors. The planted SS-LMS sign fault makes 5 of them fail.
+ctle_code is 15, written from the model, and the align state set pi_code to
+35. Ready came after 2189 word clocks. The logic bench (``make logic``, RTL
+in Icarus against the model of the tt block figures in tests/cases, which
+come from a blocks run of the earlier StrongARM DAC) passes its 11 cases:
+reset with no unknown output, registers, bring-up to ready, a slicer offset
+beyond the trim range (flagged trim failure), offsets loaded per slicer, a
+tap at its rail (flagged), the retrim at the trained levels, the eye scan,
+the error-stream pairing with shifts of -1, 0 and +1, and the PRBS7 and
+PRBS31 checkers with injected errors. The planted SS-LMS sign fault makes 5
+of them fail.
 
-5. Simulation cost
+6. Simulation cost
 ------------------
 
-The CI run of commit 22f2ab9 took 3871 s of wall time on eight cores and
-17839 s of CPU time, against the 60 minutes that the plan allows, so the
-budget is not met. The sign-off spec check took 3084 s and its fault reruns
-750 s after it. An earlier CI run of commit 6c4347b, with the ff_cold lane
-at 2 ps and two hand-run decks beside it, took 4437 s. The longest path is a
-lane at a corner whose slicer characterisation passes (tt, ff_cold, and
-ss_cold with doubled wires): 11 to 14 minutes of characterisation while the
-other benches start, then 32 to 40 minutes of transient. A tt lane bench alone takes about 44 wall minutes:
-8 minutes of block characterisation with its decks side by side, 40 seconds
-of training, and 35 minutes of transient (2086 CPU seconds, 5.8 a UI at a
-2 ps step). The ff_cold lane at a 1 ps step takes 2281 CPU seconds of
-transient.
+A lane transient of 333 UI took 1489 to 1939 CPU seconds at a 2 ps step
+(4.5 to 5.8 a UI) and 2201 at the 1 ps step of ff_cold, after the summer
+(88 devices, from 158) and StrongARM (45, from 78) were rebuilt with fewer
+devices. The block characterisation took 440 to 560
+CPU seconds, the die's offsets 25 and the training 30. The offset bench
+took 358 to 781 CPU seconds a corner and the slicer bench 190 to 265, both
+by hand on a loaded machine.
 
-The same run also carried the ss_cold lane with doubled wire loads, a
-stretch row, whose slicer characterisation passed. It gave 0 errors in 256
-bits, an eye of 164.0 mVppd and 0.85 UI against the model's 179.7 mVppd,
-with the auxiliary level trained to code 125 of 127.
-
-6. Not built
+7. Not built
 ------------
 
-The offset bench with its fixed-seed mismatch run, the OpenROAD flow, the
-on-die scan in the model and the kickback measurement are not built, and no
-input device carries a mismatch parameter yet. Each is listed in
+The OpenROAD flow, the on-die scan in the model and the kickback
+measurement are not built. Each open item is listed in ``signoff/pending``
+with its figure.
+
+8. Crossed corners
+------------------
+
+Each block's shortest bench was run once at the crossed corners that the
+ranges of the specification allow (``make crossed``, schematic, wire_scale
+1), outside CI. The crossings are listed below.
+
+================  =======  =======  ========  ================
+Crossing          Process  vdd (V)  Temp (C)  rscale, cscale
+================  =======  =======  ========  ================
+x_ss_cold_rlow    ss       0.665    -40       0.85
+x_ff_hot_lowv     ff       0.665    125       1.15
+x_ff_hot_highv    ff       0.735    125       0.85
+x_ss_cold_highv   ss       0.735    -40       1.15
+================  =======  =======  ========  ================
+
+The results are given below. A block passes at a crossing when it meets
+its own rows there.
+
+==========  ===================  ================  ================  ================  ================
+Block       Bench                x_ss_cold_rlow    x_ff_hot_lowv     x_ff_hot_highv    x_ss_cold_highv
+==========  ===================  ================  ================  ================  ================
+frontend    frontend             peaking 7.93 dB   pass              peaking 7.81 dB   pass
+summer      tb_summer_headroom   pass              pair -5.0 mV      pass              pass
+pi          pi_sweep             pass              pass              pass              pass
+clkbuf      tb_clkbuf            pass              pass              pass              pass
+deser       tb_deser             pass              pass              pass              pass
+divider     tb_divider           pass              pass              pass              pass
+bias        tb_bias              pass              pass              pass              pass
+slicer      tb_slicer            pass              pass              pass              pass
+slicer      tb_slicer_dac        pass              pass              pass              pass
+==========  ===================  ================  ================  ================  ================
+
+The CTLE peaks 7.93 and 7.81 dB at code 15 against 8 dB where its
+degeneration resistor is at -15% with a weak pair, and the summer's input
+pair has -5.0 mV of Vds margin (the dump pair 39.6 mV) against 60 mV at
+x_ff_hot_lowv with 0.55 V at its input. Return loss stays between -14.7 and
+-17.3 dB, the interpolator keeps 32 steps a UI with no reversal and at most
+6.6 degrees of INL, the deserialiser keeps at least 29.3 ps of setup and
+hold, vbn settles within 4.0 ns, and the DAC step (tb_slicer_dac) lies
+between 2.18 and 3.09 mV. The three misses are listed in
 ``signoff/pending``.

@@ -193,28 +193,43 @@ a computed figure or a line of the code.
      - The StrongARM DAC bias was slew-limited and its idle bank parked, so
        the threshold took about 24 ns to settle at the slow corners.
      - high
-     - One bias for both unit banks, never parked, with the sign in the unit
-       switches.
-     - Pending: the slicer is not yet revised (slicer_dac_settling), and the
-       slow-corner lanes stop in the slicer characterisation.
+     - One bias node for both unit banks (vbd, 50 fF, from a pmos_slvt whose
+       current follows the input pair's gm), never parked, with the sign
+       joining one bank's sources to the tail.
+     - The slicer bench at every corner: slicer_code_settle (at most 1 ns)
+       and slicer_powerup_settle (at most 2 ns), both project rows; the
+       lane and blocks benches at ss_hot and ss_cold, whose slicer
+       characterisation now completes.
    * - L3
      - The front end was modelled small-signal only, on decks biased and
        loaded unlike the lane.
      - high
      - A clockless transient pulse of the loaded front end at the chosen
-       code, fitted at the sampling instants.
-     - Pending: model_eye_agreement at every corner.
+       code, fitted at 32 phases a UI with its residual printed. The AC,
+       tap and pulse decks carry both summers with their slicers, biased at
+       the CTLE's output common mode.
+     - model_eye_agreement at every corner in the lane bench;
+       blocks.pulse_fit_residual_mv; tests/test_pulse_fit.py.
    * - L4
      - vbn settled after the first compared bit at power-up.
      - medium
-     - The lane prints vbn_settle_ns against first_compared_ns and settles
-       for 48 bits, which covers tt. A faster bias start-up is not built.
-     - Lane bench at every corner. Pending: the faster start-up.
+     - A timed start-up in the bias cell charges vbn from a copy of about
+       nine times iref and opens the filter resistor for about 1.3 ns, so
+       vbn settles within 1.9 ns of the supply ramp at every corner. The
+       lane settles for 24 bits again.
+     - tb_bias at every corner; the project row bias_before_first_bit
+       (lane.vbn_margin_ns at least 0) in the lane bench.
    * - L5
      - No device carried delvtrand, so no mismatch could be simulated.
      - medium
-     - delvtrand on the summer and StrongARM input devices.
-     - Pending: offset bench and the lane's mismatch seed.
+     - delvtrand on the summer and StrongARM input devices (subcircuit
+       parameters dvtp and dvtn, 0 by default). The offset bench draws eight
+       named seeds, and the lane and blocks benches run the die of the seeds
+       ibis and juniper with the codes that the logic trained against its
+       measured offsets.
+     - slicer_mismatch (+12 mV on Ninp moves the threshold by -12.2 to
+       -11.95 mV); residual_offset in the offset bench; the lane at every
+       corner.
    * - L6
      - A CI run took about 100 minutes on eight cores.
      - high
@@ -243,10 +258,12 @@ a computed figure or a line of the code.
      - The auxiliary DAC step fell to 0.61 mV at ff_cold, so the error level
        plus a trim reached the rail.
      - high
-     - A DAC whose input-referred step holds within a factor of 1.5 over the
-       corners.
-     - Pending: the slicer revision and the adaptation row at every corner
-       on the lane's mismatch seed.
+     - A DAC whose unit current follows the input pair's gm, so the step
+       over codes -40 to +40 holds within a factor of 1.19 over the corners
+       (2.69 to 3.21 mV).
+     - slicer_dac_step (2.4 to 3.6 mV) in the slicer bench;
+       level_rail_margin (at least 10 codes) and adaptation in the blocks
+       bench at every corner on the lane's die.
 
 4. Review of the revised plan
 -----------------------------
@@ -269,8 +286,8 @@ were worked through with numbers.
        5 ns.
      - high
      - The bias settles within 2 ns of the supply ramp at ss_cold.
-     - Pending: the slicer revision and its power-up bench
-       (slicer_dac_settling).
+     - slicer_powerup_settle in the slicer bench, which starts from a supply
+       ramp at every corner (0.64 to 1.80 ns).
    * - P2
      - The trim ran with the auxiliary slicers away from the data instant, so
        their kickback in use was not trimmed out.
@@ -278,11 +295,16 @@ were worked through with numbers.
      - A retrim state after adapt, with cal_en set, taps at zero, pi_code
        aligned and the auxiliary slicers at their trained levels, keeps the
        code of the two around the crossing that is nearer 50%.
-     - Logic bench, retrim_at_trained_levels on the model. Pending: the
-       offset bench's residual in that state.
+     - Logic bench, retrim_at_trained_levels on the model; the offset
+       bench's residual, measured with the auxiliary slicers at their
+       trained levels. The model holds no coupling from the auxiliary level
+       to the data threshold, so the retrim trained on it cannot remove
+       that coupling (offset notes).
    * - P3
      - The CPU budget did not hold the benches of the plan.
      - medium
      - The blocks bench takes its phase table from a short clkbuf and pi deck;
        the offset bench runs every seed side by side in one deck.
-     - The wall and CPU time printed by .ci/run. Pending: the offset bench.
+     - The wall and CPU time printed by .ci/run. The offset bench runs its
+       eight seeds side by side in one deck of summers and slicers, from the
+       operating point.

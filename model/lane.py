@@ -171,7 +171,7 @@ def read_figures(figures):
     return figures
 
 
-def figures_pulses(figures, params):
+def small_signal_pulses(figures, params):
     """Summer pulse of every CTLE code: channel description through the measured front end."""
     from channel import description
     from .pulse import FrontEnd, Transfer, frequency_grid
@@ -196,6 +196,49 @@ def figures_pulses(figures, params):
     grid = frequency_grid(params["ui_s"])[0]
     channel = Transfer(grid, description.transfer(grid))
     return {code: summer_pulse_for(channel, *frontend.transfer(code), params) for code in codes}
+
+
+def choose_ctle_code(pulses, params, method="height"):
+    """The CTLE sweep of these pulses and the best code whose registers reach its taps and level."""
+    sweep = ctle_sweep(pulses, params, method)
+    chosen = next((row for row in sweep if row.reachable), None)
+    if chosen is None:
+        raise ValueError("no CTLE code leaves h1, h2 and the level within the registers' range")
+    return chosen.code, sweep
+
+
+def transient_pulse(figures, params):
+    """CTLE code and pulse (t_s, p_mv) of the large-signal transient, or None if the figures hold none."""
+    from .pulse import padded_pulse
+
+    if "pulse" not in figures:
+        return None
+    entry = figures["pulse"]
+    if not isinstance(entry, dict) or any(k not in entry for k in ("ctle_code", "t_s", "p_mv")):
+        raise KeyError("the figures' pulse needs ctle_code, t_s and p_mv")
+    code = integer(entry["ctle_code"], "pulse ctle_code")
+    if code not in range(CTLE_CODES):
+        raise ValueError(f"pulse CTLE code {code} is outside 0..{CTLE_CODES - 1}")
+    t, p = padded_pulse(entry["t_s"], entry["p_mv"], params["ui_s"])
+    return code, t, p
+
+
+def figures_pulses(figures, params):
+    """Pulses of the model by CTLE code, the CTLE sweep, and the code it chose.
+
+    The small-signal response of every code chooses the code, and the
+    large-signal pulse, where the figures hold one, replaces that code's
+    pulse. A pulse taken at another code than the sweep chooses is refused.
+    """
+    pulses = small_signal_pulses(figures, params)
+    code, sweep = choose_ctle_code(pulses, params)
+    transient = transient_pulse(figures, params)
+    if transient is not None:
+        if transient[0] != code:
+            raise ValueError(f"the large-signal pulse is of CTLE code {transient[0]}, "
+                             f"the small-signal sweep chooses {code}")
+        pulses[code] = transient[1:]
+    return pulses, sweep, code
 
 
 def figures_phases(figures, period_ps):
@@ -325,17 +368,21 @@ class LaneModel:
     def from_figures(cls, figures, seed=1, pattern="prbs7", isolation_db=None):
         """Lane from the blocks bench's figures (its blocks_figures.json or that dictionary).
 
-        The isolation is the figures' own isolation_db where they hold one,
-        else ISOLATION_DB, unless given here.
+        The sampling instant is picked on the pulse of the chosen code, the
+        large-signal one where the figures hold it. The isolation is the
+        figures' own isolation_db where they hold one, else ISOLATION_DB,
+        unless given here.
         """
         figures = read_figures(figures)
         params = check_parameters(figures["params"])
         period_ps = PERIOD_UI * params["ui_s"] * 1e12
         if isolation_db is None:
             isolation_db = figures.get("isolation_db", ISOLATION_DB)
-        pulses = figures_pulses(figures, params)
+        pulses, sweep, code = figures_pulses(figures, params)
         model = cls(pulses, params, figures_phases(figures, period_ps), figures_aux_delay(figures),
-                    seed=seed, pattern=pattern, isolation_db=isolation_db)
+                    ctle_code=code, seed=seed, pattern=pattern, isolation_db=isolation_db)
+        model.sweep = sweep
+        model.pulse_source = "large-signal transient" if "pulse" in figures else "small-signal"
         model.figures_source = figures.get("generated_by", figures.get("source"))
         return model
 

@@ -254,3 +254,114 @@ def pick_sampling_time(t_s, p_mv, ui_s, method="height", pre=2, post=None):
     while last < candidates.size - 1 and heights[last + 1] > 0:
         last += 1
     return 0.5 * (candidates[first] + candidates[last])
+
+
+# ----------------------------------------------------------------------------
+# Pulse from a large-signal transient
+# ----------------------------------------------------------------------------
+
+PulseFit = namedtuple("PulseFit", "t_s p_mv offset_mv residual_rms_mv residual_worst_mv rows condition")
+
+# a least-squares problem this badly conditioned is no fit of a PRBS
+MAX_CONDITION = 100.0
+MIN_ROWS_PER_UNKNOWN = 2
+
+
+def fit_rows(bit_count, first_lag, lags):
+    """Rows k whose every bit b[k - first_lag - lags + 1] .. b[k - first_lag] was sent."""
+    return np.arange(first_lag + lags - 1, first_lag + bit_count)
+
+
+def fit_pulse(time_s, wave_mv, bits, ui_s, first_lag, lags, phases=32, t0_s=0.0):
+    """Pulse of one +1 bit on a grid of ui_s/phases, fitted to the response to known bits.
+
+    Bit j is sent from t0_s + j ui_s with symbol b = 2 bit - 1. At each
+    phase f of the grid the samples y(t0_s + (k + f/phases) ui_s) are fitted
+    by least squares to sum_i h[i] b[k - i] + c over the lags
+    i = first_lag .. first_lag + lags - 1, every row k having all its bits.
+    The pulse is p((i + f/phases) ui_s) = h[i] at phase f. Residuals are
+    over every row and phase.
+    """
+    time = np.asarray(time_s, float)
+    wave = np.asarray(wave_mv, float)
+    bits = np.asarray(bits)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and waveform must be 1-D and of equal length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))):
+        raise ValueError("the waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("the waveform's time must not decrease")
+    if bits.ndim != 1 or not np.all((bits == 0) | (bits == 1)):
+        raise ValueError("bits must be a 1-D sequence of 0 and 1")
+    if lags < 1 or first_lag < 0 or phases < 1:
+        raise ValueError("lags and phases must be positive and first_lag not negative")
+
+    # ngspice repeats a time point at some breakpoints
+    keep = np.concatenate((np.diff(time) > 0, [True]))
+    time, wave = time[keep], wave[keep]
+
+    rows = fit_rows(bits.size, first_lag, lags)
+    if rows.size < MIN_ROWS_PER_UNKNOWN * (lags + 1):
+        raise ValueError(f"{rows.size} rows for {lags + 1} unknowns: send more bits")
+    last = t0_s + (rows[-1] + (phases - 1) / phases) * ui_s
+    if time[0] > t0_s + rows[0] * ui_s or time[-1] < last:
+        raise ValueError(f"the waveform ends at {time[-1]:.4g} s, before the last fitted sample at {last:.4g} s")
+
+    # design matrix, the same at every phase
+    symbols = 2.0 * bits - 1.0
+    lag_index = first_lag + np.arange(lags)
+    design = np.empty((rows.size, lags + 1))
+    design[:, :lags] = symbols[rows[:, None] - lag_index[None, :]]
+    design[:, lags] = 1.0
+    singular = np.linalg.svd(design, compute_uv=False)
+    condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else np.inf
+    if condition > MAX_CONDITION:
+        raise ValueError(f"the bits give a least-squares condition of {condition:.3g}")
+
+    fraction = np.arange(phases) / phases
+    at = t0_s + (rows[:, None] + fraction[None, :]) * ui_s
+    samples = np.interp(at.ravel(), time, wave).reshape(at.shape)
+    solution, *_ = np.linalg.lstsq(design, samples, rcond=None)
+    residual = samples - design @ solution
+
+    t = ((lag_index[:, None] + fraction[None, :]) * ui_s).ravel()
+    p = solution[:lags].ravel()
+    return PulseFit(t, p, float(np.mean(solution[lags])), float(np.sqrt(np.mean(residual ** 2))),
+                    float(np.max(np.abs(residual))), int(rows.size), condition)
+
+
+def padded_pulse(t_s, p_mv, ui_s, samples_per_ui=32, span_ui=128):
+    """A fitted pulse window on the full pulse grid from t = 0, zero outside the window."""
+    t = np.asarray(t_s, float)
+    p = np.asarray(p_mv, float)
+    if t.ndim != 1 or t.shape != p.shape or t.size < 2:
+        raise ValueError("pulse time and value must be 1-D and of equal length")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(p))):
+        raise ValueError("pulse holds a value that is not finite")
+    dt = ui_s / samples_per_ui
+    index = np.rint(t / dt).astype(int)
+    if np.max(np.abs(t - index * dt)) > 1e-3 * dt or np.any(np.diff(index) != 1):
+        raise ValueError(f"pulse must lie on consecutive points of a {dt:.4g} s grid")
+    n = int(samples_per_ui * span_ui)
+    if index[0] < 0 or index[-1] >= n:
+        raise ValueError(f"pulse reaches outside 0 to {span_ui} UI")
+    full = np.zeros(n)
+    full[index] = p
+    return np.arange(n) * dt, full
+
+
+def against_small_signal(t_s, p_mv, t_ref_s, p_ref_mv, ui_s, ratio_range=(0.5, 1.5)):
+    """Peak of a pulse over the small-signal peak, and its peak time less the small-signal one.
+
+    A pulse of the other sign, one peaking half a UI or more away (a bit
+    miscounted) or one whose peak ratio lies outside ratio_range is refused.
+    """
+    t, p = check_pulse(t_s, p_mv)
+    t_ref, p_ref = check_pulse(t_ref_s, p_ref_mv)
+    ratio = float(p.max() / p_ref.max())
+    shift = float(t[np.argmax(p)] - t_ref[np.argmax(p_ref)])
+    if abs(shift) >= 0.5 * ui_s:
+        raise ValueError(f"the pulse peaks {shift * 1e12:.1f} ps from the small-signal pulse")
+    if not ratio_range[0] <= ratio <= ratio_range[1]:
+        raise ValueError(f"the pulse peak is {ratio:.3g} times the small-signal peak")
+    return ratio, shift

@@ -9,7 +9,7 @@ from .adapt import adapt, ctle_sweep
 from .codes import encode_dac, encode_tap
 from .link import PATHS, Q_BER, Link, worse
 from .params import check_parameters
-from .pulse import summer_pulse_for
+from .pulse import pick_sampling_time, summer_pulse_for
 
 Training = namedtuple("Training", "ctle_code sweep attempts adaptation time_s link eyes errors")
 
@@ -17,11 +17,13 @@ RECORD_KEYS = ("source", "status", "adapt_word_clocks", "registers", "codes", "s
                "eye", "assumptions")
 
 
-def train_link(channel, frontend, params, method="height", seed=1, **adapt_options):
+def train_link(channel, frontend, params, method="height", seed=1, large_signal=None, **adapt_options):
     """Sweep the CTLE, then adapt the taps and level on the best code that converges.
 
     Codes are tried best first by the sweep's eye; a code whose SS-LMS ends
     at a rail or a time-out is recorded in attempts and the next one tried.
+    large_signal, a (code, t_s, p_mv) of a large-signal transient, replaces
+    that code's pulse after the sweep, with its own sampling instant.
     The eyes use the trained codes with no noise; errors counts data errors
     over four PRBS7 periods with the noise of noise_sigma_mv.
     """
@@ -29,17 +31,25 @@ def train_link(channel, frontend, params, method="height", seed=1, **adapt_optio
     pulses = {code: summer_pulse_for(channel, *frontend.transfer(code), params)
               for code in range(frontend.codes)}
     sweep = ctle_sweep(pulses, params, method)
+    if large_signal is not None:
+        code, t_s, p_mv = large_signal
+        if code not in pulses:
+            raise ValueError(f"the large-signal pulse is of CTLE code {code}, which has no response")
+        pulses[code] = (t_s, p_mv)
 
     attempts = []
     for row in sweep:
         if not row.reachable:
             continue
         t, p = pulses[row.code]
-        adaptation = adapt(t, p, row.time_s, params, seed=seed, **adapt_options)
+        time_s = row.time_s
+        if large_signal is not None and row.code == large_signal[0]:
+            time_s = pick_sampling_time(t, p, params["ui_s"], method)
+        adaptation = adapt(t, p, time_s, params, seed=seed, **adapt_options)
         attempts.append((row.code, adaptation.status, adaptation.word_clocks))
         if adaptation.status == "converged":
-            link = Link(t, p, row.time_s, params, adaptation.codes)
-            return Training(row.code, sweep, attempts, adaptation, row.time_s, link,
+            link = Link(t, p, time_s, params, adaptation.codes)
+            return Training(row.code, sweep, attempts, adaptation, time_s, link,
                             link.eye(), link.errors(noise_seed=seed))
     last = attempts[-1][0] if attempts else sweep[0].code
     return Training(last, sweep, attempts, adaptation if attempts else None,

@@ -20,6 +20,8 @@
 + wordo_3 wordo_2 wordo_1 wordo_0 erro_3 erro_2 erro_1 erro_0
 + ck1g5
 + vdd_term vdd_ctle vdd_sum vdd_slc vdd_clk vdd_des vss
++ dvt_sum_p_e=0 dvt_sum_n_e=0 dvt_data_p_e=0 dvt_data_n_e=0 dvt_aux_p_e=0 dvt_aux_n_e=0
++ dvt_sum_p_o=0 dvt_sum_n_o=0 dvt_data_p_o=0 dvt_data_n_o=0 dvt_aux_p_o=0 dvt_aux_n_o=0
 
 * ----------------------------------------------------------------------------
 * Front end
@@ -45,6 +47,8 @@ xeven cp cn qo qob qe qeb ci ck ci cib cq cqb ck3g ck1g5
 + dacae_7 dacae_6 dacae_5 dacae_4 dacae_3 dacae_2 dacae_1 dacae_0
 + sele_1 sele_0 worde_3 worde_2 worde_1 worde_0 erre_3 erre_2 erre_1 erre_0
 + vbn vdd_sum vdd_slc vdd_des vss rx_path
++ dvt_sum_p=dvt_sum_p_e dvt_sum_n=dvt_sum_n_e dvt_data_p=dvt_data_p_e dvt_data_n=dvt_data_n_e
++ dvt_aux_p=dvt_aux_p_e dvt_aux_n=dvt_aux_n_e
 
 xodd cp cn qe qeb qo qob cib ckb cib ci cqb cq ck3g ck1g5
 + tap1o_5 tap1o_4 tap1o_3 tap1o_2 tap1o_1 tap1o_0
@@ -53,6 +57,8 @@ xodd cp cn qe qeb qo qob cib ckb cib ci cqb cq ck3g ck1g5
 + dacao_7 dacao_6 dacao_5 dacao_4 dacao_3 dacao_2 dacao_1 dacao_0
 + selo_1 selo_0 wordo_3 wordo_2 wordo_1 wordo_0 erro_3 erro_2 erro_1 erro_0
 + vbn vdd_sum vdd_slc vdd_des vss rx_path
++ dvt_sum_p=dvt_sum_p_o dvt_sum_n=dvt_sum_n_o dvt_data_p=dvt_data_p_o dvt_data_n=dvt_data_n_o
++ dvt_aux_p=dvt_aux_p_o dvt_aux_n=dvt_aux_n_o
 
 * ----------------------------------------------------------------------------
 * Wires between blocks

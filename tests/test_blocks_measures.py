@@ -46,7 +46,7 @@ BASE_V = 0.004
 
 def tap_log(weights_mv, drop=(), garble=()):
     """ngspice print lines for the tap deck, with weights in mV a step."""
-    values = {"base": BASE_V}
+    values = {"base": BASE_V, "ctle_cm": 0.494}
     for tap, weight in zip((1, 2), weights_mv):
         swing = FULL_TAP * weight * 1e-3
         values[f"tap{tap}_one"] = BASE_V - swing

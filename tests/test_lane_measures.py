@@ -367,3 +367,52 @@ def test_pairing_garbled_input_fails(garble):
         waves["v(xlane.ck)"] = waves["v(xlane.ck)"][:-10]
     with pytest.raises((ValueError, spicelib.SimulationError)):
         pair(waves, errors, sent, shift=shift, offset=offset)
+
+
+# ----------------------------------------------------------------------------
+# Level distance from the DAC rail
+# ----------------------------------------------------------------------------
+
+def margin_record(level_e, level_o, step_e=3.0, step_o=3.0):
+    return {"codes": {"dac_ae": level_e, "dac_ao": level_o},
+            "parameters": {"aux_dac_step_mv_e": step_e, "aux_dac_step_mv_o": step_o}}
+
+
+def test_level_rail_margin_takes_the_worse_path():
+    # 4 sigma of 16.97 mV at 3 mV a step is 23 codes of trim
+    assert lane.level_rail_margin(margin_record(60, -50)) == 127 - 60 - 23
+    assert lane.level_rail_margin(margin_record(-50, 60)) == 127 - 60 - 23
+
+
+def test_level_rail_margin_follows_the_step():
+    # half the step doubles the trim codes
+    assert lane.level_rail_margin(margin_record(60, 60, 1.5, 3.0)) == 127 - 60 - 46
+    assert lane.level_rail_margin(margin_record(60, 60, 3.0, 1.5)) == 127 - 60 - 46
+
+
+def test_level_rail_margin_rejects_bad_input():
+    with pytest.raises(ValueError):
+        lane.level_rail_margin(margin_record(60, 60, 0.0, 3.0))
+    with pytest.raises(KeyError):
+        lane.level_rail_margin({"codes": {"dac_ae": 1}, "parameters": {}})
+
+
+# ----------------------------------------------------------------------------
+# Mismatch parameters of the lane deck
+# ----------------------------------------------------------------------------
+
+def test_mismatch_line_names_every_device():
+    text = " ".join(lane.mismatch_line({"dvt_data_p_e": 0.012, "dvt_aux_n_o": -0.007}))
+    assert "dvt_data_p_e=0.012" in text and "dvt_aux_n_o=-0.007" in text
+    assert "dvt_sum_p_e=0 " in text and text.count("=") == 12
+
+
+def test_mismatch_line_empty_without_mismatch():
+    assert lane.mismatch_line(None) == [] and lane.mismatch_line({}) == []
+
+
+def test_mismatch_line_rejects_bad_input():
+    with pytest.raises(KeyError):
+        lane.mismatch_line({"dvt_tail_p_e": 0.01})
+    with pytest.raises(ValueError):
+        lane.mismatch_line({"dvt_sum_p_e": 12.0})

@@ -14,7 +14,7 @@ from model.link import Q_BER, Link, PathEye, isi, worse
 from model.params import check_parameters
 from model.prbs import period, prbs
 from model.pulse import (FrontEnd, PadPulse, Transfer, frequency_grid, pick_sampling_time,
-                         sample_cursors, summer_pulse, summer_pulse_from_pad_pulse)
+                         sample_cursors, summer_pulse, summer_pulse_for, summer_pulse_from_pad_pulse)
 from model.training import read_training, train_link, training_record, write_training
 
 UI = 1 / 12e9
@@ -371,6 +371,25 @@ def test_failed_or_garbled_record_is_refused(tmp_path):
     path.write_text("[1, 2")
     with pytest.raises(ValueError):
         read_training(path)
+
+
+def test_large_signal_pulse_replaces_its_code_after_the_sweep():
+    grid, _, _ = frequency_grid(UI)
+    channel = Transfer(grid, causal_channel(grid))
+    frontend = made_up_frontend()
+    params = dict(BASE, noise_sigma_mv=1.0)
+    plain = train_link(channel, frontend, params)
+    t, p = summer_pulse_for(channel, *frontend.transfer(plain.ctle_code), check_parameters(params))
+    # the same pulse at 80%: the level must follow it
+    squeezed = 0.8 * p
+    replaced = train_link(channel, frontend, params, large_signal=(plain.ctle_code, t, squeezed))
+    assert [row.code for row in replaced.sweep] == [row.code for row in plain.sweep]
+    assert replaced.ctle_code == plain.ctle_code
+    assert np.max(replaced.link.p) == pytest.approx(0.8 * np.max(plain.link.p), rel=1e-9)
+    level = replaced.adaptation.codes["dac_ae"] * 3
+    assert level == pytest.approx(0.8 * plain.adaptation.codes["dac_ae"] * 3, abs=7)
+    with pytest.raises(ValueError, match="no response"):
+        train_link(channel, frontend, params, large_signal=(99, t, squeezed))
 
 
 def test_pad_pulse_channel_trains_like_transfer():

@@ -33,6 +33,12 @@ CELL_PORTS = {
     "bias":      "iref vbn vdd vss",
 }
 
+# mismatch: delvtrand of the input device on inp and on inn, set per instance
+CELL_PARAMS = {
+    "summer":    "dvtp=0 dvtn=0",
+    "strongarm": "dvtp=0 dvtn=0",
+}
+
 LOCAL_WIRE_CAP = "0.15f"
 SUPPLY_NETS = {"vdd", "vss", "0"}
 
@@ -140,7 +146,10 @@ def netlist_cell(cell, out_dir):
     if found != wanted:
         sys.exit(f"netlist: {cell} ports are\n  {' '.join(found)}\nexpected\n  {' '.join(wanted)}")
 
-    body = [l for l in lines if not l.startswith(".end") or l.startswith(".ends")]
+    body = [l for l in join_continuations(lines) if not l.startswith(".end") or l.startswith(".ends")]
+    if cell in CELL_PARAMS:
+        body = [f"{l} {CELL_PARAMS[cell]}" if l.lower().startswith(f".subckt {cell} ") else l
+                for l in body]
     text = "\n".join(add_wire_loads(body)) + "\n"
     text = f"* {cell}.sp  netlisted from xschem/{cell}.sch by tools/netlist.py\n" + text
     out_dir.mkdir(parents=True, exist_ok=True)

@@ -98,6 +98,12 @@ The lane now settles for 48 bits, so the first compared bit comes at
 corners vbn settles later (about 8.7 ns at ss_hot), so a faster bias
 start-up is needed there rather than more settling bits.
 
+The bias cell now has a timed start-up (bias notes), and vbn settles within
+1.9 ns of the supply ramp at every corner in tb_bias, so the lane is back to
+24 settling bits and prints vbn_margin_ns, the time from vbn settling to the
+first compared bit, which the project row bias_before_first_bit holds at 0
+or more.
+
 8. Maximum time step
 --------------------
 
@@ -117,3 +123,19 @@ fast process therefore runs at a 1 ps maximum step, which costs it about a
 fifth more CPU time. Rerun at 1 ps and analysed by the lane bench's code,
 the ff_cold deck gave 0 errors in 258 bits, an eye of 99.5 mVppd and
 0.87 UI. Why the step control fails at iref has not been traced.
+
+9. The lane on a mismatched die
+-------------------------------
+
+The lane runs one die: the seeds ibis (even path) and juniper (odd path),
+drawn as the offset bench draws its seeds, set delvtrand on the input
+devices of both summers and all four slicers. Before training, the bench
+measures the four slicer offsets of that die at the summer outputs in the
+offset bench's deck (cal state, summer inputs at the CTLE output common
+mode), loads them into the model, and the logic trains against them. The
+transistor lane then runs with the same delvtrand and the logic's codes, and
+the error-bit check takes the measured auxiliary offsets. At ss_hot the die's
+offsets were -13.2 and +10.8 mV (data, even and odd) and +20.2 and +44.3 mV
+(auxiliary), and the logic trimmed the data slicers to codes +5 and -4
+(``make lane CORNER=ss_hot``, schematic).
+

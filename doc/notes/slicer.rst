@@ -17,44 +17,55 @@ cross-coupled pair (10-fin NMOS on the integration nodes, 4-fin PMOS to
 vdd) drives outp and outn. While clk is low, 3-fin PMOS devices hold both
 outputs and both integration nodes at vdd. Two 0.12 fF capacitors couple
 each input to the opposite integration node and cancel part of the
-kickback.
+kickback. The input devices carry the mismatch parameters dvtp (Ninp) and
+dvtn (Ninn), 0 by default.
 
-The threshold DAC adds a pull-down current to one integration node. The
-sign bit selects the bank: sign 0 biases the xn bank, which speeds up xn,
-so inp must exceed inn by the threshold before outp falls. Each bank has
-binary units of 1 to 64 nmos_lvt fins with their sources on the tail node,
-so they turn on with the tail and keep the same headroom as the input
-pair. The bank bias comes from one 5 uA unit of vbn (one nmos_lvt fin),
-mirrored 3:2 by pmos_lvt devices into a one-fin nmos_lvt diode, which gives
-7.5 uA a fin with the source at vss. The idle bank's diode is pulled to vss.
-Both banks are switched to their integration nodes by the same code bit,
-so both nodes carry the same capacitance at every code. A code bit that is
-off ties its two unit drains to the tail, because a floating drain stops
-the operating point at ss_cold.
+The threshold DAC draws an extra current from one integration node while
+the tail is on. Each side has a binary bank of nmos_slvt units of 1 to 64
+fins. The drain of each unit reaches its integration node through a code
+switch, and the sources of a bank meet at one node (srcp or srcn) that a
+16-fin sign switch connects to the tail. The sign bit chooses the bank.
+Sign 0 connects the xn bank, which speeds up xn, so inp must exceed inn by
+the threshold before outp falls. The code switches of both banks follow the
+magnitude bits, so both integration nodes carry the same load at every code
+and sign, and code 0 has no offset of its own.
+
+All units share one gate bias, vbd, which is never parked. A 2-fin
+pmos_slvt with its gate at vss feeds a 6-fin nmos_slvt diode, so the bias
+current needs no reference and is present as soon as the supply is. The
+PMOS current falls with the slow process and with temperature in the same
+way as the input pair gm, so the unit current follows the gm and the
+input-referred step moves far less over the corners than with a fixed
+current (section 3.2). A 50 fF capacitor holds vbd against the swing of the
+unit sources in every cycle, and the diode recharges it within 1 ns after
+power-up. The DAC takes no current from vbn. The port is kept so that every
+slicer connects the same way. The sign switch of the xn bank is driven by a
+one-stage inverter whose 4-fin PMOS holds its gate at vdd against the
+coupling of the tail swing.
+
+The cell holds 45 BSIM-CMG devices (78 before the DAC was redrawn), of
+which 11 form the latch core and 34 the DAC.
 
 The devices and their sizes are listed below.
 
-=========================  =========  ===============  ====================================
-Instance                   Model      Fins             Role
-=========================  =========  ===============  ====================================
-Ntail                      nmos_slvt  28               clocked tail
-Ninp, Ninn                 nmos_slvt  4                input pair
-Ncrossp, Ncrossn           nmos_slvt  10               cross-coupled NMOS
-Npullp, Npulln             pmos_slvt  4                cross-coupled PMOS
-Nresetp, Nresetn           pmos_slvt  3                output reset
-Nprechp, Nprechn           pmos_slvt  3                integration node reset
-Cneutp, Cneutn             capacitor  0.12 fF          input to opposite integration node
-Nref                       nmos_lvt   1                5 uA from vbn
-Nrefload, Nmirror          pmos_lvt   2, 3             3:2 mirror, 7.5 uA
-Nsteerp, Nsteern           pmos_lvt   1                sign steering of the mirror current
-Ndiodep, Ndioden           nmos_lvt   1                bank bias diodes (vbnp, vbnn)
-Nparkp, Nparkn             nmos_lvt   1                idle bank bias to vss
-Cbiasp, Cbiasn             capacitor  200 fF           bank bias hold
-Nunitp<i>, Nunitn<i>       nmos_lvt   2^i              DAC units, sources on the tail
-Nswitchp<i>, Nswitchn<i>   nmos_slvt  1,1,1,1,2,3,6    code switches to xp, xn
-Nparkap<i>, Nparkan<i>     nmos_lvt   1                tie an unused bit to the tail
-Nsign*, Nbit*              lvt        1                static code inverters
-=========================  =========  ===============  ====================================
+=========================  =========  ======================  ====================================
+Instance                   Model      Fins                    Role
+=========================  =========  ======================  ====================================
+Ntail                      nmos_slvt  28                      clocked tail
+Ninp, Ninn                 nmos_slvt  4                       input pair
+Ncrossp, Ncrossn           nmos_slvt  10                      cross-coupled NMOS
+Npullp, Npulln             pmos_slvt  4                       cross-coupled PMOS
+Nresetp, Nresetn           pmos_slvt  3                       output reset
+Nprechp, Nprechn           pmos_slvt  3                       integration node reset
+Cneutp, Cneutn             capacitor  0.12 fF                 input to opposite integration node
+Nbiasp                     pmos_slvt  2                       bias current, gate at vss
+Nbiasd                     nmos_slvt  6                       unit bias diode (vbd)
+Cbias                      capacitor  50 fF                   holds vbd
+Nsignp, Nsignn             pmos_slvt  4, 1                    sign inverter (signb)
+Nselp, Nseln               nmos_slvt  16                      bank sources to the tail by sign
+Nswitchp<i>, Nswitchn<i>   nmos_slvt  1, 1, 1, 2, 4, 6, 12    code switches to xp, xn
+Nunitp<i>, Nunitn<i>       nmos_slvt  2^i                     DAC units on vbd
+=========================  =========  ======================  ====================================
 
 1.2 SR latch
 ------------
@@ -79,7 +90,7 @@ strongarm   inp, inn    summer output, common mode 0.45 to 0.55 V
 strongarm   clk         CMOS clock, samples on the rising edge
 strongarm   outp, outn  active low, both high while clk is low
 strongarm   dac[7:0]    static CMOS code, bit 7 sign, bits 6:0 magnitude
-strongarm   vbn         bias from the ``bias`` cell
+strongarm   vbn         not used inside the cell, kept for the lane wiring
 sr_latch    sp, sn      outp, outn of the StrongARM
 sr_latch    q, qb       far tap-1 pair of the other path's summer
 sr_latch    qd, qdb     tap 2 and the deserialiser
@@ -88,96 +99,151 @@ sr_latch    qd, qdb     tap 2 and the deserialiser
 2. Results
 ==========
 
-Every figure below is from the schematic, from ``benches/tb_slicer.sp``
-(timing, kickback and power) and ``benches/tb_slicer_dac.sp`` (threshold
-against code), each run at one corner with ``make deck-slicer`` and
-``make deck-slicer_dac``. Both decks drive one ``strongarm`` and its
-``sr_latch`` from a source of 200 ohm a side at a common mode of 0.5 V, with
-a CMOS inverter chain as the 6 GHz clock and vbn from the ``bias`` cell with
-a steady 20 uA reference. The latch outputs carry their lane loads (0.6 fF
-on q and qb, 2 fF on qd and qdb) plus 1 fF of wire on every port net. Every
-transient starts from the operating point, so the DAC bias is settled.
+2.1 Threshold DAC
+-----------------
 
-The delays run from the 50% point of the rising clock to the 50% point of
-the output, and each is the worse of a +10 mV and a -10 mV decision.
-clk_to_both_ps waits for both q and qb, and the _cm045 and _cm055 rows
-repeat it at an input common mode of 0.45 V and 0.55 V. The kickback is the
-largest change of the differential input across the source resistors from 35
-ps before a clock edge to 100 ps after it, with 150 mV at the input (10 mV
-for kickback_10mv_mv). The power is drawn from the slicer and latch supply
-over four cycles of alternating decisions, at code 0 and at code +127. The
-clock load is the charge that the slicer draws from clk in 40 ps around a
-rising edge, divided by vdd. latch_glitch_mv is the largest excursion of the
-held q or qb when a decision repeats.
+The DAC figures come from the schematic, each from one run of ``python3 -m
+benches.slicer --corner C`` at the corner of its column. The bench drives
+each ``strongarm`` from a source of 200 ohm a side at a common mode of
+0.5 V. A CMOS inverter pair makes the 6 GHz clock, every port net carries
+1 fF of wire, and each output carries 0.5 fF for the latch inputs.
 
-The timing, kickback and power figures of ``tb_slicer.sp`` are listed below.
+A threshold is found by bisection, with 10 halvings of a 240 mV window
+(0.23 mV). Each trial repeats a known decision for three cycles, with the
+input 150 mV to one side, and then applies the trial level. The three
+cycles let vbd reach the state that a running slicer holds. The threshold
+is the mean of the searches after decision 0 and after decision 1, and the
+hysteresis is the largest difference between the two over the codes.
+dac_step_mv is the slope from code -40 to +40, which covers the trim range
+and is the step that the lane bench takes. dac_step_level_mv is the slope
+from +40 to +127, where the auxiliary levels lie. mismatch_shift_mv is the
+change of the code 0 threshold when dvtp of Ninp is +12 mV.
 
-=====================================  =======  =======  =======  =======
-Figure                                 tt       ss_hot   ss_cold  ff_cold
-=====================================  =======  =======  =======  =======
-clk_to_q_ps, clk_to_both_ps            27.1     35.6     31.0     21.0
-strongarm_decision_ps                  16.4     21.6     18.0     12.9
-latch_ps                               10.7     14.1     13.0     8.1
-clk_to_qd_ps                           55.8     77.8     65.2     41.0
-clk_to_qd_min_ps                       50.0     66.2     59.5     37.7
-clk_to_both_cm045_ps                   28.9     37.8     33.2     22.6
-clk_to_both_cm055_ps                   26.0     34.4     29.8     20.2
-kickback_mv                            1.01     0.86     1.14     1.32
-kickback_10mv_mv                       0.17     0.08     0.16     0.44
-slicer_power_uw                        58.1     54.0     47.8     65.3
-slicer_power_code127_uw                45.4     40.9     37.2     52.3
-clk_load_ff                            2.21     1.90     1.89     2.65
-clk_rise_ps                            5.6      7.5      5.7      4.5
-latch_glitch_mv                        107      129      57       101
-=====================================  =======  =======  =======  =======
+The bench does not search codes -8 to +8, because 42 slicers in one deck
+cost about four times its CPU time. Those codes were searched in separate
+runs at tt with the same method (section 3.10).
 
-The StrongARM decides within 21.6 ps and the latch follows within 14.1 ps at
-every corner, inside the 30 ps and 15 ps that the tap-1 loop allows them.
-The power at code +127 is lower than at code 0 because that threshold lies
-above every input of the deck, so the decisions stop alternating and the
-latch no longer switches.
+The settling deck ramps the supplies from 0 V in 100 ps and holds every
+input at a fixed level. Each target code has one input above and one below
+its final threshold, half a step away (1 mV for power-up) beyond the
+decision-dependent spread of that threshold. The codes change at 1.2 ns
+within 20 ps, from -40 to +40, +40 to -40, 0 to +127 and +127 to 0. A
+slicer has settled from the first clock edge after which its decisions keep
+their final pattern. The figure runs from the code change, or from the end
+of the supply ramp, to that edge, so it resolves one clock period
+(167 ps). clk_to_q_ps is the worse of the rising and falling q delays of an
+``sr_latch`` behind a slicer at code 0 whose input alternates by 10 mV every
+cycle, from the clock at 50% to q at 50%.
 
-``tb_slicer_dac.sp`` finds the threshold of each code by bisection (12
-steps, 0.1 mV), once after a decision 0 and once after a decision 1. The
-threshold is the mean of the two and the hysteresis the largest difference.
-dac_step_mv is the least-squares slope over the eight codes, dac_step_32_mv
-the slope between codes +32 and -32, dac_lsb_mv the threshold of code 1 less
-that of code 0, and dac_inl_mv the largest distance from the fitted line. A
-trial is unresolved when outp and outn still lie within 0.1 vdd of each
-other at its end, about 50 ps after the clock edge. The figures are listed
-below.
+The figures are listed below.
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold
 =====================================  =======  =======  =======  =======
-offset_mv                              0.00     0.05     0.00     0.00
-hysteresis_mv                          2.34     13.8     1.86     2.73
-dac_step_mv                            3.01     4.18     3.07     1.89
-dac_step_32_mv                         2.86     3.80     2.80     1.88
-dac_lsb_mv                             4.46     6.71     4.56     2.61
-dac_inl_mv                             21.3     38.6     27.8     8.8
-dac_inl_lsb                            7.1      9.2      9.1      4.7
-threshold_p1_mv                        4.5      6.8      4.6      2.6
-threshold_p8_mv                        26.1     36.3     26.0     16.3
-threshold_p32_mv, -threshold_n32_mv    91.5     121.5    89.5     60.1
-threshold_p64_mv                       168.7    224.0    165.3    111.3
-threshold_p127_mv, -threshold_n127_mv  388.5    543.2    399.5    242.6
-search_unresolved (of 192 trials)      0        21       0        0
+dac_step_mv (-40 to +40)               3.20     3.01     2.69     3.21
+dac_step_level_mv (+40 to +127)        1.88     1.96     1.63     1.64
+threshold_p40_mv                       125.7    118.3    105.4    125.7
+threshold_n40_mv                       -130.5   -122.3   -110.1   -130.7
+full_scale_mv (code +127)              288.8    288.6    247.0    267.9
+offset_mv (code 0)                     0.12     0.00     0.00     -0.12
+hysteresis_mv                          1.41     6.09     1.64     0.70
+mismatch_shift_mv (dvtp +12 mV)        -12.19   -11.95   -12.07   -11.95
+mismatch_ratio                         -1.016   -0.996   -1.006   -0.996
+code_settle_ns                         0.20     0.21     0.20     0.20
+powerup_settle_ns                      0.64     0.81     0.80     1.80
+clk_to_q_ps (10 mV)                    26.4     35.0     30.6     20.4
+slicer_cpu_s                           265      192      210      259
 =====================================  =======  =======  =======  =======
 
-The thresholds of opposite codes are equal and opposite within 0.1 mV, and
-the offset is zero within the search resolution, because the decks apply no
-mismatch. At ss_hot the threshold of codes +127 and -127 puts one input
-about 0.1 V beyond the supply, which no summer output reaches, so those
-figures show only that the code covers the input range. The ss_hot
-hysteresis comes from these two codes alone. A copy of the deck that prints
-every search gave 13.8 mV there and no more than 0.5 mV at the other six
-codes. In a bisection the last trials lie close to the threshold, where the
-decision is slow, and an unresolved trial is decided by the lower output.
+The step from -40 to +40 spans a factor of 1.19 over the corners, and the
+step from +40 to +127 a factor of 1.20. Every code change has settled by
+the second clock edge after it (0.2 ns). The first edge, 10 ps after the
+code inputs finish moving, still decides on part of the old threshold. The
+bias itself settles within 1 ns of the supply ramp at ss_cold (vbd within
+0.1 mV by 1.0 ns in a separate transient), and the power-up figure at
+ff_cold comes from the decision memory at code +127 and not from the bias.
+There the slicer held below its threshold changed the pattern of its
+decisions until 1.8 ns.
 
-Two figures are not produced by either deck. No deck measures how fast the
-DAC bias settles after power-up or after a sign change, and the offset with
-mismatch is left to the offset bench, which is not built yet.
+A positive dvtp lowers the threshold by its own size, so delvtrand raises
+the drive of Ninp in this model. The code -40 threshold is 4.0 to 5.0 mV
+larger in size than the code +40 threshold at every corner (3% to 4%), an
+offset of about -2.4 mV at those codes that the trim absorbs. The
+hysteresis is largest at code +127 (6.1 mV at ss_hot), and at codes 0, +40
+and -40 it stays at or below 0.7 mV.
+
+The auxiliary level must reach 220 mV (the largest main cursor of 150 mV
+plus four sigma of offset) at code 117 or below. Taking the level step down
+from code 127, code 117 lies at 270 mV at tt, 269 mV at ss_hot, 231 mV at
+ss_cold and 252 mV at ff_cold. ss_cold keeps 11 mV of margin.
+
+2.2 Timing, kickback and power
+------------------------------
+
+``benches/tb_slicer.sp`` was run at tt and ss_hot with this DAC (``make
+deck-slicer``), and at ss_hot from a copy of the netlist of the previous
+DAC. The deck and its methods are unchanged. The tt figures of the previous
+DAC are those of its own run of the same deck, which the ss_hot rerun
+matched to the last digit given. The other corners were not rerun. The
+figures are listed below.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        tt        ss_hot    ss_hot
+                                       previous  this DAC  previous  this DAC
+=====================================  ========  ========  ========  ========
+clk_to_q_ps                            27.1      26.7      35.6      35.1
+strongarm_decision_ps                  16.4      16.1      21.6      21.2
+latch_ps                               10.7      10.6      14.1      13.9
+clk_to_qd_ps                           55.8      55.5      77.8      77.3
+clk_to_both_cm045_ps                   28.9      28.8      37.8      37.5
+clk_to_both_cm055_ps                   26.0      25.5      34.4      33.7
+kickback_mv                            1.01      1.13      0.86      0.71
+kickback_10mv_mv                       0.17      0.20      0.08      0.07
+slicer_power_uw                        58.1      93.9      54.0      72.5
+slicer_power_code127_uw                45.4      90.8      40.9      66.9
+clk_load_ff                            2.21      2.22      1.90      1.93
+latch_glitch_mv                        107       103       129       128
+=====================================  ========  ========  ========  ========
+
+The StrongARM decides within 21.2 ps at ss_hot, inside the 30 ps that the
+tap-1 loop allows, and every delay is slightly shorter than before. The
+kickback at tt rose from 1.01 to 1.13 mV with 150 mV at the input, which
+the wider code switches on the integration nodes likely explain, and it fell
+at ss_hot. The power rises by 36 uW a slicer at tt and 18 uW at ss_hot,
+mostly the static current of the unit bias, which adds about 0.14 mW to the
+four slicers of a lane at tt, within the 1.6 mW of the slicer group.
+
+2.3 Threshold against code deck
+-------------------------------
+
+``benches/tb_slicer_dac.sp`` now holds the known decision for three cycles
+before each trial, where it held it for one, because section 2.1 found one
+cycle too short for vbd at the high codes. It was rerun at tt only
+(``make deck-slicer_dac CORNER=tt``), and the figures are listed below.
+
+=====================================  =======
+Figure                                 tt
+=====================================  =======
+offset_mv                              0.00
+hysteresis_mv                          1.56
+dac_step_mv (fit over eight codes)     2.53
+dac_step_32_mv                         3.41
+dac_lsb_mv                             0.27
+dac_inl_mv                             29.9
+dac_inl_lsb                            11.8
+threshold_p1_mv                        0.27
+threshold_p8_mv                        27.0
+threshold_p32_mv, threshold_n32_mv     106.1, -112.4
+threshold_p64_mv                       178.8
+threshold_p127_mv, threshold_n127_mv   295.0, -323.0
+search_unresolved (of 192 trials)      0
+=====================================  =======
+
+Codes 32 and 127 agree with section 2.1 within 7 mV. Code 1 moves the
+threshold by only 0.27 mV, while codes 8 and 32 give 3.4 mV a code
+(section 3.7).
+
+The offset with mismatch is left to the offset bench.
 
 3. Design failures
 ==================
@@ -185,64 +251,197 @@ mismatch is left to the offset bench, which is not built yet.
 3.1 DAC bias slew-limited and parked
 ------------------------------------
 
-Each bank bias is a one-fin diode fed with 7.5 uA and held by about 230 fF,
-and the idle bank's diode is pulled to vss. After power-up, and after every
-sign change, the bias of the newly selected bank charges from zero. It
-reaches 90% in about 17 ns and 99% in about 24 ns at ss_hot and ss_cold. The
-lane bench's slicer characterisation settles for 8 ns, so its coarse and
-fine threshold ramps disagree at the slow corners and the bench stops. In
-use, every sign change (a trim near zero, an error level near zero, an eye
-scan step across zero) leaves the threshold wrong for about 20 ns. The decks
-of section 2 start from the operating point and do not show this.
+The previous DAC had one bias node for each bank, each a one-fin diode fed
+with 7.5 uA and held by about 230 fF, and the idle bank's diode was pulled
+to vss. After power-up and after every sign change, the bias of the newly
+selected bank charged from zero and reached 99% in about 24 ns at ss_hot and
+ss_cold. The lane bench's slicer characterisation settled for 8 ns, so its
+coarse and fine ramps disagreed at the slow corners and the bench stopped
+("slicer at code 40 never changed its decision over the ramp").
 
-Open. The fix is a DAC with one bias for both unit banks that is never
-parked, with the sign applied in the unit switches.
+Fixed. Both banks share vbd, which is never parked, and the sign acts on
+the bank sources (section 1.1). A code or sign change moves only switches.
+vbd comes from its own diode and settles within 1 ns of the supply ramp, so
+the slicer deck of the blocks bench now waits 2 ns before its ramps. With
+that deck, ``python3 -m benches.lane --corner ss_hot --blocks-only`` gets
+through the slicer characterisation and takes a step of 2.79 mV and an
+offset of -0.86 mV at the summer output common mode.
 
-3.2 DAC step moves with the corner
+3.2 DAC step moved with the corner
 ----------------------------------
 
-The DAC current is injected at the tail, while the input pair's gm moves
-with the corner, so the input-referred step moves as well. The blocks bench
-measured 1.43 mV a step at tt and 0.61 mV at ff_cold. ``tb_slicer_dac.sp``
-gives 3.01 mV at tt, and its step runs from 1.89 mV at ff_cold to 4.18 mV at
-ss_hot, a factor of 2.2. The blocks bench reads its thresholds 8 ns after a
-supply ramp from 0 V, before the bank bias has settled (section 3.1), while
-the deck starts from a settled bias. That may explain why the blocks bench
-reads about half the deck's step, but the difference has not been traced.
+The previous DAC took a fixed current from vbn, while the input pair gm
+moves with the corner, so its step ran from 1.89 mV at ff_cold to 4.18 mV at
+ss_hot (``tb_slicer_dac.sp``), a factor of 2.2. An operating-point sweep
+compared the unit current of candidate references with the gm of a 4-fin
+nmos_slvt at 0.5 V. Over the four corners the ratio moved by a factor of
+1.9 for a fixed current, 1.5 for an nmos_slvt from vdd stacked on a diode,
+and 1.25 for a pmos_slvt with its gate at vss feeding an nmos_slvt diode.
 
-Open. With the blocks bench's step at ff_cold the model's error level took
-code 120 of 127, and an auxiliary slicer with -10 mV of offset would need 16
-codes more and reach the end of the range.
+Fixed with the PMOS reference. The step from -40 to +40 spans a factor of
+1.19 over the corners (section 2.1).
 
-3.3 DAC linearity
+3.3 Shared sign-steering node
+-----------------------------
+
+A first form of the new DAC had a single bank whose code switches met at one
+node, with two sign switches from that node to xp and xn. The node charged
+only to vdd less a threshold during reset, so the unit current first had to
+pull it down before any current left the integration node, and once the
+integration node fell the node's capacitance joined it. Code 0 had an
+offset of -57 mV at tt. With a dummy node balancing that capacitance on the
+other side, codes +1 and +40 still moved the threshold the wrong way (-6 mV
+and -11 mV).
+
+Fixed by giving each side its own bank, both switched by the code bits, with
+the sign applied where the bank sources meet the tail.
+
+3.4 Series switches compressed the DAC
+--------------------------------------
+
+With code switches of 1, 1, 1, 1, 2, 3 and 6 fins and 8-fin sign switches,
+code +127 gave about 253 mV at tt against 115 mV at code +40, so the step
+above code 40 was about half of the step below it. The switch drop grows
+with the code.
+
+Partly fixed. Switches of 1, 1, 1, 2, 4, 6 and 12 fins and 16-fin sign
+switches, with the diode widened from 3 to 6 fins to bring the step back to
+about 3 mV, raised code +127 to 289 mV at tt. The step from +40 to +127 is
+still about 60% of the step from -40 to +40 at every corner, probably
+because the tail voltage rises with the DAC current. One step for every
+code misplaces the auxiliary levels, by about 117 mV at code 127 at tt.
+
+Open. The lane takes one step, from codes -40 and +40. The auxiliary step
+should come from the level codes (+40 to +127, or a fit over them) and the
+data step from the trim codes.
+
+3.5 Kick on the unit bias
+-------------------------
+
+Without Cbias the unit sources swing with the tail in every cycle and pulled
+vbd by about 0.27 V through the gate capacitance of the 254 unit fins. The
+recovery depended on the last decision, and the threshold at code 40 moved
+by about 7 mV with the previous decision at tt.
+
+Fixed with the 50 fF Cbias, which cut that hysteresis to 0.5 mV at code 40
+and keeps the bias settling within 1 ns. At code +127 the threshold still
+depends on the decisions of the last cycles, by 6.1 mV at ss_hot and up to
+1.6 mV at the other corners, and an input held near it can give an
+irregular pattern of decisions for a few cycles. A search that starts from the operating point
+with one cycle of known decision read thresholds about 1 mV away from those
+of a running slicer, so the slicer bench repeats the known decision for
+three cycles.
+
+Open at code +127 at ss_hot.
+
+3.6 Weak sign select drive
+--------------------------
+
+With a one-fin inverter on the xn sign switch, the tail swing coupled into
+its gate and weakened the xn bank, so code +40 gave about 5% less threshold
+than code -40. A 4-fin PMOS in the inverter cut the difference to the 3% to 4% of
+section 2.1.
+
+3.7 Weak low bits
 -----------------
 
-The step is not constant over the range. At tt code 1 gives 4.46 mV, codes 8
-and 32 give 3.26 mV and 2.86 mV a code, and code 64 gives 168.7 mV, 21 mV
-below the fitted line, while codes 64 to 127 add 3.49 mV a code. The INL is
-7.1 steps at tt and 9.1 steps at ss_cold. The eye scan turns level codes
-into millivolts with one step and one offset, so it carries this error.
+Code 1 gives 0.27 mV at tt against about 3.4 mV a code at codes 8 and 32
+(section 2.3). The node between a one-fin unit and its one-fin switch
+charges to vdd less a threshold during reset, and the unit current must pull
+it down before current leaves the integration node, so the small bits lose
+most of their charge within the decision time. The larger bits carry more
+current for the same kind of node. The trim steps near code 0 are therefore
+finer than one step and not uniform, and the INL over the eight codes of the
+deck is 11.8 steps at tt.
 
-Open. The cause has not been traced.
+Open. Section 3.10 gives the thresholds of codes 1, 2, 4 and 8.
 
-3.4 Glitch on the held latch output
+3.8 Glitch on the held latch output
 -----------------------------------
 
 When a decision repeats, the losing StrongARM output droops (to 0.38 V at
 ss_hot) before it is reset, and the held-low latch output (qb after a
 repeated 1, q after a repeated 0) rises by 129 mV at ss_hot and by 57 to
-107 mV at the other corners. The droop likely turns on part of the 6-fin
+107 mV at the other corners (128 mV at ss_hot and 103 mV at tt with this
+DAC). The droop likely turns on part of the 6-fin
 PMOS on the set input of the NAND that holds that output low. q and qb drive
 the far tap-1 pair, so the glitch reaches the other path's summer.
 
 Open. Its effect on the tap-1 current has not been measured.
 
-3.5 No operating point at ss_cold for code -127
+3.9 No operating point at ss_cold for code -127
 -----------------------------------------------
 
 At ss_cold the first run of ``tb_slicer_dac.sp`` found no operating point in
 ten trials at the end of the run, at code -127, where one input lies above
 the supply ("trouble with node iref"). The deck now puts 10 Gohm from every
-node to ground, as the lane bench does, and every figure above comes from
-that deck. It moved every threshold at tt, ss_hot and ff_cold by less than
-0.7 mV.
+node to ground, as the lane bench does. With the previous DAC this moved
+every threshold at tt, ss_hot and ff_cold by less than 0.7 mV. The slicer
+bench carries the same 10 Gohm.
+
+3.10 DAC not monotonic near code 0
+----------------------------------
+
+The sign switch of the idle bank is off, so the source node of that bank
+(srcp at code 0 and above, srcn below) floats, while its code switches
+follow the magnitude bits and tie its units to the idle integration node.
+In every evaluation the idle node falls and the units move charge between
+it and the floating node, by an amount that depends on the code and on the
+history of that node. In a transient at code +8 at tt the floating srcp
+fell to 0.05 V in every evaluation and came back to about 0.2 V during
+reset. From about 0.2 V the idle units can draw current from the idle side
+during the integration, which cancels the small bits. The offset bench
+found code +1 moving the threshold the wrong way, by -3.9 mV at tt, +2 by
++0.1 mV and +4 by +6.2 mV.
+
+Three repairs were tried on copies of the netlist. Each was checked with the
+threshold search of the slicer bench over codes 0, 1, 2, 4, 8 and 40 of
+both signs, with 9 halvings of a 120 mV window (0.23 mV), at tt only. The
+step is the slope from code -40 to +40. The cell as drawn and the first two
+repairs are listed below, as thresholds in mV with the distance from code 0
+plus the code times the step in brackets, in steps.
+
+==========  =================  =================  =================
+Code        as drawn           sources held       held, bits 0 to 2
+                                                  swapped
+==========  =================  =================  =================
+-8          -27.52 (-0.63)     -40.76 (-3.53)     -41.58 (-3.47)
+-4          -7.31 (+1.68)      -20.55 (-1.83)     -13.52 (+0.27)
+-2          -0.38 (+1.85)      -11.86 (-1.38)     -8.70 (-0.40)
+-1          -0.31 (+0.87)      -6.40 (-0.84)      -5.23 (-0.44)
+0           0.12               0.12               0.00
++1          0.07 (-1.01)       6.16 (+0.71)       5.23 (+0.44)
++2          0.14 (-1.99)       11.51 (+1.21)      8.46 (+0.33)
++4          7.08 (-1.83)       19.85 (+1.57)      13.05 (-0.40)
++8          26.70 (+0.30)      39.59 (+3.13)      40.29 (+3.11)
+step (mV)   3.20               3.55               3.63
+==========  =================  =================  =================
+
+As drawn, codes -2 to +2 stay within 0.5 mV of code 0, so bits 0 and 1
+have no effect at all and bit 2 about half of its share. Codes +40 and -40
+agree with section 2.1 to 0.01 mV.
+
+Holding the source of the idle bank at vdd through a 1-fin pmos_slvt per
+side (gate dac[7] for srcp, signb for srcn) leaves no node floating and
+makes the DAC monotonic, with code +1 at +6.2 mV. The step near code 0 is
+then about 5 mV a code, against 3.55 mV from -40 to +40, so code +8 lies
+3.1 steps above its place on that line and the step itself grew by 11%. The
+held bank still conducts once the idle integration node falls below vbd
+less a threshold, late in the evaluation, and pushes current into that node
+through every unit that the code switches connect. That current grows with
+the code until the 1-fin holder limits it, which likely adds to the step at
+small codes. Swapping unit and switch in bits 0 to 2 (unit drain on the
+integration node, code switch to the bank source) in addition weakened
+those bits to about 3.3 mV a code and left the same error at code +8,
+where bit 3 alone acts.
+
+Cutting each bank from its integration node instead, with a 16-fin sign
+switch per side between the code switches and xp or xn and both banks on
+the tail, put the code 0 threshold beyond -60 mV at tt, the failure of
+section 3.3 again, because only the selected side carries its bank node.
+
+Open. The cell keeps the DAC of section 1.1. A repair must keep the idle
+units from conducting at any time in the cycle while every node stays
+driven and the load on xp and xn stays equal at every code (section 3.3).
+The settling, mismatch and timing figures were not measured for any
+repair.

@@ -1,0 +1,704 @@
+# ============================================================================
+# offset.py  slicer offset over fixed mismatch seeds, raw and trimmed
+# ============================================================================
+import argparse
+import hashlib
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from benches import blocks, spicelib
+
+# ----------------------------------------------------------------------------
+# Seeds and deck settings
+# ----------------------------------------------------------------------------
+
+# One seed is one path (summer, data slicer, auxiliary slicer). Seeds are
+# paired into lanes for training, the first of a pair on the even path.
+SEED_NAMES = ("alder", "basalt", "cinder", "dunlin", "egret", "fennel", "garnet", "heron")
+DEVICES = ("sum_p", "sum_n", "data_p", "data_n", "aux_p", "aux_n")
+SIGMA_V = 12e-3
+
+PERIOD       = blocks.PERIOD
+FIRST_EDGE   = 30e-12
+MAX_STEP     = 2e-12
+READ_LEVEL   = 0.75
+SAMPLE_AHEAD = 2e-12
+INPUT_EDGE   = 10e-12
+SPEC_MV      = 8.0
+
+# Summer output levels in mV, one a cycle. A slicer's reading moves by about
+# a tenth of the change of its input from the cycle before, so each level is
+# held for two cycles and read on the second, as a slow ramp would see it.
+# The first cycle is not read either, since the first evaluation after the
+# operating point differs from the later ones.
+RAW_LEVELS_MV      = (48.0, -48.0, -48.0, -16.0, -16.0, 16.0, 16.0, 48.0, 48.0)
+# Away from code 0 only latched decisions give the threshold (offset bench notes, 4.1),
+# so the DAC steps and the residual come from rising staircases, one cycle a
+# level, read as on a slow ramp.
+DATA_STEP_CODE     = 16
+AUX_STEP_CODE      = 20
+STEP_STAIRCASE_MV  = (10.0, 160.0, 2.0)
+RESIDUAL_SPAN_MV   = 14.0
+RESIDUAL_STEP_MV   = 1.0
+NOMINAL_PROBE_V    = 0.02
+PAD_COMMON_MODE    = 0.5
+TRAINING_SEED      = 1
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+def seed_number(name):
+    """Generator seed of a seed name, the same on every machine."""
+    if not isinstance(name, str) or not name:
+        raise ValueError("a seed name must be a non-empty string")
+    return int.from_bytes(hashlib.sha256(name.encode()).digest()[:8], "little")
+
+
+def draw(name, sigma=SIGMA_V):
+    """delvtrand in volts of the six input devices of one path."""
+    rng = np.random.default_rng(seed_number(name))
+    return dict(zip(DEVICES, (float(v) for v in rng.normal(0.0, sigma, len(DEVICES)))))
+
+
+def lanes(names=SEED_NAMES):
+    """Seed names paired into lanes, even path first."""
+    names = list(names)
+    if len(names) < 2 or len(names) % 2:
+        raise ValueError("seeds pair into lanes, so their count must be even")
+    return [(names[i], names[i + 1]) for i in range(0, len(names), 2)]
+
+
+# ----------------------------------------------------------------------------
+# Measurements
+# ----------------------------------------------------------------------------
+
+def _waveform(time, *waves):
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(w, dtype=float) for w in waves]
+    if time.ndim != 1 or time.size < 2 or any(a.shape != time.shape for a in arrays):
+        raise MeasureError("waveforms must be one-dimensional and as long as time")
+    if not all(np.all(np.isfinite(a)) for a in [time] + arrays):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time must not decrease")
+    return time, arrays
+
+
+def rising_edges(time, wave, level):
+    """Times at which a waveform rises through a level, interpolated."""
+    time, (wave,) = _waveform(time, wave)
+    below = wave[:-1] < level
+    above = wave[1:] >= level
+    index = np.nonzero(below & above)[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_slicer(time, outp, outn, edge, level, window):
+    """outp - outn when the output common mode first falls to level after edge.
+
+    The common mode falls while the input pair integrates and before the
+    cross-coupled pair has pulled the outputs apart, so the difference there
+    is still linear in the input less the threshold.
+    """
+    time, (outp, outn) = _waveform(time, outp, outn)
+    inside = np.nonzero((time >= edge) & (time <= edge + window))[0]
+    if inside.size < 2:
+        raise MeasureError(f"no waveform within {window * 1e12:.0f} ps of the edge at {edge * 1e12:.1f} ps")
+    common = (outp[inside] + outn[inside]) / 2
+    fallen = np.nonzero(common <= level)[0]
+    if fallen.size == 0 or fallen[0] == 0:
+        raise MeasureError(f"the slicer outputs did not fall to {level:.3f} V after {edge * 1e12:.1f} ps")
+    after = inside[fallen[0]]
+    before = after - 1
+    c0 = (outp[before] + outn[before]) / 2
+    c1 = (outp[after] + outn[after]) / 2
+    part = (c0 - level) / (c0 - c1)
+    d0 = outp[before] - outn[before]
+    d1 = outp[after] - outn[after]
+    return float(d0 + part * (d1 - d0))
+
+
+def zero_crossing(levels, readings):
+    """Input at which a reading linear in the input passes zero.
+
+    The two neighbouring levels whose readings change sign give the
+    crossing. Where no reading changes sign, the two readings nearest zero
+    are extended.
+    """
+    levels = np.asarray(levels, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if levels.ndim != 1 or levels.shape != readings.shape or levels.size < 2:
+        raise MeasureError("a crossing needs two or more levels, one reading each")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(readings))):
+        raise MeasureError("levels or readings hold a non-finite value")
+    order = np.argsort(levels)
+    levels, readings = levels[order], readings[order]
+    if np.any(np.diff(levels) == 0):
+        raise MeasureError("two readings share one level")
+    changes = np.nonzero(np.sign(readings[:-1]) != np.sign(readings[1:]))[0]
+    if changes.size:
+        first = changes[np.argmin(np.abs(readings[changes]) + np.abs(readings[changes + 1]))]
+        pair = [first, first + 1]
+    else:
+        pair = sorted(np.argsort(np.abs(readings))[:2])
+    (x0, x1), (r0, r1) = levels[pair], readings[pair]
+    if r1 == r0:
+        raise MeasureError("the readings do not move with the input")
+    return float(x0 - r0 * (x1 - x0) / (r1 - r0))
+
+
+def decision_threshold(levels, decisions):
+    """Level at which a slicer's decisions on a rising staircase change from 0 to 1.
+
+    The count of decisions 0 sets the crossing, so a decision that chatters
+    near the threshold moves it by less than a step.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 3:
+        raise MeasureError("a staircase needs three or more levels, one decision each")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("levels must be finite and decisions 0 or 1")
+    if np.any(np.diff(levels) <= 0):
+        raise MeasureError("the staircase must rise")
+    zeros = int(np.count_nonzero(decisions == 0))
+    if zeros == 0 or zeros == levels.size:
+        raise MeasureError(f"the threshold lies outside the staircase {levels[0]:.1f} to {levels[-1]:.1f}")
+    return float((levels[zeros - 1] + levels[zeros]) / 2)
+
+
+def line_fit(inputs, outputs):
+    """Gain and intercept of a straight line through the points."""
+    inputs = np.asarray(inputs, dtype=float)
+    outputs = np.asarray(outputs, dtype=float)
+    if inputs.ndim != 1 or inputs.shape != outputs.shape or inputs.size < 2:
+        raise MeasureError("a line needs two or more points")
+    if not (np.all(np.isfinite(inputs)) and np.all(np.isfinite(outputs))):
+        raise MeasureError("points hold a non-finite value")
+    if np.ptp(inputs) == 0:
+        raise MeasureError("the inputs do not vary")
+    gain, intercept = np.polyfit(inputs, outputs, 1)
+    return float(gain), float(intercept)
+
+
+def worst(values):
+    """The value farthest from zero, with its sign."""
+    values = [float(v) for v in values]
+    if not values:
+        raise MeasureError("nothing to pick a worst from")
+    if not all(np.isfinite(values)):
+        raise MeasureError("a value is not finite")
+    return max(values, key=abs)
+
+
+def dac_step(threshold_plus, threshold_minus, code):
+    """Threshold change a code from the thresholds at +code and -code."""
+    if not isinstance(code, int) or code <= 0:
+        raise MeasureError("the step code must be a positive integer")
+    step = (float(threshold_plus) - float(threshold_minus)) / (2 * code)
+    if not np.isfinite(step) or step <= 0:
+        raise MeasureError(f"the DAC step {step:g} mV is not positive")
+    return step
+
+
+def clock_to_output(time, clock, output, level):
+    """Median delay from a clock rise to the next rise of a latch output."""
+    clocks = rising_edges(time, clock, level)
+    delays = []
+    for rise in rising_edges(time, output, level):
+        earlier = clocks[(clocks < rise) & (clocks > rise - PERIOD)]
+        if earlier.size:
+            delays.append(rise - earlier[-1])
+    return delays
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def sign_magnitude_nets(code):
+    """Code pins of an 8-bit DAC tied to vdd or ground, bit 7 first."""
+    if not isinstance(code, int) or abs(code) > 127:
+        raise ValueError(f"DAC code {code!r} is outside +-127")
+    bits = [1 if code < 0 else 0] + [(abs(code) >> i) & 1 for i in range(6, -1, -1)]
+    return " ".join("vdd" if bit else "0" for bit in bits)
+
+
+def input_pwl(common, levels_v, sign):
+    """One side of a summer input, a level a cycle, changing between clock edges."""
+    points = [(0.0, common + sign * levels_v[0] / 2)]
+    for index in range(1, len(levels_v)):
+        change = FIRST_EDGE + (index - 0.5) * PERIOD
+        points.append((change, common + sign * levels_v[index - 1] / 2))
+        points.append((change + INPUT_EDGE, common + sign * levels_v[index] / 2))
+    return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+
+
+def path_lines(index, path, common):
+    """Bias, clock driver, summer, both slicers and their latches of one path."""
+    dvt = path["dvt"]
+    n = index
+    lines = [
+        f"* {path['name']}",
+        f"iref{n} vdd iref{n} 20u",
+        f"xbias{n} iref{n} vbn{n} vdd 0 bias",
+        f"vinp{n} inp{n} 0 pwl({input_pwl(common, path['levels_v'], 1)})",
+        f"vinn{n} inn{n} 0 pwl({input_pwl(common, path['levels_v'], -1)})",
+        f"xsum{n} inp{n} inn{n} vdd 0 vdd 0 {' '.join(['0'] * 12)} sump{n} sumn{n} vbn{n} vdd 0 summer "
+        f"dvtp={dvt['sum_p']:.6e} dvtn={dvt['sum_n']:.6e}",
+        f"Nclk{n}ap ckm{n} ckin vdd vdd pmos_slvt nfin=3 l=20n",
+        f"Nclk{n}an ckm{n} ckin 0 0 nmos_slvt nfin=3 l=20n",
+        f"Nclk{n}bp clk{n} ckm{n} vdd vdd pmos_slvt nfin=10 l=20n",
+        f"Nclk{n}bn clk{n} ckm{n} 0 0 nmos_slvt nfin=10 l=20n",
+    ]
+    for kind in ("data", "aux"):
+        tag = f"{kind[0]}{n}"
+        lines += [
+            f"xsa{tag} sump{n} sumn{n} clk{n} sp{tag} sn{tag} {sign_magnitude_nets(path['codes'][kind])} "
+            f"vbn{n} vdd 0 strongarm dvtp={dvt[kind + '_p']:.6e} dvtn={dvt[kind + '_n']:.6e}",
+            f"xla{tag} sp{tag} sn{tag} q{tag} qb{tag} qd{tag} qdb{tag} vdd 0 sr_latch",
+            f"cq{tag} q{tag} 0 {{0.6f + 1f * wire_scale}}",
+            f"cqb{tag} qb{tag} 0 {{0.6f + 1f * wire_scale}}",
+            f"cqd{tag} qd{tag} 0 {{2f + 1f * wire_scale}}",
+            f"cqdb{tag} qdb{tag} 0 {{2f + 1f * wire_scale}}",
+            f"cwp{tag} sp{tag} 0 {{1f * wire_scale}}",
+            f"cwn{tag} sn{tag} 0 {{1f * wire_scale}}",
+        ]
+    lines += [f"cwp{n} sump{n} 0 {{1f * wire_scale}}", f"cwn{n} sumn{n} 0 {{1f * wire_scale}}",
+              f"cwc{n} clk{n} 0 {{1f * wire_scale}}"]
+    return lines
+
+
+def path_vectors(index):
+    n = index
+    vectors = [f"v(sump{n},sumn{n})"]
+    for kind in "da":
+        vectors += [f"v(sp{kind}{n})", f"v(sn{kind}{n})", f"v(qd{kind}{n})"]
+    return vectors
+
+
+def slicer_deck(vdd, common, paths):
+    """Every path side by side, one summer input level a clock cycle, from the operating point."""
+    cycles = {len(p["levels_v"]) for p in paths}
+    if len(cycles) != 1:
+        raise ValueError("every path needs the same number of levels")
+    cycles = cycles.pop()
+    stop = FIRST_EDGE + (cycles - 1) * PERIOD + PERIOD / 2
+    high = PERIOD / 2 - 15e-12
+    lines = ["* offset  summers and slicers of every seed, cal state",
+             ".include header.spice", ".include cells.spice",
+             f"vdd vdd 0 {vdd}",
+             f"vck cks 0 pulse(0 {vdd} {FIRST_EDGE - 25e-12:.6e} 15p 15p {high:.6e} {PERIOD:.6e})",
+             "rck cks ckin 100"]
+    vectors = ["v(clk0)"]
+    for index, path in enumerate(paths):
+        lines += path_lines(index, path, common)
+        vectors += path_vectors(index)
+    # 10 Gohm on every node, as in the lane, for the operating point at -40 C
+    lines += [".options rshunt=1e10"]
+    lines += [".save " + " ".join(v if "," not in v else
+                                  "v({}) v({})".format(*v[2:-1].split(",")) for v in vectors)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
+               "wrdata slicers.txt " + " ".join(vectors),
+               "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", vectors, stop
+
+
+def common_mode_deck(vdd):
+    """Operating points of the cal state: CTLE output common mode, a nominal summer's gain and tap steps."""
+    tap_pins = " ".join(f"t{tap}_{bit}" for tap in (1, 2) for bit in range(5, -1, -1))
+    lines = ["* offset  CTLE output common mode with cal_en set, nominal summer gain and taps",
+             ".include header.spice", ".include cells.spice",
+             f"vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
+             f"vcal cal_en 0 {vdd}",
+             "xterm padp padn tp tn cal_en vbn vdd 0 rx_term",
+             "xctle tp tn cp cn 0 0 0 0 vbn vdd 0 ctle",
+             "vdiff diff 0 0",
+             "binp inp 0 v = (v(cp) + v(cn)) / 2 + v(diff) / 2",
+             "binn inn 0 v = (v(cp) + v(cn)) / 2 - v(diff) / 2",
+             f"vd1p d1p 0 {vdd}", "vd1n d1n 0 0", f"vd2p d2p 0 {vdd}", "vd2n d2n 0 0",
+             f"xsum inp inn d1p d1n d2p d2n {tap_pins} sump sumn vbn vdd 0 summer",
+             "xsa1 sump sumn 0 a1p a1n 0 0 0 0 0 0 0 0 vbn vdd 0 strongarm",
+             "xsa2 sump sumn 0 a2p a2n 0 0 0 0 0 0 0 0 vbn vdd 0 strongarm"]
+    lines += [f"vt{tap}_{bit} t{tap}_{bit} 0 0" for tap in (1, 2) for bit in range(6)]
+    lines += [".options rshunt=1e10",
+              ".control", "op",
+              "let ctle_cm = (v(cp) + v(cn)) / 2", "print ctle_cm",
+              "let sum_zero = v(sump) - v(sumn)", "print sum_zero",
+              f"alter vdiff dc = {NOMINAL_PROBE_V}", "op",
+              "let sum_probe = v(sump) - v(sumn)", "print sum_probe",
+              "alter vdiff dc = 0"]
+    # tap at code 31 with its data high, then low; b = +1 lowers the output
+    for tap in (1, 2):
+        lines += [f"alter vt{tap}_{bit} dc = {vdd}" for bit in range(5)]
+        for name, high in (("one", True), ("zero", False)):
+            lines += [f"alter vd{tap}p dc = {vdd if high else 0}", f"alter vd{tap}n dc = {0 if high else vdd}",
+                      "op", f"let tap{tap}_{name} = v(sump) - v(sumn)", f"print tap{tap}_{name}"]
+        lines += [f"alter vt{tap}_{bit} dc = 0" for bit in range(5)]
+        lines += [f"alter vd{tap}p dc = {vdd}", f"alter vd{tap}n dc = 0"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def common_mode(folder, vdd):
+    """CTLE output common mode, nominal summer gain, and tap weights in mV a code."""
+    log = spicelib.run(common_mode_deck(vdd), folder, name="common_mode")
+    values = spicelib.measures(log)
+    names = ("ctle_cm", "sum_zero", "sum_probe", "tap1_one", "tap1_zero", "tap2_one", "tap2_zero")
+    missing = [n for n in names if n not in values]
+    if missing:
+        raise spicelib.SimulationError(f"the common-mode deck printed no {missing}")
+    gain = (values["sum_probe"] - values["sum_zero"]) / NOMINAL_PROBE_V
+    if gain <= 0:
+        raise MeasureError(f"the nominal summer gain is {gain:g}")
+    taps = {f"tap{t}_lsb_mv": (values[f"tap{t}_zero"] - values[f"tap{t}_one"]) / 2 / 31 * 1e3 for t in (1, 2)}
+    return values["ctle_cm"], gain, taps
+
+
+def frontend_deck(vdd):
+    """Pad to even summer output for every CTLE code, and its noise at the highest code.
+
+    Both summers load the CTLE, each with its two slicers. The noise rises
+    with the code, so one noise run at code 15 gives the noisiest figure.
+    """
+    slicers = " ".join(["0"] * 8)
+    lines = ["* offset  front end response for the lane model",
+             ".include header.spice", ".include cells.spice",
+             f"vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
+             f"vsrcp srcp 0 dc {PAD_COMMON_MODE} ac 0.5",
+             f"vsrcn srcn 0 dc {PAD_COMMON_MODE} ac 0.5 180",
+             "rsrcp srcp padp 50", "rsrcn srcn padn 50",
+             "xterm padp padn tp tn 0 vbn vdd 0 rx_term",
+             "xctle tp tn cp cn code_3 code_2 code_1 code_0 vbn vdd 0 ctle"]
+    lines += [f"vcode{bit} code_{bit} 0 0" for bit in range(4)]
+    for path in "eo":
+        lines += [f"xsum_{path} cp cn vdd 0 vdd 0 {' '.join(['0'] * 12)} sp_{path} sn_{path} vbn vdd 0 summer",
+                  f"xsad_{path} sp_{path} sn_{path} 0 dp_{path} dn_{path} {slicers} vbn vdd 0 strongarm",
+                  f"xsaa_{path} sp_{path} sn_{path} 0 ap_{path} an_{path} {slicers} vbn vdd 0 strongarm"]
+        lines += [f"cw_{net} {net} 0 {{1f * wire_scale}}" for net in (f"sp_{path}", f"sn_{path}")]
+    lines += [f"cw_{net} {net} 0 {{1f * wire_scale}}" for net in ("tp", "tn", "cp", "cn", "vbn")]
+    # 10 Gohm on every node, as in the slicer deck, for the operating point at -40 C
+    lines += [".options rshunt=1e10"]
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for code in range(16):
+        control += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
+        control += ["ac dec 25 1e7 4e10", f"wrdata frontend_{code}.txt v(sp_e,sn_e) v(padp,padn)", "destroy all"]
+    control += ["noise v(sp_e,sn_e) vsrcp dec 10 1e7 4e10", "let noise_mv = onoise_total * 1e3",
+                "print noise_mv", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def frontend_response(folder, header_text, cells_text, vdd):
+    """Transfer from the pads to the summer output of every CTLE code, and the output noise."""
+    folder = spicelib.prepare_folder(folder)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    log = spicelib.run(frontend_deck(vdd), folder, name="frontend")
+    values = spicelib.measures(log)
+    if "noise_mv" not in values:
+        raise spicelib.SimulationError("the front-end deck printed no noise")
+    response = {}
+    for code in range(16):
+        data = spicelib.read_wrdata(folder / f"frontend_{code}.txt")
+        if data.shape[1] != 5:
+            raise spicelib.SimulationError(f"frontend_{code}.txt holds {data.shape[1]} columns, expected 5")
+        response[code] = (data[:, 0], (data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4]))
+    return response, values["noise_mv"]
+
+
+# ----------------------------------------------------------------------------
+# Reading a slicer deck
+# ----------------------------------------------------------------------------
+
+def read_cycles(levels):
+    """Cycles that repeat the level of the cycle before, the ones that are read."""
+    cycles = [k for k in range(1, len(levels)) if levels[k] == levels[k - 1]]
+    if len(cycles) < 2:
+        raise MeasureError("a path needs two or more levels held for two cycles")
+    return cycles
+
+
+def read_deck(folder, vectors, paths, vdd, stop):
+    """Threshold of every slicer at the summer output, and the summer's gain and offset."""
+    data = spicelib.read_wrdata(folder / "slicers.txt")
+    if data.shape[1] != len(vectors) + 1:
+        raise spicelib.SimulationError(f"slicers.txt holds {data.shape[1] - 1} vectors, expected {len(vectors)}")
+    keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
+    data = data[keep]
+    if data[-1, 0] < stop - 1e-12:
+        raise spicelib.SimulationError(f"the slicer transient ended at {data[-1, 0]:.4g} s")
+    columns = {name: data[:, i + 1] for i, name in enumerate(vectors)}
+    time = data[:, 0]
+    edges = rising_edges(time, columns["v(clk0)"], vdd / 2)
+    cycles = len(paths[0]["levels_v"])
+    if edges.size != cycles:
+        raise MeasureError(f"{edges.size} clock edges in the deck, expected {cycles}")
+
+    results, delays = [], []
+    for index, path in enumerate(paths):
+        if path.get("staircase"):
+            results.append(read_staircase(time, columns, edges, index, path, vdd))
+            continue
+        read = read_cycles(path["levels_v"])
+        summer = 1e3 * np.interp(edges[read] - SAMPLE_AHEAD, time, columns[f"v(sump{index},sumn{index})"])
+        inputs = 1e3 * np.asarray(path["levels_v"])[read]
+        gain, intercept = line_fit(inputs, summer)
+        entry = {"name": path["name"], "summer_gain": gain, "summer_offset_mv": intercept,
+                 "summer_mv": summer.tolist()}
+        for kind, tag in (("data", "d"), ("aux", "a")):
+            outp = columns[f"v(sp{tag}{index})"]
+            outn = columns[f"v(sn{tag}{index})"]
+            readings = [1e3 * read_slicer(time, outp, outn, edge, READ_LEVEL * vdd, PERIOD / 2)
+                        for edge in edges[read]]
+            threshold = zero_crossing(summer, readings)
+            entry[kind] = {"threshold_mv": threshold, "offset_mv": threshold - intercept,
+                           "readings_mv": readings}
+            delays += clock_to_output(time, columns["v(clk0)"], columns[f"v(qd{tag}{index})"], vdd / 2)
+        results.append(entry)
+    return results, delays
+
+
+def read_staircase(time, columns, edges, index, path, vdd):
+    """Slicer thresholds of a path from their latched decisions on a rising staircase.
+
+    The first and last cycles are not read. The latch holds each decision
+    until the next clock edge, where it is read.
+    """
+    summer = 1e3 * np.interp(edges[1:-1] - SAMPLE_AHEAD, time, columns[f"v(sump{index},sumn{index})"])
+    inputs = 1e3 * np.asarray(path["levels_v"])[1:-1]
+    gain, intercept = line_fit(inputs, summer)
+    entry = {"name": path["name"], "summer_gain": gain, "summer_offset_mv": intercept,
+             "summer_mv": summer.tolist()}
+    for kind in path["staircase"]:
+        latch = columns[f"v(qd{kind[0]}{index})"]
+        decisions = (np.interp(edges[2:] - SAMPLE_AHEAD, time, latch) > vdd / 2).astype(int)
+        threshold = decision_threshold(summer, decisions)
+        entry[kind] = {"threshold_mv": threshold, "offset_mv": threshold - intercept,
+                       "decisions": decisions.tolist()}
+    return entry
+
+
+def run_slicers(folder, header_text, cells_text, vdd, common, paths, name):
+    folder = spicelib.prepare_folder(folder)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    deck, vectors, stop = slicer_deck(vdd, common, paths)
+    spicelib.run(deck, folder, name=name)
+    return read_deck(folder, vectors, paths, vdd, stop)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    times = os.times()
+    return times.user + times.system + times.children_user + times.children_system
+
+
+def report(name, value, note=""):
+    print(f"{name} = {value:.6g}" + (f"   ({note})" if note else ""), flush=True)
+
+
+def raw_paths(gain):
+    """Seed paths at code 0."""
+    return [{"name": name, "dvt": draw(name), "codes": {"data": 0, "aux": 0},
+             "levels_v": [level * 1e-3 / gain for level in RAW_LEVELS_MV]} for name in SEED_NAMES]
+
+
+def step_paths(gain):
+    """A mismatch-free path, both slicers at their step codes, on a rising staircase.
+
+    The nominal slicer's threshold at code 0 is the summer offset by
+    symmetry, so each threshold over its code is the step.
+    """
+    low, high, step = STEP_STAIRCASE_MV
+    levels = np.arange(low, high + step / 2, step)
+    levels = np.concatenate(([levels[0]], levels, [levels[-1]]))
+    return [{"name": "step", "dvt": dict.fromkeys(DEVICES, 0.0),
+             "codes": {"data": DATA_STEP_CODE, "aux": AUX_STEP_CODE},
+             "levels_v": [float(level) * 1e-3 / gain for level in levels], "staircase": ("data", "aux")}]
+
+
+def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, vdd):
+    """Blocks figures for the lane model, with this bench's DAC steps and clock-to-output delay.
+
+    The model takes the small-signal response of every CTLE code, since the
+    bench runs no large-signal pulse.
+    """
+    params = {"tap1_lsb_mv_e": taps["tap1_lsb_mv"], "tap1_lsb_mv_o": taps["tap1_lsb_mv"],
+              "tap2_lsb_mv_e": taps["tap2_lsb_mv"], "tap2_lsb_mv_o": taps["tap2_lsb_mv"],
+              "noise_sigma_mv": float(noise_mv)}
+    for path in "eo":
+        params[f"data_dac_step_mv_{path}"] = steps["data"]
+        params[f"aux_dac_step_mv_{path}"] = steps["aux"]
+        # replaced by each seed's own offsets before training
+        params[f"data_offset_mv_{path}"] = 0.0
+        params[f"aux_offset_mv_{path}"] = 0.0
+    record = {code: {"freq_hz": [float(f) for f in freq], "re": [float(v.real) for v in h],
+                     "im": [float(v.imag) for v in h]}
+              for code, (freq, h) in response.items()}
+    return {"source": "offset bench: its own front-end, operating-point and slicer decks, the "
+                      "phase deck of the blocks bench",
+            "response": {str(code): entry for code, entry in record.items()},
+            "params": params,
+            "slicer": {"clk_to_q_ps": {"0": float(clk_to_q_ps)}},
+            "phases": {"ck_minus_ci_ps": {str(code): float(value)
+                                          for code, value in phases["ck_minus_ci_ps"].items()},
+                       "clkbuf_delay_ps": float(phases["clkbuf_delay_ps"])},
+            "input_cm": float(common), "vdd": float(vdd)}
+
+
+def train_lane(figures, folder, even, odd):
+    from tb.train import train_rtl
+
+    offsets = {"data_e": even["data"]["offset_mv"], "aux_e": even["aux"]["offset_mv"],
+               "data_o": odd["data"]["offset_mv"], "aux_o": odd["aux"]["offset_mv"]}
+    result = train_rtl(figures, folder, seed=TRAINING_SEED, offsets=offsets)
+    if result["status"] != "ready":
+        raise MeasureError(f"the RTL ended its bring-up on lane {even['name']}/{odd['name']} "
+                           f"with {result['status']}")
+    return result
+
+
+def residual_paths(raw, codes, steps):
+    """Seed paths at their trained codes, on a rising staircase around zero.
+
+    The auxiliary slicer sits at its trained code, as in the retrim state.
+    """
+    count = int(round(2 * RESIDUAL_SPAN_MV / RESIDUAL_STEP_MV)) + 1
+    targets = np.linspace(-RESIDUAL_SPAN_MV, RESIDUAL_SPAN_MV, count)
+    targets = np.concatenate(([targets[0]], targets, [targets[-1]]))
+    paths = []
+    for entry in raw:
+        level = codes[entry["name"]]["aux"] * steps["aux"] + entry["aux"]["offset_mv"]
+        paths.append({"name": entry["name"], "dvt": draw(entry["name"]), "codes": codes[entry["name"]],
+                      "levels_v": [float(t) * 1e-3 / entry["summer_gain"] for t in targets],
+                      "staircase": ("data",), "level_mv": level})
+    return paths
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Slicer offset over fixed mismatch seeds at one corner.")
+    parser.add_argument("--corner", default=None, help="corner by hand, outside sign-off")
+    parser.add_argument("--wire-scale", type=float, default=None)
+    parser.add_argument("--folder", default=None, help="run folder by hand, outside sign-off")
+    parser.add_argument("--jobs", type=int, default=2, help="ngspice and Icarus runs at a time")
+    args = parser.parse_args()
+    if args.corner or args.wire_scale is not None or args.folder:
+        if os.environ.get("SIGNOFF_DIR"):
+            sys.exit("offset: --corner, --wire-scale and --folder are for runs by hand, sign-off sets its own")
+        if args.corner:
+            if args.corner not in spicelib.corners():
+                sys.exit(f"offset: unknown corner {args.corner}")
+            os.environ["SIGNOFF_CORNER"] = args.corner
+        if args.wire_scale is not None:
+            os.environ["SIGNOFF_WIRE_SCALE"] = str(args.wire_scale)
+
+    started = cpu_seconds()
+    corner = spicelib.current_corner()
+    vdd = spicelib.corners()[corner]["vdd"]
+    if args.folder:
+        folder = spicelib.prepare_folder(Path(args.folder).resolve())
+    else:
+        folder = spicelib.run_folder("offset")
+    header_text = spicelib.header(corner, spicelib.current_wire_scale())
+    cells_text = spicelib.cells_text()
+    sub = lambda name: spicelib.prepare_folder(folder / name)
+    for name in ("header.spice", "cells.spice"):
+        (sub("common_mode") / name).write_text(header_text if name == "header.spice" else cells_text)
+
+    try:
+        # front end and phases for the model, beside the operating points and the slicer deck
+        def model_decks():
+            response, noise_mv = frontend_response(sub("frontend"), header_text, cells_text, vdd)
+            phases = blocks.pi_phases(sub("phases"), header_text, cells_text, vdd)
+            return response, noise_mv, phases
+
+        def slicer_decks():
+            common, gain, taps = common_mode(sub("common_mode"), vdd)
+            raw, delays = run_slicers(sub("raw"), header_text, cells_text, vdd, common,
+                                      raw_paths(gain), "raw")
+            step, _ = run_slicers(sub("step"), header_text, cells_text, vdd, common, step_paths(gain), "step")
+            return common, gain, taps, raw + step, delays
+
+        jobs = max(1, args.jobs)
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            first = pool.submit(model_decks)
+            second = pool.submit(slicer_decks)
+            response, noise_mv, phases = first.result()
+            common, gain, taps, raw, delays = second.result()
+
+        by_name = {entry["name"]: entry for entry in raw}
+        step = by_name["step"]
+        steps = {"data": dac_step(step["data"]["offset_mv"], -step["data"]["offset_mv"], DATA_STEP_CODE),
+                 "aux": dac_step(step["aux"]["offset_mv"], -step["aux"]["offset_mv"], AUX_STEP_CODE)}
+        if not delays:
+            raise MeasureError("no latch output rose in the raw deck")
+        clk_to_q_ps = float(np.median(delays)) * 1e12
+        seeds = [by_name[name] for name in SEED_NAMES]
+        raw_offsets = [entry[kind]["offset_mv"] for entry in seeds for kind in ("data", "aux")]
+        print(f"# corner {corner}, schematic, seeds {', '.join(SEED_NAMES)}, one path each and "
+              f"paired into lanes for training, summer inputs at the CTLE output common mode "
+              f"{common * 1e3:.1f} mV with cal_en set", flush=True)
+        report("raw_offset_mv", abs(worst(raw_offsets)), "schematic, worst slicer before trim, summer included")
+        report("data_dac_step_mv", steps["data"], f"schematic, code {DATA_STEP_CODE}")
+        report("aux_dac_step_mv", steps["aux"], f"schematic, code {AUX_STEP_CODE}")
+        report("clk_to_q_ps", clk_to_q_ps, "schematic, clock to qd, median")
+
+        # RTL bring-up on the model of each lane of two seeds
+        figures = model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps,
+                                common, vdd)
+        (folder / "offset_figures.json").write_text(json.dumps(figures, indent=1))
+        pairs = lanes()
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            runs = [pool.submit(train_lane, figures, folder / f"train_{even}_{odd}", by_name[even], by_name[odd])
+                    for even, odd in pairs]
+            trained = [run.result() for run in runs]
+        codes = {}
+        for (even, odd), result in zip(pairs, trained):
+            for name, path in ((even, "e"), (odd, "o")):
+                codes[name] = {"data": int(result["codes"][f"dac_d{path}"]),
+                               "aux": int(result["codes"][f"dac_a{path}"])}
+
+        # the same seeds again at their trained codes
+        paths = residual_paths(seeds, codes, steps)
+        half = len(paths) // 2
+        with ThreadPoolExecutor(max_workers=jobs) as pool:
+            runs = [pool.submit(run_slicers, sub(f"residual_{part}"), header_text, cells_text, vdd, common,
+                                group, "residual") for part, group in enumerate((paths[:half], paths[half:]))]
+            residual = [entry for run in runs for entry in run.result()[0]]
+        residual_offsets = [entry["data"]["offset_mv"] for entry in residual]
+    except (spicelib.SimulationError, MeasureError, ValueError, KeyError, OSError) as error:
+        report("seeds", len(SEED_NAMES))
+        report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus")
+        print(f"offset: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    summary = {"corner": corner, "ctle_cm_v": common, "nominal_summer_gain": gain, "dac_steps_mv": steps,
+               "clk_to_q_ps": clk_to_q_ps, "codes": codes, "raw": raw, "residual": residual,
+               "aux_levels_mv": {p["name"]: p["level_mv"] for p in paths}}
+    (folder / "offset_summary.json").write_text(json.dumps(summary, indent=1))
+
+    for entry, after in zip(seeds, residual):
+        print(f"# {entry['name']:8s} raw data {entry['data']['offset_mv']:+7.2f} aux {entry['aux']['offset_mv']:+7.2f}"
+              f"  codes {codes[entry['name']]['data']:+4d} {codes[entry['name']]['aux']:+4d}"
+              f"  residual data {after['data']['offset_mv']:+6.2f}")
+    report("residual_offset_mv", abs(worst(residual_offsets)),
+           f"schematic, worst data slicer at its trained code, limit {SPEC_MV:g} mV")
+    report("seeds", len(SEED_NAMES))
+    report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,210 @@
+# ============================================================================
+# test_slicer_bench.py  slicer bench measurements on known waveforms
+# ============================================================================
+import numpy as np
+import pytest
+
+from benches import slicer
+
+VDD = 0.7
+PERIOD = slicer.PERIOD
+STEP = 0.5e-12
+
+
+def clock_wave(time, first_edge=40e-12):
+    """Square clock with 10 ps edges, rising through vdd/2 at first_edge + k PERIOD."""
+    phase = (time - first_edge + 5e-12) % PERIOD
+    rise = np.clip(phase / 10e-12, 0, 1)
+    fall = np.clip((phase - PERIOD / 2) / 10e-12, 0, 1)
+    return VDD * (rise - fall) * (time >= first_edge - 5e-12)
+
+
+def strongarm_outputs(time, edges, ones, delay=15e-12):
+    """outp and outn: both high while the clock is low, the loser stays high."""
+    outp = np.full_like(time, VDD)
+    outn = np.full_like(time, VDD)
+    for edge, one in zip(edges, ones):
+        low = (time >= edge + delay) & (time < edge + PERIOD / 2)
+        (outp if one else outn)[low] = 0.0
+    return outp, outn
+
+
+# ----------------------------------------------------------------------------
+# Edges and decisions
+# ----------------------------------------------------------------------------
+
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    wave = np.array([0.0, 1.0, 0.0, 1.0])
+    assert slicer.crossings(time, wave, 0.25, rising=True) == pytest.approx([0.25, 2.25])
+    assert slicer.crossings(time, wave, 0.25, rising=False) == pytest.approx([1.75])
+
+
+def test_decisions_read_the_pattern_and_its_polarity():
+    time = np.arange(0, 6 * PERIOD, STEP)
+    edges = 40e-12 + PERIOD * np.arange(6)
+    pattern = [True, False, False, True, True, False]
+    outp, outn = strongarm_outputs(time, edges, pattern)
+    found, decided = slicer.decisions(time, clock_wave(time), outp, outn, VDD)
+    assert found[:5] == pytest.approx(edges[:5], abs=0.5e-12)
+    assert list(decided) == pattern[:len(decided)]
+    # swapped outputs give the opposite decisions
+    _, swapped = slicer.decisions(time, clock_wave(time), outn, outp, VDD)
+    assert list(swapped) == [not d for d in decided]
+
+
+def test_unresolved_or_garbled_decision_raises():
+    time = np.arange(0, 3 * PERIOD, STEP)
+    level = np.full_like(time, VDD * 0.6)
+    with pytest.raises(slicer.MeasureError):
+        slicer.decisions(time, clock_wave(time), level, level, VDD)
+    with pytest.raises(slicer.MeasureError):
+        slicer.decisions(time, clock_wave(time), level[:-1], level, VDD)
+    bad = level.copy()
+    bad[10] = np.nan
+    with pytest.raises(slicer.MeasureError):
+        slicer.decisions(time, clock_wave(time), bad, level, VDD)
+    with pytest.raises(slicer.MeasureError):
+        slicer.decisions(time, np.zeros_like(time), level, level, VDD)
+
+
+def test_slow_decision_goes_to_the_lower_output_outside_strict_mode():
+    time = np.arange(0, 3 * PERIOD, STEP)
+    outp = np.full_like(time, VDD * 0.55)
+    outn = np.full_like(time, VDD * 0.65)
+    _, decided = slicer.decisions(time, clock_wave(time), outp, outn, VDD, strict=False)
+    assert decided.all()
+    _, decided = slicer.decisions(time, clock_wave(time), outn, outp, VDD, strict=False)
+    assert not decided.any()
+
+
+# ----------------------------------------------------------------------------
+# Settling
+# ----------------------------------------------------------------------------
+
+def test_settle_time_counts_to_the_edge_after_the_last_wrong_decision():
+    edges = 1e-9 + PERIOD * np.arange(12)
+    decided = np.array([True] * 12)
+    decided[[2, 3, 5]] = False
+    # the change at 1.1 ns; the last wrong decision is edge 5, so edge 6 settles
+    assert slicer.settle_time(edges, decided, True, 1.1e-9) == pytest.approx(edges[6] - 1.1e-9)
+    # the same wrong edges for an expected 0
+    assert slicer.settle_time(edges, ~decided, False, 1.1e-9) == pytest.approx(edges[6] - 1.1e-9)
+
+
+def test_settle_time_ignores_decisions_before_the_change():
+    edges = PERIOD * np.arange(10)
+    decided = np.array([False] * 4 + [True] * 6)
+    start = edges[5] - 1e-12
+    assert slicer.settle_time(edges, decided, True, start) == pytest.approx(1e-12)
+
+
+def test_settle_time_accepts_a_final_alternation():
+    edges = PERIOD * np.arange(12)
+    decided = np.array([True, True, True, False, False, True, False, True, False, True, False, True])
+    # the final alternation holds from edge 4, and edge 3 breaks it
+    assert slicer.settle_time(edges, decided, False, 0.5 * PERIOD) == pytest.approx(edges[4] - 0.5 * PERIOD)
+    assert slicer.settle_time(edges, ~decided, True, 0.5 * PERIOD) == pytest.approx(edges[4] - 0.5 * PERIOD)
+
+
+def test_settle_time_raises_when_never_settled_or_empty():
+    edges = PERIOD * np.arange(6)
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(edges, np.array([True] * 5 + [False]), True, 0.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(edges, np.array([True] * 2 + [False] * 4), True, 0.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(edges, np.array([True] * 6), True, 1.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(edges, np.array([True] * 5), True, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Clock-to-q
+# ----------------------------------------------------------------------------
+
+def latch_output(time, edges, rise_delay, fall_delay):
+    """q toggles every edge, rising rise_delay and falling fall_delay after it (5 ps ramps)."""
+    q = np.zeros_like(time)
+    level = 0.0
+    for edge in edges:
+        target = VDD - level
+        delay = rise_delay if target > level else fall_delay
+        middle = edge + delay
+        ramp = np.clip((time - middle) / 5e-12 + 0.5, 0, 1)
+        q = np.where(time >= middle - 2.5e-12, level + (target - level) * ramp, q)
+        level = target
+    return q
+
+
+@pytest.mark.parametrize("rise, fall", [(25e-12, 31e-12), (31e-12, 25e-12)])
+def test_clk_to_q_takes_the_worse_direction(rise, fall):
+    time = np.arange(0, 8 * PERIOD, 0.25e-12)
+    edges = 40e-12 + PERIOD * np.arange(8)
+    q = latch_output(time, edges[:-1], rise, fall)
+    delay = slicer.clk_to_q(time, clock_wave(time), q, VDD, 0.0)
+    assert delay == pytest.approx(31e-12, abs=0.3e-12)
+
+
+def test_clk_to_q_raises_without_output_edges():
+    time = np.arange(0, 4 * PERIOD, STEP)
+    with pytest.raises(slicer.MeasureError):
+        slicer.clk_to_q(time, clock_wave(time), np.zeros_like(time), VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Search and DAC figures
+# ----------------------------------------------------------------------------
+
+def test_bisection_converges_on_a_known_threshold():
+    thresholds = np.array([-0.1234, 0.0021, 0.3777])
+    low, high = np.full(3, -0.6), np.full(3, 0.6)
+    for _ in range(14):
+        middle = (low + high) / 2
+        low, high = slicer.bisect(low, high, middle, middle > thresholds)
+    assert (low + high) / 2 == pytest.approx(thresholds, abs=1.2 / 2 ** 14)
+
+
+def test_bisection_rejects_unequal_lengths():
+    with pytest.raises(slicer.MeasureError):
+        slicer.bisect(np.zeros(2), np.ones(2), np.ones(2) / 2, [True])
+
+
+def test_step_figures_of_a_linear_dac():
+    codes = [0, 8, -8, 40, -40, 127]
+    thresholds = {code: 0.4 + 3.0 * code for code in codes}
+    steps, low, high = slicer.step_figures(thresholds)
+    assert steps["trim"] == pytest.approx(3.0)
+    assert low == pytest.approx(3.0) and high == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("upper", [2.0, 4.5])
+def test_step_figures_pick_the_extremes_in_either_order(upper):
+    codes = [0, 8, -8, 40, -40]
+    thresholds = {code: 3.0 * code for code in codes}
+    thresholds[127] = thresholds[40] + upper * 87
+    steps, low, high = slicer.step_figures(thresholds)
+    assert steps["level"] == pytest.approx(upper)
+    assert low == pytest.approx(min(3.0, upper))
+    assert high == pytest.approx(max(3.0, upper))
+
+
+def test_step_figures_raise_on_a_reversed_or_missing_code():
+    thresholds = {0: 0.0, 8: -24.0, -8: 24.0, 40: -120.0, -40: 120.0, 127: -381.0}
+    with pytest.raises(slicer.MeasureError):
+        slicer.step_figures(thresholds)
+    del thresholds[127]
+    with pytest.raises(slicer.MeasureError):
+        slicer.step_figures({code: -value for code, value in thresholds.items()})
+
+
+def test_mismatch_figures_keep_the_sign():
+    assert slicer.mismatch_figures(11.0, -1.0) == pytest.approx((12.0, 1.0))
+    assert slicer.mismatch_figures(-10.0, 0.2) == pytest.approx((-10.2, -0.85))
+    with pytest.raises(slicer.MeasureError):
+        slicer.mismatch_figures(float("nan"), 0.0)
+
+
+def test_code_bits_are_sign_and_magnitude():
+    assert slicer.code_bits(-40) == [1, 0, 1, 0, 1, 0, 0, 0]
+    assert slicer.code_bits(127) == [0] + [1] * 7

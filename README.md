@@ -21,38 +21,31 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below are from the sign-off run in CI of commit 22f2ab9
-(`signoff run signoff/cinra.toml`) at tt, on the schematic with estimated
-wire loads; a run of the lane bench by hand (`make lane CORNER=tt`) gave the
-same lane figures. The lane's codes come from the SystemVerilog logic,
-trained in Icarus on the link model of the same corner. A transistor lane
-run compares 258 bits of PRBS7 after 48 settling bits; that short run proves
-no low error rate, and ngspice's devices are noiseless in transient. Model
-figures are estimates.
+The figures below are from runs of the lane bench by hand at each corner
+(`make lane CORNER=...`), on the schematic with estimated wire loads and a
+die with mismatch (12 mV sigma delvtrand on every summer and slicer input
+device, seeds ibis and juniper). The lane's codes come from the
+SystemVerilog logic, trained in Icarus on the link model of the same corner
+and die. A transistor lane run compares 256 to 258 bits of PRBS7 after 24
+settling bits; that short run proves no low error rate, and ngspice's
+devices are noiseless in transient. Model figures are estimates.
 
-| Figure | Limit | tt | Source |
-|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 0 in 258 bits | schematic, lane |
-| The same words through the RTL's PRBS7 checker | 0 | 0 in 240 bits | RTL replay of the lane's words |
-| Eye height, worse summer output | at least 40 mVppd (slow corners) | 135.4 mVppd | schematic, lane |
-| Eye width, worse summer output | at least 0.30 UI (slow corners) | 0.84 UI | schematic, lane |
-| Energy per bit, logic excluded | at most 1.2 pJ/bit | 0.131 pJ/bit | schematic, lane |
-| Error bits set on a sent zero | 0 | 0 | schematic, lane |
-| Error bits against the summer minus the level | 0 | 22 (unmet) | schematic, lane |
-| Model eye height against transistors | within 20% | 157.2 against 135.4 mVppd (16%) | model and schematic |
-| Adaptation from reset | at most 50,000 word clocks | 4586 | RTL on the model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | RTL in Icarus |
-| Return loss at the pad to 6 GHz | -10 dB or better | -17.1 dB | schematic, frontend |
-| Interpolator steps per UI, reversals, INL | at least 32, 0, at most 15 deg | 32, 0, 4.8 deg | schematic, pi |
-| Model margin at 1e-12 | 25 mVppd, 0.25 UI (stretch) | 121 mVppd, 0.71 UI | model, 2.39 mV rms noise, 1 ps rms jitter |
+| Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 258 | schematic, lane |
+| Eye height, worse summer output (mVppd) | 40 at ss | 135.0 | 110.8 | 187.0 | 127.8 | schematic, lane |
+| Eye width, worse summer output (UI) | 0.30 at ss | 0.89 | 0.85 | 0.93 | 0.92 | schematic, lane |
+| Model eye against transistors (%) | 20 | 4.7 | 7.4 | 4.1 | 3.1 | model and schematic |
+| Error bits against the summer minus the level | 0 | 0 | 1 | 3 | 0 | schematic, lane (unmet) |
+| Adaptation from reset (word clocks) | 50,000 | 2189 | 3312 | 2079 | 2682 | RTL on the model |
+| Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.145 | | | | schematic, lane |
+| Slicer offset after trim, 8 seeds (mV) | 8 | 8.54 | 5.58 | no figure | 9.56 | schematic, offset bench (unmet) |
 
-At ff_cold the lane carries PRBS7 too (0 errors in 258 bits, 99.5 mVppd,
-same run). At ss_hot and ss_cold
-the lane and blocks benches stop in the slicer characterisation, because the
-StrongARM DAC bias settles slowly after power-up, so no slow-corner lane
-figures exist yet. The per-corner results, with the run that made each
-figure, are in the datasheet. Every open item is listed in
-`signoff/pending` with its reason.
+The error bits never take both values, and the trimmed offset misses its
+limit at three corners, because the StrongARM DAC hardly moves its
+threshold at codes 1 to 4. The per-corner results, the blocks, the logic and
+the crossed corners, each with the run that made it, are in the datasheet.
+Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
 
@@ -81,7 +74,7 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed in
 | `xschem/` | leaf cells as xschem schematics, and the project's ASAP7 device symbols |
 | `spice/` | `rx_path.sp` and `rx_lane.sp`, the levels above the leaf cells |
 | `channel/` | RLGC channel description, its generated SPICE ladder `channel.sp` |
-| `benches/` | hand testbench decks and the bench scripts (lane, blocks, frontend, interpolator) |
+| `benches/` | hand testbench decks and the bench scripts (lane, blocks, frontend, interpolator, slicer, offset, crossed corners) |
 | `model/` | bit-by-bit link model, its lane object for the logic bench, reference SS-LMS |
 | `rtl/` | SystemVerilog logic |
 | `tb/` | cocotb benches of the logic against the model |
