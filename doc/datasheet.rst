@@ -59,8 +59,10 @@ for data and error words alike.
 
 The figures below come from runs of the lane bench by hand at each corner
 (``make lane CORNER=...``) on the schematic with estimated wire loads, on
-the circuits and benches of the revision that carries this table. The lane bench characterises
-the blocks at the corner, measures the four slicer offsets of its
+the circuits and benches of commit 0d72a9b. The sign-off run in CI of that
+commit (``signoff run signoff/cinra.toml``) gave the same lane, blocks,
+offset and slicer figures at every corner. The lane bench characterises the
+blocks at the corner, measures the four slicer offsets of its
 mismatched die (seeds ibis and juniper), trains the SystemVerilog logic in
 Icarus on the link model built from both, sets the bench clock phase at the
 model's eye centre, and simulates the transistor lane of that die with the
@@ -104,6 +106,11 @@ code times step at codes 1 to 4 (slicer notes, section 3.10), and the
 auxiliary slicer's level moves the data slicer's threshold, which the model
 does not hold, so the auxiliary thresholds in the lane lie above the summer
 on every sent one. Both are open items in ``signoff/pending``.
+
+The same CI run carried the stretch rows with every wire load doubled at
+ss_hot and ss_cold: 0 errors in 256 bits at both, eyes of 113.4 and
+188.6 mVppd and 0.84 and 0.92 UI (model 5.4% and 0.8% away), residual
+offsets of 5.57 and 3.51 mV, and interpolator INL of 4.9 and 6.1 degrees.
 
 The energy at tt is broken down below, from the six group supplies of the
 same tt lane run.
@@ -217,6 +224,16 @@ devices. The block characterisation took 440 to 560
 CPU seconds, the die's offsets 25 and the training 30. The offset bench
 took 358 to 781 CPU seconds a corner and the slicer bench 190 to 265, both
 by hand on a loaded machine.
+
+The CI run of commit 0d72a9b on eight cores took 4611 s of wall time and
+29234 s of CPU time, against the 60 minutes that the plan allows, so the
+budget is not met. The sign-off spec check took 3960 s, the fault reruns
+576 s, and the build and tests the remaining 75 s. In the spec check the
+four lanes at the corners ran for 44 to 60 minutes on the shared cores, and
+the two lanes with doubled wires started about 23 minutes after them and
+ran for about 47 minutes. The run before these benches were
+added (commit 22f2ab9, three lanes that reached their transient) took
+3871 s.
 
 7. Not built
 ------------

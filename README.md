@@ -22,7 +22,8 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 ## Results
 
 The figures below are from runs of the lane bench by hand at each corner
-(`make lane CORNER=...`), on the schematic with estimated wire loads and a
+(`make lane CORNER=...`) on commit 0d72a9b, whose sign-off run in CI gave
+the same figures, on the schematic with estimated wire loads and a
 die with mismatch (12 mV sigma delvtrand on every summer and slicer input
 device, seeds ibis and juniper). The lane's codes come from the
 SystemVerilog logic, trained in Icarus on the link model of the same corner
