@@ -61,7 +61,7 @@ pi: netlists
 	$(PYTHON) -m benches.pi_sweep --corner $(CORNER)
 
 slicer: netlists
-	$(PYTHON) -m benches.slicer --corner $(CORNER)
+	$(PYTHON) -m benches.slicer --corner $(CORNER) --near-zero
 
 offset: netlists channel
 	$(PYTHON) -m benches.offset --corner $(CORNER)

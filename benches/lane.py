@@ -11,6 +11,7 @@ import numpy as np
 
 from benches import blocks, logic_training, spicelib
 from benches.codes import level_sources, sign_magnitude, unsigned
+from model.codes import DAC_BIT_CODES, dac_shift_mv
 
 ROOT = spicelib.ROOT
 UI = blocks.UI
@@ -237,7 +238,12 @@ def die_mismatch(seeds=DIE_SEEDS):
 
 
 def die_offsets(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
-    """Offsets of the die's four slicers at the summer outputs, mV, cal state."""
+    """Offsets of the die's four slicers at the summer outputs, mV, cal state.
+
+    Also returns the DAC shifts of the single-bit codes on nominal paths
+    (offset.dac_bits_table), which the model takes in place of code times
+    step for the four low bits.
+    """
     from benches import offset
 
     common_folder = spicelib.prepare_folder(folder / "common_mode")
@@ -252,7 +258,9 @@ def die_offsets(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
     for name, path in zip(seeds, ("e", "o")):
         for kind in ("data", "aux"):
             offsets[f"{kind}_{path}"] = float(by_name[name][kind]["offset_mv"])
-    return offsets
+    bit_entries, _ = offset.run_slicers(folder / "bits", header_text, cells_text, vdd, common,
+                                        offset.bit_paths(gain), "bits")
+    return offsets, offset.dac_bits_table(bit_entries)
 
 
 def level_rail_margin(record):
@@ -500,8 +508,9 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
 
     # error bits against the summer at the auxiliary clock
     parameters = record["parameters"]
-    levels_mv = {path: record["codes"][f"dac_a{path}"] * parameters[f"aux_dac_step_mv_{path}"]
-                 + parameters[f"aux_offset_mv_{path}"] for path in ("e", "o")}
+    aux_table = (record.get("dac_bits_mv") or {}).get("aux")
+    levels_mv = {path: dac_shift_mv(record["codes"][f"dac_a{path}"], parameters[f"aux_dac_step_mv_{path}"],
+                                    aux_table) + parameters[f"aux_offset_mv_{path}"] for path in ("e", "o")}
     pairing = pair_error_bits(waves, vdd, errors, bits, shift, first_bit_time, aux_offset * 1e-12,
                               levels_mv)
 
@@ -580,11 +589,16 @@ def main():
         report("blocks_cpu_s", blocks_cpu, "this process and ngspice, characterisation")
 
         started = cpu_seconds()
-        offsets = die_offsets(spicelib.prepare_folder(folder / "die"), header_text, cells_text,
-                              figures["vdd"])
+        offsets, bits = die_offsets(spicelib.prepare_folder(folder / "die"), header_text, cells_text,
+                                    figures["vdd"])
         for name, value in offsets.items():
             report(f"die_offset_{name}_mv", value, f"schematic, seeds {', '.join(DIE_SEEDS)}, cal state")
+        for code, value in zip(DAC_BIT_CODES, bits):
+            report(f"dac_shift_{'n' if code < 0 else 'p'}{abs(code)}_mv", value,
+                   "schematic, nominal path, summer output")
         report("die_cpu_s", cpu_seconds() - started)
+        record_figures["dac_bits_mv"] = {"data": bits, "aux": bits}
+        (folder / "blocks_figures.json").write_text(json.dumps(record_figures, indent=1))
 
         started = cpu_seconds()
         record = logic_training.train(record_figures, folder / "logic", args.corner, offsets=offsets)

@@ -56,6 +56,7 @@ def train(figures, folder, corner, seed=LOGIC_TRAINING_SEED, offsets=None):
         "registers": result["registers"],
         "parameters": dict(model.params, **die_parameters(offsets)),
         "die_offsets_mv": dict(offsets or {}),
+        "dac_bits_mv": {kind: (list(bits) if bits is not None else None) for kind, bits in model.dac_bits.items()},
         "assumptions": {"noise_sigma_mv": model.params["noise_sigma_mv"],
                         "jitter_rms_s": model.params["jitter_rms_s"], "seed": seed},
         "eye": None,

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import blocks, spicelib
+from model.codes import dac_shift_mv
 
 # ----------------------------------------------------------------------------
 # Seeds and deck settings
@@ -42,9 +43,17 @@ RAW_LEVELS_MV      = (48.0, -48.0, -48.0, -16.0, -16.0, 16.0, 16.0, 48.0, 48.0)
 # level, read as on a slow ramp.
 DATA_STEP_CODE     = 16
 AUX_STEP_CODE      = 20
+AUX_SECOND_CODE    = 40
+# single-bit codes, two a path (data, auxiliary), on staircases that reach
+# past code 8 at every corner
+BIT_PATHS          = ((1, 2), (4, 8), (-1, -2), (-4, -8))
+BIT_STAIRCASE_MV   = (-12.0, 48.0, 1.5)
 STEP_STAIRCASE_MV  = (10.0, 160.0, 2.0)
+AUX_CODE_SPAN_MV   = 15.0
 RESIDUAL_SPAN_MV   = 14.0
 RESIDUAL_STEP_MV   = 1.0
+LEVEL_SPAN_MV      = 42.0
+LEVEL_STEP_MV      = 3.0
 NOMINAL_PROBE_V    = 0.02
 PAD_COMMON_MODE    = 0.5
 TRAINING_SEED      = 1
@@ -468,23 +477,43 @@ def read_deck(folder, vectors, paths, vdd, stop):
     return results, delays
 
 
-def read_staircase(time, columns, edges, index, path, vdd):
-    """Slicer thresholds of a path from their latched decisions on a rising staircase.
+def staircase_cycles(span, cycles):
+    """Cycle indices of one staircase segment, checked against the deck."""
+    if len(span) != 2 or not all(isinstance(v, (int, np.integer)) for v in span):
+        raise ValueError(f"a staircase segment is a (first, stop) pair of cycles, got {span!r}")
+    first, stop = int(span[0]), int(span[1])
+    # cycle 0 is never read, and the last decision is read at the next edge
+    if not 1 <= first < stop <= cycles - 1:
+        raise ValueError(f"staircase segment {first}..{stop - 1} does not fit {cycles} cycles")
+    return np.arange(first, stop)
 
-    The first and last cycles are not read. The latch holds each decision
-    until the next clock edge, where it is read.
+
+def read_staircase(time, columns, edges, index, path, vdd):
+    """Slicer thresholds of a path from their latched decisions on rising staircases.
+
+    path["staircase"] maps a slicer to the (first, stop) cycles of its own
+    segment, and path["fit"] names the segment whose levels give the
+    summer's gain and offset. The latch holds each decision until the next
+    clock edge, where it is read.
     """
-    summer = 1e3 * np.interp(edges[1:-1] - SAMPLE_AHEAD, time, columns[f"v(sump{index},sumn{index})"])
-    inputs = 1e3 * np.asarray(path["levels_v"])[1:-1]
-    gain, intercept = line_fit(inputs, summer)
+    cycles = len(path["levels_v"])
+    sampled = 1e3 * np.interp(edges - SAMPLE_AHEAD, time, columns[f"v(sump{index},sumn{index})"])
+    inputs = 1e3 * np.asarray(path["levels_v"])
+    fit = staircase_cycles(path["fit"], cycles)
+    gain, intercept = line_fit(inputs[fit], sampled[fit])
     entry = {"name": path["name"], "summer_gain": gain, "summer_offset_mv": intercept,
-             "summer_mv": summer.tolist()}
-    for kind in path["staircase"]:
+             "summer_mv": sampled[fit].tolist()}
+    for kind, span in path["staircase"].items():
+        read = staircase_cycles(span, cycles)
         latch = columns[f"v(qd{kind[0]}{index})"]
-        decisions = (np.interp(edges[2:] - SAMPLE_AHEAD, time, latch) > vdd / 2).astype(int)
-        threshold = decision_threshold(summer, decisions)
+        decisions = (np.interp(edges[read + 1] - SAMPLE_AHEAD, time, latch) > vdd / 2).astype(int)
+        try:
+            threshold = decision_threshold(sampled[read], decisions)
+        except MeasureError as error:
+            raise MeasureError(f"{path['name']}, {kind} slicer: {error} mV at the summer output, "
+                               f"offset {intercept:.1f} mV") from error
         entry[kind] = {"threshold_mv": threshold, "offset_mv": threshold - intercept,
-                       "decisions": decisions.tolist()}
+                       "decisions": decisions.tolist(), "summer_mv": sampled[read].tolist()}
     return entry
 
 
@@ -506,8 +535,8 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def report(name, value, note=""):
-    print(f"{name} = {value:.6g}" + (f"   ({note})" if note else ""), flush=True)
+def report(name, value, note="", stream=None):
+    print(f"{name} = {value:.6g}" + (f"   ({note})" if note else ""), file=stream or sys.stdout, flush=True)
 
 
 def raw_paths(gain):
@@ -516,21 +545,90 @@ def raw_paths(gain):
              "levels_v": [level * 1e-3 / gain for level in RAW_LEVELS_MV]} for name in SEED_NAMES]
 
 
+def padded(levels):
+    """A staircase with its first level held one cycle ahead and its last one cycle after."""
+    levels = [float(level) for level in levels]
+    return [levels[0]] + levels + [levels[-1]]
+
+
 def step_paths(gain):
     """A mismatch-free path, both slicers at their step codes, on a rising staircase.
 
-    The nominal slicer's threshold at code 0 is the summer offset by
+    A nominal slicer's threshold at code 0 is zero at the summer output by
     symmetry, so each threshold over its code is the step.
     """
     low, high, step = STEP_STAIRCASE_MV
-    levels = np.arange(low, high + step / 2, step)
-    levels = np.concatenate(([levels[0]], levels, [levels[-1]]))
+    levels = padded(np.arange(low, high + step / 2, step))
+    whole = (1, len(levels) - 1)
     return [{"name": "step", "dvt": dict.fromkeys(DEVICES, 0.0),
              "codes": {"data": DATA_STEP_CODE, "aux": AUX_STEP_CODE},
-             "levels_v": [float(level) * 1e-3 / gain for level in levels], "staircase": ("data", "aux")}]
+             "levels_v": [level * 1e-3 / gain for level in levels],
+             "staircase": {"data": whole, "aux": whole}, "fit": whole}]
 
 
-def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, vdd):
+def aux_code_paths(gain, centre_mv):
+    """Two mismatch-free step paths, the auxiliary slicer at AUX_STEP_CODE and AUX_SECOND_CODE.
+
+    The data slicer stays at DATA_STEP_CODE, and its staircase of 1 mV steps
+    is centred on its threshold from the step path.
+    """
+    count = int(round(2 * AUX_CODE_SPAN_MV)) + 1
+    levels = padded(np.round(centre_mv) + np.linspace(-AUX_CODE_SPAN_MV, AUX_CODE_SPAN_MV, count))
+    whole = (1, len(levels) - 1)
+    return [{"name": f"aux_{code}", "dvt": dict.fromkeys(DEVICES, 0.0),
+             "codes": {"data": DATA_STEP_CODE, "aux": code},
+             "levels_v": [level * 1e-3 / gain for level in levels],
+             "staircase": {"data": whole}, "fit": whole}
+            for code in (AUX_STEP_CODE, AUX_SECOND_CODE)]
+
+
+def bit_paths(gain):
+    """Mismatch-free paths with their slicers at single-bit codes, on rising staircases."""
+    low, high, step = BIT_STAIRCASE_MV
+    rising = np.arange(low, high + step / 2, step)
+    paths = []
+    for data_code, aux_code in BIT_PATHS:
+        levels = rising if data_code > 0 else -rising[::-1]
+        levels = padded(levels)
+        whole = (1, len(levels) - 1)
+        paths.append({"name": f"bits_{data_code}_{aux_code}", "dvt": dict.fromkeys(DEVICES, 0.0),
+                      "codes": {"data": data_code, "aux": aux_code},
+                      "levels_v": [level * 1e-3 / gain for level in levels],
+                      "staircase": {"data": whole, "aux": whole}, "fit": whole})
+    return paths
+
+
+def dac_bits_table(entries):
+    """Shifts of codes 1, 2, 4, 8, -1, -2, -4, -8 in the model's order, from the bit paths.
+
+    A nominal slicer's code 0 threshold is zero at the summer output, so each
+    threshold is its code's shift.
+    """
+    from model.codes import DAC_BIT_CODES
+
+    found = {}
+    for (data_code, aux_code), entry in zip(BIT_PATHS, entries):
+        if entry["name"] != f"bits_{data_code}_{aux_code}":
+            raise MeasureError(f"bit path {entry['name']} is not the one for codes {data_code}, {aux_code}")
+        found[data_code] = entry["data"]["threshold_mv"]
+        found[aux_code] = entry["aux"]["threshold_mv"]
+    missing = [code for code in DAC_BIT_CODES if code not in found or not np.isfinite(found[code])]
+    if missing:
+        raise MeasureError(f"no threshold for DAC codes {missing}")
+    return [float(found[code]) for code in DAC_BIT_CODES]
+
+
+def aux_to_data(threshold_low, threshold_high, code_low, code_high):
+    """Data threshold shift per code of the auxiliary slicer, mV a code."""
+    if not all(isinstance(c, int) for c in (code_low, code_high)) or code_low == code_high:
+        raise MeasureError("the auxiliary codes must be two different integers")
+    shift = (float(threshold_high) - float(threshold_low)) / (code_high - code_low)
+    if not np.isfinite(shift):
+        raise MeasureError("a data threshold is not finite")
+    return shift
+
+
+def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, vdd, bits=None):
     """Blocks figures for the lane model, with this bench's DAC steps and clock-to-output delay.
 
     The model takes the small-signal response of every CTLE code, since the
@@ -556,7 +654,8 @@ def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, 
             "phases": {"ck_minus_ci_ps": {str(code): float(value)
                                           for code, value in phases["ck_minus_ci_ps"].items()},
                        "clkbuf_delay_ps": float(phases["clkbuf_delay_ps"])},
-            "input_cm": float(common), "vdd": float(vdd)}
+            "input_cm": float(common), "vdd": float(vdd),
+            **({"dac_bits_mv": {"data": list(bits), "aux": list(bits)}} if bits is not None else {})}
 
 
 def train_lane(figures, folder, even, odd):
@@ -571,21 +670,73 @@ def train_lane(figures, folder, even, odd):
     return result
 
 
-def residual_paths(raw, codes, steps):
-    """Seed paths at their trained codes, on a rising staircase around zero.
+def summer_inputs(targets_mv, gain, transfer=None):
+    """Summer inputs in V for summer outputs in mV above the summer's offset.
+
+    transfer holds the (input V, output mV) points of a rising staircase on
+    this summer and replaces the straight line of gain from its first point
+    up, where the summer compresses.
+    """
+    targets_mv = np.asarray(targets_mv, dtype=float)
+    if not np.isfinite(gain) or gain <= 0 or not np.all(np.isfinite(targets_mv)):
+        raise MeasureError("summer inputs need a positive gain and finite targets")
+    inputs = targets_mv * 1e-3 / gain
+    if transfer is not None:
+        transfer_in, transfer_out = (np.asarray(v, dtype=float) for v in transfer)
+        if (transfer_in.ndim != 1 or transfer_in.shape != transfer_out.shape
+                or not (np.all(np.isfinite(transfer_in)) and np.all(np.isfinite(transfer_out)))):
+            raise MeasureError("a summer transfer needs finite inputs and outputs, one each")
+        # only the points that set a new maximum, so a saturated top is left out
+        rising = transfer_out > np.maximum.accumulate(np.concatenate(([-np.inf], transfer_out[:-1])))
+        transfer_in, transfer_out = transfer_in[rising], transfer_out[rising]
+        if transfer_in.size < 2 or np.any(np.diff(transfer_in) <= 0):
+            raise MeasureError("a summer transfer needs two or more points on a rising staircase")
+        inside = (targets_mv >= transfer_out[0]) & (targets_mv <= transfer_out[-1])
+        inputs[inside] = np.interp(targets_mv[inside], transfer_out, transfer_in)
+        # above the transfer the slope of its last segment goes on, since the
+        # straight line of gain would ask for less input than the transfer's top
+        above = targets_mv > transfer_out[-1]
+        slope = (transfer_in[-1] - transfer_in[-2]) / (transfer_out[-1] - transfer_out[-2])
+        inputs[above] = transfer_in[-1] + (targets_mv[above] - transfer_out[-1]) * slope
+    return [float(v) for v in inputs]
+
+
+def residual_paths(raw, codes, steps, transfer=None, nominal_gain=None, bits=None):
+    """Seed paths at their trained codes, on a rising staircase around zero and one around the level.
 
     The auxiliary slicer sits at its trained code, as in the retrim state.
+    Its trained level is its code times the model's step plus its raw
+    offset. transfer, the step path's summer (input V, output mV) on a
+    summer of gain nominal_gain, places the upper staircase where the
+    summer compresses.
     """
     count = int(round(2 * RESIDUAL_SPAN_MV / RESIDUAL_STEP_MV)) + 1
     targets = np.linspace(-RESIDUAL_SPAN_MV, RESIDUAL_SPAN_MV, count)
-    targets = np.concatenate(([targets[0]], targets, [targets[-1]]))
+    level_count = int(round(2 * LEVEL_SPAN_MV / LEVEL_STEP_MV)) + 1
+    level_targets = np.linspace(-LEVEL_SPAN_MV, LEVEL_SPAN_MV, level_count)
+    data_cycles = (1, count + 1)
+    aux_cycles = (count + 2, count + level_count + 2)
     paths = []
     for entry in raw:
-        level = codes[entry["name"]]["aux"] * steps["aux"] + entry["aux"]["offset_mv"]
+        level = dac_shift_mv(codes[entry["name"]]["aux"], steps["aux"], bits) + entry["aux"]["offset_mv"]
+        gain = entry["summer_gain"]
+        scaled = None
+        if transfer is not None:
+            scaled = (transfer[0], np.asarray(transfer[1], dtype=float) * gain / nominal_gain)
+        levels = (padded(summer_inputs(targets, gain))[:-1]
+                  + padded(summer_inputs(level + level_targets, gain, scaled)))
         paths.append({"name": entry["name"], "dvt": draw(entry["name"]), "codes": codes[entry["name"]],
-                      "levels_v": [float(t) * 1e-3 / entry["summer_gain"] for t in targets],
-                      "staircase": ("data",), "level_mv": level})
+                      "levels_v": levels, "staircase": {"data": data_cycles, "aux": aux_cycles},
+                      "fit": data_cycles, "level_mv": level})
     return paths
+
+
+def aux_residuals(residual, paths):
+    """Auxiliary threshold less its trained level, mV, by seed."""
+    levels = {path["name"]: path["level_mv"] for path in paths}
+    if sorted(levels) != sorted(entry["name"] for entry in residual):
+        raise MeasureError("the residual deck and its paths hold different seeds")
+    return {entry["name"]: entry["aux"]["offset_mv"] - levels[entry["name"]] for entry in residual}
 
 
 def main():
@@ -605,6 +756,9 @@ def main():
         if args.wire_scale is not None:
             os.environ["SIGNOFF_WIRE_SCALE"] = str(args.wire_scale)
 
+    # Icarus runs in worker threads swap sys.stdout and can leave it on
+    # stderr, so the figures keep the stream that the bench started with.
+    printout = sys.stdout
     started = cpu_seconds()
     corner = spicelib.current_corner()
     vdd = spicelib.corners()[corner]["vdd"]
@@ -630,7 +784,11 @@ def main():
             raw, delays = run_slicers(sub("raw"), header_text, cells_text, vdd, common,
                                       raw_paths(gain), "raw")
             step, _ = run_slicers(sub("step"), header_text, cells_text, vdd, common, step_paths(gain), "step")
-            return common, gain, taps, raw + step, delays
+            # the second deck is centred on the first one's data threshold
+            second, _ = run_slicers(sub("aux_code"), header_text, cells_text, vdd, common,
+                                    aux_code_paths(gain, step[0]["data"]["threshold_mv"]), "aux_code")
+            bits, _ = run_slicers(sub("bits"), header_text, cells_text, vdd, common, bit_paths(gain), "bits")
+            return common, gain, taps, raw + step + second + bits, delays
 
         jobs = max(1, args.jobs)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -641,8 +799,16 @@ def main():
 
         by_name = {entry["name"]: entry for entry in raw}
         step = by_name["step"]
-        steps = {"data": dac_step(step["data"]["offset_mv"], -step["data"]["offset_mv"], DATA_STEP_CODE),
-                 "aux": dac_step(step["aux"]["offset_mv"], -step["aux"]["offset_mv"], AUX_STEP_CODE)}
+        # The step path's line fit runs into the summer's compression above
+        # about 80 mV, so its intercept is no offset. A nominal slicer's
+        # threshold is zero at the summer output, so the step is read from
+        # the threshold alone.
+        steps = {"data": dac_step(step["data"]["threshold_mv"], -step["data"]["threshold_mv"], DATA_STEP_CODE),
+                 "aux": dac_step(step["aux"]["threshold_mv"], -step["aux"]["threshold_mv"], AUX_STEP_CODE)}
+        aux_shift = aux_to_data(by_name[f"aux_{AUX_STEP_CODE}"]["data"]["threshold_mv"],
+                                by_name[f"aux_{AUX_SECOND_CODE}"]["data"]["threshold_mv"],
+                                AUX_STEP_CODE, AUX_SECOND_CODE)
+        bits = dac_bits_table([by_name[f"bits_{d}_{a}"] for d, a in BIT_PATHS])
         if not delays:
             raise MeasureError("no latch output rose in the raw deck")
         clk_to_q_ps = float(np.median(delays)) * 1e12
@@ -650,15 +816,21 @@ def main():
         raw_offsets = [entry[kind]["offset_mv"] for entry in seeds for kind in ("data", "aux")]
         print(f"# corner {corner}, schematic, seeds {', '.join(SEED_NAMES)}, one path each and "
               f"paired into lanes for training, summer inputs at the CTLE output common mode "
-              f"{common * 1e3:.1f} mV with cal_en set", flush=True)
-        report("raw_offset_mv", abs(worst(raw_offsets)), "schematic, worst slicer before trim, summer included")
-        report("data_dac_step_mv", steps["data"], f"schematic, code {DATA_STEP_CODE}")
-        report("aux_dac_step_mv", steps["aux"], f"schematic, code {AUX_STEP_CODE}")
-        report("clk_to_q_ps", clk_to_q_ps, "schematic, clock to qd, median")
+              f"{common * 1e3:.1f} mV with cal_en set", file=printout, flush=True)
+        report("raw_offset_mv", abs(worst(raw_offsets)), "schematic, worst slicer before trim, summer included",
+               stream=printout)
+        report("data_dac_step_mv", steps["data"], f"schematic, code {DATA_STEP_CODE}", stream=printout)
+        report("aux_dac_step_mv", steps["aux"], f"schematic, code {AUX_STEP_CODE}", stream=printout)
+        report("aux_to_data_mv_per_code", aux_shift,
+               f"schematic, data slicer at code {DATA_STEP_CODE}, auxiliary at {AUX_STEP_CODE} and "
+               f"{AUX_SECOND_CODE}", stream=printout)
+        report("clk_to_q_ps", clk_to_q_ps, "schematic, clock to qd, median", stream=printout)
+        print("# DAC shifts of codes 1, 2, 4, 8, -1, -2, -4, -8 (mV, schematic, data and auxiliary "
+              "slicers of nominal paths): " + ", ".join(f"{v:+.2f}" for v in bits), file=printout, flush=True)
 
         # RTL bring-up on the model of each lane of two seeds
         figures = model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps,
-                                common, vdd)
+                                common, vdd, bits)
         (folder / "offset_figures.json").write_text(json.dumps(figures, indent=1))
         pairs = lanes()
         with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -672,32 +844,41 @@ def main():
                                "aux": int(result["codes"][f"dac_a{path}"])}
 
         # the same seeds again at their trained codes
-        paths = residual_paths(seeds, codes, steps)
+        transfer = (step_paths(gain)[0]["levels_v"][1:-1], step["summer_mv"])
+        paths = residual_paths(seeds, codes, steps, transfer, gain, bits)
         half = len(paths) // 2
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             runs = [pool.submit(run_slicers, sub(f"residual_{part}"), header_text, cells_text, vdd, common,
                                 group, "residual") for part, group in enumerate((paths[:half], paths[half:]))]
             residual = [entry for run in runs for entry in run.result()[0]]
         residual_offsets = [entry["data"]["offset_mv"] for entry in residual]
+        level_errors = aux_residuals(residual, paths)
     except (spicelib.SimulationError, MeasureError, ValueError, KeyError, OSError) as error:
-        report("seeds", len(SEED_NAMES))
-        report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus")
+        report("seeds", len(SEED_NAMES), stream=printout)
+        report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus",
+               stream=printout)
         print(f"offset: {error}", file=sys.stderr)
         sys.exit(1)
 
     summary = {"corner": corner, "ctle_cm_v": common, "nominal_summer_gain": gain, "dac_steps_mv": steps,
-               "clk_to_q_ps": clk_to_q_ps, "codes": codes, "raw": raw, "residual": residual,
-               "aux_levels_mv": {p["name"]: p["level_mv"] for p in paths}}
+               "dac_bits_mv": bits,
+               "aux_to_data_mv_per_code": aux_shift, "clk_to_q_ps": clk_to_q_ps, "codes": codes,
+               "raw": raw, "residual": residual,
+               "aux_levels_mv": {p["name"]: p["level_mv"] for p in paths}, "aux_residual_mv": level_errors}
     (folder / "offset_summary.json").write_text(json.dumps(summary, indent=1))
 
     for entry, after in zip(seeds, residual):
         print(f"# {entry['name']:8s} raw data {entry['data']['offset_mv']:+7.2f} aux {entry['aux']['offset_mv']:+7.2f}"
               f"  codes {codes[entry['name']]['data']:+4d} {codes[entry['name']]['aux']:+4d}"
-              f"  residual data {after['data']['offset_mv']:+6.2f}")
+              f"  residual data {after['data']['offset_mv']:+6.2f} aux {level_errors[entry['name']]:+6.2f}",
+              file=printout)
     report("residual_offset_mv", abs(worst(residual_offsets)),
-           f"schematic, worst data slicer at its trained code, limit {SPEC_MV:g} mV")
-    report("seeds", len(SEED_NAMES))
-    report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus")
+           f"schematic, worst data slicer at its trained code, limit {SPEC_MV:g} mV", stream=printout)
+    report("aux_residual_mv", abs(worst(level_errors.values())),
+           "schematic, worst auxiliary slicer against its trained level", stream=printout)
+    report("seeds", len(SEED_NAMES), stream=printout)
+    report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus",
+           stream=printout)
 
 
 if __name__ == "__main__":

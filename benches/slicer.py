@@ -16,13 +16,16 @@ SOURCE_OHMS = 200
 MAX_STEP = "1p"
 
 # codes searched, and the spans whose slope is a DAC step
+BIT_CODES = [1, 2, 4, 8, -1, -2, -4, -8]
 SEARCH_CODES = [0, 40, -40, 127]
 STEP_SPANS = {"trim": (-40, 40), "level": (40, 127)}
+NEAR_RANGE = 8
 MISMATCH_DVT = 0.012
 
 # bisection: window around a first guess of each code's threshold, and the
 # number of halvings
 SEARCH_GUESS = {0: 0.0, 40: 0.115, -40: -0.115, 127: 0.25}
+SEARCH_GUESS.update({code: 0.003 * code for code in BIT_CODES})
 SEARCH_HALF_WINDOW = 0.12
 SEARCH_LIMIT = 0.6
 SEARCH_STEPS = 10
@@ -93,13 +96,29 @@ def decisions(time, clock, outp, outn, vdd, read_after=0.45 * PERIOD, strict=Tru
     return edges, difference > 0
 
 
+def final_period(decided, longest=4):
+    """Shortest period (1 to longest) with which the last decisions repeat, or None.
+
+    A period p must hold over the last max(4, 3p) decisions.
+    """
+    decided = np.asarray(decided, dtype=bool)
+    for period in range(1, longest + 1):
+        span = max(4, 3 * period)
+        if decided.size < span:
+            return None
+        if np.array_equal(decided[-span + period:], decided[-span:-period]):
+            return period
+    return None
+
+
 def settle_time(edges, decided, expected, start):
     """Time from start to the first edge from which the decisions hold their final pattern.
 
     An input held just outside the threshold band gives the expected decision
     on every edge once the threshold has settled. At high codes the threshold
-    also moves with the last decisions, and an input inside that movement
-    gives alternate decisions, which is also a settled pattern.
+    also moves with the last few decisions, and an input inside that movement
+    gives a repeating pattern (1010..., or 001001... where the memory reaches
+    two decisions back), which is also settled.
     """
     edges = np.asarray(edges, dtype=float)
     decided = np.asarray(decided, dtype=bool)
@@ -108,15 +127,13 @@ def settle_time(edges, decided, expected, start):
     after = np.nonzero(edges > start)[0]
     if after.size == 0:
         raise MeasureError("no decision after the change")
-    tail = decided[-4:]
-    if np.all(tail == expected):
-        wrong = after[decided[after] != expected]
-    elif np.all(tail[1:] != tail[:-1]):
-        # the final alternation traced back to every edge
-        pattern = decided[-1] ^ ((decided.size - 1 - after) % 2 == 1)
-        wrong = after[decided[after] != pattern]
-    else:
+    period = final_period(decided)
+    if period is None or (period == 1 and decided[-1] != expected):
         raise MeasureError("the last decisions are wrong or hold no steady pattern")
+    # the final pattern traced back to every edge
+    last = decided.size - period
+    pattern = decided[last + (after - last) % period]
+    wrong = after[decided[after] != pattern]
     if wrong.size == 0:
         return float(edges[after[0]] - start)
     return float(edges[wrong[-1] + 1] - start)
@@ -160,6 +177,54 @@ def step_figures(thresholds_mv, spans=STEP_SPANS):
     return steps, min(steps.values()), max(steps.values())
 
 
+def bit_weights(thresholds_mv, reach=NEAR_RANGE):
+    """Threshold shift of each magnitude bit alone, for each sign, from code 0."""
+    if 0 not in thresholds_mv:
+        raise MeasureError("no threshold for code 0")
+    weights = {}
+    for sign in (1, -1):
+        bit = 1
+        while bit <= reach:
+            code = sign * bit
+            if code not in thresholds_mv or not np.isfinite(thresholds_mv[code]):
+                raise MeasureError(f"no threshold for code {code}")
+            weights[code] = thresholds_mv[code] - thresholds_mv[0]
+            bit *= 2
+    return weights
+
+
+def near_thresholds(thresholds_mv, reach=NEAR_RANGE):
+    """Threshold of every code within reach of 0, each the sum of its bit weights.
+
+    Only code 0 and the single-bit codes are searched. The others are built
+    from them, which holds as long as the bits act independently.
+    """
+    weights = bit_weights(thresholds_mv, reach)
+    built = {}
+    for code in range(-reach, reach + 1):
+        sign = 1 if code >= 0 else -1
+        built[code] = thresholds_mv[0] + sum(weights[sign * bit] for bit in weights
+                                             if bit > 0 and abs(code) & bit)
+    return built
+
+
+def dnl_steps(thresholds_mv, step_mv, reach=NEAR_RANGE):
+    """Worst |DNL| in steps over codes -reach..+reach."""
+    if not np.isfinite(step_mv) or step_mv <= 0:
+        raise MeasureError(f"the DNL needs a positive step, not {step_mv}")
+    built = near_thresholds(thresholds_mv, reach)
+    codes = sorted(built)
+    return max(abs((built[high] - built[low]) / step_mv - 1) for low, high in zip(codes, codes[1:]))
+
+
+def near_error_steps(thresholds_mv, step_mv, reach=NEAR_RANGE):
+    """Worst distance of a single-bit code from code 0 plus the code times the step, in steps."""
+    if not np.isfinite(step_mv) or step_mv <= 0:
+        raise MeasureError(f"the error needs a positive step, not {step_mv}")
+    weights = bit_weights(thresholds_mv, reach)
+    return max(abs(weight - code * step_mv) / step_mv for code, weight in weights.items())
+
+
 def mismatch_figures(shifted_mv, nominal_mv, dvt=MISMATCH_DVT):
     """Threshold shift for a dvt on the inp device, and that shift over dvt."""
     if not (np.isfinite(shifted_mv) and np.isfinite(nominal_mv)) or dvt == 0:
@@ -180,9 +245,12 @@ def code_bits(code):
 def clock_lines(vdd, instances):
     """6 GHz clock through an inverter pair sized for the number of slicers."""
     fins = max(10, 3 * instances)
+    # The first stage grows with the second, so the edge at the slicers keeps
+    # its time and shape in decks of every size.
+    first = max(3, fins // 10)
     return [f"vck ck0 0 pulse(0 {vdd} 40p 15p 15p {PERIOD / 2 - 15e-12:.6e} {PERIOD:.6e})",
-            "Nck1p ck1 ck0 vdd vdd pmos_slvt nfin=3 l=20n",
-            "Nck1n ck1 ck0 0 0 nmos_slvt nfin=3 l=20n",
+            f"Nck1p ck1 ck0 vdd vdd pmos_slvt nfin={first} l=20n",
+            f"Nck1n ck1 ck0 0 0 nmos_slvt nfin={first} l=20n",
             f"Nck2p clk ck1 vdd vdd pmos_slvt nfin={fins} l=20n",
             f"Nck2n clk ck1 0 0 nmos_slvt nfin={fins} l=20n",
             "cclk clk 0 {1f * wire_scale}"]
@@ -227,7 +295,7 @@ def changing_code(index, vdd, before, after, at):
 
 def search_deck(header_text, cells_text, vdd, instances, middles, preconditions):
     """One trial of every search: a known decision repeated, then the trial level."""
-    stop = WARM_CYCLES * PERIOD + 150e-12
+    stop = WARM_CYCLES * PERIOD + 180e-12
     step_at = WARM_CYCLES * PERIOD - 5e-12
     lines = ["* slicer threshold search  one trial for every instance", header_text, cells_text,
              f"vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias"]
@@ -318,11 +386,17 @@ def main():
     parser = argparse.ArgumentParser(description="StrongARM threshold DAC at one corner.")
     parser.add_argument("--corner", default=spicelib.current_corner())
     parser.add_argument("--wire-scale", type=float, default=spicelib.current_wire_scale())
+    parser.add_argument("--folder", help="run folder, build/work/slicer/CORNER by default")
+    parser.add_argument("--near-zero", action="store_true",
+                        help="also search the single-bit codes and print the DNL near code 0")
     args = parser.parse_args()
     if args.corner not in spicelib.corners():
         sys.exit(f"slicer: unknown corner {args.corner}")
 
-    if os.environ.get("SIGNOFF_DIR"):
+    if args.folder:
+        folder = spicelib.prepare_folder(args.folder)
+        header_text = spicelib.header(args.corner, args.wire_scale)
+    elif os.environ.get("SIGNOFF_DIR"):
         folder = spicelib.run_folder("slicer")
         header_text = spicelib.header(args.corner)
     else:
@@ -333,7 +407,9 @@ def main():
     begin = sum(os.times()[:4])
 
     # static thresholds
-    instances = [(code, 0.0) for code in SEARCH_CODES] + [(0, MISMATCH_DVT)]
+    # The single-bit codes nearly triple the search, so they run by hand only.
+    codes = SEARCH_CODES + (BIT_CODES if args.near_zero else [])
+    instances = [(code, 0.0) for code in codes] + [(0, MISMATCH_DVT)]
     found = search(folder, header_text, cells_text, vdd, instances)
     threshold = {}
     after0, after1 = {}, {}
@@ -349,6 +425,9 @@ def main():
             handle.write(f"{code:5} {dvtp:6.3f} {found['after0'][index] * 1e3:9.3f} "
                          f"{found['after1'][index] * 1e3:9.3f}\n")
     steps, step_min, step_max = step_figures(threshold)
+    if args.near_zero:
+        dnl = dnl_steps(threshold, steps["trim"])
+        near_error = near_error_steps(threshold, steps["trim"])
     hysteresis = max(abs(after1[code] - after0[code]) for code in after0) * 1e3
 
     # Settling: each target code gets one input above its final threshold
@@ -394,8 +473,11 @@ def main():
         print(f"dac_step_{name}_mv = {value:.4g}")
     print(f"full_scale_mv = {threshold[127]:.4g}")
     print(f"offset_mv = {threshold[0]:.4g}")
-    for code in SEARCH_CODES:
+    for code in codes:
         print(f"threshold_{'n' if code < 0 else 'p'}{abs(code)}_mv = {threshold[code]:.4g}")
+    if args.near_zero:
+        print(f"dac_dnl_steps = {dnl:.3f}")
+        print(f"dac_near_error_steps = {near_error:.3f}")
     print(f"hysteresis_mv = {hysteresis:.4g}")
     print(f"mismatch_shift_mv = {shift:.4g}")
     print(f"mismatch_ratio = {ratio:.4g}")

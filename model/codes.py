@@ -53,9 +53,44 @@ def tap_weight_mv(code, lsb_mv):
     return code * lsb_mv
 
 
-def threshold_mv(code, step_mv, offset_mv):
-    """Slicer threshold at the summer output: DAC code times step plus offset."""
-    return code * step_mv + offset_mv
+# codes whose shifts a measured DAC table holds, in this order
+DAC_BIT_CODES = (1, 2, 4, 8, -1, -2, -4, -8)
+
+
+def check_dac_bits(bits_mv):
+    """A measured DAC table as a tuple of eight finite shifts, or None for none."""
+    if bits_mv is None:
+        return None
+    values = tuple(float(v) for v in bits_mv)
+    if len(values) != len(DAC_BIT_CODES) or not all(v == v and abs(v) != float("inf") for v in values):
+        raise ValueError(f"a DAC table holds {len(DAC_BIT_CODES)} finite shifts, got {bits_mv!r}")
+    return values
+
+
+def dac_shift_mv(code, step_mv, bits_mv=None):
+    """Threshold shift of a signed DAC code at the summer output.
+
+    Without a table it is the code times the step. A table holds the shifts
+    that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone. The four low bits
+    of the magnitude then add their own shifts for the code's sign, and the
+    higher bits go at the table's own step, the mean shift of codes 8 and -8
+    over 8, so that a table read in another deck than the step keeps one
+    scale over the whole code range.
+    """
+    code = _check_integer(code, "code")
+    if bits_mv is None or code == 0:
+        return code * step_mv
+    negative = code < 0
+    magnitude = -code if negative else code
+    low = magnitude & 15
+    shift = sum(bits_mv[index + (4 if negative else 0)] for index in range(4) if low >> index & 1)
+    table_step = (bits_mv[3] - bits_mv[7]) / 16
+    return shift + (magnitude - low) * table_step * (-1 if negative else 1)
+
+
+def threshold_mv(code, step_mv, offset_mv, bits_mv=None):
+    """Slicer threshold at the summer output: the DAC code's shift plus offset."""
+    return dac_shift_mv(code, step_mv, bits_mv) + offset_mv
 
 
 def trim_code(offset_mv, step_mv):

@@ -9,7 +9,7 @@ import numpy as np
 
 from ._numba import njit
 from .adapt import ctle_sweep
-from .codes import CTLE_CODES, decode_dac, decode_tap
+from .codes import CTLE_CODES, check_dac_bits, dac_shift_mv, decode_dac, decode_tap
 from .params import by_path, check_parameters
 from .prbs import POLYNOMIALS
 from .pulse import pick_sampling_time, sample_cursors, summer_pulse_for, tail_length
@@ -357,6 +357,7 @@ class LaneModel:
         self.aux_step = np.array(by_path(self.params, "aux_dac_step_mv"))
         self.data_offset = np.array(by_path(self.params, "data_offset_mv"))
         self.aux_offset = np.array(by_path(self.params, "aux_offset_mv"))
+        self.dac_bits = {"data": None, "aux": None}
 
         self.build_cursors()
         self.seed = seed
@@ -382,6 +383,8 @@ class LaneModel:
         model = cls(pulses, params, figures_phases(figures, period_ps), figures_aux_delay(figures),
                     ctle_code=code, seed=seed, pattern=pattern, isolation_db=isolation_db)
         model.sweep = sweep
+        for kind, bits in figures.get("dac_bits_mv", {}).items():
+            model.set_dac_bits(kind, bits)
         model.pulse_source = "large-signal transient" if "pulse" in figures else "small-signal"
         model.figures_source = figures.get("generated_by", figures.get("source"))
         return model
@@ -512,6 +515,17 @@ class LaneModel:
             steps[path_index(path)] = value
         self.last_ports = None
 
+    def set_dac_bits(self, kind, bits_mv):
+        """Measured DAC table of one slicer kind (see codes.dac_shift_mv); None for code times step."""
+        if kind not in self.dac_bits:
+            raise ValueError(f"slicer kind {kind!r} is neither data nor aux")
+        self.dac_bits[kind] = check_dac_bits(bits_mv)
+        self.last_ports = None
+
+    def dac_threshold_mv(self, kind, code, index):
+        steps, offsets = (self.data_step, self.data_offset) if kind == "data" else (self.aux_step, self.aux_offset)
+        return float(dac_shift_mv(code, steps[index], self.dac_bits[kind]) + offsets[index])
+
     # ------------------------------------------------------------------
     # Levels and records
     # ------------------------------------------------------------------
@@ -521,16 +535,14 @@ class LaneModel:
         code = integer(code, "code")
         if abs(code) > 127:
             raise ValueError(f"DAC code {code} is beyond +-127")
-        index = path_index(path)
-        return float(code * self.aux_step[index] + self.aux_offset[index])
+        return self.dac_threshold_mv("aux", code, path_index(path))
 
     def data_level_mv(self, code, path):
         """Data slicer threshold at the summer output for a signed DAC code."""
         code = integer(code, "code")
         if abs(code) > 127:
             raise ValueError(f"DAC code {code} is beyond +-127")
-        index = path_index(path)
-        return float(code * self.data_step[index] + self.data_offset[index])
+        return self.dac_threshold_mv("data", code, path_index(path))
 
     def window(self, array, count, start):
         count = integer(count, "count")
@@ -565,10 +577,10 @@ class LaneModel:
         self.w1[1] = TAP_CODES[tap1_o] * self.tap1_lsb[1]
         self.w2[0] = TAP_CODES[tap2_e] * self.tap2_lsb[0]
         self.w2[1] = TAP_CODES[tap2_o] * self.tap2_lsb[1]
-        self.data_threshold[0] = DAC_CODES[dac_de] * self.data_step[0] + self.data_offset[0]
-        self.data_threshold[1] = DAC_CODES[dac_do] * self.data_step[1] + self.data_offset[1]
-        self.aux_threshold[0] = DAC_CODES[dac_ae] * self.aux_step[0] + self.aux_offset[0]
-        self.aux_threshold[1] = DAC_CODES[dac_ao] * self.aux_step[1] + self.aux_offset[1]
+        self.data_threshold[0] = self.dac_threshold_mv("data", DAC_CODES[dac_de], 0)
+        self.data_threshold[1] = self.dac_threshold_mv("data", DAC_CODES[dac_do], 1)
+        self.aux_threshold[0] = self.dac_threshold_mv("aux", DAC_CODES[dac_ae], 0)
+        self.aux_threshold[1] = self.dac_threshold_mv("aux", DAC_CODES[dac_ao], 1)
         self.cursors_data = self.data_cursors[ctle_code]
         self.cursors_aux = self.aux_cursors[ctle_code][pi_code]
         # landing in serial bits: one path bit is two

@@ -163,12 +163,20 @@ module cinra_sequencer
   // Adaptation window
   // --------------------------------------------------------------------------
 
-  logic [5:0]        up, down;
-  logic signed [8:0] low [6], high [6];
-  logic [5:0]        went_up, went_down;
-  logic [5:0]        spread, railed;
-  logic [8:0]        window;
-  logic              settled_window;
+  // The window slides: it ends on every word clock and holds the last
+  // WINDOW_WORDS of them. A code whose optimum lies on a whole code steps
+  // only when noise moves it, so windows on fixed boundaries can miss every
+  // one in which all six codes have stepped both ways.
+
+  localparam int AGE_BITS = $clog2(WINDOW_WORDS);
+
+  logic [5:0]          up, down;
+  logic signed [8:0]   low [6], high [6];
+  logic [AGE_BITS-1:0] since_up [6], since_down [6];
+  logic [5:0]          went_up, went_down;
+  logic [5:0]          spread, railed;
+  logic [8:0]          window;
+  logic                settled_window;
 
   assign up   = {step_up_o, step_up_e};
   assign down = {step_down_o, step_down_e};
@@ -181,11 +189,13 @@ module cinra_sequencer
       bottom[n] = (code[n] < low[n])  ? code[n] : low[n];
       spread[n] = (top[n] - bottom[n]) > 9'sd2;
       railed[n] = code[n] >= rail(n) || code[n] <= -rail(n);
+      went_up[n]   = up[n] || since_up[n] < AGE_BITS'(WINDOW_WORDS - 1);
+      went_down[n] = down[n] || since_down[n] < AGE_BITS'(WINDOW_WORDS - 1);
     end
   end
 
   assign settled_window = window == 9'(WINDOW_WORDS - 1) && spread == '0
-                          && (went_up | up) == '1 && (went_down | down) == '1;
+                          && went_up == '1 && went_down == '1;
 
   assign adapting  = state == ADAPT && phase >= PHASE_BITS'(SETTLE_WORDS);
   assign zero_taps = state == RETRIM;
@@ -221,11 +231,11 @@ module cinra_sequencer
       best_length  <= '0;
       best_start   <= '0;
       for (int n = 0; n < 6; n++) begin
-        low[n]  <= '0;
-        high[n] <= '0;
+        low[n]        <= '0;
+        high[n]       <= '0;
+        since_up[n]   <= '1;
+        since_down[n] <= '1;
       end
-      went_up      <= '0;
-      went_down    <= '0;
       window       <= '0;
     end else begin
       trim_start   <= 1'b0;
@@ -323,12 +333,12 @@ module cinra_sequencer
                 pi_align    <= centre;
                 phase       <= '0;
                 state_words <= '0;
-                went_up     <= '0;
-                went_down   <= '0;
                 window      <= '0;
                 for (int n = 0; n < 6; n++) begin
-                  low[n]  <= code[n];
-                  high[n] <= code[n];
+                  low[n]        <= code[n];
+                  high[n]       <= code[n];
+                  since_up[n]   <= '1;
+                  since_down[n] <= '1;
                 end
               end
             end else begin
@@ -362,18 +372,26 @@ module cinra_sequencer
                 else if (down[n] && code[n] > -rail(n))
                   code[n] <= code[n] - 9'sd1;
               end
-              if (spread != '0 || window == 9'(WINDOW_WORDS - 1)) begin
-                window    <= '0;
-                went_up   <= '0;
-                went_down <= '0;
+              for (int n = 0; n < 6; n++) begin
+                if (up[n])
+                  since_up[n] <= '0;
+                else if (since_up[n] != '1)
+                  since_up[n] <= since_up[n] + 1'b1;
+                if (down[n])
+                  since_down[n] <= '0;
+                else if (since_down[n] != '1)
+                  since_down[n] <= since_down[n] + 1'b1;
+              end
+              // span since the last excursion, never shorter than the window
+              if (spread != '0) begin
+                window <= '0;
                 for (int n = 0; n < 6; n++) begin
                   low[n]  <= code[n];
                   high[n] <= code[n];
                 end
               end else begin
-                window    <= window + 9'd1;
-                went_up   <= went_up | up;
-                went_down <= went_down | down;
+                if (window != 9'(WINDOW_WORDS - 1))
+                  window <= window + 9'd1;
                 for (int n = 0; n < 6; n++) begin
                   if (code[n] < low[n])  low[n]  <= code[n];
                   if (code[n] > high[n]) high[n] <= code[n];

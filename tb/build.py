@@ -5,6 +5,7 @@ import contextlib
 import os
 import shutil
 import sys
+import threading
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -17,6 +18,32 @@ TIMESCALE = ("1ps", "1fs")
 
 class SimulationError(RuntimeError):
     pass
+
+
+# Runner messages to stderr
+# contextlib.redirect_stdout swaps sys.stdout for the whole process, and two
+# threads leaving it out of order would keep stderr in place. The swap is
+# therefore counted, and undone when the last runner call ends.
+_redirect_lock = threading.Lock()
+_redirect_depth = 0
+_saved_stdout = None
+
+
+@contextlib.contextmanager
+def runner_output_to_stderr():
+    global _redirect_depth, _saved_stdout
+    with _redirect_lock:
+        if _redirect_depth == 0:
+            _saved_stdout = sys.stdout
+            sys.stdout = sys.stderr
+        _redirect_depth += 1
+    try:
+        yield
+    finally:
+        with _redirect_lock:
+            _redirect_depth -= 1
+            if _redirect_depth == 0:
+                sys.stdout = _saved_stdout
 
 
 def sources():
@@ -45,7 +72,7 @@ def build(folder):
     log = Path(folder) / "build.log"
     # The runner's own messages go to stderr, so that stdout carries only figures.
     try:
-        with contextlib.redirect_stdout(sys.stderr):
+        with runner_output_to_stderr():
             runner.build(sources=sources(), hdl_toplevel=TOP, build_dir=Path(folder) / "sim_build",
                          build_args=["-g2012"], timescale=TIMESCALE, always=True, log_file=log)
     except Exception as error:
@@ -66,7 +93,7 @@ def run(runner, folder, test_module, environment, name="results"):
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     try:
-        with contextlib.redirect_stdout(sys.stderr):
+        with runner_output_to_stderr():
             runner.test(test_module=test_module, hdl_toplevel=TOP, build_dir=folder / "sim_build",
                         test_dir=folder, results_xml=str(results), extra_env=environment,
                         timescale=TIMESCALE, log_file=folder / f"{name}.log")

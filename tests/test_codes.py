@@ -4,6 +4,7 @@
 import pytest
 
 from benches.codes import level_sources, sign_magnitude, unsigned
+from model.codes import check_dac_bits, dac_shift_mv, threshold_mv
 
 
 def test_sign_magnitude_known_codes():
@@ -35,3 +36,42 @@ def test_level_sources_order():
     lines = level_sources("ctle", "ctle", unsigned(8, 4))
     assert lines[0] == "vctle_3 ctle_3 0 {vdd}"
     assert lines[3] == "vctle_0 ctle_0 0 0"
+
+
+# ----------------------------------------------------------------------------
+# Measured DAC table
+# ----------------------------------------------------------------------------
+
+
+def test_linear_table_gives_code_times_step():
+    step = 3.0
+    bits = [code * step for code in (1, 2, 4, 8, -1, -2, -4, -8)]
+    for code in (-127, -40, -9, -3, -1, 0, 1, 5, 15, 16, 40, 127):
+        assert dac_shift_mv(code, step, bits) == pytest.approx(code * step)
+        assert dac_shift_mv(code, step) == pytest.approx(code * step)
+
+
+def test_table_adds_low_bits_by_sign_and_high_bits_at_the_tables_step():
+    # dead bits 0 and 1 on the positive side, a weak bit 2 on the negative side;
+    # codes 8 and -8 give 27 and -24 mV, so the high bits go at 51 / 16 mV a code
+    bits = [0.0, 0.0, 7.0, 27.0, -3.0, -6.0, -5.0, -24.0]
+    assert dac_shift_mv(1, 3.2, bits) == 0.0
+    assert dac_shift_mv(3, 3.2, bits) == 0.0
+    assert dac_shift_mv(5, 3.2, bits) == pytest.approx(7.0)
+    assert dac_shift_mv(12, 3.2, bits) == pytest.approx(34.0)
+    assert dac_shift_mv(-3, 3.2, bits) == pytest.approx(-9.0)
+    assert dac_shift_mv(-4, 3.2, bits) == pytest.approx(-5.0)
+    assert dac_shift_mv(21, 3.2, bits) == pytest.approx(16 * 51 / 16 + 7.0)
+    assert dac_shift_mv(-21, 3.2, bits) == pytest.approx(-16 * 51 / 16 - 3.0 - 5.0)
+    assert dac_shift_mv(16, 99.0, bits) == pytest.approx(51.0)
+    assert threshold_mv(-4, 3.2, 1.5, bits) == pytest.approx(-3.5)
+
+
+def test_garbled_table_raises():
+    assert check_dac_bits(None) is None
+    with pytest.raises(ValueError):
+        check_dac_bits([1.0, 2.0, 4.0])
+    with pytest.raises(ValueError):
+        check_dac_bits([1.0, 2.0, 4.0, 8.0, -1.0, -2.0, -4.0, float("nan")])
+    with pytest.raises(ValueError):
+        dac_shift_mv(2.5, 3.0)

@@ -202,6 +202,25 @@ def test_offset_moves_the_trim_crossing_by_offset_over_step(slicer, name, path):
     assert trim_crossing(model, name, path) == (7, 10)[path]
 
 
+def test_dac_table_moves_the_trim_crossing():
+    # +12 mV on data_e: with steps of 3 mV the crossing is code -4. With bits
+    # 0 and 1 dead on the negative side code -3 stays at 12 mV, and with bit 2
+    # at half its share the crossing moves to code -6.
+    params = {"noise_sigma_mv": 2.0}
+    model = lane(params=params)
+    model.set_offsets(data_e=12.0)
+    model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, 0.0, 0.0, -12.0, -24.0])
+    assert model.data_level_mv(-3, "e") == pytest.approx(12.0)
+    assert model.data_level_mv(-4, "e") == pytest.approx(0.0)
+    assert model.level_mv(-3, "e") == pytest.approx(-9.0 + model.aux_offset[0])
+    model = lane(params=params)
+    model.set_offsets(data_e=12.0)
+    model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, -3.0, -6.0, -6.0, -24.0])
+    assert trim_crossing(model, "dac_de", 0) == -6
+    with pytest.raises(ValueError):
+        model.set_dac_bits("scan", [0.0] * 8)
+
+
 def test_offset_on_one_slicer_leaves_the_others():
     for loaded, other in (("data_e", "data_o"), ("data_o", "data_e")):
         model = lane(params={"noise_sigma_mv": 2.0})

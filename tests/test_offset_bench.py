@@ -1,7 +1,9 @@
 # ============================================================================
 # test_offset_bench.py  known answers for the offset bench measurements
 # ============================================================================
+import io
 import math
+import sys
 
 import numpy as np
 import pytest
@@ -256,14 +258,70 @@ def test_decision_threshold():
         offset.decision_threshold(levels, np.full(levels.size, 2))
 
 
-def test_residual_staircase_rises_around_zero():
+def segment_mv(path, kind, gain):
+    first, stop = path["staircase"][kind]
+    return gain * 1e3 * np.asarray(path["levels_v"])[first:stop]
+
+
+def test_residual_staircases_around_zero_and_the_level():
     raw = [{"name": "alder", "summer_gain": 0.5, "aux": {"offset_mv": 4.0}}]
     path = offset.residual_paths(raw, {"alder": {"data": 3, "aux": 60}}, {"data": 1.4, "aux": 1.5})[0]
-    summer_mv = 0.5e3 * np.asarray(path["levels_v"])
-    read = summer_mv[1:-1]
-    assert path["staircase"] and path["level_mv"] == pytest.approx(94.0)
-    assert read[0] == pytest.approx(-14.0) and read[-1] == pytest.approx(14.0)
-    assert np.allclose(np.diff(read), 1.0)
+    assert path["level_mv"] == pytest.approx(94.0)
+    assert path["fit"] == path["staircase"]["data"]
+    data, aux = segment_mv(path, "data", 0.5), segment_mv(path, "aux", 0.5)
+    assert data[0] == pytest.approx(-14.0) and data[-1] == pytest.approx(14.0)
+    assert aux[0] == pytest.approx(52.0) and aux[-1] == pytest.approx(136.0)
+    assert np.allclose(np.diff(data), 1.0) and np.allclose(np.diff(aux), 3.0)
+    # 30 cycles for the auxiliary staircase, each segment held a cycle ahead
+    levels_mv = 0.5e3 * np.asarray(path["levels_v"])
+    assert len(levels_mv) == 61
+    assert levels_mv[0] == pytest.approx(-14.0) and levels_mv[30] == pytest.approx(52.0)
+    assert levels_mv[-1] == pytest.approx(136.0)
+
+
+def test_residual_staircase_follows_a_compressed_summer():
+    raw = [{"name": "alder", "summer_gain": 0.55, "aux": {"offset_mv": -10.0}}]
+    # a nominal summer of gain 0.5 whose output above 50 mV grows at half the rate
+    inputs_v = np.arange(20.0, 501.0, 4.0) * 1e-3
+    outputs = 0.5e3 * inputs_v
+    outputs = np.where(outputs > 50.0, 50.0 + (outputs - 50.0) / 2, outputs)
+    path = offset.residual_paths(raw, {"alder": {"data": 0, "aux": 50}}, {"data": 1.0, "aux": 2.0},
+                                 (inputs_v, outputs), 0.5)[0]
+    first, stop = path["staircase"]["aux"]
+    aux_inputs = np.asarray(path["levels_v"])[first:stop]
+    # 48 mV above the offset on this summer is 43.6 mV at 1.1 times the nominal gain
+    nominal = 0.5e3 * aux_inputs
+    nominal = np.where(nominal > 50.0, 50.0 + (nominal - 50.0) / 2, nominal)
+    assert 1.1 * nominal == pytest.approx(np.arange(48.0, 132.5, 3.0), abs=1e-6)
+    assert np.allclose(segment_mv(path, "data", 0.55), np.arange(-14.0, 14.5, 1.0))
+
+
+def test_summer_inputs():
+    assert offset.summer_inputs([-10.0, 25.0], 0.5) == pytest.approx([-0.02, 0.05])
+    transfer = ([0.02, 0.04, 0.06, 0.08], [10.0, 20.0, 25.0, 25.0])
+    # below the transfer the straight line of gain, above it the slope of its last rising segment
+    assert offset.summer_inputs([4.0, 15.0, 22.5, 30.0], 0.5, transfer) == pytest.approx([0.008, 0.03, 0.05, 0.08])
+    levels = offset.summer_inputs(np.arange(0.0, 40.0, 3.0), 0.5, transfer)
+    assert np.all(np.diff(levels) > 0)
+    with pytest.raises(MeasureError):
+        offset.summer_inputs([1.0], 0.0)
+    with pytest.raises(MeasureError):
+        offset.summer_inputs([1.0], 0.5, ([0.01, 0.02], [3.0]))
+    with pytest.raises(MeasureError):
+        offset.summer_inputs([1.0], 0.5, ([0.01, 0.02], [3.0, math.nan]))
+    with pytest.raises(MeasureError):
+        offset.summer_inputs([1.0], 0.5, ([0.01, 0.02], [3.0, 2.0]))
+
+
+def test_aux_residuals_against_the_trained_levels():
+    residual = [{"name": "alder", "aux": {"offset_mv": 96.5}}, {"name": "basalt", "aux": {"offset_mv": 70.0}}]
+    paths = [{"name": "alder", "level_mv": 94.0}, {"name": "basalt", "level_mv": 75.5}]
+    errors = offset.aux_residuals(residual, paths)
+    assert errors == {"alder": pytest.approx(2.5), "basalt": pytest.approx(-5.5)}
+    assert offset.worst(errors.values()) == pytest.approx(-5.5)
+    assert offset.worst(offset.aux_residuals(residual[::-1], paths[::-1]).values()) == pytest.approx(-5.5)
+    with pytest.raises(MeasureError):
+        offset.aux_residuals(residual, paths[:1])
 
 
 def test_step_path_rises_with_both_slicers_coded():
@@ -272,7 +330,36 @@ def test_step_path_rises_with_both_slicers_coded():
     assert path["codes"] == {"data": offset.DATA_STEP_CODE, "aux": offset.AUX_STEP_CODE}
     assert set(path["dvt"].values()) == {0.0}
     assert np.all(np.diff(summer_mv[1:-1]) > 0)
-    assert path["staircase"] == ("data", "aux")
+    assert path["staircase"] == {"data": (1, len(summer_mv) - 1), "aux": (1, len(summer_mv) - 1)}
+
+
+def test_aux_code_paths_around_the_step_threshold():
+    paths = offset.aux_code_paths(0.5, 57.4)
+    assert [p["codes"] for p in paths] == [{"data": offset.DATA_STEP_CODE, "aux": offset.AUX_STEP_CODE},
+                                           {"data": offset.DATA_STEP_CODE, "aux": offset.AUX_SECOND_CODE}]
+    for path in paths:
+        assert set(path["dvt"].values()) == {0.0} and list(path["staircase"]) == ["data"]
+        levels = segment_mv(path, "data", 0.5)
+        assert levels[0] == pytest.approx(42.0) and levels[-1] == pytest.approx(72.0)
+        assert np.allclose(np.diff(levels), 1.0)
+
+
+def test_aux_to_data():
+    # section 4.5 of the notes: 57.4 mV at auxiliary code 20, 53.9 mV at 40
+    assert offset.aux_to_data(57.4, 53.9, 20, 40) == pytest.approx(-0.175)
+    assert offset.aux_to_data(53.9, 57.4, 40, 20) == pytest.approx(-0.175)
+    assert offset.aux_to_data(71.0, 78.0, 20, 30) == pytest.approx(0.7)
+    with pytest.raises(MeasureError):
+        offset.aux_to_data(57.4, 53.9, 20, 20)
+    with pytest.raises(MeasureError):
+        offset.aux_to_data(57.4, math.nan, 20, 40)
+
+
+def test_staircase_cycles():
+    assert list(offset.staircase_cycles((1, 4), 5)) == [1, 2, 3]
+    for bad in ((0, 4), (2, 2), (1, 5), (1.0, 3)):
+        with pytest.raises(ValueError):
+            offset.staircase_cycles(bad, 5)
 
 
 def test_read_deck_staircase_decisions(tmp_path):
@@ -280,10 +367,86 @@ def test_read_deck_staircase_decisions(tmp_path):
     gain, summer_offset = 0.5, 2.0
     levels_v = [level * 1e-3 / gain for level in levels_mv]
     stop = synthetic_deck(tmp_path, (-3.3, 9.6), gain, summer_offset, levels_v)
-    paths = [{"name": "known", "levels_v": levels_v, "staircase": ("data", "aux")}]
+    whole = (1, len(levels_v) - 1)
+    paths = [{"name": "known", "levels_v": levels_v, "staircase": {"data": whole, "aux": whole}, "fit": whole}]
     results, _ = offset.read_deck(tmp_path, ["v(clk0)"] + offset.path_vectors(0), paths, VDD, stop)
     entry = results[0]
     assert entry["summer_offset_mv"] == pytest.approx(summer_offset, abs=1e-6)
     assert entry["data"]["threshold_mv"] == pytest.approx(-3.3, abs=0.5)
     assert entry["data"]["offset_mv"] == pytest.approx(-5.3, abs=0.5)
     assert entry["aux"]["offset_mv"] == pytest.approx(7.6, abs=0.5)
+
+
+def test_read_deck_two_segments(tmp_path):
+    # data around zero, then the auxiliary slicer around its level
+    gain, summer_offset = 0.5, -1.5
+    raw = [{"name": "known", "summer_gain": gain, "aux": {"offset_mv": 2.0}}]
+    path = offset.residual_paths(raw, {"known": {"data": 0, "aux": 40}}, {"data": 1.0, "aux": 2.0})[0]
+    stop = synthetic_deck(tmp_path, (4.2 + summer_offset, 86.6 + summer_offset), gain, summer_offset,
+                          path["levels_v"])
+    results, _ = offset.read_deck(tmp_path, ["v(clk0)"] + offset.path_vectors(0), [path], VDD, stop)
+    entry = results[0]
+    # the offset comes from the data segment alone
+    assert entry["summer_offset_mv"] == pytest.approx(summer_offset, abs=1e-6)
+    assert entry["data"]["offset_mv"] == pytest.approx(4.2, abs=0.5)
+    assert entry["aux"]["offset_mv"] == pytest.approx(86.6, abs=1.5)
+    errors = offset.aux_residuals(results, [path])
+    assert errors["known"] == pytest.approx(86.6 - 82.0, abs=1.5)
+    # a level beyond the auxiliary staircase is refused, with the seed named
+    stop = synthetic_deck(tmp_path, (4.2, 130.0), gain, summer_offset, path["levels_v"])
+    with pytest.raises(MeasureError, match="known, aux slicer"):
+        offset.read_deck(tmp_path, ["v(clk0)"] + offset.path_vectors(0), [path], VDD, stop)
+
+
+def test_report_keeps_its_stream(capsys):
+    stream = io.StringIO()
+    saved = sys.stdout
+    sys.stdout = sys.stderr
+    try:
+        offset.report("residual_offset_mv", 6.53369, "limit 8 mV", stream=stream)
+    finally:
+        sys.stdout = saved
+    assert stream.getvalue() == "residual_offset_mv = 6.53369   (limit 8 mV)\n"
+    assert "residual_offset_mv" not in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# DAC table from the single-bit paths
+# ----------------------------------------------------------------------------
+
+def bit_entries(shifts):
+    entries = []
+    for data_code, aux_code in offset.BIT_PATHS:
+        entries.append({"name": f"bits_{data_code}_{aux_code}",
+                        "data": {"threshold_mv": shifts[data_code]},
+                        "aux": {"threshold_mv": shifts[aux_code]}})
+    return entries
+
+
+def test_bit_table_in_the_models_order():
+    shifts = {1: 0.1, 2: 0.2, 4: 7.0, 8: 26.0, -1: -0.3, -2: -0.4, -4: -7.3, -8: -27.5}
+    assert offset.dac_bits_table(bit_entries(shifts)) == [0.1, 0.2, 7.0, 26.0, -0.3, -0.4, -7.3, -27.5]
+
+
+def test_bit_table_rejects_a_swapped_or_missing_path():
+    shifts = {1: 0.1, 2: 0.2, 4: 7.0, 8: 26.0, -1: -0.3, -2: -0.4, -4: -7.3, -8: -27.5}
+    entries = bit_entries(shifts)
+    with pytest.raises(offset.MeasureError):
+        offset.dac_bits_table(entries[::-1])
+    with pytest.raises(offset.MeasureError):
+        offset.dac_bits_table(entries[:3])
+    entries[0]["aux"]["threshold_mv"] = float("nan")
+    with pytest.raises(offset.MeasureError):
+        offset.dac_bits_table(entries)
+
+
+def test_bit_paths_rise_over_their_codes_side():
+    paths = offset.bit_paths(0.5)
+    assert [tuple(p["codes"].values()) for p in paths] == list(offset.BIT_PATHS)
+    for path in paths:
+        levels = np.asarray(path["levels_v"]) * 0.5e3
+        assert np.all(np.diff(levels[1:-1]) > 0)
+        sign = 1 if path["codes"]["data"] > 0 else -1
+        # the staircase reaches 48 mV on the code's own side and 12 mV on the other
+        assert max(sign * levels) == pytest.approx(48.0)
+        assert min(sign * levels) == pytest.approx(-12.0)

@@ -208,3 +208,86 @@ def test_mismatch_figures_keep_the_sign():
 def test_code_bits_are_sign_and_magnitude():
     assert slicer.code_bits(-40) == [1, 0, 1, 0, 1, 0, 0, 0]
     assert slicer.code_bits(127) == [0] + [1] * 7
+
+
+# ----------------------------------------------------------------------------
+# Codes near 0
+# ----------------------------------------------------------------------------
+
+def bit_table(step=3.0, offset=0.4):
+    codes = [0] + [sign * bit for sign in (1, -1) for bit in (1, 2, 4, 8)]
+    return {code: offset + step * code for code in codes}
+
+
+def test_near_thresholds_add_the_bit_weights():
+    table = bit_table()
+    table[1] += 1.0
+    table[-4] -= 2.0
+    built = slicer.near_thresholds(table)
+    assert built[7] == pytest.approx(0.4 + 21.0 + 1.0)
+    assert built[-5] == pytest.approx(0.4 - 15.0 - 2.0)
+    assert built[-3] == pytest.approx(0.4 - 9.0)
+
+
+def test_dnl_of_a_linear_dac_is_zero():
+    assert slicer.dnl_steps(bit_table(), 3.0) == pytest.approx(0.0, abs=1e-12)
+    assert slicer.near_error_steps(bit_table(), 3.0) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("code, shift", [(8, 3.0), (-8, -3.0), (1, -3.0), (-2, 3.0)])
+def test_a_code_moved_by_one_step_gives_one(code, shift):
+    table = bit_table()
+    table[code] += shift
+    assert slicer.dnl_steps(table, 3.0) == pytest.approx(1.0)
+    assert slicer.near_error_steps(table, 3.0) == pytest.approx(1.0)
+
+
+def test_dnl_takes_the_worse_of_unequal_errors_in_either_order():
+    table = bit_table()
+    table[4] += 1.5
+    table[-4] -= 0.6
+    assert slicer.dnl_steps(table, 3.0) == pytest.approx(0.5)
+    table = bit_table()
+    table[4] += 0.6
+    table[-4] -= 1.5
+    assert slicer.dnl_steps(table, 3.0) == pytest.approx(0.5)
+
+
+def test_a_dead_bit_gives_a_full_step_of_dnl():
+    table = bit_table()
+    table[1] = table[0]
+    assert slicer.dnl_steps(table, 3.0) == pytest.approx(1.0)
+
+
+def test_dnl_raises_on_a_missing_code_or_bad_step():
+    table = bit_table()
+    del table[-2]
+    with pytest.raises(slicer.MeasureError):
+        slicer.dnl_steps(table, 3.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.near_error_steps(table, 3.0)
+    table = bit_table()
+    table[4] = float("nan")
+    with pytest.raises(slicer.MeasureError):
+        slicer.dnl_steps(table, 3.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.dnl_steps(bit_table(), 0.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.dnl_steps({code: value for code, value in bit_table().items() if code}, 3.0)
+
+
+def test_settle_time_accepts_a_final_pattern_of_period_three():
+    edges = PERIOD * np.arange(13)
+    decided = np.array([c == "1" for c in "1101001001001"])
+    # 001 repeats back to edge 2; edge 1 breaks it
+    assert slicer.settle_time(edges, decided, False, 0.5 * PERIOD) == pytest.approx(edges[2] - 0.5 * PERIOD)
+    assert slicer.final_period(decided) == 3
+    assert slicer.final_period(~decided) == 3
+
+
+def test_final_period_picks_the_shortest_and_needs_enough_repeats():
+    assert slicer.final_period(np.array([False, True] + [True] * 4)) == 1
+    assert slicer.final_period(np.array([True, False] * 3)) == 2
+    assert slicer.final_period(np.array([c == "1" for c in "0110001001"])) is None
+    assert slicer.final_period(np.array([c == "1" for c in "1100110011001100"])) == 4
+    assert slicer.final_period(np.array([True, True, False])) is None

@@ -117,7 +117,7 @@ T {cross neutralisation: the x swing cancels part of the gate charge kick} 60 23
 C {asap7/cap.sym} 600 250 0 0 {name=Cneutn value=0.12f}
 C {lab_pin.sym} 600 220 0 0 {name=l47 lab=inn}
 C {lab_pin.sym} 600 280 0 0 {name=l48 lab=xp}
-T {threshold DAC: one shared unit bias, sign selects which bank's sources reach the tail} 1300 -820 0 0 0.3 0.3 {}
+T {threshold DAC: one shared unit bias, the sign switch of every unit joins its source to the tail} 1300 -820 0 0 0.3 0.3 {}
 C {asap7/pfet.sym} 1300 -700 0 0 {name=Nbiasp model=pmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 1280 -700 0 0 {name=l49 lab=vss}
 N 1320 -730 1380 -730 {lab=vbd}
@@ -158,24 +158,6 @@ C {lab_pin.sym} 1380 -100 0 1 {name=l65 lab=vss}
 N 1320 -70 1380 -70 {lab=vss}
 C {lab_pin.sym} 1380 -70 0 1 {name=l66 lab=vss}
 T {1 fin: signb low needs no strength} 1470 -112 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1900 -700 0 0 {name=Nselp model=nmos_slvt nfin=16 l=20n}
-C {lab_pin.sym} 1880 -700 0 0 {name=l67 lab=dac[7]}
-N 1920 -730 1980 -730 {lab=srcp}
-C {lab_pin.sym} 1980 -730 0 1 {name=l68 lab=srcp}
-N 1920 -700 1980 -700 {lab=vss}
-C {lab_pin.sym} 1980 -700 0 1 {name=l69 lab=vss}
-N 1920 -670 1980 -670 {lab=tail}
-C {lab_pin.sym} 1980 -670 0 1 {name=l70 lab=tail}
-T {sign 1 connects the xp units to the tail, 16 fins for full scale} 2070 -712 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1900 -550 0 0 {name=Nseln model=nmos_slvt nfin=16 l=20n}
-C {lab_pin.sym} 1880 -550 0 0 {name=l71 lab=signb}
-N 1920 -580 1980 -580 {lab=srcn}
-C {lab_pin.sym} 1980 -580 0 1 {name=l72 lab=srcn}
-N 1920 -550 1980 -550 {lab=vss}
-C {lab_pin.sym} 1980 -550 0 1 {name=l73 lab=vss}
-N 1920 -520 1980 -520 {lab=tail}
-C {lab_pin.sym} 1980 -520 0 1 {name=l74 lab=tail}
-T {sign 0 connects the xn units to the tail} 2070 -562 0 0 0.15 0.15 {}
 T {binary banks: bit i has 2^i unit fins a side, both switches follow the bit so both x nodes carry the same load} 1300 20 0 0 0.2 0.2 {}
 C {asap7/nfet.sym} 1300 150 0 0 {name=Nswitchp0 model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 1280 150 0 0 {name=l75 lab=dac[0]}
@@ -192,8 +174,8 @@ N 1320 270 1380 270 {lab=ap0}
 C {lab_pin.sym} 1380 270 0 1 {name=l80 lab=ap0}
 N 1320 300 1380 300 {lab=vss}
 C {lab_pin.sym} 1380 300 0 1 {name=l81 lab=vss}
-N 1320 330 1380 330 {lab=srcp}
-C {lab_pin.sym} 1380 330 0 1 {name=l82 lab=srcp}
+N 1320 330 1380 330 {lab=sp0}
+C {lab_pin.sym} 1380 330 0 1 {name=l82 lab=sp0}
 T {2^i fins, gate on the shared bias} 1470 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1300 500 0 0 {name=Nswitchn0 model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 1280 500 0 0 {name=l83 lab=dac[0]}
@@ -210,8 +192,8 @@ N 1320 620 1380 620 {lab=an0}
 C {lab_pin.sym} 1380 620 0 1 {name=l88 lab=an0}
 N 1320 650 1380 650 {lab=vss}
 C {lab_pin.sym} 1380 650 0 1 {name=l89 lab=vss}
-N 1320 680 1380 680 {lab=srcn}
-C {lab_pin.sym} 1380 680 0 1 {name=l90 lab=srcn}
+N 1320 680 1380 680 {lab=sn0}
+C {lab_pin.sym} 1380 680 0 1 {name=l90 lab=sn0}
 T {xn side, same as xp} 1470 638 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1900 150 0 0 {name=Nswitchp1 model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 1880 150 0 0 {name=l91 lab=dac[1]}
@@ -228,8 +210,8 @@ N 1920 270 1980 270 {lab=ap1}
 C {lab_pin.sym} 1980 270 0 1 {name=l96 lab=ap1}
 N 1920 300 1980 300 {lab=vss}
 C {lab_pin.sym} 1980 300 0 1 {name=l97 lab=vss}
-N 1920 330 1980 330 {lab=srcp}
-C {lab_pin.sym} 1980 330 0 1 {name=l98 lab=srcp}
+N 1920 330 1980 330 {lab=sp1}
+C {lab_pin.sym} 1980 330 0 1 {name=l98 lab=sp1}
 T {2 fins} 2070 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1900 500 0 0 {name=Nswitchn1 model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 1880 500 0 0 {name=l99 lab=dac[1]}
@@ -246,8 +228,8 @@ N 1920 620 1980 620 {lab=an1}
 C {lab_pin.sym} 1980 620 0 1 {name=l104 lab=an1}
 N 1920 650 1980 650 {lab=vss}
 C {lab_pin.sym} 1980 650 0 1 {name=l105 lab=vss}
-N 1920 680 1980 680 {lab=srcn}
-C {lab_pin.sym} 1980 680 0 1 {name=l106 lab=srcn}
+N 1920 680 1980 680 {lab=sn1}
+C {lab_pin.sym} 1980 680 0 1 {name=l106 lab=sn1}
 T {xn side, same as xp} 2070 638 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 2500 150 0 0 {name=Nswitchp2 model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2480 150 0 0 {name=l107 lab=dac[2]}
@@ -264,8 +246,8 @@ N 2520 270 2580 270 {lab=ap2}
 C {lab_pin.sym} 2580 270 0 1 {name=l112 lab=ap2}
 N 2520 300 2580 300 {lab=vss}
 C {lab_pin.sym} 2580 300 0 1 {name=l113 lab=vss}
-N 2520 330 2580 330 {lab=srcp}
-C {lab_pin.sym} 2580 330 0 1 {name=l114 lab=srcp}
+N 2520 330 2580 330 {lab=sp2}
+C {lab_pin.sym} 2580 330 0 1 {name=l114 lab=sp2}
 T {4 fins} 2670 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 2500 500 0 0 {name=Nswitchn2 model=nmos_slvt nfin=1 l=20n}
 C {lab_pin.sym} 2480 500 0 0 {name=l115 lab=dac[2]}
@@ -282,8 +264,8 @@ N 2520 620 2580 620 {lab=an2}
 C {lab_pin.sym} 2580 620 0 1 {name=l120 lab=an2}
 N 2520 650 2580 650 {lab=vss}
 C {lab_pin.sym} 2580 650 0 1 {name=l121 lab=vss}
-N 2520 680 2580 680 {lab=srcn}
-C {lab_pin.sym} 2580 680 0 1 {name=l122 lab=srcn}
+N 2520 680 2580 680 {lab=sn2}
+C {lab_pin.sym} 2580 680 0 1 {name=l122 lab=sn2}
 T {xn side, same as xp} 2670 638 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 3100 150 0 0 {name=Nswitchp3 model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3080 150 0 0 {name=l123 lab=dac[3]}
@@ -300,8 +282,8 @@ N 3120 270 3180 270 {lab=ap3}
 C {lab_pin.sym} 3180 270 0 1 {name=l128 lab=ap3}
 N 3120 300 3180 300 {lab=vss}
 C {lab_pin.sym} 3180 300 0 1 {name=l129 lab=vss}
-N 3120 330 3180 330 {lab=srcp}
-C {lab_pin.sym} 3180 330 0 1 {name=l130 lab=srcp}
+N 3120 330 3180 330 {lab=sp3}
+C {lab_pin.sym} 3180 330 0 1 {name=l130 lab=sp3}
 T {8 fins} 3270 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 3100 500 0 0 {name=Nswitchn3 model=nmos_slvt nfin=2 l=20n}
 C {lab_pin.sym} 3080 500 0 0 {name=l131 lab=dac[3]}
@@ -318,8 +300,8 @@ N 3120 620 3180 620 {lab=an3}
 C {lab_pin.sym} 3180 620 0 1 {name=l136 lab=an3}
 N 3120 650 3180 650 {lab=vss}
 C {lab_pin.sym} 3180 650 0 1 {name=l137 lab=vss}
-N 3120 680 3180 680 {lab=srcn}
-C {lab_pin.sym} 3180 680 0 1 {name=l138 lab=srcn}
+N 3120 680 3180 680 {lab=sn3}
+C {lab_pin.sym} 3180 680 0 1 {name=l138 lab=sn3}
 T {xn side, same as xp} 3270 638 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 3700 150 0 0 {name=Nswitchp4 model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 3680 150 0 0 {name=l139 lab=dac[4]}
@@ -336,8 +318,8 @@ N 3720 270 3780 270 {lab=ap4}
 C {lab_pin.sym} 3780 270 0 1 {name=l144 lab=ap4}
 N 3720 300 3780 300 {lab=vss}
 C {lab_pin.sym} 3780 300 0 1 {name=l145 lab=vss}
-N 3720 330 3780 330 {lab=srcp}
-C {lab_pin.sym} 3780 330 0 1 {name=l146 lab=srcp}
+N 3720 330 3780 330 {lab=sp4}
+C {lab_pin.sym} 3780 330 0 1 {name=l146 lab=sp4}
 T {16 fins} 3870 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 3700 500 0 0 {name=Nswitchn4 model=nmos_slvt nfin=4 l=20n}
 C {lab_pin.sym} 3680 500 0 0 {name=l147 lab=dac[4]}
@@ -354,8 +336,8 @@ N 3720 620 3780 620 {lab=an4}
 C {lab_pin.sym} 3780 620 0 1 {name=l152 lab=an4}
 N 3720 650 3780 650 {lab=vss}
 C {lab_pin.sym} 3780 650 0 1 {name=l153 lab=vss}
-N 3720 680 3780 680 {lab=srcn}
-C {lab_pin.sym} 3780 680 0 1 {name=l154 lab=srcn}
+N 3720 680 3780 680 {lab=sn4}
+C {lab_pin.sym} 3780 680 0 1 {name=l154 lab=sn4}
 T {xn side, same as xp} 3870 638 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 4300 150 0 0 {name=Nswitchp5 model=nmos_slvt nfin=6 l=20n}
 C {lab_pin.sym} 4280 150 0 0 {name=l155 lab=dac[5]}
@@ -372,8 +354,8 @@ N 4320 270 4380 270 {lab=ap5}
 C {lab_pin.sym} 4380 270 0 1 {name=l160 lab=ap5}
 N 4320 300 4380 300 {lab=vss}
 C {lab_pin.sym} 4380 300 0 1 {name=l161 lab=vss}
-N 4320 330 4380 330 {lab=srcp}
-C {lab_pin.sym} 4380 330 0 1 {name=l162 lab=srcp}
+N 4320 330 4380 330 {lab=sp5}
+C {lab_pin.sym} 4380 330 0 1 {name=l162 lab=sp5}
 T {32 fins} 4470 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 4300 500 0 0 {name=Nswitchn5 model=nmos_slvt nfin=6 l=20n}
 C {lab_pin.sym} 4280 500 0 0 {name=l163 lab=dac[5]}
@@ -390,8 +372,8 @@ N 4320 620 4380 620 {lab=an5}
 C {lab_pin.sym} 4380 620 0 1 {name=l168 lab=an5}
 N 4320 650 4380 650 {lab=vss}
 C {lab_pin.sym} 4380 650 0 1 {name=l169 lab=vss}
-N 4320 680 4380 680 {lab=srcn}
-C {lab_pin.sym} 4380 680 0 1 {name=l170 lab=srcn}
+N 4320 680 4380 680 {lab=sn5}
+C {lab_pin.sym} 4380 680 0 1 {name=l170 lab=sn5}
 T {xn side, same as xp} 4470 638 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 4900 150 0 0 {name=Nswitchp6 model=nmos_slvt nfin=12 l=20n}
 C {lab_pin.sym} 4880 150 0 0 {name=l171 lab=dac[6]}
@@ -408,8 +390,8 @@ N 4920 270 4980 270 {lab=ap6}
 C {lab_pin.sym} 4980 270 0 1 {name=l176 lab=ap6}
 N 4920 300 4980 300 {lab=vss}
 C {lab_pin.sym} 4980 300 0 1 {name=l177 lab=vss}
-N 4920 330 4980 330 {lab=srcp}
-C {lab_pin.sym} 4980 330 0 1 {name=l178 lab=srcp}
+N 4920 330 4980 330 {lab=sp6}
+C {lab_pin.sym} 4980 330 0 1 {name=l178 lab=sp6}
 T {64 fins} 5070 288 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 4900 500 0 0 {name=Nswitchn6 model=nmos_slvt nfin=12 l=20n}
 C {lab_pin.sym} 4880 500 0 0 {name=l179 lab=dac[6]}
@@ -426,6 +408,122 @@ N 4920 620 4980 620 {lab=an6}
 C {lab_pin.sym} 4980 620 0 1 {name=l184 lab=an6}
 N 4920 650 4980 650 {lab=vss}
 C {lab_pin.sym} 4980 650 0 1 {name=l185 lab=vss}
-N 4920 680 4980 680 {lab=srcn}
-C {lab_pin.sym} 4980 680 0 1 {name=l186 lab=srcn}
+N 4920 680 4980 680 {lab=sn6}
+C {lab_pin.sym} 4980 680 0 1 {name=l186 lab=sn6}
 T {xn side, same as xp} 5070 638 0 0 0.15 0.15 {}
+T {sign switches: a unit's own source node, so an idle unit shares charge with no other unit} 1300 760 0 0 0.2 0.2 {}
+C {asap7/nfet.sym} 1300 830 0 0 {name=Nselp0 model=nmos_slvt nfin=1 l=20n}
+C {lab_pin.sym} 1280 830 0 0 {name=l301 lab=dac[7]}
+N 1320 800 1380 800 {lab=sp0}
+C {lab_pin.sym} 1380 800 0 1 {name=l302 lab=sp0}
+N 1320 830 1380 830 {lab=vss}
+C {lab_pin.sym} 1380 830 0 1 {name=l303 lab=vss}
+N 1320 860 1380 860 {lab=tail}
+C {lab_pin.sym} 1380 860 0 1 {name=l304 lab=tail}
+T {sign 1 joins each xp unit's source to the tail} 1470 818 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1900 830 0 0 {name=Nselp1 model=nmos_slvt nfin=1 l=20n}
+C {lab_pin.sym} 1880 830 0 0 {name=l305 lab=dac[7]}
+N 1920 800 1980 800 {lab=sp1}
+C {lab_pin.sym} 1980 800 0 1 {name=l306 lab=sp1}
+N 1920 830 1980 830 {lab=vss}
+C {lab_pin.sym} 1980 830 0 1 {name=l307 lab=vss}
+N 1920 860 1980 860 {lab=tail}
+C {lab_pin.sym} 1980 860 0 1 {name=l308 lab=tail}
+C {asap7/nfet.sym} 2500 830 0 0 {name=Nselp2 model=nmos_slvt nfin=1 l=20n}
+C {lab_pin.sym} 2480 830 0 0 {name=l309 lab=dac[7]}
+N 2520 800 2580 800 {lab=sp2}
+C {lab_pin.sym} 2580 800 0 1 {name=l310 lab=sp2}
+N 2520 830 2580 830 {lab=vss}
+C {lab_pin.sym} 2580 830 0 1 {name=l311 lab=vss}
+N 2520 860 2580 860 {lab=tail}
+C {lab_pin.sym} 2580 860 0 1 {name=l312 lab=tail}
+C {asap7/nfet.sym} 3100 830 0 0 {name=Nselp3 model=nmos_slvt nfin=2 l=20n}
+C {lab_pin.sym} 3080 830 0 0 {name=l313 lab=dac[7]}
+N 3120 800 3180 800 {lab=sp3}
+C {lab_pin.sym} 3180 800 0 1 {name=l314 lab=sp3}
+N 3120 830 3180 830 {lab=vss}
+C {lab_pin.sym} 3180 830 0 1 {name=l315 lab=vss}
+N 3120 860 3180 860 {lab=tail}
+C {lab_pin.sym} 3180 860 0 1 {name=l316 lab=tail}
+T {a quarter of the unit's fins} 3270 818 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 3700 830 0 0 {name=Nselp4 model=nmos_slvt nfin=4 l=20n}
+C {lab_pin.sym} 3680 830 0 0 {name=l317 lab=dac[7]}
+N 3720 800 3780 800 {lab=sp4}
+C {lab_pin.sym} 3780 800 0 1 {name=l318 lab=sp4}
+N 3720 830 3780 830 {lab=vss}
+C {lab_pin.sym} 3780 830 0 1 {name=l319 lab=vss}
+N 3720 860 3780 860 {lab=tail}
+C {lab_pin.sym} 3780 860 0 1 {name=l320 lab=tail}
+C {asap7/nfet.sym} 4300 830 0 0 {name=Nselp5 model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 4280 830 0 0 {name=l321 lab=dac[7]}
+N 4320 800 4380 800 {lab=sp5}
+C {lab_pin.sym} 4380 800 0 1 {name=l322 lab=sp5}
+N 4320 830 4380 830 {lab=vss}
+C {lab_pin.sym} 4380 830 0 1 {name=l323 lab=vss}
+N 4320 860 4380 860 {lab=tail}
+C {lab_pin.sym} 4380 860 0 1 {name=l324 lab=tail}
+C {asap7/nfet.sym} 4900 830 0 0 {name=Nselp6 model=nmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 4880 830 0 0 {name=l325 lab=dac[7]}
+N 4920 800 4980 800 {lab=sp6}
+C {lab_pin.sym} 4980 800 0 1 {name=l326 lab=sp6}
+N 4920 830 4980 830 {lab=vss}
+C {lab_pin.sym} 4980 830 0 1 {name=l327 lab=vss}
+N 4920 860 4980 860 {lab=tail}
+C {lab_pin.sym} 4980 860 0 1 {name=l328 lab=tail}
+C {asap7/nfet.sym} 1300 980 0 0 {name=Nseln0 model=nmos_slvt nfin=1 l=20n}
+C {lab_pin.sym} 1280 980 0 0 {name=l329 lab=signb}
+N 1320 950 1380 950 {lab=sn0}
+C {lab_pin.sym} 1380 950 0 1 {name=l330 lab=sn0}
+N 1320 980 1380 980 {lab=vss}
+C {lab_pin.sym} 1380 980 0 1 {name=l331 lab=vss}
+N 1320 1010 1380 1010 {lab=tail}
+C {lab_pin.sym} 1380 1010 0 1 {name=l332 lab=tail}
+T {sign 0 joins each xn unit's source to the tail} 1470 968 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1900 980 0 0 {name=Nseln1 model=nmos_slvt nfin=1 l=20n}
+C {lab_pin.sym} 1880 980 0 0 {name=l333 lab=signb}
+N 1920 950 1980 950 {lab=sn1}
+C {lab_pin.sym} 1980 950 0 1 {name=l334 lab=sn1}
+N 1920 980 1980 980 {lab=vss}
+C {lab_pin.sym} 1980 980 0 1 {name=l335 lab=vss}
+N 1920 1010 1980 1010 {lab=tail}
+C {lab_pin.sym} 1980 1010 0 1 {name=l336 lab=tail}
+C {asap7/nfet.sym} 2500 980 0 0 {name=Nseln2 model=nmos_slvt nfin=1 l=20n}
+C {lab_pin.sym} 2480 980 0 0 {name=l337 lab=signb}
+N 2520 950 2580 950 {lab=sn2}
+C {lab_pin.sym} 2580 950 0 1 {name=l338 lab=sn2}
+N 2520 980 2580 980 {lab=vss}
+C {lab_pin.sym} 2580 980 0 1 {name=l339 lab=vss}
+N 2520 1010 2580 1010 {lab=tail}
+C {lab_pin.sym} 2580 1010 0 1 {name=l340 lab=tail}
+C {asap7/nfet.sym} 3100 980 0 0 {name=Nseln3 model=nmos_slvt nfin=2 l=20n}
+C {lab_pin.sym} 3080 980 0 0 {name=l341 lab=signb}
+N 3120 950 3180 950 {lab=sn3}
+C {lab_pin.sym} 3180 950 0 1 {name=l342 lab=sn3}
+N 3120 980 3180 980 {lab=vss}
+C {lab_pin.sym} 3180 980 0 1 {name=l343 lab=vss}
+N 3120 1010 3180 1010 {lab=tail}
+C {lab_pin.sym} 3180 1010 0 1 {name=l344 lab=tail}
+C {asap7/nfet.sym} 3700 980 0 0 {name=Nseln4 model=nmos_slvt nfin=4 l=20n}
+C {lab_pin.sym} 3680 980 0 0 {name=l345 lab=signb}
+N 3720 950 3780 950 {lab=sn4}
+C {lab_pin.sym} 3780 950 0 1 {name=l346 lab=sn4}
+N 3720 980 3780 980 {lab=vss}
+C {lab_pin.sym} 3780 980 0 1 {name=l347 lab=vss}
+N 3720 1010 3780 1010 {lab=tail}
+C {lab_pin.sym} 3780 1010 0 1 {name=l348 lab=tail}
+C {asap7/nfet.sym} 4300 980 0 0 {name=Nseln5 model=nmos_slvt nfin=8 l=20n}
+C {lab_pin.sym} 4280 980 0 0 {name=l349 lab=signb}
+N 4320 950 4380 950 {lab=sn5}
+C {lab_pin.sym} 4380 950 0 1 {name=l350 lab=sn5}
+N 4320 980 4380 980 {lab=vss}
+C {lab_pin.sym} 4380 980 0 1 {name=l351 lab=vss}
+N 4320 1010 4380 1010 {lab=tail}
+C {lab_pin.sym} 4380 1010 0 1 {name=l352 lab=tail}
+C {asap7/nfet.sym} 4900 980 0 0 {name=Nseln6 model=nmos_slvt nfin=16 l=20n}
+C {lab_pin.sym} 4880 980 0 0 {name=l353 lab=signb}
+N 4920 950 4980 950 {lab=sn6}
+C {lab_pin.sym} 4980 950 0 1 {name=l354 lab=sn6}
+N 4920 980 4980 980 {lab=vss}
+C {lab_pin.sym} 4980 980 0 1 {name=l355 lab=vss}
+N 4920 1010 4980 1010 {lab=tail}
+C {lab_pin.sym} 4980 1010 0 1 {name=l356 lab=tail}

@@ -139,8 +139,11 @@ A trim unit takes the direction from the density at its start code. After
 each count it steps on, or, once the density is at or past one half, keeps
 the code of the last two whose count lies nearer one half (the later one on
 a tie). A step that reaches plus or minus 127 is a failure. The adaptation
-window restarts whenever a code spans more than two codes, so a window
-that ends settled holds no wider excursion.
+window slides and ends on every word clock. Adapt is settled when no code
+has spanned more than two codes for at least WINDOW_WORDS word clocks and
+every code has stepped both up and down within the last WINDOW_WORDS word
+clocks, which a counter of word clocks since the last step up and since the
+last step down of each code tells.
 
 SS-LMS votes on every bit decided 1. With e = +1 for an error bit of 1 and
 b = +1 for a decided 1, tap 1 takes e times the previous bit in serial
@@ -190,8 +193,8 @@ trained codes.
 ===============
 
 The RTL passes ``verilator --lint-only -Wall`` with no warning and no
-waiver. Yosys (``read_slang``, ``synth``) maps it to 6980 generic cells,
-947 of them flip-flops, with no latch.
+waiver. Yosys (``read_slang``, ``synth``) maps it to 7529 generic cells,
+1031 of them flip-flops, with no latch.
 
 ``python3 -m tb.logic`` builds the RTL once in Icarus and runs the cocotb
 cases below against the lane model of ``tests/cases/blocks_tt.json``
@@ -207,7 +210,7 @@ reset                     no output X or Z in reset and after release,    pass
 registers                 reset values, every RW register, RO registers,  pass
                           codes locked while the sequencer runs,
                           self-clearing bits
-bring_up_to_ready         ready (2282 word clocks), taps within 3 codes   pass
+bring_up_to_ready         ready (2250 word clocks), taps within 3 codes   pass
                           of h1 and h2 over the tap steps, levels within
                           10% of h0
 offset_beyond_trim_range  600 mV on the even data slicer, trim_fail at    pass
@@ -268,3 +271,15 @@ Register writes made right after reset were lost, because the ``ck750``
 domain leaves reset two ``ck750`` cycles after ``ck750`` starts, which is
 itself two ``ck1g5`` cycles after release. The testbench now waits 16
 ``ck1g5`` cycles after release before its first access.
+
+Adapt timed out on a lane whose codes had all settled. On the offset
+bench's lane garnet/heron at ss_cold (the model with those two seeds'
+offsets) the logic ran the whole 40000 word clocks of adapt and ended in
+adapt_fail, with every code within three values of its optimum after the
+first 1000 word clocks. Five of the six optima lay within 0.15 of a whole
+code, so those codes stepped only when noise moved them (tap1_e 96 times in
+39000 word clocks). The window then ran on fixed boundaries 256 word clocks
+apart, and none of its 156 windows saw every code step both ways, while
+530 of the sliding 256-word spans did. The window now slides, at the cost
+of 84 flip-flops (two 8-bit counters a code), and the same lane is ready
+after 2913 word clocks.

@@ -98,7 +98,31 @@ from plain operating points, since no clock runs and no node in it is
 bistable. It prints the CTLE's output common mode (ctle_cm_v), which the
 tap-1 settling deck takes as its input level.
 
-1.4 Results
+1.4 Slicer DAC
+--------------
+
+The model places a slicer's threshold at its offset plus the shift of its
+DAC code. The StrongARM DAC does not move its threshold by its share of the
+step at codes 1 to 4 (slicer notes, section 3.10), so the model holds a
+table of the shifts that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone,
+measured on nominal paths of summer, data slicer and auxiliary slicer at
+the CTLE output common mode (``offset.bit_paths``, latched decisions on
+staircases of 1.5 mV). The four low bits of a code's magnitude add their
+shifts for the code's sign, and the higher bits go at the table's own step,
+the mean shift of codes 8 and -8 over 8. The blocks bench's slow ramps give
+a far smaller step at the slicer input (2.17 mV a code at tt against 3.5 mV
+from the table), and at ss_hot the lane's even auxiliary slicer at code 12
+agreed with the table's level (no error bit against the summer for levels
+from 68 to 80 mV, 73.9 mV from the table) and not with the ramp step
+(53.7 mV).
+Without a table, as in the logic bench's figures, a shift is the code times
+the step. The lane bench measures the table beside the die's offsets and
+the offset bench beside its DAC steps, and both give the same table to the
+data and auxiliary slicers. ``Link``, which gives the model eye and its
+margins, keeps the code times the step, and its eye and margins are taken
+at the summer output without the thresholds.
+
+1.5 Results
 -----------
 
 The figures below come from the blocks bench on the schematic with

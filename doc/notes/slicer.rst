@@ -23,12 +23,16 @@ dvtn (Ninn), 0 by default.
 The threshold DAC draws an extra current from one integration node while
 the tail is on. Each side has a binary bank of nmos_slvt units of 1 to 64
 fins. The drain of each unit reaches its integration node through a code
-switch, and the sources of a bank meet at one node (srcp or srcn) that a
-16-fin sign switch connects to the tail. The sign bit chooses the bank.
-Sign 0 connects the xn bank, which speeds up xn, so inp must exceed inn by
-the threshold before outp falls. The code switches of both banks follow the
-magnitude bits, so both integration nodes carry the same load at every code
-and sign, and code 0 has no offset of its own.
+switch, and its source reaches the tail through a sign switch of its own
+(a quarter of the unit's fins, at least one). The sign bit chooses the
+bank. Sign 0 turns on the sign switches of the xn bank, which speeds up xn,
+so inp must exceed inn by the threshold before outp falls. The code
+switches of both banks follow the magnitude bits, so both integration
+nodes carry the same switches, unit drains and unit sources at every code
+and sign, and code 0 has no offset of its own. An idle unit whose code
+switch is on charges its own small source node to about one threshold
+below vbd while the clock is low and then carries no current, so it shares
+charge with no other unit (section 3.10).
 
 All units share one gate bias, vbd, which is never parked. A 2-fin
 pmos_slvt with its gate at vss feeds a 6-fin nmos_slvt diode, so the bias
@@ -43,8 +47,8 @@ slicer connects the same way. The sign switch of the xn bank is driven by a
 one-stage inverter whose 4-fin PMOS holds its gate at vdd against the
 coupling of the tail swing.
 
-The cell holds 45 BSIM-CMG devices (78 before the DAC was redrawn), of
-which 11 form the latch core and 34 the DAC.
+The cell holds 57 BSIM-CMG devices (78 before the DAC was redrawn), of
+which 11 form the latch core and 46 the DAC.
 
 The devices and their sizes are listed below.
 
@@ -62,7 +66,7 @@ Nbiasp                     pmos_slvt  2                       bias current, gate
 Nbiasd                     nmos_slvt  6                       unit bias diode (vbd)
 Cbias                      capacitor  50 fF                   holds vbd
 Nsignp, Nsignn             pmos_slvt  4, 1                    sign inverter (signb)
-Nselp, Nseln               nmos_slvt  16                      bank sources to the tail by sign
+Nselp<i>, Nseln<i>         nmos_slvt  1, 1, 1, 2, 4, 8, 16    unit source to the tail by sign
 Nswitchp<i>, Nswitchn<i>   nmos_slvt  1, 1, 1, 2, 4, 6, 12    code switches to xp, xn
 Nunitp<i>, Nunitn<i>       nmos_slvt  2^i                     DAC units on vbd
 =========================  =========  ======================  ====================================
@@ -119,9 +123,19 @@ and is the step that the lane bench takes. dac_step_level_mv is the slope
 from +40 to +127, where the auxiliary levels lie. mismatch_shift_mv is the
 change of the code 0 threshold when dvtp of Ninp is +12 mV.
 
-The bench does not search codes -8 to +8, because 42 slicers in one deck
-cost about four times its CPU time. Those codes were searched in separate
-runs at tt with the same method (section 3.10).
+With ``--near-zero`` (``make slicer``) the bench also searches codes 1, 2,
+4 and 8 of both signs. Every other
+code from -8 to +8 is given the threshold of code 0 plus the shifts of its
+bits, each measured alone, which holds while the bits act independently.
+dac_dnl_steps is the largest difference between neighbouring codes over
+that range, less one step, in steps of dac_step_mv. dac_near_error_steps is
+the largest distance of a single-bit code from code 0 plus the code times
+dac_step_mv, in steps. Searching all 17 codes would need 42 slicers in the
+deck. The 28 slicers of the search raise the CPU time of the bench to about
+three times what it was with 12, so the sign-off run searches the 12 alone
+and prints neither DNL figure. Both clock inverters of a deck grow with
+its number of slicers, so the edge at the slicers has nearly the same
+timing and shape in the search and settling decks.
 
 The settling deck ramps the supplies from 0 V in 100 ps and holds every
 input at a fixed level. Each target code has one input above and one below
@@ -135,7 +149,49 @@ of the supply ramp, to that edge, so it resolves one clock period
 ``sr_latch`` behind a slicer at code 0 whose input alternates by 10 mV every
 cycle, from the clock at 50% to q at 50%.
 
-The figures are listed below.
+The bench with ``--near-zero`` was run at tt, ss_hot and ss_cold. Its
+figures are listed below.
+
+=====================================  ==============  ==============  ==============
+Figure                                 tt              ss_hot          ss_cold
+=====================================  ==============  ==============  ==============
+dac_step_mv (-40 to +40)               3.20            3.00            2.69
+dac_step_level_mv (+40 to +127)        1.88            1.96            1.63
+threshold_p40_mv                       125.7           118.0           105.4
+threshold_n40_mv                       -130.4          -122.0          -109.8
+full_scale_mv (code +127)              288.8           288.2           247.0
+offset_mv (code 0)                     0.12            0.00            0.00
+threshold_p1_mv, threshold_n1_mv       0.07, -0.30     4.41, -4.52     -0.16, -0.07
+threshold_p2_mv, threshold_n2_mv       0.14, -0.38     4.12, -4.36     -0.68, 0.45
+threshold_p4_mv, threshold_n4_mv       7.08, -7.31     4.97, -5.32     4.50, -4.97
+threshold_p8_mv, threshold_n8_mv       26.70, -27.52   18.49, -19.20   20.84, -21.77
+dac_dnl_steps (-8 to +8)               5.14            2.19            5.38
+dac_near_error_steps                   1.99            2.34            2.33
+hysteresis_mv                          1.41            6.33            1.64
+mismatch_shift_mv (dvtp +12 mV)        -12.19          -11.95          -12.07
+mismatch_ratio                         -1.016          -0.996          -1.006
+code_settle_ns                         0.20            0.38            0.20
+powerup_settle_ns                      0.64            0.81            0.80
+clk_to_q_ps (10 mV)                    26.4            35.0            30.6
+slicer_cpu_s                           679             680             702
+=====================================  ==============  ==============  ==============
+
+The tt figures of codes 0, -40, +40 and +127 repeat those of the previous
+form of the bench to within 0.1 mV. Near code 0 the cell is not monotonic.
+At tt codes -2 to +2 stay within 0.5 mV of code 0 and code 4 gives about
+half of its share, which the threshold search of section 3.10 found as
+well. At ss_hot codes 1, 2 and 4 all lie between 4.1 and 5.0 mV, so bit 0
+alone gives more than bits 1 and 2, and code 4 lies 2.3 steps below its
+place on the line. At ss_cold codes 1 and 2 move the threshold the wrong
+way. The DNL built from the bit weights is 5.1 steps at tt, 2.2 steps at
+ss_hot and 5.4 steps at ss_cold. The trim needs a DNL within 0.5 steps
+over codes -8 to +8. Every code change has settled by the third clock edge
+at ss_hot (0.38 ns), where the previous form gave 0.21 ns. ff_cold was not
+run in this form.
+
+The figures at all four corners come from the previous form of the bench,
+which searched codes 0, +40, -40 and +127 only and drove the clock of its
+search deck from a 3-fin first inverter. They are listed below.
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold
@@ -440,8 +496,135 @@ switch per side between the code switches and xp or xn and both banks on
 the tail, put the code 0 threshold beyond -60 mV at tt, the failure of
 section 3.3 again, because only the selected side carries its bank node.
 
-Open. The cell keeps the DAC of section 1.1. A repair must keep the idle
-units from conducting at any time in the cycle while every node stays
-driven and the load on xp and xn stays equal at every code (section 3.3).
-The settling, mismatch and timing figures were not measured for any
-repair.
+A fourth repair put the sign into the path of every unit. Each bit had,
+per side, a code switch on the integration node (gate dac[k]), a sign switch
+of the same width behind it (gate dac[7] on the xp side, signb on the xn
+side), and the unit, whose source went straight to the tail. Nselp and
+Nseln were removed. At code 0 both integration nodes then see only off code
+switches, and an idle unit is never connected to its integration node. A
+fifth repair kept the cell of section 1.1 with both bank sources on the
+tail, and gave each bank its own gate node instead. A 4-fin nmos_slvt passes
+vbd to the gates of the selected bank (gate dac[7] for xp, signb for xn),
+and a 1-fin nmos_slvt holds the gates of the idle bank at vss. Both
+integration nodes then carry the same switches and unit drains at every
+code.
+
+Both were run through the slicer bench of section 2.1 on a copy of the
+netlist (``python3 -m benches.slicer --corner C``, schematic) at tt and
+ss_hot, in a version whose search deck still drove its clock from a 3-fin
+first inverter. With 28 slicers that put the edges 13 to 20 ps later and
+made them slower than in the settling deck. The cell as drawn gave the
+thresholds near code 0 of the earlier search in that version, within
+0.4 mV, but its code +127 threshold was 5 mV lower at tt and its settling
+deck failed at ss_hot. The thresholds of both repairs near code 0 are
+listed below in mV, with the distance from code 0 plus the code times the
+step in brackets, in steps.
+
+===========  ===============  ===============  ===============  ===============
+Code         sign in path     sign in path     gate select      gate select
+             tt               ss_hot           tt               ss_hot
+===========  ===============  ===============  ===============  ===============
+-8           -26.93 (-1.83)   -29.51 (-2.31)   -20.60 (-2.61)   -25.64 (-2.90)
+-4           -11.88 (-0.36)   -14.11 (-0.93)   -10.24 (-1.30)   -13.17 (-1.63)
+-2           -4.95 (+0.16)    -6.70 (-0.34)    -5.65 (-0.95)    -7.41 (-1.18)
+-1           -0.54 (+0.76)    -2.30 (+0.20)    -3.12 (-0.66)    -4.05 (-0.77)
+0            0.12             0.00             0.12             0.12
++1           0.77 (-0.76)     2.30 (-0.20)     3.12 (+0.54)     4.05 (+0.67)
++2           4.95 (-0.25)     6.82 (+0.38)     5.65 (+0.83)     7.41 (+1.09)
++4           11.88 (+0.28)    14.11 (+0.93)    10.24 (+1.18)    13.17 (+1.53)
++8           27.16 (+1.83)    29.62 (+2.35)    20.60 (+2.49)    25.64 (+2.80)
+step (mV)    2.75             2.86             1.95             2.36
+DNL (steps)  2.56             1.24             0.66             0.77
+===========  ===============  ===============  ===============  ===============
+
+With the sign in every path the DAC is monotonic, but bit 0 gives only
+0.65 mV at tt, and bits 1 and 2 lose about 2 mV each from their share. At a
+code the active integration node carries the node between the switches, the
+unit drain node and the unit, and the idle one only the node between the
+switches, so each bit that is on adds capacitance on the active side alone.
+That capacitance is mostly the fixed wire load of its two nodes, so every
+bit likely loses about the same amount, which removes most of bit 0 and
+gives a DNL of 2.6 steps from code 7 to code 8 at tt. The second series
+switch also narrows bits 5 and 6, whose 32 and 64 units sit behind 6 and
+12 fins twice, so the step from -40 to +40 fell to 2.75 mV while code 8
+gives 3.4 mV a code. At ss_hot the code, power-up and mismatch figures were met
+(0.21 ns, 0.81 ns, -0.996). At tt the settling deck failed, which the late
+clock of the search deck may explain.
+
+With the gate select every bit acts and the DAC is monotonic, but the step
+falls with the code, from 3.0 mV at code 1 to 2.6 mV a code at code 8 and
+1.95 mV a code from -40 to +40 at tt. Code +127 gives 178 mV at tt, below
+the 220 mV that the auxiliary level needs. The drains of the units that are
+on likely pull the gate node down through their gate to drain capacitance as
+the integration node falls, and the 4-fin pass switch cannot hold that node
+within the decision time, so the dip grows with the number of units on.
+With 16-fin pass switches the step rose at every code instead, and after
+six of the ten halvings (within 4 mV) code +8 lay 2.5 to 4.5 steps above
+the line from -40 to +40 at tt. That run was stopped there. The settling
+deck of the 4-fin form failed at both corners, with the slicers at codes
+-40, +40 and +127 never taking the decisions that the search thresholds
+predict.
+
+The cause that the first five attempts shared was the common source node
+of each bank. In the cell of section 1.1 before this repair, every unit of
+the idle bank had its source on one node, so a single code switch that was
+on tied the idle integration node to the sources of all 64 fins' worth of
+units. The charge that node took in every cycle did not depend on the code,
+which gave a fixed shift against the sign at every code other than 0 (about
+-6 mV at ss_hot for every positive code, at the summer output).
+
+Fixed in the sixth attempt. Each unit now has its own source node and its
+own sign switch to the tail (a quarter of its fins, at least one), and
+Nselp and Nseln are gone, so the cell has 57 devices. Both integration
+nodes still carry the same code switches and units at every code. An idle
+unit whose code switch is on charges only its own source node, to about one
+threshold below vbd, while the clock is low, and then carries no current.
+The shifts of the single-bit codes at the summer output, read from latched
+decisions on staircases of 1.5 mV on nominal paths of summer and slicers,
+are listed below in mV.
+
+==========  ===========  ===========  ===========  ===========
+Corner      code 1       code 2       code 4       code 8
+==========  ===========  ===========  ===========  ===========
+tt, +       +4.20        +7.18        +11.65       +27.98
+tt, -       -6.25        -10.73       -15.20       -31.60
+ss_hot, +   +5.89        +10.38       +16.38       +37.12
+ss_hot, -   -9.11        -15.10       -21.06       -43.21
+==========  ===========  ===========  ===========  ===========
+
+The tt rows come from the offset bench (``python3 -m benches.offset
+--corner tt``) and the ss_hot rows from the lane bench's die measurement
+(``python3 -m benches.lane --corner ss_hot``), both schematic. Every
+single-bit code now moves the threshold the right way and the shifts grow
+with the bit, where the cell before gave -4.68, -1.71, +5.71 and +26.46 mV
+for codes 1, 2, 4 and 8 at tt. The bits do not hold their shares. Bit 0
+gives about 1.2 to 1.6 steps and bit 2 about one step, so a code built from
+the bits, such as 3 against 4, is not monotonic. The link model therefore
+takes these shifts for the four low bits in place of the code times the
+step (model notes, section 1.4), and the logic trims against them. With
+that, the offset bench left a worst data residual of 2.52 mV at tt over its
+eight seeds, against 8.54 mV before.
+
+Open. The DNL of -8 to +8 is not within 0.5 step. A unit current that does
+not depend on how many units are on, and bit 0 and bit 1 nearer their
+shares, would close it.
+
+3.11 Memory of two decisions at code 127
+----------------------------------------
+
+With a unit source node per unit, the slicer bench's power-up case at tt
+(code 127, input 1 mV below the band of the threshold after a 0 and after
+a 1) decided 001 over and over to the end of the run, instead of 0 on
+every edge. The threshold at code 127 moves with the last two decisions,
+not only the last one. At ss_hot the same code gave thresholds of 317.1 mV
+after a 0 and 327.2 mV after a 1 in the threshold search. The likely cause is the source nodes of
+the idle units, which the losing integration node pulls down late in a
+decision and which recharge while the clock is low. A 100 fF bias
+capacitor in place of 50 fF removed the pattern at tt, but at ss_hot the
+last decision of the case above the band then fell to 0, and at ss_cold
+the power-up settling grew to 1.64 ns, so the cell keeps 50 fF.
+
+The settling measure now takes any final pattern that repeats with a
+period of one to four decisions as settled (``final_period``), where it took
+a steady level or an alternation before. The codes that the lane uses are
+far below 127.
