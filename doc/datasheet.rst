@@ -57,60 +57,71 @@ for data and error words alike.
 3. Results
 ----------
 
-The figures below come from runs of the lane bench by hand at each corner
-(``make lane CORNER=...``) on the schematic with estimated wire loads, on
-the circuits and benches of commit 0d72a9b. The sign-off run in CI of that
-commit (``signoff run signoff/cinra.toml``) gave the same lane, blocks,
-offset and slicer figures at every corner. The lane bench characterises the
-blocks at the corner, measures the four slicer offsets of its
-mismatched die (seeds ibis and juniper), trains the SystemVerilog logic in
-Icarus on the link model built from both, sets the bench clock phase at the
-model's eye centre, and simulates the transistor lane of that die with the
-logic's codes for 333 UI at a 2 ps maximum step (1 ps for the fast
-process), comparing 256 to 258 bits of PRBS7 after 24 settling bits. A run
-this short proves no low error rate, and the devices are noiseless in
-transient. Model figures are estimates with the noise of the front end's
-.noise run (2.18 to 2.49 mV rms over the corners) and 1 ps rms random
-jitter.
+The figures below come from the sign-off run in CI of commit cbb2127
+(``signoff run signoff/cinra.toml``, lane bench at every corner), on the
+schematic with estimated wire loads. The lane bench characterises the
+blocks at the corner, measures the four slicer offsets of its mismatched
+die (seeds ibis and juniper) and the DAC shifts of the single-bit codes on
+nominal paths, trains the SystemVerilog logic in Icarus on the link model
+built from all three, sets the bench clock phase at the model's eye centre,
+and simulates the transistor lane of that die with the logic's codes for
+333 UI at a 2 ps maximum step (1 ps for the fast process), comparing 256 to
+258 bits of PRBS7 after 24 settling bits. A run this short proves no low
+error rate, and the devices are noiseless in transient. Model figures are
+estimates with the noise of the front end's .noise run (2.32 to 2.49 mV rms
+over the corners) and 1 ps rms random jitter.
+
+That sign-off run ended SIGNOFF FAIL on two items alone: the rows of
+err_both_values and residual_offset were still listed in
+``signoff/pending`` while both were met at every corner, and a pending row
+under which nothing fails is itself a failure. Both rows were then removed
+from the list, and that change has not been through a sign-off run.
 
 =====================================  ============  ==========  ==========  ==========  ==========
 Figure                                 Limit         tt          ss_hot      ss_cold     ff_cold
 =====================================  ============  ==========  ==========  ==========  ==========
 PRBS7 errors (lane, schematic)         0             0 of 256    0 of 256    0 of 256    0 of 258
 PRBS7 errors, RTL replay of the words  0             0 of 240    0 of 240    0 of 240    0 of 240
-Eye height, worse summer (mVppd)       40 at ss      135.0       110.8       187.0       127.8
-Eye width, worse summer (UI)           0.30 at ss    0.89        0.85        0.93        0.92
+Eye height, worse summer (mVppd)       40 at ss      139.1       117.5       183.8       128.7
+Eye width, worse summer (UI)           0.30 at ss    0.89        0.86        0.92        0.92
 Error bits on a sent zero (lane)       0             0           0           0           0
-Error bits against the summer (lane)   0             0           1           3           0
-Both error values occur (lane)         yes           no          no          no          no
-Energy (pJ/bit)                        1.2 at tt     0.145       0.128       0.123       0.168
-Model eye height (mVppd, model)                      141.3       119.0       194.6       131.7
-Model eye against transistors (%)      20            4.7         7.4         4.1         3.1
-Adaptation (word clocks, RTL, model)   50,000        2189        3312        2079        2682
-Level inside the DAC rail (codes)      10            61          84          67          38
+Error bits against the summer (lane)   0             21          8           11          33
+Both error values occur (lane)         yes           yes         yes         yes         yes
+Energy (pJ/bit)                        1.2 at tt     0.145       0.129       0.123       0.169
+Model eye height (mVppd, model)                      147.0       125.4       192.1       131.9
+Model eye against transistors (%)      20            5.7         6.7         4.5         2.5
+Adaptation (word clocks, RTL, model)   50,000        1812        1670        1767        1992
+Level inside the DAC rail (codes)      10            79          93          83          62
 vbn settled before first bit (ns)      0             3.64        4.22        3.99        3.84
-Model margin at 1e-12 (mVppd, model)   25 stretch    106.7       82.6        159.2       99.8
-Model margin at 1e-12 (UI, model)      0.25 stretch  0.71        0.69        0.74        0.70
+Model margin at 1e-12 (mVppd, model)   25 stretch    112.4       89.0        156.8       100.3
+Model margin at 1e-12 (UI, model)      0.25 stretch  0.72        0.69        0.74        0.70
 =====================================  ============  ==========  ==========  ==========  ==========
 
 The die's slicer offsets, measured at the summer outputs in the cal state,
-were -12.5 and +12.7 mV (data, even and odd) and +22.2 and +47.4 mV
+were -12.4 and +12.8 mV (data, even and odd) and +22.2 and +47.4 mV
 (auxiliary) at tt, within 3 mV of that at the other corners. The logic
-trimmed the data slicers to codes +7 and -7 at tt and trained the
-auxiliary levels to codes 31 and 18.
+trimmed the data slicers to codes +4 and -2 at tt and trained the
+auxiliary levels to codes 16 and 10.
 
-The error bits never take both values, and at the slow corners some
-disagree with the summer against the level that the logic trained on the
-model. The StrongARM DAC moves its threshold by far less than the model's
-code times step at codes 1 to 4 (slicer notes, section 3.10), and the
-auxiliary slicer's level moves the data slicer's threshold, which the model
-does not hold, so the auxiliary thresholds in the lane lie above the summer
-on every sent one. Both are open items in ``signoff/pending``.
+The error bits now take both values at every corner, but some disagree
+with the summer against the level that the logic trained on the model. The
+level error of each path was found by reading the same waveforms against
+other levels. On the odd path, whose auxiliary slicer (seed juniper) has an
+offset of +44 to +50 mV, the bits agree for levels 62 to 74 mV at tt, where
+the model puts 82.6 mV, so that slicer's DAC moves its threshold 20% to 40%
+less than the model's table, which was measured on nominal paths. On the
+even path 21 bits at tt disagree at every level from 77 to 86 mV, around
+the model's 81.7 mV, which no level error explains. A threshold that moves
+with the decision history (slicer notes, section 3.11) is the likely cause.
+The item is open in ``signoff/pending``. The CI run of commit 0d72a9b, with
+the StrongARM of the previous form and a linear DAC in the model, had 0, 1,
+3 and 0 such bits and no second error value at any corner.
 
 The same CI run carried the stretch rows with every wire load doubled at
-ss_hot and ss_cold: 0 errors in 256 bits at both, eyes of 113.4 and
-188.6 mVppd and 0.84 and 0.92 UI (model 5.4% and 0.8% away), residual
-offsets of 5.57 and 3.51 mV, and interpolator INL of 4.9 and 6.1 degrees.
+ss_hot and ss_cold: 0 errors in 256 bits at both, eyes of 120.5 and
+187.6 mVppd and 0.86 and 0.92 UI (model 3.8% and 0.3% away), 4 and 28
+error bits against the summer, residual offsets of 2.53 and 3.53 mV, and
+interpolator INL of 4.9 and 6.1 degrees.
 
 The energy at tt is broken down below, from the six group supplies of the
 same tt lane run.
@@ -121,17 +132,18 @@ Group                       pJ/bit
 termination bias            0.0013
 CTLE                        0.0573
 summers with DFE            0.0234
-slicers and latches         0.0281
+slicers and latches         0.0282
 clock distribution          0.0284
-deserialisers               0.0060
+deserialisers               0.0062
 total                       0.145
 ==========================  ===========
 
 4. Blocks at the corners
 ------------------------
 
-The block figures below come from the blocks' own benches, run by hand on
-the schematic at each corner (command named with each table).
+The block figures below come from the blocks' own benches on the
+schematic at each corner (command named with each table), in the CI run of
+commit cbb2127 unless another run is named.
 
 The StrongARM threshold DAC is given below (``make slicer CORNER=...``,
 input common mode 0.5 V). The step is taken over codes -40 to +40, where the
@@ -140,14 +152,27 @@ trim and the trained levels lie, and the level step over codes +40 to +127.
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
 ==================================  ========  ========  ========  ========
-DAC step, codes -40 to +40 (mV)     3.20      3.01      2.69      3.21
-DAC step, codes +40 to +127 (mV)    1.88      1.96      1.63      1.64
-Threshold at code 127 (mV)          288.8     288.6     247.0     267.9
+DAC step, codes -40 to +40 (mV)     3.20      3.21      2.69      3.07
+DAC step, codes +40 to +127 (mV)    2.49      2.26      2.14      2.33
+Threshold at code 127 (mV)          341.6     322.2     290.7     323.2
 Settling after a code change (ns)   0.20      0.21      0.20      0.20
-Settling after power-up (ns)        0.64      0.81      0.80      1.80
+Settling after power-up (ns)        0.64      0.64      0.80      0.97
 Shift for +12 mV on Ninp (mV)       -12.19    -11.95    -12.07    -11.95
-Clock to output at 10 mV (ps)       26.4      35.0      30.6      20.4
+Clock to output at 10 mV (ps)       27.1      35.9      31.3      20.9
 ==================================  ========  ========  ========  ========
+
+The shifts of the single-bit codes, which the link model takes in place of
+code times step, are given below in mV at the summer output, from nominal
+paths of summer, data slicer and auxiliary slicer in the offset bench.
+
+========  =======  =======  =======  =======  =======  =======  =======  =======
+Corner    +1       +2       +4       +8       -1       -2       -4       -8
+========  =======  =======  =======  =======  =======  =======  =======  =======
+tt        +4.20    +7.18    +11.65   +27.98   -6.25    -10.73   -15.20   -31.60
+ss_hot    +5.89    +10.38   +16.38   +37.12   -9.11    -15.10   -21.06   -43.21
+ss_cold   +5.49    +9.98    +14.47   +33.84   -7.99    -12.47   -18.45   -37.83
+ff_cold   +3.55    +6.55    +9.54    +21.53   -3.93    -6.91    -9.90    -23.27
+========  =======  =======  =======  =======  =======  =======  =======  =======
 
 The bias cell's start-up is given below (``make deck-bias CORNER=...``,
 supply and iref ramped from 0 in 100 ps, 660 fins of load on vbn).
@@ -170,17 +195,18 @@ include the summer's own.
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
 ==================================  ========  ========  ========  ========
-Worst offset before trim (mV)       54.4      52.8      55.1      55.1
-Worst offset after trim (mV), 8     8.54      5.58      none      9.56
-CPU time (s)                        781       503       358       519
+Worst offset before trim (mV)       54.3      52.9      54.9      54.8
+Worst offset after trim (mV), 8     2.52      4.56      4.52      1.52
+Worst level error, auxiliary (mV)   16.5      17.0      28.6      15.9
+CPU time (s)                        1237      1215      1277      1259
 ==================================  ========  ========  ========  ========
 
-At ss_cold the logic ended one lane of seeds (garnet, heron) in adapt_fail,
-so no residual was measured. The residual misses its limit at tt and ff_cold,
-because the DAC moves the threshold by far less than a step, or the wrong
-way, at codes 1 to 4, and because the auxiliary slicer's level moves the
-data slicer's threshold by about 3.5 mV, which the model does not hold
-(offset notes). Both are open items.
+Every lane of seeds reached ready at every corner. The level error is the
+auxiliary threshold less the level that the model gives its trained code,
+and no limit applies to it. The worst is heron's at every corner, whose
+auxiliary pair carries +29.2 and -15.3 mV of delvtrand, so its DAC moves
+the threshold by less than the nominal paths' table. The auxiliary
+slicer's code moved the data slicer's threshold by at most 0.001 mV a code.
 
 5. Logic
 --------
@@ -197,16 +223,20 @@ Icarus on the model).
 Register            Even        Odd
 ==================  ==========  ==========
 tap1                3           3
-tap2                0           -1
-data trim (dac_d)   7           -7
-level (dac_a)       31          18
+tap2                -1          -1
+data trim (dac_d)   4           -2
+level (dac_a)       16          10
 sel                 3           3
 ==================  ==========  ==========
 
 ctle_code is 15, written from the model, and the align state set pi_code to
-35. Ready came after 2189 word clocks. The logic bench (``make logic``, RTL
-in Icarus against the model of the tt block figures in tests/cases, which
-come from a blocks run of the earlier StrongARM DAC) passes its 11 cases:
+35. Ready came after 1812 word clocks. Adapt ends once no code has spanned
+more than two codes for 256 word clocks and every code has stepped both up
+and down within the last 256, on a window that slides by one word clock.
+The logic bench (``make logic``, RTL in Icarus against the model of the tt
+block figures in tests/cases, which come from a blocks run of the earlier
+StrongARM DAC and hold no DAC table) passes its 11 cases, with ready after
+2250 word clocks:
 reset with no unknown output, registers, bring-up to ready, a slicer offset
 beyond the trim range (flagged trim failure), offsets loaded per slicer, a
 tap at its rail (flagged), the retrim at the trained levels, the eye scan,
@@ -217,23 +247,19 @@ of them fail.
 6. Simulation cost
 ------------------
 
-A lane transient of 333 UI took 1489 to 1939 CPU seconds at a 2 ps step
-(4.5 to 5.8 a UI) and 2201 at the 1 ps step of ff_cold, after the summer
-(88 devices, from 158) and StrongARM (45, from 78) were rebuilt with fewer
-devices. The block characterisation took 440 to 560
-CPU seconds, the die's offsets 25 and the training 30. The offset bench
-took 358 to 781 CPU seconds a corner and the slicer bench 190 to 265, both
-by hand on a loaded machine.
+In the CI run of commit cbb2127 a lane bench run took 1670 to 1920 CPU
+seconds at a 2 ps step and 2301 at the 1 ps step of ff_cold, of which the
+block characterisation took 800 to 850, the die's offsets and DAC table 210
+to 250 and the training 24 to 30. The offset bench took 1215 to 1277 CPU
+seconds a corner, about twice its earlier cost, since it now also reads the
+auxiliary levels, the coupling of the auxiliary code and the single-bit DAC
+codes. The slicer bench took 289 to 332.
 
-The CI run of commit 0d72a9b on eight cores took 4611 s of wall time and
-29234 s of CPU time, against the 60 minutes that the plan allows, so the
-budget is not met. The sign-off spec check took 3960 s, the fault reruns
-576 s, and the build and tests the remaining 75 s. In the spec check the
-four lanes at the corners ran for 44 to 60 minutes on the shared cores, and
-the two lanes with doubled wires started about 23 minutes after them and
-ran for about 47 minutes. The run before these benches were
-added (commit 22f2ab9, three lanes that reached their transient) took
-3871 s.
+That run on eight cores took 6107 s of wall time and 35781 s of CPU time,
+against the 60 minutes that the plan allows, so the budget is not met. The
+sign-off spec check took 4886 s, the fault reruns 1154 s, and the build and
+tests the remaining 67 s. The run of commit 0d72a9b took 4611 s and the run
+of commit 22f2ab9, with three lanes, 3871 s.
 
 7. Not built
 ------------
@@ -283,4 +309,6 @@ x_ff_hot_lowv with 0.55 V at its input. Return loss stays between -14.7 and
 6.6 degrees of INL, the deserialiser keeps at least 29.3 ps of setup and
 hold, vbn settles within 4.0 ns, and the DAC step (tb_slicer_dac) lies
 between 2.18 and 3.09 mV. The three misses are listed in
-``signoff/pending``.
+``signoff/pending``. The crossings were run with the StrongARM of the
+previous form, whose units of a bank shared one source node, and have not
+been run again with the present DAC.

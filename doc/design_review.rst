@@ -194,8 +194,10 @@ a computed figure or a line of the code.
        the threshold took about 24 ns to settle at the slow corners.
      - high
      - One bias node for both unit banks (vbd, 50 fF, from a pmos_slvt whose
-       current follows the input pair's gm), never parked, with the sign
-       joining one bank's sources to the tail.
+       current follows the input pair's gm), never parked. Each unit joins
+       the tail through a sign switch of its own, so no idle unit shares
+       charge with another, and the link model holds the measured shifts of
+       the single-bit codes (slicer notes 3.10, model notes 1.4).
      - The slicer bench at every corner: slicer_code_settle (at most 1 ns)
        and slicer_powerup_settle (at most 2 ns), both project rows; the
        lane and blocks benches at ss_hot and ss_cold, whose slicer
@@ -287,7 +289,7 @@ were worked through with numbers.
      - high
      - The bias settles within 2 ns of the supply ramp at ss_cold.
      - slicer_powerup_settle in the slicer bench, which starts from a supply
-       ramp at every corner (0.64 to 1.80 ns).
+       ramp at every corner (0.64 to 0.97 ns).
    * - P2
      - The trim ran with the auxiliary slicers away from the data instant, so
        their kickback in use was not trimmed out.
@@ -297,9 +299,9 @@ were worked through with numbers.
        code of the two around the crossing that is nearer 50%.
      - Logic bench, retrim_at_trained_levels on the model; the offset
        bench's residual, measured with the auxiliary slicers at their
-       trained levels. The model holds no coupling from the auxiliary level
-       to the data threshold, so the retrim trained on it cannot remove
-       that coupling (offset notes).
+       trained levels, and offset.aux_to_data_mv_per_code, the data
+       threshold's shift for a code of the auxiliary slicer, which stayed
+       within 0.05 mV a code at every corner.
    * - P3
      - The CPU budget did not hold the benches of the plan.
      - medium

@@ -172,7 +172,7 @@ to 9.1 mV at the sampling instant, so the RTL trains other taps on it.
 The pulse deck held 663 BSIM-CMG devices when its cost was measured: the
 bias cell, rx_term and the CTLE (35), two summers (316) and four
 StrongARMs (312). The summer and StrongARM have since been rebuilt with 88
-and 45 devices, so the deck now holds about 140 and 130 fewer. Its transient takes
+and 57 devices, so the deck now holds about 140 and 80 fewer. Its transient takes
 the 2 ps maximum step almost everywhere (8317 points over 188 UI, 1.9 ps on
 average), including the first 32 UI, in which the receiver waits for the
 first bit to cross the channel. The costs are listed below.

@@ -200,7 +200,7 @@ heron       -26.20    -54.25    +8          +41         +2.52           -10.53
 offset.residual_offset_mv is 2.52 mV (heron) and offset.aux_residual_mv
 10.53 mV (heron, whose auxiliary pair carries +29.16 and -15.26 mV of
 delvtrand), in 987 s of CPU time. The other corners are given by the
-sign-off run (datasheet, section 3).
+sign-off run (datasheet, section 4).
 
 2.2 With one source node a bank
 -------------------------------

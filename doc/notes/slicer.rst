@@ -149,8 +149,30 @@ of the supply ramp, to that edge, so it resolves one clock period
 ``sr_latch`` behind a slicer at code 0 whose input alternates by 10 mV every
 cycle, from the clock at 50% to q at 50%.
 
-The bench with ``--near-zero`` was run at tt, ss_hot and ss_cold. Its
-figures are listed below.
+The present cell (one sign switch a unit, section 1.1) gave the figures
+below in the sign-off run of commit cbb2127, without ``--near-zero``.
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_hot   ss_cold  ff_cold
+=====================================  =======  =======  =======  =======
+dac_step_mv (-40 to +40)               3.20     3.21     2.69     3.07
+dac_step_level_mv (+40 to +127)        2.49     2.26     2.14     2.33
+full_scale_mv (code +127)              341.6    322.2    290.7    323.2
+hysteresis_mv                          1.64     10.08    1.88     0.47
+mismatch_ratio                         -1.016   -0.996   -1.006   -0.996
+code_settle_ns                         0.20     0.21     0.20     0.20
+powerup_settle_ns                      0.64     0.64     0.80     0.97
+clk_to_q_ps (10 mV)                    27.1     35.9     31.3     20.9
+slicer_cpu_s                           312      318      289      332
+=====================================  =======  =======  =======  =======
+
+The step from -40 to +40 spans a factor of 1.19 over the corners. The
+hysteresis at ss_hot is that of code +127 (317.1 mV after a 0, 327.2 mV
+after a 1, section 3.11). The single-bit codes of this cell were measured
+on summer-driven paths, not with ``--near-zero`` (section 3.10).
+
+The cell of the previous form (one source node a bank) gave the figures
+below with ``--near-zero`` at tt, ss_hot and ss_cold.
 
 =====================================  ==============  ==============  ==============
 Figure                                 tt              ss_hot          ss_cold
@@ -189,9 +211,10 @@ over codes -8 to +8. Every code change has settled by the third clock edge
 at ss_hot (0.38 ns), where the previous form gave 0.21 ns. ff_cold was not
 run in this form.
 
-The figures at all four corners come from the previous form of the bench,
-which searched codes 0, +40, -40 and +127 only and drove the clock of its
-search deck from a 3-fin first inverter. They are listed below.
+The figures of that cell at all four corners come from the previous form
+of the bench, which searched codes 0, +40, -40 and +127 only and drove the
+clock of its search deck from a 3-fin first inverter. They are listed
+below.
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold

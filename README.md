@@ -21,11 +21,10 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below are from runs of the lane bench by hand at each corner
-(`make lane CORNER=...`) on commit 0d72a9b, whose sign-off run in CI gave
-the same figures, on the schematic with estimated wire loads and a
-die with mismatch (12 mV sigma delvtrand on every summer and slicer input
-device, seeds ibis and juniper). The lane's codes come from the
+The figures below are from the sign-off run in CI of commit cbb2127
+(`signoff run signoff/cinra.toml`), on the schematic with estimated wire
+loads and a die with mismatch (12 mV sigma delvtrand on every summer and
+slicer input device, seeds ibis and juniper). The lane's codes come from the
 SystemVerilog logic, trained in Icarus on the link model of the same corner
 and die. A transistor lane run compares 256 to 258 bits of PRBS7 after 24
 settling bits; that short run proves no low error rate, and ngspice's
@@ -34,18 +33,19 @@ devices are noiseless in transient. Model figures are estimates.
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 258 | schematic, lane |
-| Eye height, worse summer output (mVppd) | 40 at ss | 135.0 | 110.8 | 187.0 | 127.8 | schematic, lane |
-| Eye width, worse summer output (UI) | 0.30 at ss | 0.89 | 0.85 | 0.93 | 0.92 | schematic, lane |
-| Model eye against transistors (%) | 20 | 4.7 | 7.4 | 4.1 | 3.1 | model and schematic |
-| Error bits against the summer minus the level | 0 | 0 | 1 | 3 | 0 | schematic, lane (unmet) |
-| Adaptation from reset (word clocks) | 50,000 | 2189 | 3312 | 2079 | 2682 | RTL on the model |
+| Eye height, worse summer output (mVppd) | 40 at ss | 139.1 | 117.5 | 183.8 | 128.7 | schematic, lane |
+| Eye width, worse summer output (UI) | 0.30 at ss | 0.89 | 0.86 | 0.92 | 0.92 | schematic, lane |
+| Model eye against transistors (%) | 20 | 5.7 | 6.7 | 4.5 | 2.5 | model and schematic |
+| Error bits against the summer minus the level | 0 | 21 | 8 | 11 | 33 | schematic, lane (unmet) |
+| Adaptation from reset (word clocks) | 50,000 | 1812 | 1670 | 1767 | 1992 | RTL on the model |
 | Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.145 | | | | schematic, lane |
-| Slicer offset after trim, 8 seeds (mV) | 8 | 8.54 | 5.58 | no figure | 9.56 | schematic, offset bench (unmet) |
+| Slicer offset after trim, 8 seeds (mV) | 8 | 2.52 | 4.56 | 4.52 | 1.52 | schematic, offset bench |
 
-The error bits never take both values, and the trimmed offset misses its
-limit at three corners, because the StrongARM DAC hardly moves its
-threshold at codes 1 to 4. The per-corner results, the blocks, the logic and
-the crossed corners, each with the run that made it, are in the datasheet.
+Some error bits disagree with the summer against the level that the logic
+trained on the model, because one auxiliary slicer's DAC moves its
+threshold less than the model's table and the other's threshold likely moves with
+its decision history. The per-corner results, the blocks, the logic and the
+crossed corners, each with the run that made it, are in the datasheet.
 Every open item is listed in `signoff/pending` with its reason.
 
 ## Use
