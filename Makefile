@@ -4,7 +4,7 @@
 
 PYTHON  ?= python3
 CORNER  ?= tt
-CELLS   := bias rx_term ctle summer strongarm sr_latch clkbuf pi divider deser
+CELLS   := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/cinra.toml", "rb"))["library"]["cells"])')
 NETLIST := $(CELLS:%=build/netlists/%.sp)
 DECKS   := $(patsubst benches/tb_%.sp,deck-%,$(wildcard benches/tb_*.sp))
 

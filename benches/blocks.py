@@ -8,11 +8,12 @@ import re
 import numpy as np
 
 from benches import spicelib, tx
+from benches.measure import crossings, read_wrdata
 from benches.codes import level_sources, sign_magnitude, unsigned
 from benches.tx import VCM as PAD_CM
 from channel import description
 
-UI = 1.0 / 12e9
+UI = description.UI_S
 PERIOD = 2 * UI
 
 
@@ -267,7 +268,7 @@ def pulse_response(folder, header_text, cells_text, vdd, ctle_code):
     first_lag, bit_count, stop = pulse_plan()
     bits = np.array(tx.prbs7(bit_count), dtype=np.int8)
     log = spicelib.run(pulse_deck(vdd, ctle_code, bits, stop), folder, name="pulse")
-    data = spicelib.read_wrdata(folder / "pulse_wave.txt")
+    data = read_wrdata(folder / "pulse_wave.txt")
     if data.shape[1] != 2:
         raise spicelib.SimulationError("the pulse deck wrote no summer output")
     try:
@@ -388,19 +389,6 @@ def slicer_deck(vdd, codes, input_cm, centres, ramp, direction=1):
     return "\n".join(lines + control) + "\n"
 
 
-def edges(time, wave, level, rising=True):
-    """Times at which a waveform crosses a level, interpolated."""
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    if rising:
-        index = index[above[index + 1]]
-    else:
-        index = index[~above[index + 1]]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def slicer_thresholds(folder, header_text, cells_text, vdd, codes, input_cm):
     """Input threshold and clock-to-output delay of the slicer at each code.
 
@@ -437,9 +425,9 @@ def slicer_thresholds(folder, header_text, cells_text, vdd, codes, input_cm):
 def ramp_thresholds(folder, vdd, codes, input_cm, centres, ramp, name, direction=1):
     spicelib.run(slicer_deck(vdd, codes, input_cm, centres, ramp, direction), folder,
                  name=f"slicer_{name}")
-    data = spicelib.read_wrdata(folder / "slicer_ramp.txt")
+    data = read_wrdata(folder / "slicer_ramp.txt")
     time, clock = data[:, 0], data[:, 1]
-    samples = edges(time, clock, vdd / 2, rising=True)
+    samples = crossings(time, clock, vdd / 2, rising=True)
     samples = samples[(samples > SLICER_SETTLE) & (samples < time[-1] - PERIOD)]
     result = {"threshold_mv": {}, "clk_to_q_ps": {}}
     for index, code in enumerate(codes):
@@ -456,7 +444,7 @@ def ramp_thresholds(folder, vdd, codes, input_cm, centres, ramp, name, direction
         result["threshold_mv"][code] = float((inputs[flip - 1] + inputs[flip]) / 2 * 1e3)
         if direction < 0:
             continue
-        rises = edges(time, qd, vdd / 2, rising=True)
+        rises = crossings(time, qd, vdd / 2, rising=True)
         delays = [r - s for r in rises for s in samples[(samples < r) & (samples > r - PERIOD)]]
         if not delays:
             raise spicelib.SimulationError(f"slicer at code {code}: no clock-to-output edge")
@@ -493,7 +481,7 @@ def pi_phases(folder, header_text, cells_text, vdd, codes=range(64)):
     stop = starts[-1] + PHASE_HOLD * PERIOD
     deck = pi_sweep.deck(header_text, cells_text, codes, starts, stop, max_step=PHASE_MAX_STEP)
     spicelib.run(deck, folder, name="phases")
-    data = spicelib.read_wrdata(folder / "waves.txt")
+    data = read_wrdata(folder / "waves.txt")
     if data.shape[1] < 6:
         raise spicelib.SimulationError("the phase deck wrote no ci or ck")
     return phase_table(data[:, 0], data[:, 3], data[:, 5], codes, starts, vdd)
@@ -519,8 +507,8 @@ def phase_table(time, ci, ck, codes, starts, vdd):
     if time[-1] < stop - 1e-12:
         raise spicelib.SimulationError("the phase transient ended before the last code")
 
-    ci_rises = pi_sweep.rising_edges(time, ci, vdd / 2)
-    ck_rises = pi_sweep.rising_edges(time, ck, vdd / 2)
+    ci_rises = crossings(time, ci, vdd / 2)
+    ck_rises = crossings(time, ck, vdd / 2)
     period_ps = PERIOD * 1e12
     table = {}
     for code, start in zip(codes, starts):
@@ -587,9 +575,9 @@ def tap1_settle(folder, header_text, cells_text, vdd, input_cm):
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
     spicelib.run(settle_deck(vdd, input_cm), folder, name="settle")
-    data = spicelib.read_wrdata(folder / "settle.txt")
+    data = read_wrdata(folder / "settle.txt")
     time, set_node, out = data[:, 0], data[:, 1], data[:, 2]
-    falls = edges(time, set_node, vdd / 2, rising=False)
+    falls = crossings(time, set_node, vdd / 2, rising=False)
     falls = falls[falls > 200e-12]
     if len(falls) == 0:
         raise spicelib.SimulationError("settle deck: the latch never set")
@@ -598,7 +586,7 @@ def tap1_settle(folder, header_text, cells_text, vdd, input_cm):
     if abs(after - before) < 1e-3:
         raise spicelib.SimulationError("settle deck: tap 1 moved the summer output by under 1 mV")
     target = before + 0.9 * (after - before)
-    reached = edges(time, out, target, rising=after > before)
+    reached = crossings(time, out, target, rising=after > before)
     reached = reached[reached > falls[0]]
     if len(reached) == 0:
         raise spicelib.SimulationError("settle deck: the output never reached 90%")

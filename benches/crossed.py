@@ -12,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from benches import spicelib
+from channel.description import UI_S
 
 ROOT = spicelib.ROOT
 RESULTS = ROOT / "build" / "crossed"
@@ -39,7 +40,7 @@ COLD = ("x_ss_cold_rlow", "x_ss_cold_highv")
 # factor limit[1] of limit[0]. crossings None means every crossing. The
 # slicer decks run last.
 
-UI_PS = 1e12 / 12e9
+UI_PS = 1e12 * UI_S
 BENCHES = [
     {"block": "frontend", "bench": "frontend", "command": ["-m", "benches.frontend"],
      "checks": [("return_loss_db", "max", -10.0, None),
@@ -58,7 +59,7 @@ BENCHES = [
                 ("pi_inl_deg", "max", 15.0, None)],
      "show": ["pi_steps_per_ui", "pi_reversals", "pi_inl_deg"]},
     {"block": "clkbuf", "bench": "tb_clkbuf", "deck": "benches/tb_clkbuf.sp",
-     "checks": [("clkbuf_period_ps", "near", (2e12 / 12e9, 1.0), None)],
+     "checks": [("clkbuf_period_ps", "near", (2 * UI_PS, 1.0), None)],
      "show": ["clkbuf_period_ps", "clkbuf_duty_ci_pct", "clkbuf_iq_phase_deg"]},
     {"block": "deser", "bench": "tb_deser", "deck": "benches/tb_deser.sp",
      "checks": [("deser_errors", "max", 0.0, None),

@@ -11,24 +11,21 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicelib
-from channel.description import LAUNCH_MVPPD
+from benches.measure import MeasureError
+from channel.description import LAUNCH_MVPPD, UI_S
 
 CODES = range(16)
 REFERENCE_OHMS = 100.0
 RETURN_LOSS_BAND = (10e6, 6e9)
 PEAKING_HZ = 6e9
 SWING_PER_SIDE = 0.125
-UI = 1 / 12e9
+UI = UI_S
 EDGE = 20e-12
 SETTLE_BITS = 8
 MEASURED_BITS = 64
 TRAN_MAX_STEP = 2e-12
 TX_COMMON_MODE = 0.5
 TX_SWING = LAUNCH_MVPPD / 2e3                # per side, open circuit
-
-
-class MeasureError(RuntimeError):
-    pass
 
 
 # ----------------------------------------------------------------------------

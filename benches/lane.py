@@ -10,6 +10,7 @@ import sys
 import numpy as np
 
 from benches import blocks, logic_training, spicelib
+from benches.measure import crossings, read_wrdata
 from benches.codes import level_sources, sign_magnitude, unsigned
 from model.codes import DAC_BIT_CODES, dac_shift_mv
 
@@ -287,7 +288,7 @@ def aux_offset_ps(phases, pi_code):
 # ----------------------------------------------------------------------------
 
 def load_waves(path, probes):
-    data = spicelib.read_wrdata(path)
+    data = read_wrdata(path)
     if data.shape[1] != len(probes) + 1:
         raise spicelib.SimulationError(f"{path} holds {data.shape[1] - 1} vectors, expected {len(probes)}")
     # ngspice writes a repeated time point at some breakpoints
@@ -312,7 +313,7 @@ def probe(waves, name):
 def received_streams(waves, vdd):
     """Data and error streams in time order e0 o0 e1 o1 e2 o2 e3 o3, one word at each ck1g5 rise."""
     time = probe(waves, "time")
-    rises = blocks.edges(time, probe(waves, "v(ck1g5)"), vdd / 2, rising=True)
+    rises = crossings(time, probe(waves, "v(ck1g5)"), vdd / 2, rising=True)
     if len(rises) == 0:
         raise spicelib.SimulationError("ck1g5 never rose")
     data, errors = [], []
@@ -339,7 +340,7 @@ def compare_bits(sent, received, settling):
 
 
 def sampling_times(waves, clock, vdd, t_first, t_last):
-    times = blocks.edges(waves["time"], waves[clock], vdd / 2, rising=True)
+    times = crossings(waves["time"], waves[clock], vdd / 2, rising=True)
     return times[(times > t_first) & (times < t_last)]
 
 
@@ -348,14 +349,14 @@ def latch_delay_ps(waves, vdd, t_first):
     time = probe(waves, "time")
     worst = []
     for clock, latch in (("v(xlane.ci)", "v(xlane.qe,xlane.qeb)"), ("v(xlane.cib)", "v(xlane.qo,xlane.qob)")):
-        clocks = blocks.edges(time, probe(waves, clock), vdd / 2, rising=True)
+        clocks = crossings(time, probe(waves, clock), vdd / 2, rising=True)
         output = probe(waves, latch)
-        crossings = np.concatenate([blocks.edges(time, output, 0.0, rising=r) for r in (True, False)])
+        changes = np.concatenate([crossings(time, output, 0.0, rising=r) for r in (True, False)])
         delays = []
-        for crossing in crossings[crossings > t_first]:
-            before = clocks[clocks < crossing]
+        for change in changes[changes > t_first]:
+            before = clocks[clocks < change]
             if len(before):
-                delays.append(crossing - before[-1])
+                delays.append(change - before[-1])
         if not delays:
             raise spicelib.SimulationError(f"{latch} never changed state after its clock")
         worst.append(max(delays))
@@ -419,7 +420,7 @@ def pair_error_bits(waves, vdd, errors, sent, shift, first_bit_time, aux_offset_
         if chosen.size == 0:
             raise ValueError(f"no error bit of path {path} after the settling bits")
         sent_index = chosen - shift
-        aux_times = blocks.edges(time, probe(waves, clock), vdd / 2, rising=True)
+        aux_times = crossings(time, probe(waves, clock), vdd / 2, rising=True)
         if aux_times.size == 0:
             raise spicelib.SimulationError(f"{clock} never rose")
         expected = first_bit_time + sent_index * UI + aux_offset_s

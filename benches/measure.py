@@ -1,5 +1,5 @@
 # ============================================================================
-# measure.py  lane bench bit, eye, energy and error-bit measures
+# measure.py  waveform, edge, eye, energy and error-bit measures
 # ============================================================================
 from collections import namedtuple
 
@@ -10,6 +10,10 @@ Eye = namedtuple("Eye", "height_mv width_ui")
 ErrCheck = namedtuple("ErrCheck", "err_slips err_disagreements both_values")
 
 
+class MeasureError(ValueError):
+    """A figure that cannot be measured from its input."""
+
+
 # ----------------------------------------------------------------------------
 # Input checks
 # ----------------------------------------------------------------------------
@@ -17,29 +21,72 @@ ErrCheck = namedtuple("ErrCheck", "err_slips err_disagreements both_values")
 def _bits(values, name):
     bits = np.asarray(values)
     if bits.ndim != 1 or bits.size == 0:
-        raise ValueError(f"{name} must be a non-empty 1-D bit stream")
+        raise MeasureError(f"{name} must be a non-empty 1-D bit stream")
     if not np.all((bits == 0) | (bits == 1)):
-        raise ValueError(f"{name} holds a value other than 0 and 1")
+        raise MeasureError(f"{name} holds a value other than 0 and 1")
     return bits.astype(np.int8)
 
 
 def _finite(values, name, ndim=1):
     array = np.asarray(values, float)
     if array.ndim != ndim or array.size == 0:
-        raise ValueError(f"{name} must be a non-empty {ndim}-D array")
+        raise MeasureError(f"{name} must be a non-empty {ndim}-D array")
     if not np.all(np.isfinite(array)):
-        raise ValueError(f"{name} holds a value that is not finite")
+        raise MeasureError(f"{name} holds a value that is not finite")
     return array
 
 
+def waveform(time, *waves, increasing=False):
+    """Time and waveforms as float arrays, checked to be finite and of one length.
+
+    Time may repeat a point (ngspice writes some breakpoints twice) unless
+    increasing is set.
+    """
+    time = np.asarray(time, dtype=float)
+    arrays = [np.asarray(w, dtype=float) for w in waves]
+    if time.ndim != 1 or time.size < 2 or any(a.shape != time.shape for a in arrays):
+        raise MeasureError("waveforms must be one-dimensional and as long as the time axis")
+    if not all(np.all(np.isfinite(a)) for a in [time, *arrays]):
+        raise MeasureError("waveform holds a non-finite value")
+    steps = np.diff(time)
+    if np.any(steps < 0) or (increasing and np.any(steps == 0)):
+        raise MeasureError("time must increase")
+    return (time, *arrays)
+
+
 def _waveform(t, v):
-    t = _finite(t, "time")
-    v = _finite(v, "waveform")
-    if t.shape != v.shape or t.size < 2:
-        raise ValueError("time and waveform must be of equal length, two points or more")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
-    return t, v
+    return waveform(t, v, increasing=True)
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which a waveform crosses a level in one direction, interpolated."""
+    time, wave = waveform(time, wave)
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1]] if rising else index[~above[index + 1]]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file: time then each vector."""
+    from benches.spicelib import SimulationError
+
+    try:
+        with open(path) as handle:
+            first = handle.readline().split()
+    except OSError as error:
+        raise SimulationError(f"{path} was not written: {error}") from error
+    try:
+        float(first[0])
+        skip = 0
+    except (IndexError, ValueError):
+        skip = 1
+    data = np.loadtxt(path, skiprows=skip, ndmin=2)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise SimulationError(f"{path} holds no waveform")
+    return data
 
 
 # ----------------------------------------------------------------------------
@@ -58,11 +105,11 @@ def align_and_compare(sent_bits, received_bits, max_shift, min_bits=1):
     sent = _bits(sent_bits, "sent bits")
     received = _bits(received_bits, "received bits")
     if isinstance(max_shift, bool) or int(max_shift) != max_shift or max_shift < 0:
-        raise ValueError("max_shift must be a non-negative integer")
+        raise MeasureError("max_shift must be a non-negative integer")
     max_shift = int(max_shift)
     common = min(sent.size, received.size - max_shift)
     if common < max(1, min_bits):
-        raise ValueError(f"received stream of {received.size} bits is too short "
+        raise MeasureError(f"received stream of {received.size} bits is too short "
                          f"for shifts up to {max_shift} and {min_bits} compared bits")
 
     errors = [np.count_nonzero(received[s:s + common] != sent[:common]) for s in range(max_shift + 1)]
@@ -80,7 +127,7 @@ def sample_waveform(t, v, times):
     t, v = _waveform(t, v)
     times = _finite(times, "sample times")
     if times.min() < t[0] or times.max() > t[-1]:
-        raise ValueError("sample times reach outside the waveform")
+        raise MeasureError("sample times reach outside the waveform")
     return 1e3 * np.interp(times, t, v)
 
 
@@ -91,10 +138,18 @@ def inner_height_mv(t, v, sample_times, bits):
 
 
 def open_width(offsets_ui, heights):
-    """Span of offsets around 0 where the height stays above zero, edges interpolated."""
+    """Span of offsets around 0 where the height stays above zero.
+
+    Each edge is placed by linear interpolation between the last open and
+    the first closed offset.
+    """
     offsets = np.asarray(offsets_ui, float)
     heights = np.asarray(heights, float)
+    if offsets.ndim != 1 or offsets.shape != heights.shape or offsets.size == 0:
+        raise MeasureError("offsets and heights must be one-dimensional and of equal length")
     centre = int(np.argmin(np.abs(offsets)))
+    if abs(offsets[centre]) > 1e-12:
+        raise MeasureError("offsets must include 0")
     if heights[centre] <= 0:
         return 0.0
 
@@ -121,16 +176,16 @@ def eye_from_waveform(t, v, sample_times, bits, ui_s, step_ui=1 / 64):
     sample_times = _finite(sample_times, "sample times")
     bits = _bits(bits, "bits")
     if bits.size != sample_times.size:
-        raise ValueError("one bit is needed for each sample time")
+        raise MeasureError("one bit is needed for each sample time")
     if not (bits.any() and not bits.all()):
-        raise ValueError("eye needs both ones and zeros")
+        raise MeasureError("eye needs both ones and zeros")
     if not 0 < step_ui <= 0.25 or ui_s <= 0:
-        raise ValueError("step_ui must be in (0, 0.25] and ui_s positive")
+        raise MeasureError("step_ui must be in (0, 0.25] and ui_s positive")
 
     count = int(round(0.5 / step_ui))
     offsets = np.arange(-count, count + 1) * step_ui
     if sample_times.min() + offsets[0] * ui_s < t[0] or sample_times.max() + offsets[-1] * ui_s > t[-1]:
-        raise ValueError("waveform must cover half a UI either side of every sample time")
+        raise MeasureError("waveform must cover half a UI either side of every sample time")
     heights = [inner_height_mv(t, v, sample_times + offset * ui_s, bits) for offset in offsets]
     return Eye(float(heights[count]), open_width(offsets, heights))
 
@@ -154,15 +209,15 @@ def energy_by_supply(t, currents_by_group, vdd, bit_rate, t_start=None, t_stop=N
     """
     t = _finite(t, "time")
     if t.size < 2 or np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase, two points or more")
+        raise MeasureError("time must increase, two points or more")
     if not currents_by_group:
-        raise ValueError("no supply group given")
+        raise MeasureError("no supply group given")
     if not bit_rate > 0:
-        raise ValueError("bit rate must be positive")
+        raise MeasureError("bit rate must be positive")
     t_start = t[0] if t_start is None else float(t_start)
     t_stop = t[-1] if t_stop is None else float(t_stop)
     if not t[0] <= t_start < t_stop <= t[-1]:
-        raise ValueError("window must lie inside the waveform and be of positive length")
+        raise MeasureError("window must lie inside the waveform and be of positive length")
 
     inside = (t > t_start) & (t < t_stop)
     window = np.concatenate(([t_start], t[inside], [t_stop]))
@@ -170,14 +225,14 @@ def energy_by_supply(t, currents_by_group, vdd, bit_rate, t_start=None, t_stop=N
     for group, current in currents_by_group.items():
         current = _finite(current, f"current of {group}")
         if current.shape != t.shape:
-            raise ValueError(f"current of {group} does not match the time axis")
+            raise MeasureError(f"current of {group} does not match the time axis")
         voltage = vdd[group] if isinstance(vdd, dict) else vdd
         if not voltage > 0:
-            raise ValueError(f"supply voltage of {group} must be positive")
+            raise MeasureError(f"supply voltage of {group} must be positive")
         sampled = np.interp(window, t, current)
         average = np.sum(0.5 * (sampled[1:] + sampled[:-1]) * np.diff(window)) / (t_stop - t_start)
         if average < 0:
-            raise ValueError(f"group {group} returns power on average: current sign swapped")
+            raise MeasureError(f"group {group} returns power on average: current sign swapped")
         power_mw[group] = 1e3 * voltage * average
 
     per_bit = {group: mw * 1e-3 / bit_rate * 1e12 for group, mw in power_mw.items()}
@@ -202,7 +257,7 @@ def err_check(sent_bits_aligned, err_bits, summer_samples_mv, threshold_mv):
     err = _bits(err_bits, "error bits")
     samples = _finite(summer_samples_mv, "summer samples")
     if not (sent.size == err.size == samples.size):
-        raise ValueError("sent bits, error bits and summer samples must be of equal length")
+        raise MeasureError("sent bits, error bits and summer samples must be of equal length")
     threshold = _finite(np.broadcast_to(threshold_mv, samples.shape), "threshold")
 
     slips = int(np.count_nonzero((err == 1) & (sent == 0)))

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import blocks, spicelib
+from benches.measure import crossings, MeasureError, read_wrdata, waveform
 from model.codes import dac_shift_mv
 
 # ----------------------------------------------------------------------------
@@ -59,10 +60,6 @@ PAD_COMMON_MODE    = 0.5
 TRAINING_SEED      = 1
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 def seed_number(name):
     """Generator seed of a seed name, the same on every machine."""
     if not isinstance(name, str) or not name:
@@ -88,29 +85,6 @@ def lanes(names=SEED_NAMES):
 # Measurements
 # ----------------------------------------------------------------------------
 
-def _waveform(time, *waves):
-    time = np.asarray(time, dtype=float)
-    arrays = [np.asarray(w, dtype=float) for w in waves]
-    if time.ndim != 1 or time.size < 2 or any(a.shape != time.shape for a in arrays):
-        raise MeasureError("waveforms must be one-dimensional and as long as time")
-    if not all(np.all(np.isfinite(a)) for a in [time] + arrays):
-        raise MeasureError("waveform holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time must not decrease")
-    return time, arrays
-
-
-def rising_edges(time, wave, level):
-    """Times at which a waveform rises through a level, interpolated."""
-    time, (wave,) = _waveform(time, wave)
-    below = wave[:-1] < level
-    above = wave[1:] >= level
-    index = np.nonzero(below & above)[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
-
 def read_slicer(time, outp, outn, edge, level, window):
     """outp - outn when the output common mode first falls to level after edge.
 
@@ -118,7 +92,7 @@ def read_slicer(time, outp, outn, edge, level, window):
     cross-coupled pair has pulled the outputs apart, so the difference there
     is still linear in the input less the threshold.
     """
-    time, (outp, outn) = _waveform(time, outp, outn)
+    time, outp, outn = waveform(time, outp, outn)
     inside = np.nonzero((time >= edge) & (time <= edge + window))[0]
     if inside.size < 2:
         raise MeasureError(f"no waveform within {window * 1e12:.0f} ps of the edge at {edge * 1e12:.1f} ps")
@@ -221,9 +195,9 @@ def dac_step(threshold_plus, threshold_minus, code):
 
 def clock_to_output(time, clock, output, level):
     """Median delay from a clock rise to the next rise of a latch output."""
-    clocks = rising_edges(time, clock, level)
+    clocks = crossings(time, clock, level)
     delays = []
-    for rise in rising_edges(time, output, level):
+    for rise in crossings(time, output, level):
         earlier = clocks[(clocks < rise) & (clocks > rise - PERIOD)]
         if earlier.size:
             delays.append(rise - earlier[-1])
@@ -418,7 +392,7 @@ def frontend_response(folder, header_text, cells_text, vdd):
         raise spicelib.SimulationError("the front-end deck printed no noise")
     response = {}
     for code in range(16):
-        data = spicelib.read_wrdata(folder / f"frontend_{code}.txt")
+        data = read_wrdata(folder / f"frontend_{code}.txt")
         if data.shape[1] != 5:
             raise spicelib.SimulationError(f"frontend_{code}.txt holds {data.shape[1]} columns, expected 5")
         response[code] = (data[:, 0], (data[:, 1] + 1j * data[:, 2]) / (data[:, 3] + 1j * data[:, 4]))
@@ -439,7 +413,7 @@ def read_cycles(levels):
 
 def read_deck(folder, vectors, paths, vdd, stop):
     """Threshold of every slicer at the summer output, and the summer's gain and offset."""
-    data = spicelib.read_wrdata(folder / "slicers.txt")
+    data = read_wrdata(folder / "slicers.txt")
     if data.shape[1] != len(vectors) + 1:
         raise spicelib.SimulationError(f"slicers.txt holds {data.shape[1] - 1} vectors, expected {len(vectors)}")
     keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
@@ -448,7 +422,7 @@ def read_deck(folder, vectors, paths, vdd, stop):
         raise spicelib.SimulationError(f"the slicer transient ended at {data[-1, 0]:.4g} s")
     columns = {name: data[:, i + 1] for i, name in enumerate(vectors)}
     time = data[:, 0]
-    edges = rising_edges(time, columns["v(clk0)"], vdd / 2)
+    edges = crossings(time, columns["v(clk0)"], vdd / 2)
     cycles = len(paths[0]["levels_v"])
     if edges.size != cycles:
         raise MeasureError(f"{edges.size} clock edges in the deck, expected {cycles}")

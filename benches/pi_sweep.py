@@ -9,8 +9,10 @@ import sys
 import numpy as np
 
 from benches import spicelib
+from benches.measure import crossings, read_wrdata
+from channel.description import UI_S
 
-PERIOD = 1e-9 / 6.0
+PERIOD = 2 * UI_S
 CODES = 64
 TURN_UI = 2
 SETTLE = 2.0e-9
@@ -22,23 +24,6 @@ CODE_EDGE = 10e-12
 # ----------------------------------------------------------------------------
 # Measurement
 # ----------------------------------------------------------------------------
-
-def rising_edges(t, v, level):
-    """Times where v crosses level going up, by linear interpolation."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("rising_edges needs two equal one-dimensional arrays")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise ValueError("time must increase")
-    below = v[:-1] < level
-    above = v[1:] >= level
-    index = np.nonzero(below & above)[0]
-    fraction = (level - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
-
 
 def edge_phase(reference, edges, period):
     """Circular mean phase in degrees of each edge after the latest reference edge."""
@@ -124,8 +109,8 @@ def code_sources(codes, starts):
             if level is None:
                 points.append(f"0 {{{value}*vdd}}")
             elif value != level:
-                points.append(f"{start - CODE_EDGE:.6g} {{{level}*vdd}}")
-                points.append(f"{start:.6g} {{{value}*vdd}}")
+                points.append(f"{start - CODE_EDGE!r} {{{level}*vdd}}")
+                points.append(f"{start!r} {{{value}*vdd}}")
             level = value
         lines.append(f"vcode{bit} code{bit} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
@@ -136,7 +121,7 @@ def deck(header_text, cells, codes, starts, stop, max_step=1e-12):
     return f"""* pi_sweep  clkbuf and interpolator over every code
 {header_text}
 {cells}
-.param per={PERIOD:.7g} tedge=30p
+.param per={PERIOD!r} tedge=30p
 
 * supplies and reference
 vdd    vdd    0 {{vdd}}
@@ -169,7 +154,7 @@ cck  ck  0 {{2f + 1f*wire_scale}}
 cckb ckb 0 {{2f + 1f*wire_scale}}
 
 .control
-tran {step} {stop:.6g} 0 {step}
+tran {step} {stop!r} 0 {step}
 wrdata waves.txt v(vdd) v(ci) v(ck) v(ckb) i(vpi) i(vclk)
 .endc
 .end
@@ -182,14 +167,15 @@ def analyse(data, codes, starts, hold_periods=HOLD_PERIODS, skip_periods=SKIP_PE
     ci, ck, ckb = data[:, 3], data[:, 5], data[:, 7]
     ipi, iclk = data[:, 9], data[:, 11]
     level = 0.5 * float(np.median(vdd))
-    ci_edges = rising_edges(t, ci, level)
-    ck_edges = rising_edges(t, ck, level)
-    ckb_falls = rising_edges(t, -ckb, -level)
+    ci_edges = crossings(t, ci, level)
+    ck_edges = crossings(t, ck, level)
+    ckb_falls = crossings(t, ckb, level, rising=False)
 
     phases, skews = [], []
     for code, start in zip(codes, starts):
         low = start + skip_periods * PERIOD
-        high = start + hold_periods * PERIOD
+        # the next code starts to switch one code edge before its start
+        high = start + hold_periods * PERIOD - CODE_EDGE
         window = ck_edges[(ck_edges >= low) & (ck_edges < high)]
         phases.append(edge_phase(ci_edges, window, PERIOD))
         for edge in window:
@@ -230,7 +216,7 @@ def main():
     begin = sum(os.times()[:4])
     spicelib.run(deck(header_text, cells, codes, starts, stop), folder, name="pi_sweep")
     cpu = sum(os.times()[:4]) - begin
-    data = spicelib.read_wrdata(folder / "waves.txt")
+    data = read_wrdata(folder / "waves.txt")
     if data.shape[1] < 12 or data[-1, 0] < 0.99 * stop:
         raise spicelib.SimulationError("the transient did not reach the last code")
     phases, figures = analyse(data, codes, starts)

@@ -8,9 +8,11 @@ import sys
 import numpy as np
 
 from benches import spicelib
+from benches.measure import crossings, MeasureError, read_wrdata, waveform
 from benches.codes import sign_magnitude
+from channel.description import UI_S
 
-PERIOD = 2 / 12e9
+PERIOD = 2 * UI_S
 INPUT_CM = 0.5
 SOURCE_OHMS = 200
 MAX_STEP = "1p"
@@ -47,36 +49,9 @@ POWERUP_TOLERANCE = 1e-3
 CLK_TO_Q_INPUT = 0.010
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 # ----------------------------------------------------------------------------
 # Measurements
 # ----------------------------------------------------------------------------
-
-def _waveform(time, *waves):
-    time = np.asarray(time, dtype=float)
-    waves = [np.asarray(w, dtype=float) for w in waves]
-    if time.ndim != 1 or time.size < 2 or any(w.shape != time.shape for w in waves):
-        raise MeasureError("waveforms must be one-dimensional and as long as the time axis")
-    if not all(np.all(np.isfinite(a)) for a in [time, *waves]):
-        raise MeasureError("waveform holds a non-finite value")
-    if np.any(np.diff(time) < 0):
-        raise MeasureError("time runs backwards")
-    return (time, *waves)
-
-
-def crossings(time, wave, level, rising=True):
-    """Times at which a waveform crosses a level in one direction, interpolated."""
-    time, wave = _waveform(time, wave)
-    above = wave > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1]] if rising else index[~above[index + 1]]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = wave[index], wave[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-
 
 def decisions(time, clock, outp, outn, vdd, read_after=0.45 * PERIOD, strict=True):
     """Clock edges and the StrongARM decision of each, read while the clock is high.
@@ -85,7 +60,7 @@ def decisions(time, clock, outp, outn, vdd, read_after=0.45 * PERIOD, strict=Tru
     Near the threshold a decision can still be regenerating when it is read,
     so outside strict mode the lower output decides.
     """
-    time, clock, outp, outn = _waveform(time, clock, outp, outn)
+    time, clock, outp, outn = waveform(time, clock, outp, outn)
     edges = crossings(time, clock, vdd / 2, rising=True)
     edges = edges[edges + read_after <= time[-1]]
     if edges.size == 0:
@@ -141,7 +116,7 @@ def settle_time(edges, decided, expected, start):
 
 def clk_to_q(time, clock, q, vdd, start):
     """Worse of the rising and falling clock-to-q delays after start, 50% to 50%."""
-    time, clock, q = _waveform(time, clock, q)
+    time, clock, q = waveform(time, clock, q)
     edges = crossings(time, clock, vdd / 2, rising=True)
     edges = edges[edges > start]
     worst = {}
@@ -366,7 +341,7 @@ def search(folder, header_text, cells_text, vdd, instances):
         preconditions = np.where(after_one, middle + PRECONDITION, middle - PRECONDITION)
         spicelib.run(search_deck(header_text, cells_text, vdd, doubled, middle, preconditions),
                      folder, name="search")
-        data = spicelib.read_wrdata(folder / "search.txt")
+        data = read_wrdata(folder / "search.txt")
         decided = []
         for index in range(len(doubled)):
             _, trial = decisions(data[:, 0], data[:, 1], data[:, 2 + 2 * index], data[:, 3 + 2 * index],
@@ -449,7 +424,7 @@ def main():
     settle_instances += [(POWERUP_CODE, POWERUP_CODE, above), (POWERUP_CODE, POWERUP_CODE, below)]
     expected += [True, False]
     spicelib.run(settle_deck(header_text, cells_text, vdd, settle_instances), folder, name="settle")
-    data = spicelib.read_wrdata(folder / "settle.txt")
+    data = read_wrdata(folder / "settle.txt")
     if data[-1, 0] < 0.99 * SETTLE_STOP:
         raise MeasureError("the settling transient ended early")
     time, clock = data[:, 0], data[:, 1]

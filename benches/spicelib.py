@@ -13,8 +13,16 @@ NETLISTS = ROOT / "build" / "netlists"
 OSDI = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "models" / "ngspice"
 
-LEAF_CELLS = ["bias", "rx_term", "ctle", "summer", "strongarm", "sr_latch",
-              "clkbuf", "pi", "divider", "deser"]
+CONFIG = ROOT / "signoff" / "cinra.toml"
+
+
+def leaf_cells():
+    """Leaf cells of the sign-off configuration, in its order."""
+    with open(CONFIG, "rb") as handle:
+        return list(tomllib.load(handle)["library"]["cells"])
+
+
+LEAF_CELLS = leaf_cells()
 
 
 class SimulationError(RuntimeError):
@@ -113,22 +121,6 @@ def measures(log_text):
             except ValueError:
                 pass
     return values
-
-
-def read_wrdata(path):
-    """Columns of an ngspice wrdata file: time then each vector."""
-    import numpy as np
-    with open(path) as handle:
-        first = handle.readline().split()
-    try:
-        float(first[0])
-        skip = 0
-    except (IndexError, ValueError):
-        skip = 1
-    data = np.loadtxt(path, skiprows=skip, ndmin=2)
-    if data.ndim != 2 or data.shape[0] < 2:
-        raise SimulationError(f"{path} holds no waveform")
-    return data
 
 
 def cells_text(cells=None):

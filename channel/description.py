@@ -64,7 +64,8 @@ C_PAD          = 150e-15                 # F per side, at each end
 F_LOSS         = 6e9                     # Hz
 LOSS_TARGET_DB = 14.0
 
-UI_S           = 1 / 12e9
+BIT_RATE       = 12e9                    # bit/s
+UI_S           = 1 / BIT_RATE
 TX_POLE_HZ     = 9e9                     # bench transmitter's single RC pole
 TX_EDGE_S      = 2e-12                   # its PWL edge, 0 to 100 %
 LAUNCH_MVPPD   = 1000.0                  # into a matched 100 ohm load, +-0.5 V a side open circuit
@@ -284,7 +285,7 @@ def tx_pole(freqs_hz, pole_hz=TX_POLE_HZ):
     return 1 / (1 + 1j * np.asarray(freqs_hz, dtype=float) / pole_hz)
 
 
-def pulse(ui_s=83.333e-12, samples_per_ui=32, span_ui=64, edge_s=TX_EDGE_S,
+def pulse(ui_s=UI_S, samples_per_ui=32, span_ui=64, edge_s=TX_EDGE_S,
           pole_hz=TX_POLE_HZ, transfer_fn=None):
     """(t, v) at the receiver pad for one 1-UI pulse of 1 V differential.
 
@@ -312,7 +313,7 @@ def pulse(ui_s=83.333e-12, samples_per_ui=32, span_ui=64, edge_s=TX_EDGE_S,
     return np.arange(n) * dt, v[:n]
 
 
-def cursors(ui_s=83.333e-12, samples_per_ui=32, span_ui=64):
+def cursors(ui_s=UI_S, samples_per_ui=32, span_ui=64):
     """Peak time, the main cursor h0 and the cursors a whole UI before and after it."""
     t, v = pulse(ui_s, samples_per_ui, span_ui)
     k = int(np.argmax(v))

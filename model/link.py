@@ -6,6 +6,8 @@ from collections import namedtuple
 import numpy as np
 from scipy.special import ndtri
 
+from benches.measure import open_width
+
 from ._numba import njit
 from .codes import DAC_RAIL, TAP_RAIL, tap_weight_mv, threshold_mv
 from .params import by_path, check_parameters
@@ -79,32 +81,6 @@ def inner_height(y, bits, mask):
     if ones.size == 0 or zeros.size == 0:
         raise ValueError("eye needs both ones and zeros")
     return ones.min() - zeros.max()
-
-
-def open_width(offsets_ui, heights):
-    """Span of offsets around 0 where the height stays above zero, UI.
-
-    Each edge is placed by linear interpolation between the last open and
-    the first closed offset.
-    """
-    offsets = np.asarray(offsets_ui, float)
-    heights = np.asarray(heights, float)
-    centre = int(np.argmin(np.abs(offsets)))
-    if abs(offsets[centre]) > 1e-12:
-        raise ValueError("offsets must include 0")
-    if heights[centre] <= 0:
-        return 0.0
-
-    def edge(step):
-        j = centre
-        while 0 <= j + step < offsets.size and heights[j + step] > 0:
-            j += step
-        if not 0 <= j + step < offsets.size:
-            return offsets[j]
-        fraction = heights[j] / (heights[j] - heights[j + step])
-        return offsets[j] + fraction * (offsets[j + step] - offsets[j])
-
-    return float(edge(1) - edge(-1))
 
 
 def offsets_ui(step_ui):

@@ -3,11 +3,11 @@
 # ============================================================================
 import math
 
-from channel.description import LAUNCH_MVPPD
+from channel.description import LAUNCH_MVPPD, UI_S
 
 # name: (unit, default or None when a bench must give it, bench that measures it)
 FIELDS = {
-    "ui_s":                 ("s",         1 / 12e9, "fixed by the 12 Gb/s rate"),
+    "ui_s":                 ("s",         UI_S,           "fixed by the 12 Gb/s rate"),
     "launch_mvppd":         ("mVppd",     LAUNCH_MVPPD,   "fixed by the bench transmitter, into a matched 100 ohm load"),
     "tx_pole_hz":           ("Hz",        9e9,      "fixed by the bench transmitter"),
     "tap1_lsb_mv_e":        ("mV/step",   None,     "blocks: summer tap-1 weight per code, even summer"),

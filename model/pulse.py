@@ -5,6 +5,8 @@ from collections import namedtuple
 
 import numpy as np
 
+from channel.description import LAUNCH_MVPPD, UI_S
+
 Cursors = namedtuple("Cursors", "time_s h pre")
 Transfer = namedtuple("Transfer", "freqs_hz h")
 PadPulse = namedtuple("PadPulse", "t_s v")
@@ -122,7 +124,7 @@ def tx_pole(freqs_hz, pole_hz):
 # Pulse response
 # ----------------------------------------------------------------------------
 
-def summer_pulse(channel_freqs_hz, channel_h, rx_freqs_hz, rx_h, ui_s=1 / 12e9,
+def summer_pulse(channel_freqs_hz, channel_h, rx_freqs_hz, rx_h, ui_s=UI_S,
                  launch_mvppd=1000.0, tx_pole_hz=9e9, samples_per_ui=32, span_ui=128):
     """Summer output for one +1 bit, mV differential, from the channel transfer.
 
@@ -142,7 +144,7 @@ def summer_pulse(channel_freqs_hz, channel_h, rx_freqs_hz, rx_h, ui_s=1 / 12e9,
     return np.arange(n) * dt, p_mv
 
 
-def summer_pulse_from_pad_pulse(t_s, v_pad, rx_freqs_hz, rx_h, launch_mvppd=1000.0, ui_s=1 / 12e9):
+def summer_pulse_from_pad_pulse(t_s, v_pad, rx_freqs_hz, rx_h, launch_mvppd=LAUNCH_MVPPD, ui_s=UI_S):
     """Summer output for one +1 bit, mV, from the pad pulse of a 1 V source pulse.
 
     The pad pulse already holds the transmitter pole and the channel. It is

@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spicelib, tx  # noqa: E402
+from benches.measure import read_wrdata  # noqa: E402
 from channel import description as d  # noqa: E402
 from channel import spice  # noqa: E402
 
@@ -66,7 +67,7 @@ def test_loss_rises_with_frequency():
 def test_pulse_area_is_the_dc_gain():
     t, v = d.pulse(span_ui=256)
     area = np.sum(v) * (t[1] - t[0])
-    assert area == pytest.approx(abs(d.transfer(0.0)) * 83.333e-12, rel=0.02)
+    assert area == pytest.approx(abs(d.transfer(0.0)) * d.UI_S, rel=0.02)
 
 
 def test_pulse_arrives_after_the_flight_time():
@@ -130,7 +131,7 @@ def test_netlist_follows_description_to_12ghz(ac):
 
 @pytest.fixture(scope="module")
 def spice_pulse():
-    ui = 83.333e-12
+    ui = d.UI_S
     lead = 4
     bits = [0] * lead + [1] + [0] * 60
     deck = "\n".join([
@@ -149,7 +150,7 @@ def spice_pulse():
     ]) + "\n"
     folder = spicelib.prepare_folder(WORK / "pulse")
     spicelib.run(deck, folder, name="pulse")
-    data = spicelib.read_wrdata(folder / "pulse.txt")
+    data = read_wrdata(folder / "pulse.txt")
     t, v = data[:, 0], data[:, 1]
     launch = lead * ui
     tp, vp = d.pulse(ui_s=ui)

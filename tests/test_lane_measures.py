@@ -5,13 +5,14 @@ import numpy as np
 import pytest
 
 from benches import blocks, lane, spicelib
+from benches.measure import crossings
 
 
 def test_edges_known_crossings():
     time = np.linspace(0, 1e-9, 10001)
     wave = np.sin(2 * np.pi * 2e9 * time)
-    rises = blocks.edges(time, wave, 0.5, rising=True)
-    falls = blocks.edges(time, wave, 0.5, rising=False)
+    rises = crossings(time, wave, 0.5, rising=True)
+    falls = crossings(time, wave, 0.5, rising=False)
     period = 0.5e-9
     assert rises == pytest.approx([period / 12, period * 13 / 12], abs=2e-13)
     assert falls == pytest.approx([period * 5 / 12, period * 17 / 12], abs=2e-13)
@@ -20,8 +21,8 @@ def test_edges_known_crossings():
 def test_edges_level_shifts_crossing():
     time = np.linspace(0, 100e-12, 1001)
     ramp = time / 100e-12
-    assert blocks.edges(time, ramp, 0.25) == pytest.approx([25e-12], abs=1e-15)
-    assert len(blocks.edges(time, ramp, 0.25, rising=False)) == 0
+    assert crossings(time, ramp, 0.25) == pytest.approx([25e-12], abs=1e-15)
+    assert len(crossings(time, ramp, 0.25, rising=False)) == 0
 
 
 def test_choose_sel_farthest_edge():

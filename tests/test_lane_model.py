@@ -8,10 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from channel.description import UI_S
 from model.codes import encode_dac, encode_tap
 from model.lane import ISOLATION_DB, PORTS, LaneModel
 
-UI = 1 / 12e9
+UI = UI_S
 PERIOD_PS = 2 * UI * 1e12
 CODE_PS = PERIOD_PS / 64
 CASES = Path(__file__).parent / "cases"

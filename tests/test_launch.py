@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spicelib, tx  # noqa: E402
+from benches.measure import read_wrdata  # noqa: E402
 from channel import description, spice  # noqa: E402
 from model.params import FIELDS  # noqa: E402
 from model.pulse import Transfer, frequency_grid, summer_pulse_for  # noqa: E402
@@ -78,7 +79,7 @@ def pad_waveform(folder, swing_vppd=tx.SWING_VPPD):
     folder = spicelib.prepare_folder(folder)
     (folder / "pad.txt").unlink(missing_ok=True)
     spicelib.run(deck, folder, name="launch")
-    data = spicelib.read_wrdata(folder / "pad.txt")
+    data = read_wrdata(folder / "pad.txt")
     if data.shape[1] != 2 or data[-1, 0] < 0.999 * stop:
         raise spicelib.SimulationError(f"launch run stopped at {data[-1, 0]:.4g} s of {stop:.4g} s")
     return data[:, 0], data[:, 1] * 1e3

@@ -6,8 +6,9 @@ import pytest
 
 from benches.measure import (Eye, align_and_compare, energy_by_supply, err_check,
                              eye_from_waveform, sample_waveform, worse_eye)
+from channel.description import BIT_RATE, UI_S
 
-UI = 1 / 12e9
+UI = UI_S
 
 
 # ----------------------------------------------------------------------------
@@ -146,10 +147,10 @@ def test_sample_waveform_returns_millivolts():
 def test_energy_of_constant_currents():
     t = np.linspace(0, 10e-9, 101)
     result = energy_by_supply(t, {"ctle": np.full(t.size, 1e-3), "clock": np.full(t.size, 2e-3)},
-                              vdd=0.7, bit_rate=12e9)
+                              vdd=0.7, bit_rate=BIT_RATE)
     assert result["power_mw"]["ctle"] == pytest.approx(0.7)
     assert result["power_mw"]["clock"] == pytest.approx(1.4)
-    assert result["pj_per_bit"]["ctle"] == pytest.approx(0.7e-3 / 12e9 * 1e12)
+    assert result["pj_per_bit"]["ctle"] == pytest.approx(0.7e-3 / BIT_RATE * 1e12)
     assert result["total_power_mw"] == pytest.approx(2.1)
     assert result["total_pj_per_bit"] == pytest.approx(0.175)
 
@@ -159,7 +160,7 @@ def test_energy_uses_only_the_window_and_each_groups_voltage():
     current = np.where((t >= 2e-9) & (t <= 8e-9), 1e-3, 10e-3)
     ramp = 2e-3 * (t - 2e-9) / 6e-9
     result = energy_by_supply(t, {"summers": current, "slicers": ramp},
-                              vdd={"summers": 0.7, "slicers": 0.665}, bit_rate=12e9,
+                              vdd={"summers": 0.7, "slicers": 0.665}, bit_rate=BIT_RATE,
                               t_start=2e-9, t_stop=8e-9)
     assert result["power_mw"]["summers"] == pytest.approx(0.7, rel=1e-3)
     assert result["power_mw"]["slicers"] == pytest.approx(0.665, rel=1e-3)
@@ -168,15 +169,15 @@ def test_energy_uses_only_the_window_and_each_groups_voltage():
 def test_energy_rejects_swapped_sign_and_garbled_input():
     t = np.linspace(0, 1e-9, 11)
     with pytest.raises(ValueError, match="sign"):
-        energy_by_supply(t, {"ctle": np.full(t.size, -1e-3)}, 0.7, 12e9)
+        energy_by_supply(t, {"ctle": np.full(t.size, -1e-3)}, 0.7, BIT_RATE)
     with pytest.raises(ValueError):
-        energy_by_supply(t, {"ctle": np.full(t.size - 1, 1e-3)}, 0.7, 12e9)
+        energy_by_supply(t, {"ctle": np.full(t.size - 1, 1e-3)}, 0.7, BIT_RATE)
     with pytest.raises(ValueError):
-        energy_by_supply(t, {}, 0.7, 12e9)
+        energy_by_supply(t, {}, 0.7, BIT_RATE)
     with pytest.raises(ValueError):
-        energy_by_supply(t, {"ctle": np.full(t.size, 1e-3)}, 0.7, 12e9, t_start=0.5e-9, t_stop=2e-9)
+        energy_by_supply(t, {"ctle": np.full(t.size, 1e-3)}, 0.7, BIT_RATE, t_start=0.5e-9, t_stop=2e-9)
     with pytest.raises(KeyError):
-        energy_by_supply(t, {"ctle": np.full(t.size, 1e-3)}, {"clock": 0.7}, 12e9)
+        energy_by_supply(t, {"ctle": np.full(t.size, 1e-3)}, {"clock": 0.7}, BIT_RATE)
 
 
 # ----------------------------------------------------------------------------

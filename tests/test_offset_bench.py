@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import offset, spicelib
+from benches.measure import crossings
 from benches.offset import MeasureError
 
 VDD = 0.7
@@ -137,13 +138,13 @@ def test_rising_edges_and_clock_to_output():
     clock = np.where((time % offset.PERIOD) < offset.PERIOD / 2, VDD, 0.0)
     output = np.where(((time - 45e-12) % offset.PERIOD) < offset.PERIOD / 2, VDD, 0.0)
     output[time < 45e-12] = 0.0
-    edges = offset.rising_edges(time, clock, VDD / 2)
+    edges = crossings(time, clock, VDD / 2)
     assert np.allclose(np.diff(edges), offset.PERIOD, atol=1e-12)
     delays = offset.clock_to_output(time, clock, output, VDD / 2)
     assert len(delays) == 5
     assert np.allclose(delays, 45e-12, atol=1e-12)
     with pytest.raises(MeasureError):
-        offset.rising_edges(time, clock[:-1], VDD / 2)
+        crossings(time, clock[:-1], VDD / 2)
 
 
 def evaluation(time, edge, difference_per_ps, fall_per_ps=0.02):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from benches import pi_sweep
+from benches.measure import crossings
 
 STEP = 360.0 / 64
 
@@ -67,14 +68,14 @@ def test_turn_figures_rejects_garbled_input(phases):
 def test_rising_edges_of_a_sine():
     t = np.linspace(0.0, 1.0, 10001)
     v = np.sin(2 * np.pi * 3 * t)
-    edges = pi_sweep.rising_edges(t, v, 0.5)
+    edges = crossings(t, v, 0.5)
     assert edges == pytest.approx([1 / 36, 13 / 36, 25 / 36], abs=1e-5)
 
 
 def test_rising_edges_ignores_falling_edges():
     t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
     v = np.array([1.0, 0.0, 1.0, 0.0, 0.0])
-    assert pi_sweep.rising_edges(t, v, 0.25) == pytest.approx([1.25])
+    assert crossings(t, v, 0.25) == pytest.approx([1.25])
 
 
 @pytest.mark.parametrize("t, v", [
@@ -85,7 +86,7 @@ def test_rising_edges_ignores_falling_edges():
 ])
 def test_rising_edges_rejects_garbled_input(t, v):
     with pytest.raises(ValueError):
-        pi_sweep.rising_edges(t, v, 0.5)
+        crossings(t, v, 0.5)
 
 
 def test_edge_phase_quarter_period():

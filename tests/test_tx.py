@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import spicelib, tx  # noqa: E402
+from benches.measure import read_wrdata  # noqa: E402
 
 WORK = ROOT / "build" / "work" / "channel" / "tests"
 
@@ -134,7 +135,7 @@ def launched():
     ]) + "\n"
     folder = spicelib.prepare_folder(WORK / "tx")
     spicelib.run(deck, folder, name="launched")
-    data = spicelib.read_wrdata(folder / "launched.txt")
+    data = read_wrdata(folder / "launched.txt")
     return ui, data[:, 0], data[:, 1], data[:, 3]
 
 
