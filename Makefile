@@ -9,7 +9,7 @@ NETLIST := $(CELLS:%=build/netlists/%.sp)
 DECKS   := $(patsubst benches/tb_%.sp,deck-%,$(wildcard benches/tb_*.sp))
 
 .PHONY: all netlists channel channel-fit plots lane blocks frontend pi slicer offset logic \
-        decks $(DECKS) crossed test signoff clean
+        decks $(DECKS) crossed wires test signoff clean
 
 all: netlists channel
 
@@ -88,6 +88,27 @@ $(DECKS): deck-%: benches/tb_%.sp netlists
 
 crossed: netlists
 	$(PYTHON) -m benches.crossed
+
+# ----------------------------------------------------------------------------
+# Doubled wire loads
+# ----------------------------------------------------------------------------
+# The lane, offset and interpolator benches at both slow corners with every
+# wire load doubled, outside CI. make -j3 wires runs three at a time, and
+# each run's printout and exit status go to build/wires/BENCH-CORNER.log.
+
+WIRE_BENCHES := lane=benches.lane offset=benches.offset pi=benches.pi_sweep
+WIRE_RUNS    := $(foreach bench,lane offset pi,$(foreach corner,ss_hot ss_cold,wires-$(bench)-$(corner)))
+
+.PHONY: $(WIRE_RUNS)
+
+wires: $(WIRE_RUNS)
+	@grep -H "exit status" build/wires/*.log
+
+$(WIRE_RUNS): wires-%: netlists channel
+	@mkdir -p build/wires
+	-SIGNOFF_WIRE_SCALE=2 $(PYTHON) -m $(patsubst $(word 1,$(subst -, ,$*))=%,%,$(filter $(word 1,$(subst -, ,$*))=%,$(WIRE_BENCHES))) \
+	    --corner $(word 2,$(subst -, ,$*)) > build/wires/$*.log 2>&1; \
+	    echo "exit status $$?" >> build/wires/$*.log
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

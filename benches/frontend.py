@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import spicelib
-from benches.measure import MeasureError
+from benches.measure import MeasureError, waveform
 from channel.description import LAUNCH_MVPPD, UI_S
 
 CODES = range(16)
@@ -26,6 +26,13 @@ MEASURED_BITS = 64
 TRAN_MAX_STEP = 2e-12
 TX_COMMON_MODE = 0.5
 TX_SWING = LAUNCH_MVPPD / 2e3                # per side, open circuit
+RAMP_S = 100e-12
+RAMP_STOP_S = 6e-9
+RAMP_MAX_STEP = 2e-12
+SETTLE_FRACTION = 0.01
+CM_SWEEP = (0.35, 0.65, 0.0025)
+CM_FOLLOW_V = 0.010
+CTLE_INPUT_WINDOW = (0.45, 0.55)
 
 
 # ----------------------------------------------------------------------------
@@ -125,6 +132,62 @@ def ratio_db(numerator, denominator):
     return float(20 * np.log10(numerator / denominator))
 
 
+def settling_time(time_s, wave, final, fraction=SETTLE_FRACTION):
+    """Time after which a waveform stays within a fraction of the given final value.
+
+    The final value comes from an operating point, not from the end of the
+    waveform, so a slow tail is not mistaken for the settled level.
+    """
+    time_s, wave = waveform(time_s, wave)
+    if not np.isfinite(final) or final == 0:
+        raise MeasureError("final value must be finite and non-zero")
+    band = fraction * abs(final)
+    outside = np.nonzero(np.abs(wave - final) > band)[0]
+    if outside.size == 0:
+        return float(time_s[0])
+    last = outside[-1]
+    if last == wave.size - 1:
+        raise MeasureError(f"waveform is still outside its settling band at {time_s[-1]:g} s")
+
+    edge = final + band * np.sign(wave[last] - final)
+    step = wave[last + 1] - wave[last]
+    part = np.clip((edge - wave[last]) / step, 0.0, 1.0) if step != 0 else 0.0
+    return float(time_s[last] + part * (time_s[last + 1] - time_s[last]))
+
+
+def follow_range(tx_cm, vcm, input_cm, nominal=TX_COMMON_MODE, tolerance=CM_FOLLOW_V,
+                 window=CTLE_INPUT_WINDOW):
+    """Transmitter common-mode range around nominal where vcm follows and the CTLE input fits.
+
+    Inside the range vcm is within tolerance of the transmitter's common mode
+    and the CTLE input common mode lies in the window. Each end is placed by
+    linear interpolation of the smaller of the two margins.
+    """
+    tx_cm, vcm, input_cm = (np.asarray(a, dtype=float) for a in (tx_cm, vcm, input_cm))
+    if tx_cm.ndim != 1 or vcm.shape != tx_cm.shape or input_cm.shape != tx_cm.shape:
+        raise MeasureError("sweep and measured common modes differ in shape")
+    order = np.argsort(tx_cm)
+    tx_cm, vcm, input_cm = waveform(tx_cm[order], vcm[order], input_cm[order], increasing=True)
+    margin = np.minimum(tolerance - np.abs(vcm - tx_cm),
+                        np.minimum(input_cm - window[0], window[1] - input_cm))
+    centre = int(np.argmin(np.abs(tx_cm - nominal)))
+    if abs(tx_cm[centre] - nominal) > 1e-9:
+        raise MeasureError(f"sweep does not hold the nominal common mode {nominal:g} V")
+    if margin[centre] <= 0:
+        raise MeasureError(f"vcm does not follow the transmitter at {nominal:g} V")
+
+    def end(step):
+        j = centre
+        while 0 <= j + step < tx_cm.size and margin[j + step] > 0:
+            j += step
+        if not 0 <= j + step < tx_cm.size:
+            raise MeasureError("range reaches the end of the sweep")
+        part = margin[j] / (margin[j] - margin[j + step])
+        return float(tx_cm[j] + part * (tx_cm[j + step] - tx_cm[j]))
+
+    return end(-1), end(1)
+
+
 # ----------------------------------------------------------------------------
 # Stimulus
 # ----------------------------------------------------------------------------
@@ -149,7 +212,7 @@ def pwl_text(bits, high, low, ui=UI, edge=EDGE):
             points.append((start + edge, target))
             level = target
     points.append(((len(bits) + 1) * ui, level))
-    return " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return " ".join(f"{t!r} {v!r}" for t, v in points)
 
 
 # ----------------------------------------------------------------------------
@@ -258,7 +321,7 @@ def load_lines(has_summer):
 
 def build_deck(text, has_summer):
     bits = prbs7(SETTLE_BITS + MEASURED_BITS)
-    pwl = pwl_text(bits, TX_COMMON_MODE + TX_SWING, TX_COMMON_MODE - TX_SWING)
+    pwl = pwl_text(bits, TX_SWING, -TX_SWING)
     load, _ = load_lines(has_summer)
     term_connections = "padp padn term_outp term_outn cal_en vbn vddt 0".split()
     ctle_connections = "term_outp term_outn ctle_outp ctle_outn code3 code2 code1 code0 vbn vddc 0".split()
@@ -284,8 +347,9 @@ vddl vddl 0 {{vdd}}
 iref vddt iref 20u
 
 * transmitter, 50 ohm a side
-vtxp txp 0 dc {TX_COMMON_MODE} ac 1 pwl({pwl})
-btxn txn 0 v = {2 * TX_COMMON_MODE} - v(txp)
+vtxcm txcm 0 dc {TX_COMMON_MODE!r}
+vtxp txp txcm dc 0 ac 1 pwl({pwl})
+btxn txn 0 v = 2 * v(txcm) - v(txp)
 rtxp txp txp_r 50
 rtxn txn txn_r 50
 vsensep txp_r padp dc 0
@@ -339,20 +403,69 @@ alter rtxn 50
 
 {chr(10).join(code_blocks)}
 
-dc vtxp {TX_COMMON_MODE - 0.6:.3f} {TX_COMMON_MODE + 0.6:.3f} 0.005
+dc vtxp -0.6 0.6 0.005
 wrdata dc_sweep.txt v(term_outp) v(term_outn) v(ctle_outp) v(ctle_outn)
+dc vtxcm {CM_SWEEP[0]!r} {CM_SWEEP[1]!r} {CM_SWEEP[2]!r}
+wrdata cm_sweep.txt v(xterm.vcm) v(term_outp) v(term_outn)
 
 save v(ctle_outp) v(ctle_outn) v(padp) v(padn)
-tran 1p {stop * 1e9:.4f}n 0 {TRAN_MAX_STEP * 1e12:g}p
+tran 1e-12 {stop!r} 0 {TRAN_MAX_STEP!r}
 wrdata tran_cal0.txt v(ctle_outp) v(ctle_outn) v(padp) v(padn)
 alter vcal dc = $vdd_level
-tran 1p {stop * 1e9:.4f}n 0 {TRAN_MAX_STEP * 1e12:g}p
+tran 1e-12 {stop!r} 0 {TRAN_MAX_STEP!r}
 wrdata tran_cal1.txt v(ctle_outp) v(ctle_outn) v(padp) v(padn)
 echo "frontend_done = 1"
 .endc
 .end
 """
     return deck
+
+
+def build_ramp_deck():
+    """Bias, termination and CTLE powered up from 0 V, the pads held at the transmitter's common mode."""
+    return f"""* frontend power-up  vcm_ref after a supply ramp
+{spicelib.header(spicelib.current_corner(), spicelib.current_wire_scale())}
+{spicelib.cells_text(["bias", "rx_term", "ctle"])}
+* supply and reference current ramp up as in the lane
+vdd vdd 0 dc {{vdd}} pwl(0 0 {RAMP_S!r} {{vdd}})
+iref vdd iref dc 20u pwl(0 0 {RAMP_S!r} 20u)
+
+* idle transmitter, 50 ohm a side
+vtxp txp 0 dc {TX_COMMON_MODE!r}
+vtxn txn 0 dc {TX_COMMON_MODE!r}
+rtxp txp padp 50
+rtxn txn padn 50
+
+vcal cal_en 0 dc 0
+vcode code 0 dc 0
+xbias iref vbn vdd 0 bias
+xterm padp padn term_outp term_outn cal_en vbn vdd 0 rx_term
+xctle term_outp term_outn ctle_outp ctle_outn code code code code vbn vdd 0 ctle
+
+cw_padp padp 0 {{1f * wire_scale}}
+cw_padn padn 0 {{1f * wire_scale}}
+cw_termp term_outp 0 {{1f * wire_scale}}
+cw_termn term_outn 0 {{1f * wire_scale}}
+cw_ctlep ctle_outp 0 {{1f * wire_scale}}
+cw_ctlen ctle_outn 0 {{1f * wire_scale}}
+cw_vbn vbn 0 {{1f * wire_scale}}
+
+* shunt and abstol of the lane's power-up, so that both start alike
+.options abstol=1e-10 rshunt=1e10
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let vcm_ref_final_v = v(xterm.vcm_ref)
+echo "vcm_ref_final_v = $&vcm_ref_final_v"
+save v(xterm.vcm_ref) v(xterm.vcm) v(vbn)
+tran 1e-12 {RAMP_STOP_S!r} 0 {RAMP_MAX_STEP!r}
+wrdata ramp.txt v(xterm.vcm_ref) v(xterm.vcm) v(vbn)
+echo "ramp_done = 1"
+.endc
+.end
+"""
 
 
 # ----------------------------------------------------------------------------
@@ -426,6 +539,10 @@ def evaluate(folder, log_text, expected_margins):
         level[cal] = rms_ac(wave[:, 0], wave[:, 1] - wave[:, 2], *window)
     figures["isolation_db"] = ratio_db(level[1], level[0])
 
+    sweep = read_table(folder / "cm_sweep.txt", 4)
+    figures["tx_cm_min_v"], figures["tx_cm_max_v"] = follow_range(
+        sweep[:, 0], sweep[:, 1], (sweep[:, 2] + sweep[:, 3]) / 2)
+
     with open(folder / "frontend_ac.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["code", "freq_hz", "pad_re", "pad_im", "gate_re", "gate_im"])
@@ -434,9 +551,21 @@ def evaluate(folder, log_text, expected_margins):
     return figures
 
 
+def evaluate_ramp(folder, log_text):
+    values = spicelib.measures(log_text)
+    for name in ("vcm_ref_final_v", "ramp_done"):
+        if name not in values:
+            raise MeasureError(f"{name} missing from the power-up log")
+    wave = read_table(folder / "ramp.txt", 4)
+    if wave[-1, 0] < RAMP_STOP_S * 0.999:
+        raise MeasureError(f"power-up transient stopped at {wave[-1, 0]:g} s")
+    return {"vcm_settle_ns": 1e9 * settling_time(wave[:, 0], wave[:, 1], values["vcm_ref_final_v"])}
+
+
 ORDER = ["return_loss_db", "isolation_db", "compression_db", "ctle_peaking_db_code15",
          "ctle_dc_gain_db_code15", "ctle_hf_gain_db_code15", "ctle_out_cm_v", "vcm_v", "vcm_no_tx_v",
-         "term_power_mw", "ctle_power_mw", "ctle_vds_margin_mv", "term_vds_margin_mv"]
+         "term_power_mw", "ctle_power_mw", "ctle_vds_margin_mv", "term_vds_margin_mv",
+         "vcm_settle_ns", "tx_cm_min_v", "tx_cm_max_v"]
 
 
 def main():
@@ -459,7 +588,7 @@ def main():
     by_hand_wires = args.wire_scale is not None and not os.environ.get("SIGNOFF_DIR")
     folder = spicelib.run_folder(f"frontend_wire{args.wire_scale:g}" if by_hand_wires else "frontend")
     for stale in list(folder.glob("ac_code*.txt")) + list(folder.glob("tran_cal*.txt")) + \
-            [folder / "dc_sweep.txt", folder / "frontend_ac.csv"]:
+            [folder / name for name in ("dc_sweep.txt", "cm_sweep.txt", "ramp.txt", "frontend_ac.csv")]:
         stale.unlink(missing_ok=True)
     started = os.times()
     try:
@@ -473,6 +602,7 @@ def main():
                      folder, name="frontend_op")
         log = spicelib.run(deck, folder, name="frontend")
         figures = evaluate(folder, log, expected)
+        figures.update(evaluate_ramp(folder, spicelib.run(build_ramp_deck(), folder, name="frontend_ramp")))
     except (spicelib.SimulationError, MeasureError, OSError, ValueError) as error:
         sys.exit(f"frontend: {error}")
     _, load = load_lines(has_summer)

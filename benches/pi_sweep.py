@@ -209,7 +209,7 @@ def main():
         folder = spicelib.run_folder("pi_sweep")
         header_text = spicelib.header(args.corner)
     else:
-        folder = spicelib.prepare_folder(spicelib.ROOT / "build" / "work" / "pi_sweep" / args.corner)
+        folder = spicelib.run_folder("pi_sweep", args.corner, args.wire_scale)
         header_text = spicelib.header(args.corner, args.wire_scale)
     cells = spicelib.cells_text(["bias", "clkbuf", "pi"])
 

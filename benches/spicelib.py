@@ -133,9 +133,16 @@ def cells_text(cells=None):
     return cell_includes(cells)
 
 
-def run_folder(name, corner=None):
-    """Run folder of a bench: signoff's own under signoff, else build/work/NAME/CORNER."""
+def run_folder(name, corner=None, wire_scale=None):
+    """Run folder of a bench: signoff's own under signoff, else build/work/NAME/CORNER.
+
+    A run with other wire loads gets a folder of its own (CORNER_wires2).
+    """
     signed = os.environ.get("SIGNOFF_DIR")
     if signed:
         return prepare_folder(Path(signed) / name)
-    return prepare_folder(ROOT / "build" / "work" / name / (corner or current_corner()))
+    folder = corner or current_corner()
+    scale = current_wire_scale() if wire_scale is None else wire_scale
+    if scale is not None and scale != 1.0:
+        folder += f"_wires{scale:g}"
+    return prepare_folder(ROOT / "build" / "work" / name / folder)

@@ -144,6 +144,125 @@ def test_rms_window_outside_waveform_fails():
 
 
 # ----------------------------------------------------------------------------
+# Power-up settling
+# ----------------------------------------------------------------------------
+
+def test_settling_of_an_exponential():
+    tau = 0.2e-9
+    t = np.linspace(0, 3e-9, 30001)
+    wave = 0.5 * (1 - np.exp(-t / tau))
+    assert fe.settling_time(t, wave, 0.5) == pytest.approx(tau * np.log(100), rel=1e-3)
+    assert fe.settling_time(t, wave, 0.5, fraction=0.1) == pytest.approx(tau * np.log(10), rel=1e-3)
+
+
+def test_settling_from_above_matches_from_below():
+    tau = 0.2e-9
+    t = np.linspace(0, 3e-9, 30001)
+    wave = 0.5 * (1 + np.exp(-t / tau))
+    assert fe.settling_time(t, wave, 0.5) == pytest.approx(tau * np.log(100), rel=1e-3)
+
+
+def test_settling_of_a_supply_ramp():
+    # 0 to 0.5 V in 100 ps, then flat: within 5 mV from 99 ps
+    t = np.array([0.0, 100e-12, 2e-9])
+    wave = np.array([0.0, 0.5, 0.5])
+    assert fe.settling_time(t, wave, 0.5) == pytest.approx(99e-12, rel=1e-9)
+
+
+def test_settling_counts_a_late_excursion():
+    t = np.linspace(0, 5e-9, 5001)
+    wave = np.full(t.shape, 0.5)
+    wave[(t > 3e-9) & (t < 3.5e-9)] = 0.52
+    assert fe.settling_time(t, wave, 0.5) == pytest.approx(3.5e-9, abs=2e-12)
+    assert fe.settling_time(t, np.full(t.shape, 0.5), 0.5) == 0.0
+
+
+def test_slow_reference_fails():
+    # 28.6 ns, the old divider at tt, is not settled within a 6 ns run
+    t = np.linspace(0, 6e-9, 601)
+    with pytest.raises(fe.MeasureError):
+        fe.settling_time(t, 0.5 * (1 - np.exp(-t / 28.6e-9)), 0.5)
+
+
+def test_garbled_settling_input_fails():
+    t = np.linspace(0, 1e-9, 11)
+    with pytest.raises(fe.MeasureError):
+        fe.settling_time(t, np.full(10, 0.5), 0.5)
+    with pytest.raises(fe.MeasureError):
+        fe.settling_time(t, np.where(t > 5e-10, np.nan, 0.5), 0.5)
+    with pytest.raises(fe.MeasureError):
+        fe.settling_time(t[::-1], np.full(11, 0.5), 0.5)
+    with pytest.raises(fe.MeasureError):
+        fe.settling_time(t, np.zeros(11), 0.0)
+    with pytest.raises(fe.MeasureError):
+        fe.settling_time([], [], 0.5)
+
+
+def test_missing_power_up_results_fail(tmp_path):
+    with pytest.raises(fe.MeasureError):
+        fe.evaluate_ramp(tmp_path, "vcm_ref_final_v = 0.5\nramp_done = 1\n")
+    (tmp_path / "ramp.txt").write_text("time a b c\n0 0 0 0\n1e-9 0.5 0.5 0.3\n")
+    with pytest.raises(fe.MeasureError):
+        fe.evaluate_ramp(tmp_path, "ramp_done = 1\n")
+    with pytest.raises(fe.MeasureError):
+        fe.evaluate_ramp(tmp_path, "vcm_ref_final_v = 0.5\nramp_done = 1\n")
+
+
+# ----------------------------------------------------------------------------
+# Transmitter common-mode range
+# ----------------------------------------------------------------------------
+
+def cm_sweep():
+    return np.linspace(0.35, 0.65, 121)
+
+
+def test_ideal_follower_fills_the_window():
+    tx = cm_sweep()
+    assert fe.follow_range(tx, tx, tx) == pytest.approx((0.45, 0.55), abs=1e-9)
+
+
+def test_range_from_the_follow_tolerance():
+    # vcm moves half as far as the transmitter, 10 mV off at 0.48 and 0.52 V
+    tx = cm_sweep()
+    vcm = 0.5 + 0.5 * (tx - 0.5)
+    assert fe.follow_range(tx, vcm, vcm) == pytest.approx((0.48, 0.52), abs=1e-9)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_range_ends_from_each_side(reverse):
+    tx = cm_sweep()
+    order = slice(None, None, -1) if reverse else slice(None)
+    low = np.maximum(tx, 0.47)
+    assert fe.follow_range(tx[order], low[order], low[order]) == pytest.approx((0.46, 0.55), abs=1e-9)
+    high = np.minimum(tx, 0.53)
+    assert fe.follow_range(tx[order], high[order], high[order]) == pytest.approx((0.45, 0.54), abs=1e-9)
+
+
+def test_input_window_shifts_the_range():
+    # CTLE input 20 mV above the transmitter leaves the window at 0.43 and 0.53 V
+    tx = cm_sweep()
+    assert fe.follow_range(tx, tx, tx + 0.02) == pytest.approx((0.43, 0.53), abs=1e-9)
+    assert fe.follow_range(tx, tx, tx - 0.02) == pytest.approx((0.47, 0.57), abs=1e-9)
+
+
+def test_range_that_cannot_be_measured_fails():
+    tx = cm_sweep()
+    with pytest.raises(fe.MeasureError):
+        fe.follow_range(tx, tx + 0.02, tx)
+    with pytest.raises(fe.MeasureError):
+        fe.follow_range(tx[:20], tx[:20], tx[:20])
+    narrow = np.linspace(0.47, 0.53, 25)
+    with pytest.raises(fe.MeasureError):
+        fe.follow_range(narrow, narrow, narrow)
+    with pytest.raises(fe.MeasureError):
+        fe.follow_range(tx, np.where(tx > 0.6, np.nan, tx), tx)
+    with pytest.raises(fe.MeasureError):
+        fe.follow_range(tx, tx[:-1], tx)
+    with pytest.raises(fe.MeasureError):
+        fe.follow_range(np.repeat(tx, 2), np.repeat(tx, 2), np.repeat(tx, 2))
+
+
+# ----------------------------------------------------------------------------
 # Stimulus and files
 # ----------------------------------------------------------------------------
 
@@ -156,8 +275,24 @@ def test_prbs7_period_and_balance():
 
 def test_pwl_times_rise():
     fields = fe.pwl_text([1, 0, 0, 1], 1.0, 0.0).split()
-    times = [float(f[:-1]) for f in fields[0::2]]
+    times = [float(f) for f in fields[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
+
+
+def test_pwl_times_at_full_precision():
+    fields = fe.pwl_text([1, 0, 0, 1], 0.25, -0.25).split()
+    times = [float(f) for f in fields[0::2]]
+    levels = [float(f) for f in fields[1::2]]
+    assert times[1:5] == [fe.UI, fe.UI + fe.EDGE, 2 * fe.UI, 2 * fe.UI + fe.EDGE]
+    assert levels[:3] == [0.0, 0.0, 0.25]
+    assert levels[4] == -0.25
+
+
+def test_ramp_deck_times_at_full_precision():
+    deck = fe.build_ramp_deck()
+    assert f"pwl(0 0 {fe.RAMP_S!r} {{vdd}})" in deck
+    tran = next(line for line in deck.splitlines() if line.startswith("tran "))
+    assert [float(f) for f in tran.split()[1:]] == [1e-12, fe.RAMP_STOP_S, 0.0, fe.RAMP_MAX_STEP]
 
 
 def test_missing_and_garbled_tables_fail(tmp_path):

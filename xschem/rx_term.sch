@@ -101,6 +101,10 @@ T {vcm_ref = 5/7 vdd} 40 90 0 0 0.18 0.18 {}
 C {asap7/res.sym} 0 200 0 0 {name=R6 value=500k}
 C {lab_pin.sym} 0 170 0 0 {name=l55 lab=vcm_ref}
 C {lab_pin.sym} 0 230 0 0 {name=l56 lab=vss}
+C {asap7/cap.sym} 150 50 0 0 {name=C5 value=500f}
+C {lab_pin.sym} 150 20 0 0 {name=l81 lab=vdd}
+C {lab_pin.sym} 150 80 0 0 {name=l82 lab=vcm_ref}
+T {500 fF x 200 kohm = 200 fF x 500 kohm holds 5/7 vdd through the supply ramp} 150 -20 0 0 0.18 0.18 {}
 C {asap7/cap.sym} 150 200 0 0 {name=C3 value=200f}
 C {lab_pin.sym} 150 170 0 0 {name=l57 lab=vcm_ref}
 C {lab_pin.sym} 150 230 0 0 {name=l58 lab=vss}

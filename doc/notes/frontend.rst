@@ -14,6 +14,12 @@ by a unity-gain five-transistor OTA (SLVT pair of 8 fins, 160-fin PMOS
 mirror, 40 uA tail from vbn) that follows 5/7 of vdd, with 1 pF on vcm. With
 a transmitter attached, its common mode sets vcm through the legs.
 
+The buffer's reference vcm_ref comes from a 200 kohm and 500 kohm divider
+with 500 fF from vdd and 200 fF to vss. Both halves have a time constant of
+100 ns, so the capacitors divide vdd in the same 5/7 ratio as the resistors
+and vcm_ref follows the supply ramp at power-up without delay. The divider
+draws 1 uA, and the capacitors draw no steady current.
+
 The CTLE (``ctle``) is an SLVT pair of 120 fins per side with split tails of
 100 nmos_lvt fins (0.5 mA each, mirrored from vbn), RS = 1.3 kohm between the
 sources and a binary capacitor bank of 14, 28, 56 and 112 fF from each source
@@ -56,12 +62,26 @@ positive figure means gain lost. The Vds margins are Vds minus the model's
 vdssat at the operating point, over every transistor in a current path
 (diode-connected devices and switches are left out).
 
+The settling time of vcm_ref (``vcm_settle_ns``) comes from a second deck
+of bias, termination and CTLE (code 0, no summer load). Its supply and the
+20 uA reference ramp from 0 in 100 ps as in the lane, and both pads are held
+at 0.5 V through 50 ohm. The figure is the time from the start of the ramp
+after which vcm_ref stays within 1% of its value at the operating point with
+full supply, over a 6 ns transient with a 2 ps maximum step. A reference that
+is still outside that band at 6 ns fails the run. The transmitter's
+common-mode range (``tx_cm_min_v``, ``tx_cm_max_v``) comes from a DC sweep
+of the transmitter's common mode from 0.35 to 0.65 V in 2.5 mV steps. It is
+the interval around 0.5 V in which vcm stays within 10 mV of the
+transmitter's common mode and the CTLE input common mode stays between 0.45
+and 0.55 V, with each end interpolated between sweep points.
+
 2. Results
 ==========
 
-The figures below come from the schematic, one ``python3 -m benches.frontend
---corner NAME`` run per corner, with the summer cells of both paths as the
-load (the summer netlist as it stood when these runs were made).
+The figures below come from the schematic in the working tree, one ``make
+frontend CORNER=NAME`` run per corner, with the summer cells of both paths as
+the load. The isolation transient holds 64 bits of PRBS7 after 8 settling
+bits.
 
 .. list-table::
    :header-rows: 1
@@ -87,25 +107,25 @@ load (the summer netlist as it stood when these runs were made).
      - 0.64
      - 0.45
    * - ctle_peaking_db_code15
-     - 9.44
-     - 9.03
-     - 10.50
-     - 8.63
+     - 9.46
+     - 9.04
+     - 10.53
+     - 8.65
    * - ctle_dc_gain_db_code15
      - -0.61
      - -1.15
      - -0.31
      - -0.38
    * - ctle_hf_gain_db_code15
-     - 8.83
-     - 7.88
-     - 10.19
-     - 8.25
+     - 8.85
+     - 7.89
+     - 10.22
+     - 8.27
    * - ctle_peaking_db_code0
-     - -0.20
-     - -0.06
-     - -0.25
-     - -0.19
+     - -0.18
+     - -0.05
+     - -0.23
+     - -0.17
    * - ctle_out_cm_v
      - 0.494
      - 0.465
@@ -141,6 +161,38 @@ load (the summer netlist as it stood when these runs were made).
      - 60
      - 104
      - 174
+   * - vcm_settle_ns
+     - 0.099
+     - 0.099
+     - 0.099
+     - 0.099
+   * - tx_cm_min_v
+     - 0.449
+     - 0.449
+     - 0.450
+     - 0.449
+   * - tx_cm_max_v
+     - 0.551
+     - 0.551
+     - 0.551
+     - 0.550
+   * - CPU s of the run, ngspice included
+     - 17.8
+     - 18.9
+     - 18.6
+     - 19.3
+
+vcm_ref enters its 1% band when the ramp reaches 99% of vdd and stays within
+0.24 mV of its final value from 150 ps on at every corner. With the
+transmitter attached vcm itself settles within 0.22 ns and vbn within 1.3 ns
+of the start of the ramp, well before the lane's first compared bit at about
+5.2 ns. The power-up deck costs about 1 CPU s of the run.
+
+The common-mode range is set by the CTLE input window at every corner. Across
+it vcm stays within 1.7 mV of the transmitter's common mode, because the
+transmitter's 50 ohm per side outweighs the buffer, which can source or sink
+at most its 40 uA tail. The transmitter's common mode must therefore lie
+between 0.450 and 0.550 V.
 
 3. Failures met
 ===============
@@ -222,6 +274,48 @@ gmin and source stepping, and the run took 8 to 23 minutes before it failed.
 The bench now solves the operating point alone first, so such a netlist fails
 the run within seconds. ``--stand-in-load`` runs the CTLE against the
 input-pair stand-in when the summer is the cause.
+
+3.9 Common-mode reference too slow at power-up
+----------------------------------------------
+
+With the divider loaded only by 200 fF to vss, vcm_ref had a time constant
+of 28.6 ns at tt (143 kohm with 200 fF) and 37.8 ns at the slow corners. In
+the power-up deck of ``make frontend CORNER=tt`` on the old schematic,
+vcm_ref had reached only 0.094 V of its 0.500 V at 6 ns, so the buffer's
+input pair was off and the run failed the settling measure. A faster plain
+divider was ruled out by its current, because 1% in under 1 ns with 200 fF
+needs a source resistance below about 1.1 kohm, which draws about 130 uA
+from vdd against 62 uA for the termination's supply group at tt. A power-up
+switch across the divider would need a timer of its own. A 500 fF capacitor
+from vdd to vcm_ref was added instead, which matches the divider's two time
+constants and costs no current. The steady current of the termination's
+supply group (termination, bias and its 20 uA reference, from
+term_power_mw) is unchanged at every corner, at 62.0, 57.4, 48.5 and 74.8 uA
+at tt, ss_hot, ss_cold and ff_cold. Because rscale and cscale scale both
+halves alike, the match holds at every corner. The remaining error comes
+from the buffer's gate and the wire load on vcm_ref, which are small against
+700 fF.
+
+A smaller pair (100 fF and 40 fF) was tried on a copy of the cell. At tt it
+left vcm_ref within 0.89 mV after the ramp, against 0.18 mV with 500 fF and
+200 fF, so the larger pair was kept for margin against a larger wire load.
+
+Note that vcm_ref now follows vdd at 5/7 at every frequency, where the old
+divider filtered vdd above 5.6 MHz. In an ac analysis of the power-up deck's
+circuit at tt (schematic, 1 V on vdd, transmitter attached) vdd reaches vcm
+at -36 dB from 1 MHz to 1 GHz, against -36 dB at 1 MHz and -52 dB at 1 GHz
+before.
+
+3.10 Deck times
+---------------
+
+The transmitter PWL was printed in picoseconds to three decimals. Every
+source time and the transient stop and step are now written at full
+precision. Against the same four runs with the previous bench and schematic,
+every figure is equal to six digits except isolation at ss_cold (-126.04 dB
+before, -126.05 dB after) and ff_cold (-166.1 dB before, -165.9 dB after),
+which sits at the numerical floor of the off gates. Adding 500 fF on
+vcm_ref changed none of the operating points.
 
 4. Open points
 ==============

@@ -79,7 +79,6 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed in
 | `model/` | bit-by-bit link model, its lane object for the logic bench, reference SS-LMS |
 | `rtl/` | SystemVerilog logic |
 | `tb/` | cocotb benches of the logic against the model |
-| `flow/` | OpenROAD flow for the logic, not built yet |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `doc/` | datasheet, design review, design notes and plots |
 | `tests/` | pytest tests; planted faults in `tests/faults/` |
