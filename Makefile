@@ -60,8 +60,9 @@ frontend: netlists
 pi: netlists
 	$(PYTHON) -m benches.pi_sweep --corner $(CORNER)
 
+# SLICER_FLAGS=--near-zero adds the single-bit codes to the search
 slicer: netlists
-	$(PYTHON) -m benches.slicer --corner $(CORNER) --near-zero
+	$(PYTHON) -m benches.slicer --corner $(CORNER) $(SLICER_FLAGS)
 
 offset: netlists channel
 	$(PYTHON) -m benches.offset --corner $(CORNER)

@@ -5,7 +5,8 @@
 .include header.spice
 .include cells.spice
 
-.param per=166.6667p
+* one clock period, 2 UI at 12 Gb/s, at full precision
+.param per={2/12e9}
 .param vcm=0.5
 .csparam vddc={vdd}
 .csparam period={per}

@@ -99,12 +99,25 @@ def test_settle_time_ignores_decisions_before_the_change():
     assert slicer.settle_time(edges, decided, True, start) == pytest.approx(1e-12)
 
 
-def test_settle_time_accepts_a_final_alternation():
-    edges = PERIOD * np.arange(12)
-    decided = np.array([True, True, True, False, False, True, False, True, False, True, False, True])
-    # the final alternation holds from edge 4, and edge 3 breaks it
-    assert slicer.settle_time(edges, decided, False, 0.5 * PERIOD) == pytest.approx(edges[4] - 0.5 * PERIOD)
-    assert slicer.settle_time(edges, ~decided, True, 0.5 * PERIOD) == pytest.approx(edges[4] - 0.5 * PERIOD)
+@pytest.mark.parametrize("text", ["101010101010", "110110110110", "001001001001"])
+def test_settle_time_rejects_a_final_repeating_pattern(text):
+    edges = PERIOD * np.arange(len(text))
+    decided = np.array([c == "1" for c in text])
+    for expected in (True, False):
+        with pytest.raises(slicer.MeasureError):
+            slicer.settle_time(edges, decided, expected, 0.5 * PERIOD)
+
+
+def test_settle_time_rejects_garbled_input():
+    edges = PERIOD * np.arange(8)
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(edges, np.array([0.0, 1.0] * 4), True, 0.0)
+    bad = edges.copy()
+    bad[3] = np.nan
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(bad, np.array([True] * 8), True, 0.0)
+    with pytest.raises(slicer.MeasureError):
+        slicer.settle_time(edges[::-1], np.array([True] * 8), True, 0.0)
 
 
 def test_settle_time_raises_when_never_settled_or_empty():
@@ -156,18 +169,64 @@ def test_clk_to_q_raises_without_output_edges():
 # Search and DAC figures
 # ----------------------------------------------------------------------------
 
-def test_bisection_converges_on_a_known_threshold():
-    thresholds = np.array([-0.1234, 0.0021, 0.3777])
-    low, high = np.full(3, -0.6), np.full(3, 0.6)
-    for _ in range(14):
-        middle = (low + high) / 2
-        low, high = slicer.bisect(low, high, middle, middle > thresholds)
-    assert (low + high) / 2 == pytest.approx(thresholds, abs=1.2 / 2 ** 14)
+def approximate(threshold, guess, half, first_wrong=False):
+    """The search of the bench on an ideal comparator, levels and decisions of every trial."""
+    level, levels, decided = guess, [], []
+    steps = slicer.step_sizes()
+    for index in range(slicer.SEARCH_STEPS + 1):
+        one = level > threshold
+        if index == 0 and first_wrong:
+            one = not one
+        levels.append(level)
+        decided.append(one)
+        if index < steps.size:
+            level += -half * steps[index] if one else half * steps[index]
+    return np.array(levels), np.array(decided)
 
 
-def test_bisection_rejects_unequal_lengths():
+def test_step_sizes_shrink_by_the_ratio_and_reach_the_window():
+    steps = slicer.step_sizes(12, 0.55)
+    assert steps[0] == pytest.approx(0.45)
+    assert steps[1:] / steps[:-1] == pytest.approx(np.full(11, 0.55))
+    assert slicer.step_sizes(200, 0.55).sum() == pytest.approx(1.0)
     with pytest.raises(slicer.MeasureError):
-        slicer.bisect(np.zeros(2), np.ones(2), np.ones(2) / 2, [True])
+        slicer.step_sizes(12, 0.4)
+    with pytest.raises(slicer.MeasureError):
+        slicer.step_sizes(0, 0.55)
+
+
+@pytest.mark.parametrize("threshold", [-0.031, 0.0007, 0.0377])
+def test_search_finds_a_known_threshold(threshold):
+    levels, decided = approximate(threshold, 0.0, 0.04)
+    below, above, middle = slicer.search_bracket(levels, decided, levels.size - 1)
+    assert below < threshold < above
+    assert middle == pytest.approx(threshold, abs=0.04 * 0.55 ** slicer.SEARCH_STEPS)
+
+
+def test_search_undoes_a_wrong_first_decision():
+    levels, decided = approximate(0.001, 0.0, 0.04, first_wrong=True)
+    assert slicer.search_bracket(levels, decided, levels.size - 1)[2] == pytest.approx(0.001, abs=0.2e-3)
+
+
+def test_search_bracket_takes_the_nearest_levels_of_each_decision():
+    levels = np.array([0.0, 5.0, 1.0, 3.0, 2.0, 2.5])
+    decided = np.array([False, True, False, True, False, True])
+    assert slicer.search_bracket(levels, decided, late=6) == pytest.approx((2.0, 2.5, 2.25))
+    assert slicer.search_bracket(-levels, ~decided, late=6) == pytest.approx((-2.5, -2.0, -2.25))
+
+
+def test_search_bracket_raises_outside_the_window_or_on_garbled_input():
+    levels, decided = approximate(0.2, 0.0, 0.04)
+    with pytest.raises(slicer.MeasureError):
+        slicer.search_bracket(levels, decided, levels.size)
+    with pytest.raises(slicer.MeasureError):
+        slicer.search_bracket(levels[:-1], decided, 6)
+    bad = levels.copy()
+    bad[-1] = np.nan
+    with pytest.raises(slicer.MeasureError):
+        slicer.search_bracket(bad, decided, 6)
+    with pytest.raises(slicer.MeasureError):
+        slicer.search_bracket(levels, decided.astype(float), 6)
 
 
 def test_step_figures_of_a_linear_dac():
@@ -276,18 +335,52 @@ def test_dnl_raises_on_a_missing_code_or_bad_step():
         slicer.dnl_steps({code: value for code, value in bit_table().items() if code}, 3.0)
 
 
-def test_settle_time_accepts_a_final_pattern_of_period_three():
-    edges = PERIOD * np.arange(13)
-    decided = np.array([c == "1" for c in "1101001001001"])
-    # 001 repeats back to edge 2; edge 1 breaks it
-    assert slicer.settle_time(edges, decided, False, 0.5 * PERIOD) == pytest.approx(edges[2] - 0.5 * PERIOD)
-    assert slicer.final_period(decided) == 3
-    assert slicer.final_period(~decided) == 3
+# ----------------------------------------------------------------------------
+# Worse step and kick
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("trim, level, worse", [(3.2, 2.1, 2.1), (2.1, 3.2, 2.1), (2.5, 4.0, 4.0), (4.0, 2.5, 4.0)])
+def test_worst_step_takes_the_span_farther_from_the_middle(trim, level, worse):
+    assert slicer.worst_step({"trim": trim, "level": level}) == pytest.approx(worse)
 
 
-def test_final_period_picks_the_shortest_and_needs_enough_repeats():
-    assert slicer.final_period(np.array([False, True] + [True] * 4)) == 1
-    assert slicer.final_period(np.array([True, False] * 3)) == 2
-    assert slicer.final_period(np.array([c == "1" for c in "0110001001"])) is None
-    assert slicer.final_period(np.array([c == "1" for c in "1100110011001100"])) == 4
-    assert slicer.final_period(np.array([True, True, False])) is None
+def test_worst_step_raises_on_a_bad_step():
+    with pytest.raises(slicer.MeasureError):
+        slicer.worst_step({"trim": 3.0, "level": -1.0})
+    with pytest.raises(slicer.MeasureError):
+        slicer.worst_step({})
+
+
+def test_kick_is_the_largest_difference_at_the_data_edges():
+    time = np.arange(0, 6 * PERIOD, STEP)
+    clock = clock_wave(time)
+    edges = 40e-12 + PERIOD * np.arange(6)
+    reference = 0.01 * np.sin(2 * np.pi * time / PERIOD)
+    disturbance = np.zeros_like(time)
+    for edge, size in zip(edges, [0.0, 0.002, -0.004, 0.001, 0.003, 0.0]):
+        disturbance += size * np.exp(-((time - edge) / 4e-12) ** 2)
+    kick = slicer.kick_figure(time, clock, reference + disturbance, reference, VDD, 0.0)
+    assert kick == pytest.approx(0.004, rel=0.02)
+    assert slicer.kick_figure(time, clock, reference, reference + disturbance, VDD, 0.0) == pytest.approx(kick)
+    # edges before start are left out
+    assert slicer.kick_figure(time, clock, reference + disturbance, reference, VDD, edges[2] + 1e-12) == \
+        pytest.approx(0.003, rel=0.02)
+    with pytest.raises(slicer.MeasureError):
+        slicer.kick_figure(time, clock, reference[:-1], reference, VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Deck times
+# ----------------------------------------------------------------------------
+
+def test_source_times_are_written_at_full_precision():
+    clock = slicer.clock_source(0.7, lead=slicer.KICK_LEAD)[0]
+    assert repr(slicer.PERIOD) in clock and repr(slicer.PERIOD / 2 - slicer.CLOCK_EDGE) in clock
+    assert repr(slicer.FIRST_EDGE - slicer.KICK_LEAD) in clock
+    _, lines = slicer.changing_code("0", 0.7, -40, 40, slicer.CHANGE_AT)
+    assert all(repr(slicer.CHANGE_AT + slicer.CHANGE_EDGE) in line for line in lines)
+    points = slicer.level_points([0.01, -0.01, 0.15], slicer.edge_time(1) - slicer.PERIOD / 2)
+    side = slicer.level_side(points, 1)
+    assert repr(slicer.edge_time(1) + slicer.PERIOD / 2) in side
+    steps = slicer.step_pwl()
+    assert repr(slicer.edge_time(1) + slicer.STEP_WINDOW[0]) in steps and "np." not in steps

@@ -107,47 +107,119 @@ sr_latch    qd, qdb     tap 2 and the deserialiser
 -----------------
 
 The DAC figures come from the schematic, each from one run of ``python3 -m
-benches.slicer --corner C`` at the corner of its column. The bench drives
-each ``strongarm`` from a source of 200 ohm a side at a common mode of
-0.5 V. A CMOS inverter pair makes the 6 GHz clock, every port net carries
-1 fF of wire, and each output carries 0.5 fF for the latch inputs.
+benches.slicer --corner C`` (the sign-off command, without
+``--near-zero``) at the corner of its column. The bench drives each
+``strongarm`` from a ``summer`` loaded as in the lane. Each path holds a
+summer, a data and an auxiliary StrongARM with their ``sr_latch`` cells, and
+1 fF of wire on every net between them. One ``bias`` cell feeds every
+summer of a deck. The summer inputs sit at the CTLE output common mode of
+the corner behind 800 ohm a side (the CTLE load), and that common mode
+comes from an operating point of ``bias``, ``rx_term`` (cal_en set),
+``ctle`` and a loaded summer. The summer output saturates near 170 mV at
+tt, below the code +127 threshold, so the differential level is added by a
+series source in each summer output. The slicers then see the summer's
+impedance and output common mode at every level. Only the measured slicer
+is clocked, and the other StrongARM of its path keeps its clock low. Each
+slicer has its own inverter pair (3 and 10 fins) from one 6 GHz source, so
+the clock edge is the same in every deck.
 
-A threshold is found by bisection, with 10 halvings of a 240 mV window
-(0.23 mV). Each trial repeats a known decision for three cycles, with the
-input 150 mV to one side, and then applies the trial level. The three
-cycles let vbd reach the state that a running slicer holds. The threshold
-is the mean of the searches after decision 0 and after decision 1, and the
-hysteresis is the largest difference between the two over the codes.
-dac_step_mv is the slope from code -40 to +40, which covers the trim range
-and is the step that the lane bench takes. dac_step_level_mv is the slope
-from +40 to +127, where the auxiliary levels lie. mismatch_shift_mv is the
-change of the code 0 threshold when dvtp of Ninp is +12 mV.
+Every threshold is searched once, by a successive approximation inside
+one transient. After each decision the level moves against it by a step
+that shrinks by 0.55 from one edge to the next, over 10 steps from a
+window of 40 mV (code 0), 80 mV (codes +40 and -40) or 150 mV (code +127)
+either side of a first guess, which leaves 0.1 to 0.4 mV. A step ratio
+above one half lets a wrong early decision be undone. The threshold is the
+middle between the highest level decided 0 and the lowest decided 1 over
+every trial but the first, read at the StrongARM input 2 ps before each
+clock edge. Where the threshold follows the decision history the two cross,
+and the bracket is then the band between them. search_bracket_mv is the widest of those brackets. dac_step_trim_mv
+is the slope from code -40 to +40 and dac_step_level_mv the slope from +40
+to +127. dac_step_mv, which the row judges, is the one of the two that lies
+farther from 2.94 mV, the geometric middle of the row's 2.4 to 3.6 mV.
+mismatch_shift_mv is the change of the code 0 threshold when dvtp of Ninp
+is +12 mV. With ``--near-zero`` (``make slicer``) the bench also searches
+codes 1, 2, 4 and 8 of both signs and prints dac_dnl_steps and
+dac_near_error_steps as described in the previous form below.
 
-With ``--near-zero`` (``make slicer``) the bench also searches codes 1, 2,
-4 and 8 of both signs. Every other
-code from -8 to +8 is given the threshold of code 0 plus the shifts of its
-bits, each measured alone, which holds while the bits act independently.
-dac_dnl_steps is the largest difference between neighbouring codes over
-that range, less one step, in steps of dac_step_mv. dac_near_error_steps is
-the largest distance of a single-bit code from code 0 plus the code times
-dac_step_mv, in steps. Searching all 17 codes would need 42 slicers in the
-deck. The 28 slicers of the search raise the CPU time of the bench to about
-three times what it was with 12, so the sign-off run searches the 12 alone
-and prints neither DNL figure. Both clock inverters of a deck grow with
-its number of slicers, so the edge at the slicers has nearly the same
-timing and shape in the search and settling decks.
+The code changes (-40 to +40, +40 to -40, 0 to +127 and +127 to 0) start
+from the operating point at full supply and happen at 0.2 ns within 20 ps.
+Power-up is a separate deck whose supply ramps from 0 V in 100 ps, with
+two slicers at code +127. Each target code has one level above and one
+below its threshold, half a step (1 mV for power-up) beyond half the
+search bracket. A slicer has settled at the first clock edge after which
+every decision is the expected one, and at least the last three decisions
+of the run must be, so a repeating pattern never counts as settled. A
+slicer that does not settle is given the length of its run (2.6 ns for
+power-up, 1.8 ns for code changes), and the bench names it in a comment
+line. Each run is long enough to show three decisions after the limit.
 
-The settling deck ramps the supplies from 0 V in 100 ps and holds every
-input at a fixed level. Each target code has one input above and one below
-its final threshold, half a step away (1 mV for power-up) beyond the
-decision-dependent spread of that threshold. The codes change at 1.2 ns
-within 20 ps, from -40 to +40, +40 to -40, 0 to +127 and +127 to 0. A
-slicer has settled from the first clock edge after which its decisions keep
-their final pattern. The figure runs from the code change, or from the end
-of the supply ramp, to that edge, so it resolves one clock period
-(167 ps). clk_to_q_ps is the worse of the rising and falling q delays of an
-``sr_latch`` behind a slicer at code 0 whose input alternates by 10 mV every
-cycle, from the clock at 50% to q at 50%.
+kick_mv is the largest differential disturbance of the data slicer's input
+at the data clock edges, taken against a copy of the path whose auxiliary
+clock is held low. The data slicer sits at code 0 and the auxiliary slicer
+at code +20, clocked 8 ps ahead of the data slicer. The level alternates by
+10 mV for four cycles and by 150 mV for two, so the auxiliary slicer
+decides both ways. clk_to_q_ps is the worse of the rising and falling q
+delays of the data latch of the copy, from the clock at 50% to q at 50%.
+The bench needs the cells bias, rx_term, ctle, summer, strongarm and
+sr_latch.
+
+The figures of the present cell behind the summer are listed below, each
+from one run of the working tree.
+
+=====================================  =======  =======
+Figure                                 tt       ss_hot
+=====================================  =======  =======
+ctle_cm_v (summer inputs)              0.494    0.465
+summer_cm_v                            0.516    0.453
+dac_step_trim_mv (-40 to +40)          3.29     4.21
+dac_step_level_mv (+40 to +127)        2.57     2.95
+dac_step_mv (row)                      2.57     4.21
+threshold_p40_mv                       127.0    163.4
+threshold_n40_mv                       -136.3   -173.1
+full_scale_mv (code +127)              350.2    420.2
+offset_mv (code 0)                     -0.47    -0.67
+search_bracket_mv                      0.29     5.04
+mismatch_shift_mv (dvtp +12 mV)        -12.03   -11.93
+mismatch_ratio                         -1.003   -0.994
+code_settle_ns                         1.69     1.53
+powerup_settle_ns                      2.62     2.63
+kick_mv (auxiliary +20, 8 ps ahead)    2.85     1.54
+clk_to_q_ps (10 mV)                    27.2     38.6
+slicer_cpu_s                           146      124
+=====================================  =======  =======
+
+At tt the step from -40 to +40 reads 3.29 mV, 3% above the 3.20 mV that
+the 200 ohm source at 0.5 V gave, and the step from +40 to +127 reads
+2.57 mV. At ss_hot, where the summer output sits at 0.453 V, the trim step
+is 4.21 mV, above the 3.6 mV of slicer_dac_step (section 3.12). The
+mismatch ratio is -1.00 and -0.99, as before. The code changes between
+-40 and +40 and from +127 to 0 settled within 0.36 ns at both corners. The
+change from 0 to +127 did not settle. At tt the slicer below the code +127
+threshold decided 1 again on the last edge (1000000001), and at ss_hot the
+slicer above it alternated 10 for the whole run. There the code +127
+bracket is 5.0 mV wide, because that threshold follows the decision
+history (section 3.5). At both corners the power-up slicer above the code
++127 threshold decided 0 from the third or fifth edge to the end of the
+run (section 3.11), so both settling figures are run lengths and both rows
+fail. The auxiliary slicer's kick at this code and phase is 2.85 mV at tt
+and 1.54 mV at ss_hot. The kickback bench judges it over every
+interpolator code. ss_cold and ff_cold were not run with this bench.
+
+The figures below come from the previous form of the bench, which drove
+each ``strongarm`` from 200 ohm a side at a common mode of 0.5 V, with
+every input net at 1 fF and 0.5 fF on each output for the latch inputs. It
+found each threshold by bisection, with 10 halvings of a 240 mV window
+(0.23 mV), once after three cycles of a known decision 0 and once after
+three cycles of decision 1, with the input 150 mV to one side. The
+threshold was the mean of the two searches and the hysteresis their
+largest difference. Its settling measure took any final pattern that
+repeated within four decisions as settled (section 3.11), and its clock
+inverters grew with the number of slicers in a deck. With ``--near-zero``
+it searched codes 1, 2, 4 and 8 of both signs and built every code from -8
+to +8 from the shifts of its bits. dac_dnl_steps is the largest difference
+between neighbouring codes over that range, less one step, in steps of
+dac_step_mv, and dac_near_error_steps the largest distance of a single-bit
+code from code 0 plus the code times dac_step_mv, in steps.
 
 The present cell (one sign switch a unit, section 1.1) gave the figures
 below in the sign-off run of commit cbb2127, without ``--near-zero``.
@@ -408,7 +480,7 @@ depends on the decisions of the last cycles, by 6.1 mV at ss_hot and up to
 1.6 mV at the other corners, and an input held near it can give an
 irregular pattern of decisions for a few cycles. A search that starts from the operating point
 with one cycle of known decision read thresholds about 1 mV away from those
-of a running slicer, so the slicer bench repeats the known decision for
+of a running slicer, so the previous form of the slicer bench repeated the known decision for
 three cycles.
 
 Open at code +127 at ss_hot.
@@ -647,7 +719,61 @@ capacitor in place of 50 fF removed the pattern at tt, but at ss_hot the
 last decision of the case above the band then fell to 0, and at ss_cold
 the power-up settling grew to 1.64 ns, so the cell keeps 50 fF.
 
-The settling measure now takes any final pattern that repeats with a
-period of one to four decisions as settled (``final_period``), where it took
-a steady level or an alternation before. The codes that the lane uses are
-far below 127.
+The settling measure was then changed to take any final pattern that
+repeats with a period of one to four decisions as settled, which also
+passed a slicer that never settles. It takes a single final value again
+(working tree): the run must end on at least three decisions equal to the
+expected one, and a slicer that does not is given the length of its run.
+
+In the run of ``make slicer CORNER=tt`` at commit a73b4c8 the search gave
+340.59 mV after a 0 and 342.23 mV after a 1 at code +127, and the slicer
+held at 338.77 mV decided 1100000100100, so its threshold under a steady
+input near it lay more than 1.8 mV below the searched one. To find the
+cause, the settling deck of the present bench (working tree, summer-driven,
+tt) was run for 6 ns with codes +127 and +40 held and levels 1.5 mV either
+side of their searched thresholds. From the operating point at full
+supply, all four slicers took the expected decision on all 34 edges. After
+a 100 ps supply ramp, both slicers below their thresholds decided 0
+throughout, but the slicer above the code +40 threshold decided 0 until
+about 2.3 ns, and the slicer above the code +127 threshold decided 0 until
+about 3.5 ns and then alternated to the end of the run. From 1 ns on the
+level at the StrongARM input held within 0.03 mV, so the bench's input
+does not explain the drift. At code +40 vbd stayed within 0.3 mV of its
+value from the operating point, while at code +127 it wandered by up to
+1 mV after the ramp, which may add to the drift there.
+
+The likely cause is the charge of DAC nodes that float. At code +40 the bit-6
+unit source node of the xp bank (sp6), whose code and sign switches are
+both off, came up at 0.234 V after the ramp against 0.143 V from the
+operating point, and fell by about 3 mV a nanosecond in both runs. At code
++127 the sign switches of the xp bank are off, so its unit source nodes
+charge only through the units from xp. There sp6 sat at 0.012 V after the
+ramp against 0.026 V from the operating point and was still moving at
+5.5 ns. These nodes load the integration nodes through the code switches
+and the units, so the threshold follows their charge for several
+nanoseconds after power-up, and an input 1 to 1.5 mV beyond the threshold
+lies inside that drift. The repeated 001 is this drift with the decision
+dependence of code +127 (section 3.5) on top.
+
+Open. slicer_powerup_settle is not met, and the slicer above the code +127
+threshold did not settle within the 2.6 ns run at tt or at ss_hot (table
+in section 2.1). A repair needs a defined potential on every DAC node in
+every cycle, for example a reset of each unit source node while the clock
+is low, without the current into the idle integration node that the held
+sources of section 3.10 gave. No such repair was tried on a copy of the
+cell.
+
+3.12 DAC step at the summer output common mode
+----------------------------------------------
+
+Behind the loaded summer the step follows the summer output common mode,
+which is 0.516 V at tt and 0.453 V at ss_hot. The step from -40 to +40 rose
+from 3.29 mV at tt to 4.21 mV at ss_hot
+(section 2.1), a factor of 1.28 over those two corners, and the
+ss_hot step lies above the 3.6 mV of slicer_dac_step. The step from +40 to
++127 is 2.57 and 2.95 mV, so at ss_hot
+the trim and level steps differ by a factor of 1.42.
+
+Open. Holding the summer output common mode over the corners, or a DAC
+whose step follows the input common mode less, would close it. ss_cold
+and ff_cold were not run with this bench.
