@@ -4,7 +4,7 @@
 * ============================================================================
 .include header.spice
 .include cells.spice
-.param per=166.6667p tedge=30p
+.param per={2 / 12e9} tedge=30p
 
 * supplies and reference
 vdd   vdd    0 {vdd}

@@ -23,19 +23,22 @@ vdiv    vdd_div  0 pwl(0 0 100p {vdd})
 * ----------------------------------------------------------------------------
 * Clocks I and IB at 6 GHz, rising edges of I at 300 ps + n * 166.67 ps
 * ----------------------------------------------------------------------------
-vck_i  sck_i  0 pulse(0 {vdd} -52.33p 10p 10p 73.33p 166.67p)
+* I rises at tck0, the others a quarter period apart, all from one period
+.param per  = {2 / 12e9}
+.param tck0 = -52.33p
+vck_i  sck_i  0 pulse(0 {vdd} {tck0} 10p 10p {per/2 - 10p} {per})
 xck1_i  sck_i  mck_i  vdd 0 tb_inv nf=4
 xck2_i  mck_i  ck_i  vdd 0 tb_inv nf=16
 cck_i  ck_i  0 {1f*wire_scale}
-vck_q  sck_q  0 pulse(0 {vdd} -10.67p 10p 10p 73.33p 166.67p)
+vck_q  sck_q  0 pulse(0 {vdd} {tck0 + per/4} 10p 10p {per/2 - 10p} {per})
 xck1_q  sck_q  mck_q  vdd 0 tb_inv nf=4
 xck2_q  mck_q  ck_q  vdd 0 tb_inv nf=16
 cck_q  ck_q  0 {1f*wire_scale}
-vck_ib sck_ib 0 pulse(0 {vdd} 31.00p 10p 10p 73.33p 166.67p)
+vck_ib sck_ib 0 pulse(0 {vdd} {tck0 + per/2} 10p 10p {per/2 - 10p} {per})
 xck1_ib sck_ib mck_ib vdd 0 tb_inv nf=4
 xck2_ib mck_ib ck_ib vdd 0 tb_inv nf=16
 cck_ib ck_ib 0 {1f*wire_scale}
-vck_qb sck_qb 0 pulse(0 {vdd} 72.67p 10p 10p 73.33p 166.67p)
+vck_qb sck_qb 0 pulse(0 {vdd} {tck0 + 3*per/4} 10p 10p {per/2 - 10p} {per})
 xck1_qb sck_qb mck_qb vdd 0 tb_inv nf=4
 xck2_qb mck_qb ck_qb vdd 0 tb_inv nf=16
 cck_qb ck_qb 0 {1f*wire_scale}
@@ -70,7 +73,7 @@ tran 1p 5500p
 linearize v(ck_i) v(ck_ib) v(ck3g) v(ck1g5) v(rstb) i(vdiv)
 
 let vth = vddc / 2
-let tper = 166.667e-12
+let tper = 2 / 12e9
 let npts = length(time)
 let dt = time[1] - time[0]
 let ta0 = time[0,npts-2]
