@@ -6,6 +6,7 @@ import hashlib
 import json
 import os
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -44,17 +45,17 @@ RAW_LEVELS_MV      = (48.0, -48.0, -48.0, -16.0, -16.0, 16.0, 16.0, 48.0, 48.0)
 # level, read as on a slow ramp.
 DATA_STEP_CODE     = 16
 AUX_STEP_CODE      = 20
-AUX_SECOND_CODE    = 40
 # single-bit codes, two a path (data, auxiliary), on staircases that reach
 # past code 8 at every corner
 BIT_PATHS          = ((1, 2), (4, 8), (-1, -2), (-4, -8))
 BIT_STAIRCASE_MV   = (-12.0, 48.0, 1.5)
 STEP_STAIRCASE_MV  = (10.0, 160.0, 2.0)
-AUX_CODE_SPAN_MV   = 15.0
-RESIDUAL_SPAN_MV   = 14.0
-RESIDUAL_STEP_MV   = 1.0
-LEVEL_SPAN_MV      = 42.0
-LEVEL_STEP_MV      = 3.0
+STEP_FINE_MV       = (46.0, 100.0)
+# Residual staircases, summer output about zero or about the trained level
+# (mV). The steps are fine where a figure meets its 8 mV limit and coarse
+# beyond, where a residual fails either way.
+RESIDUAL_TARGETS_MV = tuple(float(v) for v in (-14, -11, *range(-8, 9), 11, 14))
+LEVEL_TARGETS_MV    = tuple(float(v) for v in (*range(-42, -17, 6), *range(-12, 13, 3), *range(18, 43, 6)))
 NOMINAL_PROBE_V    = 0.02
 PAD_COMMON_MODE    = 0.5
 TRAINING_SEED      = 1
@@ -223,7 +224,7 @@ def input_pwl(common, levels_v, sign):
         change = FIRST_EDGE + (index - 0.5) * PERIOD
         points.append((change, common + sign * levels_v[index - 1] / 2))
         points.append((change + INPUT_EDGE, common + sign * levels_v[index] / 2))
-    return " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+    return " ".join(f"{t:.17g} {v:.6f}" for t, v in points)
 
 
 def path_lines(index, path, common):
@@ -280,7 +281,7 @@ def slicer_deck(vdd, common, paths):
     lines = ["* offset  summers and slicers of every seed, cal state",
              ".include header.spice", ".include cells.spice",
              f"vdd vdd 0 {vdd}",
-             f"vck cks 0 pulse(0 {vdd} {FIRST_EDGE - 25e-12:.6e} 15p 15p {high:.6e} {PERIOD:.6e})",
+             f"vck cks 0 pulse(0 {vdd} {FIRST_EDGE - 25e-12:.17g} 15p 15p {high:.17g} {PERIOD:.17g})",
              "rck cks ckin 100"]
     vectors = ["v(clk0)"]
     for index, path in enumerate(paths):
@@ -288,12 +289,16 @@ def slicer_deck(vdd, common, paths):
         vectors += path_vectors(index)
     # 10 Gohm on every node, as in the lane, for the operating point at -40 C
     lines += [".options rshunt=1e10"]
+    # Straight to source stepping. From zero the direct Newton run fails on
+    # these paths and gmin stepping often fails as well, at ten times the
+    # cost of source stepping for the same point.
+    lines += [".options noopiter gminsteps=0"]
     lines += [".save " + " ".join(v if "," not in v else
                                   "v({}) v({})".format(*v[2:-1].split(",")) for v in vectors)]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran {MAX_STEP:.3g} {stop:.6e} 0 {MAX_STEP:.3g}",
+               f"tran {MAX_STEP:.17g} {stop:.17g} 0 {MAX_STEP:.17g}",
                "wrdata slicers.txt " + " ".join(vectors),
-               "quit", ".endc", ".end"]
+               "rusage time", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", vectors, stop
 
 
@@ -348,15 +353,10 @@ def common_mode(folder, vdd):
     return values["ctle_cm"], gain, taps
 
 
-def frontend_deck(vdd):
-    """Pad to even summer output for every CTLE code, and its noise at the highest code.
-
-    Both summers load the CTLE, each with its two slicers. The noise rises
-    with the code, so one noise run at code 15 gives the noisiest figure.
-    """
+def frontend_netlist(vdd):
+    """Pads, termination, CTLE and both summers, each with its two slicers as load."""
     slicers = " ".join(["0"] * 8)
-    lines = ["* offset  front end response for the lane model",
-             ".include header.spice", ".include cells.spice",
+    lines = [".include header.spice", ".include cells.spice",
              f"vdd vdd 0 {vdd}", "iref vdd iref 20u", "xbias iref vbn vdd 0 bias",
              f"vsrcp srcp 0 dc {PAD_COMMON_MODE} ac 0.5",
              f"vsrcn srcn 0 dc {PAD_COMMON_MODE} ac 0.5 180",
@@ -372,7 +372,50 @@ def frontend_deck(vdd):
     lines += [f"cw_{net} {net} 0 {{1f * wire_scale}}" for net in ("tp", "tn", "cp", "cn", "vbn")]
     # 10 Gohm on every node, as in the slicer deck, for the operating point at -40 C
     lines += [".options rshunt=1e10"]
-    control = [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    return lines
+
+
+def frontend_op_deck(vdd):
+    """Operating point of the front end at CTLE code 0, every node printed."""
+    lines = ["* offset  front end operating point at CTLE code 0"] + frontend_netlist(vdd)
+    return "\n".join(lines + [".control", "op", "print all", "quit", ".endc", ".end"]) + "\n"
+
+
+def frontend_nodesets(log_text):
+    """.nodeset lines for the nodes of an operating point printed by print all.
+
+    Device-internal nodes (with #) and the code pins, which alter moves,
+    are left out.
+    """
+    values = {}
+    for line in log_text.splitlines():
+        parts = line.split()
+        if len(parts) != 3 or parts[1] != "=" or "#" in parts[0] or parts[0].startswith("code_"):
+            continue
+        try:
+            value = float(parts[2])
+        except ValueError:
+            continue
+        if np.isfinite(value):
+            values[parts[0]] = value
+    if not values:
+        raise spicelib.SimulationError("the front-end operating point printed no node")
+    return [f".nodeset v({name})={value!r}" for name, value in values.items()]
+
+
+def frontend_deck(vdd, nodesets=()):
+    """Pad to even summer output for every CTLE code, and its noise at the highest code.
+
+    Every ac and noise analysis solves its own operating point from scratch,
+    which takes about 450 Newton iterations with gmin stepping, so the code 0
+    point is given as nodesets and each one converges in about 5. The
+    nodesets are released before the point is final.
+
+    The noise rises with the code, so one noise run at code 15 gives the
+    noisiest figure.
+    """
+    lines = ["* offset  front end response for the lane model"] + frontend_netlist(vdd) + list(nodesets)
+    control = [".control", "set wr_singlescale", "set wr_vecnames"]
     for code in range(16):
         control += [f"alter vcode{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(4)]
         control += ["ac dec 25 1e7 4e10", f"wrdata frontend_{code}.txt v(sp_e,sn_e) v(padp,padn)", "destroy all"]
@@ -386,7 +429,8 @@ def frontend_response(folder, header_text, cells_text, vdd):
     folder = spicelib.prepare_folder(folder)
     (folder / "header.spice").write_text(header_text)
     (folder / "cells.spice").write_text(cells_text)
-    log = spicelib.run(frontend_deck(vdd), folder, name="frontend")
+    point = spicelib.run(frontend_op_deck(vdd), folder, name="frontend_op")
+    log = spicelib.run(frontend_deck(vdd, frontend_nodesets(point)), folder, name="frontend")
     values = spicelib.measures(log)
     if "noise_mv" not in values:
         raise spicelib.SimulationError("the front-end deck printed no noise")
@@ -446,7 +490,12 @@ def read_deck(folder, vectors, paths, vdd, stop):
             threshold = zero_crossing(summer, readings)
             entry[kind] = {"threshold_mv": threshold, "offset_mv": threshold - intercept,
                            "readings_mv": readings}
-            delays += clock_to_output(time, columns["v(clk0)"], columns[f"v(qd{tag}{index})"], vdd / 2)
+            # The latch state at the operating point decides whether the
+            # first evaluation makes a rise, so the delays start a quarter
+            # period before the second edge.
+            later = time >= edges[1] - PERIOD / 4
+            delays += clock_to_output(time[later], columns["v(clk0)"][later],
+                                      columns[f"v(qd{tag}{index})"][later], vdd / 2)
         results.append(entry)
     return results, delays
 
@@ -525,35 +574,30 @@ def padded(levels):
     return [levels[0]] + levels + [levels[-1]]
 
 
-def step_paths(gain):
+def step_paths(gain, count=None):
     """A mismatch-free path, both slicers at their step codes, on a rising staircase.
 
     A nominal slicer's threshold at code 0 is zero at the summer output by
-    symmetry, so each threshold over its code is the step.
+    symmetry, so each threshold over its code is the step. count, when
+    given, spreads that many levels over the same span.
     """
     low, high, step = STEP_STAIRCASE_MV
-    levels = padded(np.arange(low, high + step / 2, step))
+    if count is None:
+        levels = padded(np.arange(low, high + step / 2, step))
+    else:
+        # the step's own size where the thresholds at codes 16 and 20 lie at
+        # every corner, coarser below and above
+        fine = np.arange(STEP_FINE_MV[0], STEP_FINE_MV[1] + step / 2, step)
+        below = np.arange(low, fine[0] - 1e-9, 3 * step)
+        upper = count - below.size - fine.size
+        if upper < 1:
+            raise ValueError(f"a step staircase of {count} levels does not reach {high:g} mV")
+        levels = padded(np.concatenate((below, fine, np.linspace(fine[-1], high, upper + 1)[1:])))
     whole = (1, len(levels) - 1)
     return [{"name": "step", "dvt": dict.fromkeys(DEVICES, 0.0),
              "codes": {"data": DATA_STEP_CODE, "aux": AUX_STEP_CODE},
              "levels_v": [level * 1e-3 / gain for level in levels],
              "staircase": {"data": whole, "aux": whole}, "fit": whole}]
-
-
-def aux_code_paths(gain, centre_mv):
-    """Two mismatch-free step paths, the auxiliary slicer at AUX_STEP_CODE and AUX_SECOND_CODE.
-
-    The data slicer stays at DATA_STEP_CODE, and its staircase of 1 mV steps
-    is centred on its threshold from the step path.
-    """
-    count = int(round(2 * AUX_CODE_SPAN_MV)) + 1
-    levels = padded(np.round(centre_mv) + np.linspace(-AUX_CODE_SPAN_MV, AUX_CODE_SPAN_MV, count))
-    whole = (1, len(levels) - 1)
-    return [{"name": f"aux_{code}", "dvt": dict.fromkeys(DEVICES, 0.0),
-             "codes": {"data": DATA_STEP_CODE, "aux": code},
-             "levels_v": [level * 1e-3 / gain for level in levels],
-             "staircase": {"data": whole}, "fit": whole}
-            for code in (AUX_STEP_CODE, AUX_SECOND_CODE)]
 
 
 def bit_paths(gain):
@@ -570,6 +614,12 @@ def bit_paths(gain):
                       "levels_v": [level * 1e-3 / gain for level in levels],
                       "staircase": {"data": whole, "aux": whole}, "fit": whole})
     return paths
+
+
+def dac_paths(gain):
+    """The step path and the bit paths, the step path on as many levels as a bit path."""
+    bits = bit_paths(gain)
+    return step_paths(gain, len(bits[0]["levels_v"]) - 2) + bits
 
 
 def dac_bits_table(entries):
@@ -684,10 +734,9 @@ def residual_paths(raw, codes, steps, transfer=None, nominal_gain=None, bits=Non
     summer of gain nominal_gain, places the upper staircase where the
     summer compresses.
     """
-    count = int(round(2 * RESIDUAL_SPAN_MV / RESIDUAL_STEP_MV)) + 1
-    targets = np.linspace(-RESIDUAL_SPAN_MV, RESIDUAL_SPAN_MV, count)
-    level_count = int(round(2 * LEVEL_SPAN_MV / LEVEL_STEP_MV)) + 1
-    level_targets = np.linspace(-LEVEL_SPAN_MV, LEVEL_SPAN_MV, level_count)
+    targets = np.asarray(RESIDUAL_TARGETS_MV)
+    level_targets = np.asarray(LEVEL_TARGETS_MV)
+    count, level_count = targets.size, level_targets.size
     data_cycles = (1, count + 1)
     aux_cycles = (count + 2, count + level_count + 2)
     paths = []
@@ -711,6 +760,83 @@ def aux_residuals(residual, paths):
     if sorted(levels) != sorted(entry["name"] for entry in residual):
         raise MeasureError("the residual deck and its paths hold different seeds")
     return {entry["name"]: entry["aux"]["offset_mv"] - levels[entry["name"]] for entry in residual}
+
+
+def trim_codes(pairs, trained):
+    """Signed DAC codes of each seed after the trim state, from the trainings of its lanes."""
+    codes = {}
+    for (even, odd), result in zip(pairs, trained):
+        found = result.get("trim_codes") if isinstance(result, dict) else None
+        if not isinstance(found, dict):
+            raise MeasureError(f"the training of lane {even}/{odd} gave no trim codes")
+        for name, path in ((even, "e"), (odd, "o")):
+            try:
+                data, aux = found[f"dac_d{path}"], found[f"dac_a{path}"]
+            except KeyError as error:
+                raise MeasureError(f"the trim codes of lane {even}/{odd} lack {error}") from None
+            if not all(isinstance(v, int) and not isinstance(v, bool) and abs(v) <= 127 for v in (data, aux)):
+                raise MeasureError(f"trim codes {data!r}, {aux!r} of {name} are not DAC codes")
+            codes[name] = {"data": data, "aux": aux}
+    if len(codes) != 2 * len(pairs):
+        raise MeasureError("the lanes do not give one trim code pair a seed")
+    return codes
+
+
+def trim_paths(raw, codes):
+    """Seed paths in the trim state, both slicers at their trim codes on one staircase about zero."""
+    targets = np.asarray(RESIDUAL_TARGETS_MV)
+    whole = (1, targets.size + 1)
+    return [{"name": entry["name"], "dvt": draw(entry["name"]), "codes": codes[entry["name"]],
+             "levels_v": padded(summer_inputs(targets, entry["summer_gain"])),
+             "staircase": {"data": whole, "aux": whole}, "fit": whole} for entry in raw]
+
+
+def worst_residual(retrim, trim):
+    """Worst of the data slicers in the retrim state and the auxiliary slicers in the trim state.
+
+    Returns the residual in mV with its sign, its seed and its slicer.
+    """
+    retrim = {entry["name"]: entry for entry in retrim}
+    trim = {entry["name"]: entry for entry in trim}
+    if not retrim or sorted(retrim) != sorted(trim):
+        raise MeasureError("the retrim and trim decks hold different seeds")
+    candidates = [(retrim[name]["data"]["offset_mv"], name, "data") for name in sorted(retrim)]
+    candidates += [(trim[name]["aux"]["offset_mv"], name, "aux") for name in sorted(trim)]
+    value = worst(value for value, _, _ in candidates)
+    return next(c for c in candidates if c[0] == value)
+
+
+def seed_aux_to_data(retrim, trim, codes, trimmed):
+    """Data threshold shift per auxiliary code, from seeds whose data code is the same in both states.
+
+    Between the trim and retrim decks only the auxiliary code of such a
+    seed differs, so its data threshold moves by the auxiliary slicer's
+    effect alone. Returns the mean over those seeds and their count.
+    """
+    trim = {entry["name"]: entry for entry in trim}
+    shifts = []
+    for entry in retrim:
+        name = entry["name"]
+        if name not in trim or name not in codes or name not in trimmed:
+            raise MeasureError(f"seed {name} lacks a trim entry or codes")
+        if codes[name]["data"] != trimmed[name]["data"] or codes[name]["aux"] == trimmed[name]["aux"]:
+            continue
+        shifts.append(aux_to_data(trim[name]["data"]["threshold_mv"], entry["data"]["threshold_mv"],
+                                  trimmed[name]["aux"], codes[name]["aux"]))
+    if not shifts:
+        return None, 0
+    return float(np.mean(shifts)), len(shifts)
+
+
+def deck_seconds(folder, name):
+    """ngspice analysis time of a deck from its log, or None."""
+    try:
+        text = (Path(folder) / f"{name}.log").read_text()
+    except OSError:
+        return None
+    times = [float(line.split("=")[1]) for line in text.splitlines()
+             if line.strip().startswith("Total analysis time") and "=" in line]
+    return times[-1] if times else None
 
 
 def main():
@@ -746,32 +872,52 @@ def main():
     for name in ("header.spice", "cells.spice"):
         (sub("common_mode") / name).write_text(header_text if name == "header.spice" else cells_text)
 
+    # wall seconds of the operating points, front end, phases and training,
+    # ngspice analysis seconds of each group of slicer decks
+    timing = {}
+
+    def timed(name, function, *arguments):
+        begin = time.monotonic()
+        result = function(*arguments)
+        timing[name] = round(time.monotonic() - begin, 1)
+        return result
+
+    def slicers(name, path):
+        return run_slicers(sub(name), header_text, cells_text, vdd, common, [path], name)
+
+    def deck_group(pool, group, paths):
+        """One deck a path, since a deck steps at the union of its paths' events."""
+        names = [f"{group}_{path['name']}" for path in paths]
+        return names, [pool.submit(slicers, name, path) for name, path in zip(names, paths)]
+
+    def collect(group, names, runs):
+        entries, delays = [], []
+        for run in runs:
+            found, rises = run.result()
+            entries += found
+            delays += rises
+        seconds = [deck_seconds(folder / name, name) for name in names]
+        timing[group] = round(sum(v for v in seconds if v is not None), 1)
+        return entries, delays
+
     try:
-        # front end and phases for the model, beside the operating points and the slicer deck
-        def model_decks():
-            response, noise_mv = frontend_response(sub("frontend"), header_text, cells_text, vdd)
-            phases = blocks.pi_phases(sub("phases"), header_text, cells_text, vdd)
-            return response, noise_mv, phases
-
-        def slicer_decks():
-            common, gain, taps = common_mode(sub("common_mode"), vdd)
-            raw, delays = run_slicers(sub("raw"), header_text, cells_text, vdd, common,
-                                      raw_paths(gain), "raw")
-            step, _ = run_slicers(sub("step"), header_text, cells_text, vdd, common, step_paths(gain), "step")
-            # the second deck is centred on the first one's data threshold
-            second, _ = run_slicers(sub("aux_code"), header_text, cells_text, vdd, common,
-                                    aux_code_paths(gain, step[0]["data"]["threshold_mv"]), "aux_code")
-            bits, _ = run_slicers(sub("bits"), header_text, cells_text, vdd, common, bit_paths(gain), "bits")
-            return common, gain, taps, raw + step + second + bits, delays
-
+        # front end and phases for the model, beside the operating points and the slicer decks
         jobs = max(1, args.jobs)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            first = pool.submit(model_decks)
-            second = pool.submit(slicer_decks)
-            response, noise_mv, phases = first.result()
-            common, gain, taps, raw, delays = second.result()
+            first = pool.submit(timed, "common_mode", common_mode, sub("common_mode"), vdd)
+            front = pool.submit(timed, "frontend", frontend_response, sub("frontend"), header_text,
+                                cells_text, vdd)
+            phase_run = pool.submit(timed, "phases", blocks.pi_phases, sub("phases"), header_text,
+                                    cells_text, vdd)
+            common, gain, taps = first.result()
+            raw_runs = deck_group(pool, "raw", raw_paths(gain))
+            dac_runs = deck_group(pool, "dac", dac_paths(gain))
+            response, noise_mv = front.result()
+            phases = phase_run.result()
+            raw, delays = collect("raw", *raw_runs)
+            dac, _ = collect("dac", *dac_runs)
 
-        by_name = {entry["name"]: entry for entry in raw}
+        by_name = {entry["name"]: entry for entry in raw + dac}
         step = by_name["step"]
         # The step path's line fit runs into the summer's compression above
         # about 80 mV, so its intercept is no offset. A nominal slicer's
@@ -779,9 +925,6 @@ def main():
         # the threshold alone.
         steps = {"data": dac_step(step["data"]["threshold_mv"], -step["data"]["threshold_mv"], DATA_STEP_CODE),
                  "aux": dac_step(step["aux"]["threshold_mv"], -step["aux"]["threshold_mv"], AUX_STEP_CODE)}
-        aux_shift = aux_to_data(by_name[f"aux_{AUX_STEP_CODE}"]["data"]["threshold_mv"],
-                                by_name[f"aux_{AUX_SECOND_CODE}"]["data"]["threshold_mv"],
-                                AUX_STEP_CODE, AUX_SECOND_CODE)
         bits = dac_bits_table([by_name[f"bits_{d}_{a}"] for d, a in BIT_PATHS])
         if not delays:
             raise MeasureError("no latch output rose in the raw deck")
@@ -795,9 +938,6 @@ def main():
                stream=printout)
         report("data_dac_step_mv", steps["data"], f"schematic, code {DATA_STEP_CODE}", stream=printout)
         report("aux_dac_step_mv", steps["aux"], f"schematic, code {AUX_STEP_CODE}", stream=printout)
-        report("aux_to_data_mv_per_code", aux_shift,
-               f"schematic, data slicer at code {DATA_STEP_CODE}, auxiliary at {AUX_STEP_CODE} and "
-               f"{AUX_SECOND_CODE}", stream=printout)
         report("clk_to_q_ps", clk_to_q_ps, "schematic, clock to qd, median", stream=printout)
         print("# DAC shifts of codes 1, 2, 4, 8, -1, -2, -4, -8 (mV, schematic, data and auxiliary "
               "slicers of nominal paths): " + ", ".join(f"{v:+.2f}" for v in bits), file=printout, flush=True)
@@ -807,26 +947,30 @@ def main():
                                 common, vdd, bits)
         (folder / "offset_figures.json").write_text(json.dumps(figures, indent=1))
         pairs = lanes()
+        begin = time.monotonic()
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             runs = [pool.submit(train_lane, figures, folder / f"train_{even}_{odd}", by_name[even], by_name[odd])
                     for even, odd in pairs]
             trained = [run.result() for run in runs]
+        timing["training"] = round(time.monotonic() - begin, 1)
         codes = {}
         for (even, odd), result in zip(pairs, trained):
             for name, path in ((even, "e"), (odd, "o")):
                 codes[name] = {"data": int(result["codes"][f"dac_d{path}"]),
                                "aux": int(result["codes"][f"dac_a{path}"])}
+        trimmed = trim_codes(pairs, trained)
 
-        # the same seeds again at their trained codes
-        transfer = (step_paths(gain)[0]["levels_v"][1:-1], step["summer_mv"])
+        # the same seeds again, at their retrim codes and at their trim codes
+        transfer = (np.asarray(dac_paths(gain)[0]["levels_v"][1:-1]), step["summer_mv"])
         paths = residual_paths(seeds, codes, steps, transfer, gain, bits)
-        half = len(paths) // 2
         with ThreadPoolExecutor(max_workers=jobs) as pool:
-            runs = [pool.submit(run_slicers, sub(f"residual_{part}"), header_text, cells_text, vdd, common,
-                                group, "residual") for part, group in enumerate((paths[:half], paths[half:]))]
-            residual = [entry for run in runs for entry in run.result()[0]]
-        residual_offsets = [entry["data"]["offset_mv"] for entry in residual]
+            retrim_runs = deck_group(pool, "residual", paths)
+            trim_runs = deck_group(pool, "trim", trim_paths(seeds, trimmed))
+            residual, _ = collect("residual", *retrim_runs)
+            trim, _ = collect("trim", *trim_runs)
+        residual_mv, residual_seed, residual_slicer = worst_residual(residual, trim)
         level_errors = aux_residuals(residual, paths)
+        aux_shift, aux_shift_seeds = seed_aux_to_data(residual, trim, codes, trimmed)
     except (spicelib.SimulationError, MeasureError, ValueError, KeyError, OSError) as error:
         report("seeds", len(SEED_NAMES), stream=printout)
         report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus",
@@ -837,19 +981,32 @@ def main():
     summary = {"corner": corner, "ctle_cm_v": common, "nominal_summer_gain": gain, "dac_steps_mv": steps,
                "dac_bits_mv": bits,
                "aux_to_data_mv_per_code": aux_shift, "clk_to_q_ps": clk_to_q_ps, "codes": codes,
-               "raw": raw, "residual": residual,
-               "aux_levels_mv": {p["name"]: p["level_mv"] for p in paths}, "aux_residual_mv": level_errors}
+               "trim_codes": trimmed, "raw": raw, "dac": dac, "residual": residual, "trim": trim,
+               "aux_levels_mv": {p["name"]: p["level_mv"] for p in paths}, "aux_level_error_mv": level_errors,
+               "seconds": timing}
     (folder / "offset_summary.json").write_text(json.dumps(summary, indent=1))
 
+    trim_by_name = {entry["name"]: entry for entry in trim}
     for entry, after in zip(seeds, residual):
-        print(f"# {entry['name']:8s} raw data {entry['data']['offset_mv']:+7.2f} aux {entry['aux']['offset_mv']:+7.2f}"
-              f"  codes {codes[entry['name']]['data']:+4d} {codes[entry['name']]['aux']:+4d}"
-              f"  residual data {after['data']['offset_mv']:+6.2f} aux {level_errors[entry['name']]:+6.2f}",
+        name = entry["name"]
+        print(f"# {name:8s} raw data {entry['data']['offset_mv']:+7.2f} aux {entry['aux']['offset_mv']:+7.2f}"
+              f"  trim codes {trimmed[name]['data']:+4d} {trimmed[name]['aux']:+4d}"
+              f"  trim residual data {trim_by_name[name]['data']['offset_mv']:+6.2f}"
+              f" aux {trim_by_name[name]['aux']['offset_mv']:+6.2f}"
+              f"  retrim codes {codes[name]['data']:+4d} {codes[name]['aux']:+4d}"
+              f"  residual data {after['data']['offset_mv']:+6.2f}  level error {level_errors[name]:+6.2f}",
               file=printout)
-    report("residual_offset_mv", abs(worst(residual_offsets)),
-           f"schematic, worst data slicer at its trained code, limit {SPEC_MV:g} mV", stream=printout)
-    report("aux_residual_mv", abs(worst(level_errors.values())),
-           "schematic, worst auxiliary slicer against its trained level", stream=printout)
+    print("# seconds, ngspice analysis time of each group of slicer decks and wall time otherwise: "
+          + ", ".join(f"{k} {v:g}" for k, v in timing.items()), file=printout)
+    report("residual_offset_mv", abs(residual_mv),
+           f"schematic, worst of the data slicers at their retrim codes and the auxiliary slicers at "
+           f"their trim codes ({residual_seed} {residual_slicer}), limit {SPEC_MV:g} mV", stream=printout)
+    report("aux_level_error_mv", abs(worst(level_errors.values())),
+           "schematic, worst auxiliary slicer at its trained level against the model's level", stream=printout)
+    if aux_shift is not None:
+        report("aux_to_data_mv_per_code", aux_shift,
+               f"schematic, mean over {aux_shift_seeds} seeds of the data threshold shift between the trim "
+               f"and retrim decks over the auxiliary codes between them", stream=printout)
     report("seeds", len(SEED_NAMES), stream=printout)
     report("cpu_s", cpu_seconds() - started, "this process, its threads and ngspice and Icarus",
            stream=printout)

@@ -12,6 +12,7 @@ from tb.build import SimulationError, build, run
 WORD_CLOCK_LIMIT = 60_000
 CODE_PORTS = ("ctle_code", "pi_code", "tap1_e", "tap1_o", "tap2_e", "tap2_o",
               "dac_de", "dac_do", "dac_ae", "dac_ao", "sel_e", "sel_o")
+DAC_PORTS  = ("dac_de", "dac_do", "dac_ae", "dac_ao")
 
 
 def train_rtl(figures, folder, seed=1, offsets=None, limit=WORD_CLOCK_LIMIT):
@@ -22,7 +23,10 @@ def train_rtl(figures, folder, seed=1, offsets=None, limit=WORD_CLOCK_LIMIT):
     measured ones. Returns status (ready, trim_fail, align_fail, adapt_fail,
     retrim_fail, or timeout when limit word clocks pass first),
     adapt_word_clocks (ready_word_clocks, None unless ready), the signed
-    codes with sel_e, sel_o and pi_align, and every register word. Raises
+    codes with sel_e, sel_o and pi_align, and every register word. It also
+    returns trim_codes, the signed DAC codes that the trim state left (read
+    in align, before adapt moves the auxiliary slicers to their levels, and
+    None when the trim state never ended), and trim_word_clocks. Raises
     SimulationError when the RTL cannot be built or simulated.
     """
     if not isinstance(figures, dict):
@@ -55,15 +59,28 @@ def train_rtl(figures, folder, seed=1, offsets=None, limit=WORD_CLOCK_LIMIT):
 async def train(dut):
     """Reset, write the model's registers and run to ready or a flagged failure."""
     from model.lane import LaneModel
-    from tb.cases import bring_up
-    from tb.harness import Bench, signed_codes
+    from tb.harness import AUX_PHASE_OFFSET, CTLE_CODE, STATES, Bench, signed_codes
 
     model = LaneModel.from_figures(os.environ["CINRA_TRAIN_FIGURES"], seed=int(os.environ["CINRA_TRAIN_SEED"]))
     offsets = json.loads(os.environ["CINRA_TRAIN_OFFSETS"])
     if offsets:
         model.set_offsets(**offsets)
     bench = Bench(dut, model)
-    status, elapsed, _ = await bring_up(bench, model, limit=int(os.environ["CINRA_TRAIN_LIMIT"]))
+    limit = int(os.environ["CINRA_TRAIN_LIMIT"])
+
+    # bring-up as tb.cases.bring_up, stopped once after the trim state
+    await bench.start()
+    await bench.write(CTLE_CODE, model.ctle_code)
+    await bench.write(AUX_PHASE_OFFSET, model.aux_phase_offset)
+    status, trim_elapsed, _ = await bench.run_until(set(STATES.values()) - {"idle", "trim"}, limit)
+    # Align leaves every DAC code as trim set it, and it lasts far longer
+    # than one poll, so only a read in align gives the trim codes.
+    trim_codes = None
+    if status["state"] == "align":
+        ports = bench.read_ports()
+        trim_codes = signed_codes({name: ports[name] for name in DAC_PORTS})
+    status, elapsed, _ = await bench.run_until({"ready", "failed"}, limit - trim_elapsed)
+    elapsed += trim_elapsed
 
     registers = await bench.registers()
     ports = bench.read_ports()
@@ -78,6 +95,7 @@ async def train(dut):
     result = {"status": state,
               "adapt_word_clocks": registers["ready_word_clocks"] if status["ready"] else None,
               "codes": codes, "registers": registers, "word_clocks_run": elapsed,
+              "trim_codes": trim_codes, "trim_word_clocks": trim_elapsed,
               "model": {"ctle_code": model.ctle_code, "aux_phase_offset": model.aux_phase_offset,
                         "sample_time_s": model.sample_time_s}}
     Path(os.environ["CINRA_TRAIN_RESULT"]).write_text(json.dumps(result, indent=2, sort_keys=True))

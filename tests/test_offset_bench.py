@@ -215,6 +215,9 @@ def test_read_deck_refers_thresholds_to_the_summer(tmp_path):
     assert entry["data"]["offset_mv"] == pytest.approx(-16.7, abs=0.05)
     assert entry["aux"]["offset_mv"] == pytest.approx(18.5, abs=0.05)
     assert delays and np.allclose(delays, 40e-12, atol=1e-12)
+    # ten decisions 1, each a rise of the synthetic latch, less the two of the
+    # first evaluation, which the operating point decides
+    assert len(delays) == 8
 
 
 def test_read_deck_rejects_a_short_or_missing_file(tmp_path):
@@ -270,13 +273,13 @@ def test_residual_staircases_around_zero_and_the_level():
     assert path["level_mv"] == pytest.approx(94.0)
     assert path["fit"] == path["staircase"]["data"]
     data, aux = segment_mv(path, "data", 0.5), segment_mv(path, "aux", 0.5)
-    assert data[0] == pytest.approx(-14.0) and data[-1] == pytest.approx(14.0)
-    assert aux[0] == pytest.approx(52.0) and aux[-1] == pytest.approx(136.0)
-    assert np.allclose(np.diff(data), 1.0) and np.allclose(np.diff(aux), 3.0)
-    # 30 cycles for the auxiliary staircase, each segment held a cycle ahead
+    assert data == pytest.approx([-14, -11, -8, -7, -6, -5, -4, -3, -2, -1, 0, 1, 2, 3, 4, 5, 6, 7, 8, 11, 14])
+    assert aux - 94.0 == pytest.approx([-42, -36, -30, -24, -18, -12, -9, -6, -3, 0,
+                                        3, 6, 9, 12, 18, 24, 30, 36, 42])
+    # each segment held a cycle ahead, the last level a cycle after
     levels_mv = 0.5e3 * np.asarray(path["levels_v"])
-    assert len(levels_mv) == 61
-    assert levels_mv[0] == pytest.approx(-14.0) and levels_mv[30] == pytest.approx(52.0)
+    assert len(levels_mv) == 21 + 19 + 3
+    assert levels_mv[0] == pytest.approx(-14.0) and levels_mv[22] == pytest.approx(52.0)
     assert levels_mv[-1] == pytest.approx(136.0)
 
 
@@ -290,11 +293,109 @@ def test_residual_staircase_follows_a_compressed_summer():
                                  (inputs_v, outputs), 0.5)[0]
     first, stop = path["staircase"]["aux"]
     aux_inputs = np.asarray(path["levels_v"])[first:stop]
-    # 48 mV above the offset on this summer is 43.6 mV at 1.1 times the nominal gain
+    # 90 mV above the offset on this summer is 81.8 mV at 1.1 times the nominal gain
     nominal = 0.5e3 * aux_inputs
     nominal = np.where(nominal > 50.0, 50.0 + (nominal - 50.0) / 2, nominal)
-    assert 1.1 * nominal == pytest.approx(np.arange(48.0, 132.5, 3.0), abs=1e-6)
-    assert np.allclose(segment_mv(path, "data", 0.55), np.arange(-14.0, 14.5, 1.0))
+    assert 1.1 * nominal == pytest.approx(90.0 + np.asarray(offset.LEVEL_TARGETS_MV), abs=1e-6)
+    assert segment_mv(path, "data", 0.55) == pytest.approx(offset.RESIDUAL_TARGETS_MV)
+
+
+def test_trim_paths_read_both_slicers_about_zero():
+    raw = [{"name": "heron", "summer_gain": 0.5}, {"name": "alder", "summer_gain": 0.6}]
+    codes = {"heron": {"data": 7, "aux": 15}, "alder": {"data": 1, "aux": -1}}
+    paths = offset.trim_paths(raw, codes)
+    assert [p["name"] for p in paths] == ["heron", "alder"]
+    assert paths[0]["codes"] == {"data": 7, "aux": 15} and paths[1]["codes"] == {"data": 1, "aux": -1}
+    assert paths[0]["dvt"] == offset.draw("heron")
+    for path, gain in zip(paths, (0.5, 0.6)):
+        whole = (1, len(offset.RESIDUAL_TARGETS_MV) + 1)
+        assert path["staircase"] == {"data": whole, "aux": whole} and path["fit"] == whole
+        assert segment_mv(path, "aux", gain) == pytest.approx(offset.RESIDUAL_TARGETS_MV)
+        assert len(path["levels_v"]) == len(offset.RESIDUAL_TARGETS_MV) + 2
+
+
+def test_trim_state_residual_from_a_known_deck(tmp_path):
+    # data slicer 1.2 mV and auxiliary slicer -5.6 mV above a summer offset of 3 mV
+    gain, summer_offset = 0.5, 3.0
+    path = offset.trim_paths([{"name": "known", "summer_gain": gain}], {"known": {"data": 2, "aux": 15}})[0]
+    stop = synthetic_deck(tmp_path, (1.2 + summer_offset, -5.6 + summer_offset), gain, summer_offset,
+                          path["levels_v"])
+    results, _ = offset.read_deck(tmp_path, ["v(clk0)"] + offset.path_vectors(0), [path], VDD, stop)
+    entry = results[0]
+    assert entry["summer_offset_mv"] == pytest.approx(summer_offset, abs=1e-6)
+    assert entry["data"]["offset_mv"] == pytest.approx(1.5, abs=1e-6)
+    assert entry["aux"]["offset_mv"] == pytest.approx(-5.5, abs=1e-6)
+    # beyond the staircase the slicer is named
+    stop = synthetic_deck(tmp_path, (1.2, 15.0 + summer_offset), gain, summer_offset, path["levels_v"])
+    with pytest.raises(MeasureError, match="known, aux slicer"):
+        offset.read_deck(tmp_path, ["v(clk0)"] + offset.path_vectors(0), [path], VDD, stop)
+
+
+def residual_entry(name, data_mv, aux_mv, data_threshold=0.0):
+    return {"name": name, "data": {"offset_mv": data_mv, "threshold_mv": data_threshold},
+            "aux": {"offset_mv": aux_mv}}
+
+
+def test_worst_residual_over_data_and_auxiliary_slicers():
+    # the retrim deck's auxiliary slicers sit at their levels and never count
+    retrim = [residual_entry("alder", 1.5, 90.0), residual_entry("basalt", -2.5, -60.0)]
+    trim = [residual_entry("alder", 7.0, -6.5), residual_entry("basalt", 0.5, 3.5)]
+    assert offset.worst_residual(retrim, trim) == (-6.5, "alder", "aux")
+    assert offset.worst_residual(retrim[::-1], trim[::-1]) == (-6.5, "alder", "aux")
+    # a data slicer worse than every auxiliary one, in both orders
+    retrim[1]["data"]["offset_mv"] = 8.5
+    assert offset.worst_residual(retrim, trim) == (8.5, "basalt", "data")
+    assert offset.worst_residual(retrim[::-1], trim[::-1]) == (8.5, "basalt", "data")
+    with pytest.raises(MeasureError):
+        offset.worst_residual(retrim, trim[:1])
+    with pytest.raises(MeasureError):
+        offset.worst_residual([], [])
+    trim[0]["aux"]["offset_mv"] = math.nan
+    with pytest.raises(MeasureError):
+        offset.worst_residual(retrim, trim)
+
+
+def test_trim_codes_by_seed():
+    pairs = [("alder", "basalt"), ("garnet", "heron")]
+    trained = [{"trim_codes": {"dac_de": 1, "dac_do": -3, "dac_ae": -1, "dac_ao": 0}},
+               {"trim_codes": {"dac_de": 5, "dac_do": 8, "dac_ae": 0, "dac_ao": 15}}]
+    codes = offset.trim_codes(pairs, trained)
+    assert codes == {"alder": {"data": 1, "aux": -1}, "basalt": {"data": -3, "aux": 0},
+                     "garnet": {"data": 5, "aux": 0}, "heron": {"data": 8, "aux": 15}}
+
+
+@pytest.mark.parametrize("trim", [
+    None,
+    {"dac_de": 1, "dac_do": -3, "dac_ae": -1},
+    {"dac_de": 1, "dac_do": -3, "dac_ae": -1, "dac_ao": 200},
+    {"dac_de": 1, "dac_do": -3, "dac_ae": -1, "dac_ao": 2.5},
+    {"dac_de": 1, "dac_do": -3, "dac_ae": -1, "dac_ao": "0"},
+])
+def test_trim_codes_reject_a_missing_or_garbled_result(trim):
+    with pytest.raises(MeasureError):
+        offset.trim_codes([("alder", "basalt")], [{"status": "ready", "trim_codes": trim}])
+    with pytest.raises(MeasureError):
+        offset.trim_codes([("alder", "basalt")], [{"status": "ready"}])
+
+
+def test_aux_to_data_from_the_seeds():
+    retrim = [residual_entry("alder", 0.0, 0.0, data_threshold=-3.0),
+              residual_entry("basalt", 0.0, 0.0, data_threshold=12.0),
+              residual_entry("cinder", 0.0, 0.0, data_threshold=5.0)]
+    trim = [residual_entry("alder", 0.0, 0.0, data_threshold=-1.0),
+            residual_entry("basalt", 0.0, 0.0, data_threshold=13.0),
+            residual_entry("cinder", 0.0, 0.0, data_threshold=0.0)]
+    codes = {"alder": {"data": 1, "aux": 24}, "basalt": {"data": -3, "aux": 25}, "cinder": {"data": 7, "aux": 25}}
+    trimmed = {"alder": {"data": 1, "aux": 4}, "basalt": {"data": -3, "aux": 5}, "cinder": {"data": 6, "aux": 0}}
+    # cinder's data code moved between the states, so it is left out
+    shift, count = offset.seed_aux_to_data(retrim, trim, codes, trimmed)
+    assert count == 2
+    assert shift == pytest.approx((-2.0 / 20 - 1.0 / 20) / 2)
+    trimmed["alder"]["data"] = 2
+    trimmed["basalt"]["data"] = 0
+    assert offset.seed_aux_to_data(retrim, trim, codes, trimmed) == (None, 0)
+    with pytest.raises(MeasureError):
+        offset.seed_aux_to_data(retrim, trim[:2], codes, trimmed)
 
 
 def test_summer_inputs():
@@ -334,15 +435,21 @@ def test_step_path_rises_with_both_slicers_coded():
     assert path["staircase"] == {"data": (1, len(summer_mv) - 1), "aux": (1, len(summer_mv) - 1)}
 
 
-def test_aux_code_paths_around_the_step_threshold():
-    paths = offset.aux_code_paths(0.5, 57.4)
-    assert [p["codes"] for p in paths] == [{"data": offset.DATA_STEP_CODE, "aux": offset.AUX_STEP_CODE},
-                                           {"data": offset.DATA_STEP_CODE, "aux": offset.AUX_SECOND_CODE}]
-    for path in paths:
-        assert set(path["dvt"].values()) == {0.0} and list(path["staircase"]) == ["data"]
-        levels = segment_mv(path, "data", 0.5)
-        assert levels[0] == pytest.approx(42.0) and levels[-1] == pytest.approx(72.0)
-        assert np.allclose(np.diff(levels), 1.0)
+def test_dac_paths_step_fine_where_its_thresholds_lie():
+    paths = offset.dac_paths(0.5)
+    assert [p["name"] for p in paths] == ["step"] + [p["name"] for p in offset.bit_paths(0.5)]
+    assert len({len(p["levels_v"]) for p in paths}) == 1
+    step = 0.5e3 * np.asarray(paths[0]["levels_v"])
+    assert paths[0]["codes"] == {"data": offset.DATA_STEP_CODE, "aux": offset.AUX_STEP_CODE}
+    low, high, _ = offset.STEP_STAIRCASE_MV
+    assert step[1] == pytest.approx(low) and step[-2] == pytest.approx(high)
+    assert np.all(np.diff(step[1:-1]) > 0)
+    # 2 mV steps over 46 to 100 mV, where the thresholds at codes 16 and 20 lie
+    fine = step[(step >= 46.0) & (step <= 100.0)]
+    assert fine[0] == pytest.approx(46.0) and fine[-1] == pytest.approx(100.0)
+    assert np.allclose(np.diff(fine), 2.0)
+    with pytest.raises(ValueError):
+        offset.step_paths(0.5, 30)
 
 
 def test_aux_to_data():
@@ -451,3 +558,36 @@ def test_bit_paths_rise_over_their_codes_side():
         # the staircase reaches 48 mV on the code's own side and 12 mV on the other
         assert max(sign * levels) == pytest.approx(48.0)
         assert min(sign * levels) == pytest.approx(-12.0)
+
+
+# ----------------------------------------------------------------------------
+# Front-end operating point and deck times
+# ----------------------------------------------------------------------------
+
+def test_frontend_nodesets_from_a_printed_point():
+    log = "\n".join(["Doing analysis at TEMP = 25.000000 and TNOM = 27.000000",
+                     "cp = 4.941395e-01", "n.xbias.n1#di = 1.999822e-08", "code_0 = 0.000000e+00",
+                     "xctle.tail = 1.25e-01", "vdd#branch = -1.0e-04", "sp_e = 5.073385e-01"])
+    assert offset.frontend_nodesets(log) == [".nodeset v(cp)=0.4941395", ".nodeset v(xctle.tail)=0.125",
+                                             ".nodeset v(sp_e)=0.5073385"]
+    with pytest.raises(spicelib.SimulationError):
+        offset.frontend_nodesets("Doing analysis at TEMP = 25.000000\nno points here")
+
+
+def test_frontend_deck_solves_from_the_nodesets():
+    deck = offset.frontend_deck(VDD, [".nodeset v(cp)=0.49"])
+    lines = deck.splitlines()
+    assert ".nodeset v(cp)=0.49" in lines
+    assert lines.index(".nodeset v(cp)=0.49") < lines.index(".control")
+    # every code's ac runs on its own point, with no point solved ahead of them
+    control = lines[lines.index(".control"):]
+    assert "op" not in control and sum(line.startswith("ac ") for line in control) == 16
+    assert "print all" in offset.frontend_op_deck(VDD).splitlines()
+
+
+def test_deck_seconds(tmp_path):
+    (tmp_path / "raw.log").write_text("Total analysis time (seconds) = 31.25 \nother = 2\n")
+    assert offset.deck_seconds(tmp_path, "raw") == pytest.approx(31.25)
+    (tmp_path / "dac.log").write_text("no timing\n")
+    assert offset.deck_seconds(tmp_path, "dac") is None
+    assert offset.deck_seconds(tmp_path, "missing") is None

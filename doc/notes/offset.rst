@@ -11,12 +11,26 @@ Offset bench notes
 
 The offset bench measures the offset of every slicer of eight mismatched
 paths before trim, lets the logic trim those offsets on the link model, and
-measures what is left at the codes that the logic found. It is run as
-``python3 -m benches.offset --corner CORNER`` and prints
-``offset.raw_offset_mv``, ``offset.residual_offset_mv``,
-``offset.aux_residual_mv``, the two DAC steps,
-``offset.aux_to_data_mv_per_code``, the slicer's clock-to-output delay,
-``offset.seeds`` and ``offset.cpu_s``.
+measures what is left at the codes that the logic found, for the data
+slicers in the retrim state and for the auxiliary slicers in the trim state.
+It is run as ``make offset CORNER=CORNER`` (``python3 -m benches.offset
+--corner CORNER``). The figures that it prints are listed below.
+
+====================================  ======================================================
+Figure                                Meaning
+====================================  ======================================================
+``offset.raw_offset_mv``              worst slicer offset before trim, summer included
+``offset.data_dac_step_mv``           data slicer's threshold at code +16 over 16
+``offset.aux_dac_step_mv``            auxiliary slicer's threshold at code +20 over 20
+``offset.clk_to_q_ps``                clock to qd, median over the raw decks (section 1.3)
+``offset.residual_offset_mv``         worst of the data slicers at their retrim codes and the
+                                      auxiliary slicers at their trim codes (section 1.6)
+``offset.aux_level_error_mv``         worst auxiliary threshold at its trained level less the
+                                      level that the model gives that code (section 1.6)
+``offset.aux_to_data_mv_per_code``    data threshold shift for a code of the auxiliary slicer
+``offset.seeds``                      number of seeds
+``offset.cpu_s``                      CPU time of the bench, its threads, ngspice and Icarus
+====================================  ======================================================
 
 1.1 Seeds
 ---------
@@ -44,25 +58,40 @@ heron       13.01   0.76    6.90     -11.17   29.16   -15.26  4, odd
 A positive ``delvtrand`` lowers the threshold voltage of an ASAP7 NMOS
 device and raises its current.
 
-1.2 Slicer deck
----------------
+1.2 Slicer decks
+----------------
 
-Every seed path is simulated side by side in one deck, and a mismatch-free
-path for the DAC steps in a second. A path holds a ``bias`` cell with its own 20 uA
+A slicer deck holds one path: a ``bias`` cell with its own 20 uA
 reference, a two-inverter clock driver, a ``summer`` with both taps at code
 0, a data and an auxiliary ``strongarm`` with their ``sr_latch`` cells and
-the lane's latch loads, and 1 fF of wire on each net between blocks. Both
-slicers of a path are clocked by the same edge, as in the retrim state with
-pi_code aligned. The summer inputs sit at the CTLE output common mode, which
-an operating point of ``rx_term`` and ``ctle`` gives with cal_en set. The
-same operating-point deck gives a nominal summer's gain and tap weights. The
-transient starts from the operating point, so every bias is settled, and
-runs at a 2 ps maximum step.
+the lane's latch loads, and 1 fF of wire on each net between blocks. A deck
+steps at the union of its paths' events, so a path alone takes fewer time
+points than beside others (section 4.4), and the decks run two at a time.
+Both slicers of a path are clocked by the same edge. The summer inputs sit
+at the CTLE output common mode, which an operating point of ``rx_term`` and
+``ctle`` gives with cal_en set. The same operating-point deck gives a
+nominal summer's gain and tap weights. The transient starts from the
+operating point, so every bias is settled, and runs at a 2 ps maximum step
+(section 4.11). Every source time is written at full precision.
+
+The operating point of a slicer deck is solved by source stepping alone
+(``.options noopiter gminsteps=0``). From zero the direct Newton run fails
+on these paths, and gmin stepping often fails as well before source
+stepping succeeds (section 4.4).
 
 The summer input changes once a clock cycle, between edges. The first cycle
 is never read, because the first evaluation after the operating point differs
 from the later ones (section 4.2). The summer output is read 2 ps before each
-clock edge.
+clock edge. The groups of decks are listed below.
+
+==========  =====  ======  ============================================
+Group       Decks  Cycles  Slicer codes
+==========  =====  ======  ============================================
+raw         8      9       0 and 0, every seed
+dac         5      43      +16 and +20, and four pairs of single bits
+residual    8      43      retrim codes, every seed
+trim        8      23      trim codes, every seed
+==========  =====  ======  ============================================
 
 1.3 Raw offsets
 ---------------
@@ -84,100 +113,211 @@ that intercept, so the summer offset is included.
 The summer output of the raw deck takes the levels 48, -48, -16, 16 and 48
 mV, each after the first held for two cycles.
 
-1.4 DAC steps
--------------
+``offset.clk_to_q_ps`` is the median delay from a clock edge to the next
+rise of qd over the raw decks, from the second edge on. The latch state of
+the operating point decides whether the first evaluation makes a rise.
+With source stepping some latches start in the other state than with gmin
+stepping, which moved the median over every rise from 53.6 to 51.1 ps at
+tt. From the second edge on it is 55.7 ps with either method.
+
+1.4 DAC steps and table
+-----------------------
 
 Away from code 0 the readings of section 1.3 miss the DAC's effect (section
-4.1), so the steps come from latched decisions. A mismatch-free path with its
-data slicer at code +16 and its auxiliary slicer at code +20 is driven with a
-summer output rising from 10 mV to 160 mV in 2 mV steps, one cycle a level.
-Each slicer's decision is read from its latch at the next clock edge, and
-its threshold lies between the levels of the last decision 0 and the first
-decision 1, counted as on a slow ramp. A nominal slicer's threshold at code 0
-is zero at the summer output by symmetry, so each threshold over its code is
-the step. The summer's line fit is not used here, because the summer
-compresses over this staircase (section 4.8). The auxiliary step is taken at
-code 20 because the summer output stops rising at about 135 mV at ss_hot,
-where code 30 put the threshold beyond it.
+4.1), so the DAC figures come from latched decisions on rising staircases,
+one cycle a level. Each slicer's decision is read from its latch at the
+next clock edge, and its threshold lies between the levels of the last
+decision 0 and the first decision 1, counted as on a slow ramp. A nominal
+slicer's threshold at code 0 is zero at the summer output by symmetry, so
+each threshold is its code's shift. The ``dac`` group holds five
+mismatch-free paths.
+
+The step path holds its data slicer at code +16 and its auxiliary slicer at
+code +20. Its summer output rises from 10 mV to 160 mV, in 2 mV steps from
+46 mV to 100 mV, where both thresholds lie at every corner, in 6 mV steps
+below and in steps of about 8.6 mV above, 41 levels. Each threshold over
+its code is printed as the step. The summer's line fit is not used here,
+because the summer compresses over this staircase (section 4.8). The
+auxiliary step is taken at code 20 because the summer output stops rising
+at about 135 mV at ss_hot, where code 30 put the threshold beyond it. The
+step path's summer transfer also places the level staircase of section 1.6.
+
+The DAC's single-bit codes do not move the threshold by their shares of the
+step (slicer notes, section 3.10), so the four other paths measure them.
+They hold their data and auxiliary slicers at codes +1 and +2, +4 and +8,
+-1 and -2, and -4 and -8, on summer outputs that rise from -12 mV to +48 mV
+(negative codes from -48 mV to +12 mV) in 1.5 mV steps, 41 levels. The
+eight shifts go into the model's figures (``dac_bits_mv``) for the data and
+auxiliary slicers alike, and the model adds the shifts of a code's four low
+bits to the table's own step times the rest of its magnitude. That step is
+the mean shift of codes +8 and -8 over 8 (section 4.6). The bench prints
+the shifts as a comment line.
 
 The auxiliary slicer's code also moves the data slicer's threshold (section
-4.5). A second deck holds two mismatch-free paths with the data slicer at
-code +16, one with its auxiliary slicer at code +20 and one at code +40. The
-data slicer's staircase rises in 1 mV steps over plus and minus 15 mV about
-the data threshold of the first deck, 33 cycles in all. The difference of
-the two data thresholds over the 20 codes between them is printed as
-``offset.aux_to_data_mv_per_code``. It gates nothing. With 1 mV steps it is
-known to plus or minus 0.05 mV a code.
+4.5). ``offset.aux_to_data_mv_per_code`` is taken from the seeds whose data
+code is the same in the trim and retrim states (section 1.6). Between those
+two decks only the auxiliary code of such a seed differs, by 24 to 26
+codes, so the data threshold's shift over that difference is the auxiliary
+slicer's effect. The figure is the mean over those seeds. It gates nothing.
+With 1 mV steps it is known to about plus or minus 0.05 mV a code for each
+seed.
 
 1.5 Training
 ------------
 
-The link model is built from this bench's own front-end deck (pads to even
-summer output for every CTLE code with both summers and their slicers as
-load, and the output noise at code 15, the noisiest code), the tap weights
-of the operating-point deck, the interpolator phases of the blocks bench's
-phase deck, and the DAC steps and clock-to-output delay of the slicer deck.
-The model takes the small-signal response of every code. Each lane's four
-raw offsets are loaded into the model's lane object, and the logic is
-brought up from reset in Icarus to ready. The trained codes dac_de, dac_do,
-dac_ae and dac_ao are those after the retrim state, in which cal_en is set,
-the taps are at zero, pi_code is aligned and the auxiliary slicers are at
-their trained levels.
+The link model is built from this bench's own front-end deck (section 1.7),
+the tap weights of the operating-point deck, the interpolator phases of the
+blocks bench's phase deck, and the DAC table and clock-to-output delay of
+the slicer decks. The model takes the small-signal response of every CTLE
+code. Each lane's four raw offsets are loaded into the model's lane object,
+and the logic is brought up from reset in Icarus to ready. Once the status
+register shows that the trim state has ended, the DAC ports are read as the
+trim codes. The align state that follows leaves every DAC code as the trim
+state set it and lasts far longer than the 16 word clocks between reads of
+the status, so the read never falls in adapt. The trained codes dac_de,
+dac_do, dac_ae and dac_ao are those after the retrim state, in which cal_en
+is set, the taps are at zero, pi_code is aligned and the auxiliary slicers
+are at their trained levels.
 
 1.6 Residual
 ------------
 
-The same seeds are simulated again with the trained codes, the auxiliary
-slicers at their trained levels. The summer output rises from -14 mV to
-+14 mV in 1 mV steps, one cycle a level, and the data slicer's decision is
-read from its latch at the next clock edge. The threshold lies between the
-levels of the last decision 0 and the first decision 1, counted as on a slow
-ramp, and the residual offset is that threshold less the summer offset. The
-summer offset is the intercept of a line fitted over this staircase alone.
-The residual is held to 8 mV.
+The same seeds are simulated again in two states. In the retrim decks the
+data slicers are at their retrim codes and the auxiliary slicers at their
+trained levels. In the trim decks both slicers of a seed are at the codes
+that the trim state left, as the logic sets them before adapt moves the
+auxiliary slicers to their levels. Both slicers are clocked by the same
+edge there too, while the trim state runs the auxiliary clock at a
+pi_code of 0. With cal_en set the summer output is static, so only the
+kickback between the two slicers of a path can differ.
 
-After the data staircase the summer output jumps to 42 mV below the
-auxiliary slicer's trained level, holds there for one cycle that is not
-read, and rises to 42 mV above it in 3 mV steps, 30 cycles in all. The
-trained level is the level that the model gave the trained code, that is,
-the model's shift of the trained code (section 1.7) plus the slicer's raw
-offset. Near
-the level the summer compresses by a few mV (section 4.8), so the summer
-inputs of this staircase come from the step path's measured transfer,
-scaled by the ratio of the seed's summer gain to the nominal one. The
-auxiliary threshold less the summer offset less the trained level is the
-level error, known to plus or minus 1.5 mV, and ``offset.aux_residual_mv``
-is its worst magnitude over the seeds. No limit applies to it. A data
-residual beyond 14 mV or a level error beyond 42 mV ends the bench with the
-seed and slicer named.
+Around zero the summer output rises over the levels below, in mV, one
+cycle a level. The steps are 1 mV where a residual meets its limit of 8 mV
+and 3 mV beyond, where a residual fails either way.
 
-1.7 DAC table
--------------
+-14, -11, -8, -7, ... 7, 8, 11, 14
 
-The DAC's single-bit codes do not move the threshold by their shares of the
-step (slicer notes, section 3.10), so a third deck measures them. Four
-mismatch-free paths hold their data and auxiliary slicers at codes +1 and
-+2, +4 and +8, -1 and -2, and -4 and -8, on summer outputs that rise from
--12 mV to +48 mV (negative codes from -48 mV to +12 mV) in 1.5 mV steps, 41
-cycles. Each threshold is read from latched decisions as in section 1.4 and
-is its code's shift, since a nominal slicer's code 0 threshold is zero. The
-eight shifts go into the model's figures (``dac_bits_mv``) for the data and
-auxiliary slicers alike, and the model adds the shifts of a code's four low
-bits to the step times the rest of its magnitude. The deck prints the
-shifts as a comment line.
+In the retrim decks the data slicer is read on this staircase, and in the
+trim decks both slicers are. Each threshold less the summer offset is that
+slicer's residual, and the summer offset is the intercept of a line fitted
+over this staircase alone. ``offset.residual_offset_mv`` is the worst
+magnitude over the eight data slicers in the retrim state and the eight
+auxiliary slicers in the trim state, and the bench names its seed and
+slicer. It is held to 8 mV. The data slicers' residuals in the trim state
+are printed beside them and gate nothing.
+
+After the data staircase of a retrim deck the summer output jumps to 42 mV
+below the auxiliary slicer's trained level, holds there for one cycle that
+is not read, and rises over the trained level plus the offsets below, in
+mV, 21 cycles in all.
+
+-42, -36, -30, -24, -18, -12, -9, ... 9, 12, 18, 24, 30, 36, 42
+
+The trained level is the level that the model gives the trained code, that
+is, the model's shift of the trained code (section 1.4) plus the slicer's
+raw offset. Near the level the summer compresses by a few mV (section 4.8),
+so the summer inputs of this staircase come from the step path's measured
+transfer, scaled by the ratio of the seed's summer gain to the nominal one.
+The auxiliary threshold less the summer offset less the trained level is
+the level error, known to plus or minus 1.5 mV within 12 mV of the level
+and 3 mV beyond, and ``offset.aux_level_error_mv`` is its worst magnitude
+over the seeds. A residual beyond 14 mV or a level error beyond 42 mV ends
+the bench with the seed and slicer named.
+
+1.7 Front-end deck
+------------------
+
+The front-end deck gives the model the transfer from the pads to the even
+summer output for every CTLE code, with both summers and their slicers as
+load, and the output noise at code 15, the noisiest code. Every ac and
+noise analysis solves its own operating point from zero, which took about
+450 Newton iterations and gmin stepping each time. A first deck therefore
+solves the point at code 0 and prints every node, and the second deck
+carries those node voltages as ``.nodeset`` lines, from which each code's
+point converges in about 5 iterations. The nodesets are released before
+the point is final, so the response is that of the solved point (section
+4.4).
 
 2. Results
 ==========
 
-Every figure below is from the schematic, from ``python3 -m benches.offset
---corner CORNER`` with every wire load at its nominal value.
+Every figure below is from the schematic, with every wire load at its
+nominal value.
 
 2.1 Present bench
 -----------------
 
-The bench as described in section 1, with the StrongARM whose units each
-have their own sign switch (slicer notes, section 3.10) and the model's
-table of single-bit shifts (section 1.7), was run at tt by hand. The tt
+The bench as described in section 1 was run with ``make offset
+CORNER=CORNER`` at every corner on the working tree, every wire load at its
+nominal value, one corner at a time on a machine shared with other work
+(load average about 3). The figures are listed below.
+
+====================================  ========  ========  ========  ========
+Figure                                tt        ss_hot    ss_cold   ff_cold
+====================================  ========  ========  ========  ========
+``offset.raw_offset_mv``              54.21     52.86     55.00     54.85
+``offset.residual_offset_mv``         5.52      9.61      4.53      1.52
+``offset.aux_level_error_mv``         15.04     15.61     27.22     14.52
+``offset.data_dac_step_mv``           3.652     4.906     4.280     2.913
+``offset.aux_dac_step_mv``            3.494     4.523     4.003     2.727
+``offset.aux_to_data_mv_per_code``    +0.005    +0.002    +0.020    +0.004
+``offset.clk_to_q_ps``                55.7      80.3      68.1      39.5
+``offset.cpu_s``                      264       228       255       246
+====================================  ========  ========  ========  ========
+
+At tt the worst residual is heron's auxiliary slicer at its trim code +15,
+-5.52 mV, at ss_cold fennel's at +3, +4.53 mV, and at ff_cold cinder's data
+slicer, +1.52 mV. At ss_hot egret's auxiliary slicer at its trim code -6
+leaves +9.61 mV, beyond the limit of 8 mV (section 4.12). The worst data
+slicer in the retrim state is at 2.53, 4.55, 3.52 and 1.52 mV at tt,
+ss_hot, ss_cold and ff_cold. Every lane reached ready. ``offset.aux_to_data_mv_per_code`` is the mean over 8 seeds
+at tt and over 6 at ss_cold, where the data codes of alder and egret moved
+between the trim and retrim states. The seeds at tt are listed below, in mV
+at the summer output and in signed codes (data, auxiliary).
+
+==========  ========  ========  ========  =============  ========  ========  ===========
+Seed        Raw data  Raw aux   Trim      Trim residual  Retrim    Residual  Level
+                                codes     data, aux      codes     data      error
+==========  ========  ========  ========  =============  ========  ========  ===========
+alder       -3.56     +4.09     +1 -1     +1.51 -2.51    +1 +24    +1.52     -3.57
+basalt      +15.26    +2.55     -3 0      -0.49 +1.52    -3 +24    -0.49     -4.40
+cinder      -24.36    -2.78     +7 +1     +0.51 +2.52    +7 +25    +0.51     -1.58
+dunlin      -7.49     -5.88     +2 +1     +0.51 -0.50    +2 +27    +1.51     -3.61
+egret       -28.21    +42.52    +8 -10    +0.51 +2.52    +8 +14    +0.51     -0.22
+fennel      +5.36     -13.34    -1 +4     -1.50 -1.50    -1 +29    -1.50     -4.16
+garnet      -14.65    -1.58     +5 0      +1.52 -2.50    +5 +25    +1.52     -7.64
+heron       -26.18    -54.21    +8 +15    +2.53 -5.52    +8 +39    +2.53     -15.04
+==========  ========  ========  ========  =============  ========  ========  ===========
+
+The seeds at ss_cold are listed below in the same way.
+
+==========  ========  ========  ========  =============  ========  ========  ===========
+Seed        Raw data  Raw aux   Trim      Trim residual  Retrim    Residual  Level
+                                codes     data, aux      codes     data      error
+==========  ========  ========  ========  =============  ========  ========  ===========
+alder       -3.02     +4.53     0 -1      -3.51 -3.51    +1 +25    +3.52     -9.50
+basalt      +15.03    +2.40     -2 0      +2.52 +1.52    -2 +25    +2.52     -7.72
+cinder      -25.11    -3.38     +6 +1     +0.51 +3.53    +6 +26    +0.51     -10.63
+dunlin      -7.00     -5.41     +1 +1     -0.49 +1.51    +1 +26    +0.51     -9.84
+egret       -27.19    +43.15    +7 -9     +4.53 +0.51    +6 +16    -1.50     -3.06
+fennel      +5.18     -13.35    -1 +3     -3.50 +4.53    -1 +29    -2.50     -14.86
+garnet      -15.05    -2.09     +3 0      +1.52 -2.50    +3 +26    +1.52     -15.33
+heron       -26.77    -55.00    +6 +13    -0.49 -3.51    +6 +38    +0.51     -27.22
+==========  ========  ========  ========  =============  ========  ========  ===========
+
+``offset.residual_offset_mv`` meets its limit of 8 mV at tt, ss_cold and
+ff_cold and misses it at ss_hot. ``offset.aux_level_error_mv`` is 14.52 to
+27.22 mV, worst on heron at every corner, against the 8 mV that a row will
+hold, with its cause in section 4.6.
+
+2.2 Before the trim decks
+-------------------------
+
+The bench of a73b4c8, before the trim decks and the cost changes of
+section 4.4, with the StrongARM whose units each have their own sign
+switch (slicer notes, section 3.10) and the model's table of single-bit
+shifts (section 1.4), was run with ``python3 -m benches.offset --corner
+tt``. The tt
 shifts of codes 1, 2, 4, 8, -1, -2, -4 and -8 were +4.20, +7.18, +11.65,
 +27.98, -6.25, -10.73, -15.20 and -31.60 mV at the summer output, the steps
 3.65 mV a code (data, code 16) and 3.49 mV a code (auxiliary, code 20),
@@ -197,20 +337,22 @@ garnet      -14.65    -1.58     +5          +26         +1.51           -4.70
 heron       -26.20    -54.25    +8          +41         +2.52           -10.53
 ==========  ========  ========  ==========  ==========  ==============  ============
 
-offset.residual_offset_mv is 2.52 mV (heron) and offset.aux_residual_mv
+offset.residual_offset_mv, then over the data slicers alone, is 2.52 mV
+(heron) and offset.aux_residual_mv (now ``offset.aux_level_error_mv``)
 10.53 mV (heron, whose auxiliary pair carries +29.16 and -15.26 mV of
 delvtrand), in 987 s of CPU time. The other corners are given by the
 sign-off run (datasheet, section 4).
 
-2.2 With one source node a bank
+2.3 With one source node a bank
 -------------------------------
 
-The bench as described in section 1, with a linear DAC in the model, was
+The bench before the DAC table of section 1.4, with a linear DAC in the
+model, was
 run at every corner with the StrongARM of the previous form, with the
 cell netlists frozen into one file and named through ``SIGNOFF_NETLIST``.
 The StrongARM was the one with its DAC on one never-parked bias and a
 gm-tracking step, and every cell that the bench uses had the netlist of the
-runs of section 2.3, so the raw offsets, the clock-to-output delay and the
+runs of section 2.4, so the raw offsets, the clock-to-output delay and the
 interpolator phases came out the same. The figures are listed below.
 
 ==================================  ========  ========  ========  ========
@@ -276,7 +418,7 @@ threshold less than their share of the step (section 4.5). At ss_hot the
 worst level error is heron's, -10.82 mV, and at ff_cold heron's, -21.88
 mV.
 
-2.3 Earlier runs
+2.4 Earlier runs
 ----------------
 
 The runs below came before the changes of sections 4.7 and 4.8, so their
@@ -400,37 +542,63 @@ residual staircase moves by 1 mV a cycle.
 4.4 CPU time
 ------------
 
-Section 3.5 of the Cinra architecture gives the bench 4 CPU minutes a run.
-The run at tt took 781 s of CPU. The time of each deck is listed below, as
-the wall time of each single-threaded run, one at a time, on a shared
-machine.
+Section 3.5 of the Cinra architecture gives the bench 700 CPU seconds a
+run in CI, where it runs five times. ``make offset CORNER=tt`` at a73b4c8
+took 379 CPU s on an otherwise idle machine. Its decks are listed below
+with the wall time of each single-threaded run, two at a time, against
+those of the working tree (``make offset CORNER=tt``, section 2.1), where
+the slicer decks give their ngspice analysis time.
 
-===================================  =========
-Deck                                 Time (s)
-===================================  =========
-front end, 16 AC and 1 noise         280
-raw, 8 paths, 9 cycles               86
-DAC steps, 1 path, 78 cycles         45
-interpolator phases (blocks bench)   59
-residual, 8 paths, 31 cycles         228
-four trainings in Icarus             74
-operating points                     3
-===================================  =========
+=====================================  ========  =====================================  ========
+Deck at a73b4c8                        Time (s)  Working tree                           Time (s)
+=====================================  ========  =====================================  ========
+operating points                       1.9       operating points                       1.7
+front end, 16 ac and 1 noise           12.6      front end, with nodesets               1.6
+interpolator phases (blocks bench)     25.5      interpolator phases (blocks bench)     21.1
+raw, 8 paths, 9 cycles                 36.0      raw, 8 decks of 9 cycles               16.9
+step, 1 path, 78 cycles                20.6      dac, 5 decks of 43 cycles              52.5
+second step, 2 paths, 33 cycles        19.9      none
+bits, 4 paths, 43 cycles               55.7      in the dac decks
+four trainings in Icarus               33.1      four trainings in Icarus               31.7
+residual, 8 paths in 2 decks, 62 cyc.  180       residual, 8 decks of 43 cycles         86.3
+none                                             trim, 8 decks of 23 cycles             50.1
+=====================================  ========  =====================================  ========
 
-Open. At tt every AC analysis of the front-end deck starts from a new
-operating point that needs gmin stepping, and the deck takes 280 s there
-against 24 s at ss_hot. The staircase decks of sections 1.4 and 1.6 cost
-more than readings would. A residual staircase of plus and minus 10 mV
-would save about 60 s.
+The bench now prints ``offset.cpu_s`` of 264 s at tt, with the trim
+decks of section 1.6 added, and 228, 255 and 246 s at ss_hot, ss_cold and
+ff_cold. The levers and their effect are listed below.
 
-The second step deck and the auxiliary staircase of section 1.6 add to
-this. In the first run at ss_cold, which ran every deck with the level
-staircase of section 4.6 in 1 mV steps and the same number of cycles, the
-second step deck (2 paths, 33 cycles) took 43 s and each half of the
-residual deck (4 paths, 61 cycles) about 195 s, and the bench took 733 s of
-CPU. At tt the same decks took 38 s and 258 and 225 s, the front-end deck
-28 s, and the bench 853 s. The bench took 852 s at ss_hot and 805 s at
-ff_cold.
+* The front-end deck solved every one of its 17 operating points from zero,
+  about 450 Newton iterations each with gmin stepping, in 10.4 s of its
+  10.6 s. With the code 0 point as nodesets (section 1.7) each point takes
+  about 5 iterations and the deck 1.2 s of CPU. Against the deck of
+  a73b4c8 the responses of all 16 codes agree within 1.3e-7 dB and
+  3e-7 degrees, and the noise is the same to seven digits.
+* The operating point of a slicer deck failed in the direct Newton run and
+  often in dynamic and true gmin stepping before source stepping found it.
+  In the trim deck of eight paths it took 3393 iterations and 28.3 s.
+  Source stepping alone took 197 iterations and 2.0 s to the same point,
+  every node within 30 uV, and the raw deck of eight paths fell from 35.4
+  s to 25.0 s. A nominal path's point as nodesets halved the iterations
+  (1923 to 944 on a residual half) and was not used.
+* A deck steps at the union of its paths' events, so its time points grow
+  with its paths. The trim deck of eight paths took 78.1 s, and the same
+  eight paths as eight decks 51.5 s, with every threshold the same. The
+  step path merged into the deck of bit paths took 77.8 s against 76.3 s
+  for the two decks, so every path now has a deck of its own, and the
+  decks run two at a time.
+* The second step deck measured the data threshold at code +16 again, with
+  the auxiliary slicer at +20 and +40. ``offset.aux_to_data_mv_per_code``
+  now comes from the seeds (section 1.4), and the deck is gone.
+* The residual staircases take 1 mV steps only within 8 mV of zero and
+  3 mV steps only within 12 mV of the level (section 1.6), so a retrim
+  path holds 43 cycles against 62. The step path holds 41 levels with 2 mV
+  steps where its thresholds lie, against 76 levels of 2 mV.
+* A maximum step of 4 or 5 ps moved decisions (section 4.11), so the step
+  stays at 2 ps.
+* The phase deck repeats the blocks bench's. Benches share no results, and
+  the model's alignment and so the trained levels rest on its table of 64
+  codes, so it stays.
 
 4.5 Residual set by the DAC near code 0
 ---------------------------------------
@@ -459,6 +627,11 @@ figure is 0.000 or 0.001 mV a code. None differs from zero by more than the
 resolution of plus or minus 0.05 mV a code. The tt and ss_hot figures above
 were taken on an earlier revision of the DAC with 2 mV steps.
 
+The second step deck is gone (section 4.4), and the figure now comes from
+the seeds whose data code is the same in the trim and retrim states
+(section 1.4). It is +0.005 mV a code at tt and +0.020 mV a code at
+ss_cold (section 2.1).
+
 4.6 Auxiliary level error
 -------------------------
 
@@ -466,35 +639,70 @@ The auxiliary thresholds at their trained codes were first read as in
 section 1.3, which section 4.1 shows does not hold away from code 0, so the
 level error was not measured.
 
-Fixed in method. The residual deck now holds a staircase of latched
-decisions around each trained level (section 1.6). A first staircase of
+Fixed in method. Each retrim deck holds a staircase of latched decisions
+around the trained level (section 1.6). A first staircase of
 plus and minus 14 mV in 1 mV steps did not reach heron's threshold at
 ss_cold, and one of plus and minus 28 mV in 2 mV steps found it at its
-lower end, so the staircase now spans plus and minus 42 mV in 3 mV steps.
-Above about 148 mV the summer no longer follows its input at ss_cold, so
-the staircase there goes on with the slope of the top of the step path's
-transfer. A straight line of the nominal gain there asked for less input
-than the transfer's top point, so the staircase fell and the bench stopped.
+lower end, so the staircase spans plus and minus 42 mV. Above about 148 mV
+the summer no longer follows its input at ss_cold, so the staircase there
+goes on with the slope of the top of the step path's transfer. A straight
+line of the nominal gain there asked for less input than the transfer's
+top point, so the staircase fell and the bench stopped.
 
-At ss_cold (section 2.1) six of the eight level errors lie within 4.2 mV,
-less than one auxiliary step of 4.76 mV. Garnet's is -10.67 mV and heron's
--28.46 mV. Both auxiliary slicers' thresholds moved less than the trained
-code times the step of the nominal path would give, by 9% at code +24 and
-17% at code +35. Heron's slicer, whose raw offset of -55.08 mV comes from
-input devices 44 mV apart in ``delvtrand``, needs the highest code of the
-eight. On the model the logic sets each level code so that the model's
-level meets h0, so at that code heron's auxiliary threshold in the circuit
-lies 28 mV below h0. The model holds one auxiliary step for every slicer
-and does not see it.
+Open. ``offset.aux_level_error_mv`` is 15.04 mV at tt and 27.22 mV at
+ss_cold (section 2.1), against 8 mV. Every error is negative, so every
+auxiliary threshold at its trained code lies below the level that the
+model gives that code. Two causes were found in the runs of section 2.1.
 
-At tt heron's error is -19.32 mV at code +38 (14% less than the code
-times the step) and garnet's -4.49 mV, and the other six lie within 2.8 mV.
-Heron's is the worst at every corner, -10.82 mV at ss_hot (code +28) and
--21.88 mV at ff_cold (code +47).
+The first is the model's step for the upper bits. The model adds the
+measured shifts of a code's four low bits and takes the rest of its
+magnitude at the table's own step, the mean shift of codes +8 and -8 over
+8 (model, ``codes.dac_shift_mv``). The DAC moves the threshold less for a
+positive code than for a negative one, +27.97 mV at code +8 against -31.60
+mV at -8 at tt, 3.497 and 3.950 mV a code, and every trained level code is
+positive. The model therefore gives a code from 16 to 31 16 times 0.226 mV
+(3.62 mV) more than the DAC does, and a code from 32 to 47 7.25 mV more. At
+ss_cold the DAC also compresses: code +20 of the step path moves the
+threshold by 80.1 mV, 4.003 mV a code, against 4.232 mV a code at +8, so
+the codes from 16 to 31 lose 4.0 mV to the mean step and more to the
+compression.
 
-Open. ``offset.aux_residual_mv`` is 19.32, 10.82, 28.46 and 21.88 mV at tt,
-ss_hot, ss_cold and ff_cold. A DAC whose step does not depend on the input pair's mismatch, or a
-model with each slicer's own step, would reduce it.
+The second is the seed's own DAC. With the first share taken out, six
+seeds at tt lie within 2.1 mV of their levels, while garnet is 4.0 mV and
+heron 7.8 mV below, 5% and 6% of their shifts. Garnet's auxiliary pair
+carries +5.93 and +13.73 mV of ``delvtrand`` and heron's +29.16 and -15.26
+mV, so their input pairs run at another current and gm than the nominal
+pair of the table. At ss_cold the rest is -3.7 to -6.6 mV on five seeds,
+from the compression, and -10.9, -11.3 and -19.2 mV on fennel, garnet and
+heron. The single-bit shifts do not add up exactly either. At tt code +20
+(16 and 4) gives the upper bit 3.64 mV a code and codes +24 to +29 (16 and
+8 or more) about 3.50 mV a code.
+
+The bench gives the model the measured single-bit shifts as they are and
+cannot change the model's step for the upper bits. Two such steps were
+tried on copies of the model, with ``python3 -m benches.offset`` on the
+working tree otherwise, and the lanes trained again. The results are
+listed below in mV.
+
+==============================================  ===========  ===========  ===========  ===========
+Upper-bit step of the model                     Level error  Level error  Residual     Residual
+                                                tt           ss_cold      tt           ss_cold
+==============================================  ===========  ===========  ===========  ===========
+mean of codes +8 and -8 over 8 (present)        15.04        27.22        5.52         4.53
+code +8 over 8 for positive codes, -8 for       10.53        21.24        3.53         4.53
+negative ones
+code +20 of the step path less code +4, over    15.05        not run      5.52         not run
+16
+==============================================  ===========  ===========  ===========  ===========
+
+With a step for each sign the six seeds of typical mismatch at tt lie
+within 1.6 mV of their levels, garnet 4.7 mV and heron 10.5 mV below at
+code +41, and heron's trim code becomes +16, which leaves 3.53 mV. At
+ss_cold garnet (-15.4 mV) and heron (-21.2 mV) stay far beyond 8 mV, and
+five of the other six lie between -4.8 and -10.3 mV. A model with each
+slicer's own DAC gain, or a table of the upper bits measured at the
+trained codes, would be needed to meet 8 mV. The logic does not measure a
+slicer's DAC gain, and the bench gives the model nominal tables only.
 
 4.7 Adaptation failure at ss_cold
 ---------------------------------
@@ -579,3 +787,52 @@ swaps overlap, the one that ends last restores the stream that the other
 had set, so sys.stdout stays on stderr for the rest of the bench.
 
 Fixed. The bench prints its figures on the stream that it started with.
+
+4.10 Residual without the auxiliary slicers
+-------------------------------------------
+
+``offset.residual_offset_mv`` was the worst over the eight data slicers
+alone. The auxiliary slicers, which the logic trims and then sets to their
+levels, were read only at their levels, where the level error (section
+4.6) and not their trim sets the threshold.
+
+Fixed. The training returns the codes that the trim state left, and a
+group of trim decks holds every seed at those codes (section 1.6). The
+residual is the worst over the data slicers in the retrim state and the
+auxiliary slicers in the trim state. The level error is printed as
+``offset.aux_level_error_mv`` (formerly ``offset.aux_residual_mv``).
+
+4.11 Maximum time step
+----------------------
+
+The slicer decks run at a 2 ps maximum step, and in a 3.5 ns window of a
+residual deck of a73b4c8 (four paths) the step was at that limit for most
+of the 2109 time points. The deck of single-bit codes of the run of a73b4c8
+at tt was run again at 1, 4 and 5 ps. At 1 ps every decision was that of 2
+ps, and the summer samples moved by less than 0.1 mV. At 4 ps two of the
+eight shifts moved by one 1.5 mV step (codes -1 and -8) and at 5 ps one
+(code -4), and at 5 ps one auxiliary level of a residual deck moved by one
+3 mV step. The raw offsets read at 5 ps moved by up to 0.30 mV. A 5 ps step
+took the analysis time of the residual half from 90 s to 51 s.
+
+Not used. The step stays at 2 ps, where the decisions are those of 1 ps.
+
+4.12 Auxiliary trim residual at ss_hot
+--------------------------------------
+
+At ss_hot (section 2.1) egret's auxiliary slicer, with a raw offset of
++39.77 mV, is trimmed to code -6 and left at +9.61 mV. On the model that
+code leaves +3.60 mV, since the model adds the single-bit shifts of codes
+-4 and -2, -21.06 and -15.11 mV. In the circuit the two bits together
+shift the threshold by -30.16 mV, 6.0 mV less. Every single-bit shift of a
+negative code is larger than that of its positive code, by 3.2 to 6.1 mV
+at ss_hot (-9.12 against +5.89 mV at code 1), so part of each negative
+shift belongs to the sign switch and is counted once for each bit of the
+code. Fennel's auxiliary slicer at code +3 is left at +5.57 mV against
++2.28 mV on the model, so the shifts of positive bits do not add up either.
+
+Open. The bench measures the circuit at the codes that the logic found on
+the model, as the specification asks, and the residual follows the
+model's table wherever the DAC's bits do not add up. A model that holds
+the sign switch's own shift once, or the shifts of every code up to the
+trim range, or a DAC whose bits add up, would remove it.
