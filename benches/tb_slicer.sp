@@ -91,6 +91,9 @@ cqb    qb  0 {0.6f + 1f*wire_scale}
 cqd    qd  0 {2f + 1f*wire_scale}
 cqdb   qdb 0 {2f + 1f*wire_scale}
 
+* 10 Gohm on every node, as in the lane, for the operating point at -40 C
+.options rshunt=1e10
+
 .control
 set num_threads=1
 let vh = vddc/2
