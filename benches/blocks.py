@@ -40,14 +40,9 @@ def bench_clocks(delay):
     for name, node, shift in [("ip", "ckip", 0.0), ("in", "ckin", 0.5),
                               ("qp", "ckqp", 0.25), ("qn", "ckqn", 0.75)]:
         start = delay + shift * PERIOD
-        lines.append(f"vck{name} ck{name}_src 0 pulse(0.4 0.7 {start:.6e} 30p 30p {high_time:.6e} {PERIOD:.6e})")
+        lines.append(f"vck{name} ck{name}_src 0 pulse(0.4 0.7 {start!r} 30e-12 30e-12 {high_time!r} {PERIOD!r})")
         lines.append(f"rck{name} ck{name}_src {node} 50")
     return lines
-
-
-def inverter(name, a, y, fins):
-    return [f"N{name}p {y} {a} vdd vdd pmos_slvt nfin={fins} l=20n",
-            f"N{name}n {y} {a} 0 0 nmos_slvt nfin={fins} l=20n"]
 
 
 def wires(nets):
@@ -109,6 +104,12 @@ def pad_sources(ac=False):
 # Front end: pad to summer output, every CTLE code
 # ----------------------------------------------------------------------------
 
+# The output noise rises with the CTLE code at tt (2.229 mV at code 0 to
+# 2.320 mV at code 15, every step upwards), so one noise run at the highest
+# code gives the noisiest figure.
+NOISE_CODE = 15
+
+
 def frontend_deck(vdd):
     lines = ["* frontend response  pad to summer output for every CTLE code",
              ".include header.spice", ".include cells.spice"]
@@ -123,11 +124,11 @@ def frontend_deck(vdd):
         for index, bit in enumerate(reversed(unsigned(code, 4))):
             control.append(f"alter vc_{index} dc = {vdd if bit else 0}")
         control += ["ac dec 25 1e7 4e10",
-                    f"wrdata frontend_ac_{code}.txt v(sp_e,sn_e) v(padp,padn)",
-                    "noise v(sp_e,sn_e) vsrcp dec 10 1e7 4e10",
-                    f"let noise_mv_{code} = onoise_total * 1e3",
-                    f"print noise_mv_{code}",
-                    "destroy all"]
+                    f"wrdata frontend_ac_{code}.txt v(sp_e,sn_e) v(padp,padn)"]
+        if code == NOISE_CODE:
+            control += ["noise v(sp_e,sn_e) vsrcp dec 10 1e7 4e10",
+                        "let noise_mv = onoise_total * 1e3", "print noise_mv"]
+        control.append("destroy all")
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -137,11 +138,8 @@ def frontend_response(folder, header_text, cells_text, vdd):
     (folder / "cells.spice").write_text(cells_text)
     log = spicelib.run(frontend_deck(vdd), folder, name="frontend_ac")
     values = spicelib.measures(log)
-    noise = [values.get(f"noise_mv_{code}") for code in range(16)]
-    if None in noise:
-        raise spicelib.SimulationError("frontend deck printed no noise for some CTLE code")
-    # one figure for the model: the noisiest code, which errs on the safe side
-    values["noise_mv"] = max(noise)
+    if not math.isfinite(values.get("noise_mv", math.nan)) or values["noise_mv"] <= 0:
+        raise spicelib.SimulationError(f"frontend deck printed no noise at CTLE code {NOISE_CODE}")
     response = {}
     for code in range(16):
         data = np.loadtxt(folder / f"frontend_ac_{code}.txt", skiprows=1)
@@ -254,7 +252,7 @@ def pulse_deck(vdd, ctle_code, bits, stop):
     lines += front_end(ctle_code)
     lines += loaded_summers(vdd)
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran {PULSE_MAX_STEP:.3g} {stop:.6e} 0 {PULSE_MAX_STEP:.3g}",
+               f"tran {PULSE_MAX_STEP!r} {stop!r} 0 {PULSE_MAX_STEP!r}",
                "wrdata pulse_wave.txt v(sp_e,sn_e)", "rusage time", "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
@@ -290,16 +288,23 @@ def pulse_response(folder, header_text, cells_text, vdd, ctle_code):
 # Model parameters and CTLE choice
 # ----------------------------------------------------------------------------
 
-def model_parameters(taps, thresholds, noise_mv):
-    """Link model parameters from the tap weights, the slicer thresholds by code and the noise."""
-    dac_step = (thresholds[40] - thresholds[-40]) / 80
+def model_parameters(taps, steps, noise_mv):
+    """Link model parameters from the tap weights, the DAC steps of a staircase and the noise.
+
+    steps holds the data and auxiliary DAC steps in mV a code at the summer
+    output. A nominal slicer's offset is zero by symmetry, and the die's own
+    offsets replace it before training.
+    """
+    for kind in ("data", "aux"):
+        if not (math.isfinite(steps[kind]) and steps[kind] > 0):
+            raise ValueError(f"the {kind} DAC step is {steps[kind]} mV")
     return {
         "tap1_lsb_mv_e": taps["tap1_lsb_mv"], "tap1_lsb_mv_o": taps["tap1_lsb_mv"],
         "tap2_lsb_mv_e": taps["tap2_lsb_mv"], "tap2_lsb_mv_o": taps["tap2_lsb_mv"],
-        "data_dac_step_mv_e": dac_step, "data_dac_step_mv_o": dac_step,
-        "aux_dac_step_mv_e": dac_step, "aux_dac_step_mv_o": dac_step,
-        "data_offset_mv_e": thresholds[0], "data_offset_mv_o": thresholds[0],
-        "aux_offset_mv_e": thresholds[0], "aux_offset_mv_o": thresholds[0],
+        "data_dac_step_mv_e": steps["data"], "data_dac_step_mv_o": steps["data"],
+        "aux_dac_step_mv_e": steps["aux"], "aux_dac_step_mv_o": steps["aux"],
+        "data_offset_mv_e": 0.0, "data_offset_mv_o": 0.0,
+        "aux_offset_mv_e": 0.0, "aux_offset_mv_o": 0.0,
         "noise_sigma_mv": noise_mv,
     }
 
@@ -337,119 +342,6 @@ def pulse_check(response, params, pulse):
         raise spicelib.SimulationError(f"pulse deck: {error}") from error
     return {"peak_mv": float(p.max()), "small_signal_peak_mv": float(p_ref.max()),
             "peak_ratio": ratio, "peak_shift_s": shift}
-
-
-# ----------------------------------------------------------------------------
-# Slicer threshold against DAC code
-# ----------------------------------------------------------------------------
-
-# The StrongARM DAC bias settles within 1 ns of the supply ramp at every
-# corner (doc/notes/slicer.rst), and the deck uses no other bias, so 2 ns
-# leaves margin before the ramps start.
-SLICER_SETTLE = 12 * PERIOD
-COARSE = (100, 0.8)
-FINE = (80, 0.16)
-
-
-def slicer_deck(vdd, codes, input_cm, centres, ramp, direction=1):
-    """A slow differential ramp into one slicer a code, each around its nominal threshold."""
-    cycles, span = ramp
-    settle = SLICER_SETTLE
-    stop = settle + cycles * PERIOD
-    lines = ["* slicer thresholds  one slow input ramp a slicer, clocked at 6 GHz",
-             ".include header.spice", ".include cells.spice"]
-    lines += supplies(vdd, ramp=True)
-    lines += [
-        f"vclk clksrc 0 pulse(0 {vdd} {PERIOD / 2:.6e} 15p 15p {PERIOD / 2 - 15e-12:.6e} {PERIOD:.6e})",
-        "rclk clksrc clkin 100",
-    ]
-    # the slicer clock comes from a driver like the clock buffer's, since the
-    # DAC's effect depends on the clock edge
-    lines += inverter("clkdrv1", "clkin", "clkmid", 3) + inverter("clkdrv2", "clkmid", "clk", 12)
-    for index, code in enumerate(codes):
-        low = centres[index] - direction * span / 2
-        high = centres[index] + direction * span / 2
-        bits = sign_magnitude(code, 8)
-        lines += level_sources(f"d{index}", f"d{index}", bits)
-        dac = " ".join(f"d{index}_{b}" for b in range(7, -1, -1))
-        lines += [
-            f"vrp{index} rp{index} 0 pwl(0 {input_cm + low / 2} {settle} {input_cm + low / 2} {stop} {input_cm + high / 2})",
-            f"vrn{index} rn{index} 0 pwl(0 {input_cm - low / 2} {settle} {input_cm - low / 2} {stop} {input_cm - high / 2})",
-            f"rinp{index} rp{index} inp{index} 200", f"rinn{index} rn{index} inn{index} 200",
-            f"xsa{index} inp{index} inn{index} clk sp{index} sn{index} {dac} vbn vdd 0 strongarm",
-            f"xla{index} sp{index} sn{index} q{index} qb{index} qd{index} qdb{index} vdd 0 sr_latch",
-            f"cq{index} q{index} 0 {{1.6f * wire_scale}}",
-            f"cqd{index} qd{index} 0 {{3f * wire_scale}}",
-        ]
-        lines += wires([f"inp{index}", f"inn{index}"])
-    lines += wires(["clk"])
-    vectors = " ".join(["v(clk)"] + [f"v(inp{i},inn{i}) v(qd{i})" for i in range(len(codes))])
-    control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran 1p {stop:.6e} 0 1p", f"wrdata slicer_ramp.txt {vectors}", "quit", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
-
-
-def slicer_thresholds(folder, header_text, cells_text, vdd, codes, input_cm):
-    """Input threshold and clock-to-output delay of the slicer at each code.
-
-    A coarse ramp over plus and minus 400 mV finds each threshold to 8 mV,
-    and a fine ramp of 160 mV around it to 2 mV.
-
-    The slicer remembers its last decision, so the fine ramp runs up and then
-    down, and the threshold is the middle of the two, with the hysteresis
-    (up minus down) reported beside it.
-    """
-    from concurrent.futures import ThreadPoolExecutor
-
-    (folder / "header.spice").write_text(header_text)
-    (folder / "cells.spice").write_text(cells_text)
-    coarse = ramp_thresholds(folder, vdd, codes, input_cm, [0.0] * len(codes), COARSE, "coarse")
-    centres = [coarse["threshold_mv"][code] * 1e-3 for code in codes]
-
-    # fine ramps side by side, each in a folder of its own
-    fine = {}
-    for name in ("up", "down"):
-        fine[name] = spicelib.prepare_folder(folder / name)
-        (fine[name] / "header.spice").write_text(header_text)
-        (fine[name] / "cells.spice").write_text(cells_text)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        up = pool.submit(ramp_thresholds, fine["up"], vdd, codes, input_cm, centres, FINE, "up")
-        down = pool.submit(ramp_thresholds, fine["down"], vdd, codes, input_cm, centres, FINE, "down",
-                           direction=-1)
-        up, down = up.result(), down.result()
-    return {"threshold_mv": {c: (up["threshold_mv"][c] + down["threshold_mv"][c]) / 2 for c in codes},
-            "hysteresis_mv": {c: up["threshold_mv"][c] - down["threshold_mv"][c] for c in codes},
-            "clk_to_q_ps": up["clk_to_q_ps"]}
-
-
-def ramp_thresholds(folder, vdd, codes, input_cm, centres, ramp, name, direction=1):
-    spicelib.run(slicer_deck(vdd, codes, input_cm, centres, ramp, direction), folder,
-                 name=f"slicer_{name}")
-    data = read_wrdata(folder / "slicer_ramp.txt")
-    time, clock = data[:, 0], data[:, 1]
-    samples = crossings(time, clock, vdd / 2, rising=True)
-    samples = samples[(samples > SLICER_SETTLE) & (samples < time[-1] - PERIOD)]
-    result = {"threshold_mv": {}, "clk_to_q_ps": {}}
-    for index, code in enumerate(codes):
-        diff = data[:, 2 + 2 * index]
-        qd = data[:, 3 + 2 * index]
-        read_at = samples + 0.9 * PERIOD
-        decisions = np.interp(read_at, time, qd) > vdd / 2
-        inputs = np.interp(samples, time, diff)
-        if decisions.all() or not decisions.any():
-            raise spicelib.SimulationError(f"slicer at code {code} never changed its decision over the ramp")
-        # a rising ramp gives the zeros first, a falling one the ones
-        first = int(np.count_nonzero(~decisions if direction > 0 else decisions))
-        flip = np.clip(first, 1, len(inputs) - 1)
-        result["threshold_mv"][code] = float((inputs[flip - 1] + inputs[flip]) / 2 * 1e3)
-        if direction < 0:
-            continue
-        rises = crossings(time, qd, vdd / 2, rising=True)
-        delays = [r - s for r in rises for s in samples[(samples < r) & (samples > r - PERIOD)]]
-        if not delays:
-            raise spicelib.SimulationError(f"slicer at code {code}: no clock-to-output edge")
-        result["clk_to_q_ps"][code] = float(np.median(delays) * 1e12)
-    return result
 
 
 # ----------------------------------------------------------------------------

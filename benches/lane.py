@@ -10,7 +10,7 @@ import sys
 import numpy as np
 
 from benches import blocks, logic_training, spicelib
-from benches.measure import crossings, read_wrdata
+from benches.measure import crossings, MeasureError, read_wrdata
 from benches.codes import level_sources, sign_magnitude, unsigned
 from model.codes import DAC_BIT_CODES, dac_shift_mv
 
@@ -26,12 +26,14 @@ DESER_LATENCY = 8 * PERIOD + 100e-12
 LAUNCH_TIME   = 200e-12
 RESET_AT      = 300e-12
 MAX_STEP      = 2e-12
-# Under a 2 ps maximum step the ff_cold lane stops 6.5 ns in with a time
-# step too small at node iref, so the fast process runs at 1 ps.
+# Under a 2 ps maximum step the ff_cold lane stops about 6 ns in with a time
+# step too small at node iref, with the bench clock edges aligned or not, so
+# the fast process runs at 1 ps.
 MAX_STEP_FAST = 1e-12
 ERR_GUARD_MV  = 10.0
 # 12 mV sigma of delvtrand on each of the two input devices of a slicer
 SLICER_OFFSET_SIGMA_MV = 12.0 * math.sqrt(2)
+VCM_REF       = "v(xlane.xterm.vcm_ref)"
 GROUPS = ["term", "ctle", "sum", "slc", "clk", "des"]
 GROUP_FIGURES = {
     "term": "energy_termination_pj_per_bit",
@@ -87,7 +89,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_ST
 
     # bench clocks, reset and calibration level
     lines += blocks.bench_clocks(clock_delay)
-    lines += [f"vrst rstsrc 0 pwl(0 0 {reset_at:.6e} 0 {reset_at + 20e-12:.6e} {vdd})",
+    lines += [f"vrst rstsrc 0 pwl(0 0 {reset_at!r} 0 {reset_at + 20e-12!r} {vdd})",
               "rrst rstsrc rstb 100", "vcal cal_en 0 0"]
 
     # register codes
@@ -116,7 +118,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_ST
     for net in outputs.split() + ["ck1g5"]:
         lines.append(f"cin_{net} {net} 0 {{0.5f + 1f * wire_scale}}")
 
-    probes = (["v(ck1g5)", "v(xlane.vbn)", "v(xlane.ci)", "v(xlane.cib)", "v(xlane.ck)", "v(xlane.ckb)",
+    probes = (["v(ck1g5)", "v(xlane.vbn)", VCM_REF, "v(xlane.ci)", "v(xlane.cib)", "v(xlane.ck)", "v(xlane.ckb)",
                "v(xlane.xeven.sump,xlane.xeven.sumn)", "v(xlane.xodd.sump,xlane.xodd.sumn)",
                "v(xlane.qe,xlane.qeb)", "v(xlane.qo,xlane.qob)", "v(padp,padn)"]
               + [f"v({n})" for n in outputs.split()]
@@ -130,7 +132,7 @@ def lane_deck(vdd, codes, tx_lines, clock_delay, stop, reset_at, max_step=MAX_ST
     # gives the unpowered lane an operating point at -40 C.
     lines += [".options abstol=1e-10 rshunt=1e10"]
     control = [".control", "set wr_singlescale", "set wr_vecnames",
-               f"tran {max_step:.3g} {stop:.6e} 0 {max_step:.3g}",
+               f"tran {max_step!r} {stop!r} 0 {max_step!r}",
                "wrdata lane_wave.txt " + " ".join(probes),
                "quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n", probes
@@ -147,64 +149,46 @@ def cpu_seconds():
 
 
 def characterise(folder, corner, header_text, cells_text):
-    """Block figures at this corner, as the link model takes them."""
-    from concurrent.futures import Future, ThreadPoolExecutor
+    """Block figures and the die's slicer figures at this corner, as the link model takes them."""
+    from concurrent.futures import ThreadPoolExecutor
 
     vdd = spicelib.corners()[corner]["vdd"]
     sub = lambda name: spicelib.prepare_folder(folder / name)
-    front_end = Future()
 
-    def front_end_and_slicer():
-        try:
-            response, fe_values = blocks.frontend_response(sub("frontend"), header_text, cells_text, vdd)
-            missing = [key for key in ("out_cm", "ctle_cm", "noise_mv") if key not in fe_values]
-            if missing:
-                raise spicelib.SimulationError(f"frontend deck printed no {missing}")
-        except BaseException as error:
-            front_end.set_exception(error)
-            raise
-        front_end.set_result((response, fe_values))
-        slicer = blocks.slicer_thresholds(sub("slicer"), header_text, cells_text, vdd,
-                                          [0, 40, -40], fe_values["out_cm"])
-        return response, fe_values, slicer
-
-    def taps_phases_and_pulse():
+    def front_end_taps_and_phases():
+        response, fe_values = blocks.frontend_response(sub("frontend"), header_text, cells_text, vdd)
+        missing = [key for key in ("out_cm", "ctle_cm", "noise_mv") if key not in fe_values]
+        if missing:
+            raise spicelib.SimulationError(f"frontend deck printed no {missing}")
         taps = blocks.tap_weights(sub("taps"), header_text, cells_text, vdd)
         phases = blocks.pi_phases(sub("phases"), header_text, cells_text, vdd)
-        response, fe_values = front_end.result()
-        # The slicer figures come last, so the pulse is taken at the code chosen
-        # without the level's DAC range, and checked against the full choice below.
-        guess = blocks.model_parameters(taps, {0: 0.0, 40: 1e3, -40: -1e3}, fe_values["noise_mv"])
-        return taps, phases, pulse_at(blocks.ctle_choice(response, guess), response, guess)
+        return response, fe_values, taps, phases
 
-    def pulse_at(code, response, params):
-        pulse = blocks.pulse_response(sub("pulse"), header_text, cells_text, vdd, code)
-        pulse.update(blocks.pulse_check(response, params, pulse))
-        report("pulse_ctle_code", pulse["ctle_code"], "small-signal sweep")
-        report("pulse_peak_mv", pulse["peak_mv"], "schematic, large-signal transient, fitted")
-        report("pulse_small_signal_peak_mv", pulse["small_signal_peak_mv"], "schematic, small-signal")
-        report("pulse_fit_residual_mv", pulse["residual_rms_mv"], "rms over every row and phase")
-        report("pulse_fit_worst_mv", pulse["residual_worst_mv"])
-        report("pulse_fit_offset_mv", pulse["offset_mv"])
-        report("pulse_bits", pulse["bits"], "PRBS7 bits sent")
-        if pulse["analysis_s"] is not None:
-            report("pulse_analysis_s", pulse["analysis_s"], "ngspice analysis time of the pulse deck, wall")
-        return pulse
-
-    # the slicer ramps set the time, so the other decks run beside them
+    # the block decks run beside the die's staircases, and the pulse deck
+    # waits for both, since its CTLE code needs the DAC step
     with ThreadPoolExecutor(max_workers=2) as pool:
-        first = pool.submit(front_end_and_slicer)
-        second = pool.submit(taps_phases_and_pulse)
-        response, fe_values, slicer = first.result()
-        taps, phases, pulse = second.result()
-    params = blocks.model_parameters(taps, slicer["threshold_mv"], fe_values["noise_mv"])
+        first = pool.submit(front_end_taps_and_phases)
+        second = pool.submit(die_slicers, sub("die"), header_text, cells_text, vdd)
+        response, fe_values, taps, phases = first.result()
+        die = second.result()
+    params = blocks.model_parameters(taps, die["steps"], fe_values["noise_mv"])
     code = blocks.ctle_choice(response, params)
-    if code != pulse["ctle_code"]:
-        report("pulse_rerun_code", code, f"the slicer's DAC range moved the choice from {pulse['ctle_code']}")
-        pulse = pulse_at(code, response, params)
+
+    pulse = blocks.pulse_response(sub("pulse"), header_text, cells_text, vdd, code)
+    pulse.update(blocks.pulse_check(response, params, pulse))
+    report("pulse_ctle_code", pulse["ctle_code"], "small-signal sweep")
+    report("pulse_peak_mv", pulse["peak_mv"], "schematic, large-signal transient, fitted")
+    report("pulse_small_signal_peak_mv", pulse["small_signal_peak_mv"], "schematic, small-signal")
+    report("pulse_fit_residual_mv", pulse["residual_rms_mv"], "rms over every row and phase")
+    report("pulse_fit_worst_mv", pulse["residual_worst_mv"])
+    report("pulse_fit_offset_mv", pulse["offset_mv"])
+    report("pulse_bits", pulse["bits"], "PRBS7 bits sent")
+    if pulse["analysis_s"] is not None:
+        report("pulse_analysis_s", pulse["analysis_s"], "ngspice analysis time of the pulse deck, wall")
     report("ctle_cm_v", taps["ctle_cm"], "schematic, CTLE output common mode under both summers")
-    return {"response": response, "params": params, "slicer": slicer, "phases": phases,
-            "pulse": pulse, "input_cm": fe_values["out_cm"], "ctle_cm": taps["ctle_cm"], "vdd": vdd}
+    return {"response": response, "params": params, "slicer": {"clk_to_q_ps": {0: die["clk_to_q_ps"]}},
+            "phases": phases, "pulse": pulse, "input_cm": fe_values["out_cm"], "ctle_cm": taps["ctle_cm"],
+            "vdd": vdd, "die": die}
 
 
 def figures_record(figures):
@@ -216,9 +200,14 @@ def figures_record(figures):
               "clkbuf_delay_ps": float(figures["phases"]["clkbuf_delay_ps"])}
     pulse = {key: ([float(v) for v in value] if key in ("t_s", "p_mv") else value)
              for key, value in figures["pulse"].items()}
+    die = figures["die"]
     return {"source": "schematic block benches", "response": blocks.response_record(figures["response"]),
             "params": figures["params"], "slicer": slicer, "phases": phases, "pulse": pulse,
-            "input_cm": figures["input_cm"], "ctle_cm": figures["ctle_cm"], "vdd": figures["vdd"]}
+            "input_cm": figures["input_cm"], "ctle_cm": figures["ctle_cm"], "vdd": figures["vdd"],
+            "dac_bits_mv": {"data": list(die["bits"]), "aux": list(die["bits"])},
+            "die": {"seeds": list(DIE_SEEDS), "offsets_mv": dict(die["offsets"]),
+                    "summer_offsets_mv": dict(die["summer_offsets"]), "steps_mv": dict(die["steps"]),
+                    "clk_to_q_ps": die["clk_to_q_ps"]}}
 
 
 # The lane's die: one mismatch seed a path, drawn as the offset bench draws
@@ -238,12 +227,58 @@ def die_mismatch(seeds=DIE_SEEDS):
     return mismatch
 
 
-def die_offsets(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
-    """Offsets of the die's four slicers at the summer outputs, mV, cal state.
+# Data slicer at code 16 and auxiliary slicer at code 20, as in the offset
+# bench. The staircase climbs 2 mV a cycle from 30 mV over as many cycles
+# as the bit paths take, which finds steps of 1.9 to 6.9 mV (data) and 1.5
+# to 5.5 mV (auxiliary) at the summer output.
+STEP_CODES        = {"data": 16, "aux": 20}
+STEP_STAIRCASE_MV = (30.0, 2.0)
+NOMINAL_DVT       = dict.fromkeys(("sum_p", "sum_n", "data_p", "data_n", "aux_p", "aux_n"), 0.0)
 
-    Also returns the DAC shifts of the single-bit codes on nominal paths
-    (offset.dac_bits_table), which the model takes in place of code times
-    step for the four low bits.
+
+def step_path(gain, cycles):
+    """A mismatch-free path, both slicers at their step codes, on a rising staircase of cycles cycles."""
+    first, rise = STEP_STAIRCASE_MV
+    if cycles < 5:
+        raise ValueError(f"a step staircase needs five or more cycles, got {cycles}")
+    levels = [first + rise * k for k in range(cycles - 2)]
+    levels = [levels[0]] + levels + [levels[-1]]
+    whole = (1, cycles - 1)
+    return {"name": "step", "dvt": dict(NOMINAL_DVT), "codes": dict(STEP_CODES),
+            "levels_v": [level * 1e-3 / gain for level in levels],
+            "staircase": {"data": whole, "aux": whole}, "fit": whole}
+
+
+def staircase_paths(gain):
+    """The offset bench's bit paths and the step path, all of one cycle count, for one deck."""
+    from benches import offset
+
+    paths = offset.bit_paths(gain)
+    return paths + [step_path(gain, len(paths[0]["levels_v"]))]
+
+
+def dac_steps(entry):
+    """Data and auxiliary DAC steps in mV a code from the step path's thresholds.
+
+    A nominal slicer's threshold at code 0 is zero at the summer output by
+    symmetry, so each threshold over its code is the step.
+    """
+    from benches import offset
+
+    if entry.get("name") != "step":
+        raise MeasureError(f"the DAC steps need the step path, got {entry.get('name')!r}")
+    return {kind: offset.dac_step(entry[kind]["threshold_mv"], -entry[kind]["threshold_mv"], code)
+            for kind, code in STEP_CODES.items()}
+
+
+def die_slicers(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
+    """Slicer figures of the die and of nominal paths at the summer outputs, cal state.
+
+    Returns the die's four slicer offsets and two summer offsets (mV), the
+    DAC shifts of the single-bit codes (offset.dac_bits_table), which the
+    model takes in place of code times step for the four low bits, the DAC
+    steps of the step path, and the median clock-to-output delay of the
+    die's slicers (ps).
     """
     from benches import offset
 
@@ -251,17 +286,55 @@ def die_offsets(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
     (common_folder / "header.spice").write_text(header_text)
     (common_folder / "cells.spice").write_text(cells_text)
     common, gain, _ = offset.common_mode(common_folder, vdd)
+
+    staircase, _ = offset.run_slicers(folder / "bits", header_text, cells_text, vdd, common,
+                                      staircase_paths(gain), "bits")
+    bits = offset.dac_bits_table(staircase[:-1])
+    steps = dac_steps(staircase[-1])
+
     paths = [{"name": name, "dvt": offset.draw(name), "codes": {"data": 0, "aux": 0},
               "levels_v": [level * 1e-3 / gain for level in offset.RAW_LEVELS_MV]} for name in seeds]
-    entries, _ = offset.run_slicers(folder / "slicers", header_text, cells_text, vdd, common, paths, "die")
+    entries, delays = offset.run_slicers(folder / "slicers", header_text, cells_text, vdd, common, paths, "die")
+    return die_figures(entries, delays, bits, steps, seeds)
+
+
+def die_figures(entries, delays, bits, steps, seeds=DIE_SEEDS):
+    """The die deck's entries as offsets and summer offsets by path, with the other slicer figures."""
     by_name = {entry["name"]: entry for entry in entries}
-    offsets = {}
+    missing = [name for name in seeds if name not in by_name]
+    if missing:
+        raise MeasureError(f"the die deck holds no path of seeds {missing}")
+    offsets, summer_offsets = {}, {}
     for name, path in zip(seeds, ("e", "o")):
         for kind in ("data", "aux"):
             offsets[f"{kind}_{path}"] = float(by_name[name][kind]["offset_mv"])
-    bit_entries, _ = offset.run_slicers(folder / "bits", header_text, cells_text, vdd, common,
-                                        offset.bit_paths(gain), "bits")
-    return offsets, offset.dac_bits_table(bit_entries)
+        summer_offsets[path] = float(by_name[name]["summer_offset_mv"])
+    values = list(offsets.values()) + list(summer_offsets.values())
+    if not all(math.isfinite(v) for v in values):
+        raise MeasureError("a die offset is not finite")
+    if len(delays) == 0:
+        raise MeasureError("no latch output rose in the die deck")
+    return {"offsets": offsets, "summer_offsets": summer_offsets, "bits": list(bits), "steps": dict(steps),
+            "clk_to_q_ps": float(np.median(delays)) * 1e12}
+
+
+def aux_levels_mv(record, summer_offsets):
+    """Auxiliary threshold of each path against the lane's summer output, mV.
+
+    The lane's summer output carries the summer's own offset (its intercept
+    in the die deck), where the model's summer output has none.
+    """
+    parameters = record["parameters"]
+    table = (record.get("dac_bits_mv") or {}).get("aux")
+    levels = {}
+    for path in ("e", "o"):
+        shift = dac_shift_mv(int(record["codes"][f"dac_a{path}"]), parameters[f"aux_dac_step_mv_{path}"], table)
+        # offset_mv of the die deck is the threshold less the summer intercept, so the intercept adds back
+        level = shift + parameters[f"aux_offset_mv_{path}"] + summer_offsets[path]
+        if not math.isfinite(level):
+            raise ValueError(f"the auxiliary level of path {path} is not finite")
+        levels[path] = float(level)
+    return levels
 
 
 def level_rail_margin(record):
@@ -363,17 +436,22 @@ def latch_delay_ps(waves, vdd, t_first):
     return max(worst) * 1e12
 
 
-def settling_time(time, wave, fraction=0.01, tail=1e-9):
-    """Time after which a waveform stays within a fraction of its final value.
-
-    The final value is the mean over the last tail seconds.
-    """
+def time_wave(time, wave):
     time = np.asarray(time, dtype=float)
     wave = np.asarray(wave, dtype=float)
     if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
         raise ValueError("time and waveform must be one-dimensional and of equal length")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
         raise ValueError("the waveform must be finite on an increasing time axis")
+    return time, wave
+
+
+def settling_time(time, wave, fraction=0.01, tail=1e-9):
+    """Time after which a waveform stays within a fraction of its final value.
+
+    The final value is the mean over the last tail seconds.
+    """
+    time, wave = time_wave(time, wave)
     final = float(np.mean(wave[time >= time[-1] - tail]))
     band = fraction * abs(final)
     if band == 0:
@@ -389,6 +467,21 @@ def settling_time(time, wave, fraction=0.01, tail=1e-9):
     step = wave[last + 1] - wave[last]
     part = (edge - wave[last]) / step if step != 0 else 0.0
     return float(time[last] + np.clip(part, 0.0, 1.0) * (time[last + 1] - time[last]))
+
+
+def settling_bound(time, wave, fraction=0.01, tail=1e-9):
+    """settling_time, or the end of the waveform where it still drifts.
+
+    A wave that moves by more than its settling band over the tail has no
+    final value in the transient, so the end of the transient is the only
+    bound on its settling.
+    """
+    time, wave = time_wave(time, wave)
+    final = float(np.mean(wave[time >= time[-1] - tail]))
+    start = float(np.interp(time[-1] - tail, time, wave))
+    if abs(wave[-1] - start) > fraction * abs(final):
+        return float(time[-1])
+    return settling_time(time, wave, fraction, tail)
 
 
 AUX_PATHS = (("e", 0, "v(xlane.ck)", "v(xlane.xeven.sump,xlane.xeven.sumn)"),
@@ -508,10 +601,7 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     worst = worse_eye(*eyes)
 
     # error bits against the summer at the auxiliary clock
-    parameters = record["parameters"]
-    aux_table = (record.get("dac_bits_mv") or {}).get("aux")
-    levels_mv = {path: dac_shift_mv(record["codes"][f"dac_a{path}"], parameters[f"aux_dac_step_mv_{path}"],
-                                    aux_table) + parameters[f"aux_offset_mv_{path}"] for path in ("e", "o")}
+    levels_mv = aux_levels_mv(record, figures["die"]["summer_offsets"])
     pairing = pair_error_bits(waves, vdd, errors, bits, shift, first_bit_time, aux_offset * 1e-12,
                               levels_mv)
 
@@ -522,6 +612,7 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
 
     latch_ps = latch_delay_ps(waves, vdd, first_sample)
     vbn_settle = settling_time(waves["time"], probe(waves, "v(xlane.vbn)"))
+    vcm_settle = settling_bound(waves["time"], probe(waves, VCM_REF))
     model_height = record["eye"]["height_mv"]
     cpu_s = cpu_seconds() - started
 
@@ -544,6 +635,10 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     report("vbn_settle_ns", vbn_settle * 1e9, "vbn within 1% of its final value")
     report("first_compared_ns", first_sample * 1e9)
     report("vbn_margin_ns", (first_sample - vbn_settle) * 1e9, "first compared bit after vbn settles")
+    report("vcm_settle_ns", vcm_settle * 1e9, "vcm_ref within 1% of its final value, or the stop if still moving")
+    report("vcm_margin_ns", (first_sample - vcm_settle) * 1e9, "first compared bit after vcm_ref settles")
+    report("err_level_e_mv", levels_mv["e"], "auxiliary level at the even summer output, summer offset included")
+    report("err_level_o_mv", levels_mv["o"])
     report("model_eye_height_mv", model_height, "model")
     report("model_eye_error_pct", abs(model_height - worst.height_mv) / abs(worst.height_mv) * 100
            if worst.height_mv != 0 else 1e3)
@@ -558,7 +653,8 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
                        "even": list(eyes[0]), "odd": list(eyes[1])},
                "energy": energy, "err_slips": pairing.err_slips,
                "err_disagreements": pairing.err_disagreements, "latch_delay_ps": latch_ps,
-               "vbn_settle_s": vbn_settle, "first_compared_s": first_sample,
+               "vbn_settle_s": vbn_settle, "vcm_settle_s": vcm_settle, "first_compared_s": first_sample,
+               "err_levels_mv": levels_mv,
                "model_eye_height_mv": model_height, "clock_delay_s": clock_delay, "stop_s": stop,
                "bits_sent": bit_count, "cpu_s": cpu_s}
     (folder / "lane_summary.json").write_text(json.dumps(summary, indent=2, default=float))
@@ -582,24 +678,25 @@ def main():
         blocks_cpu = cpu_seconds() - started
         record_figures = figures_record(figures)
         (folder / "blocks_figures.json").write_text(json.dumps(record_figures, indent=1))
-        for key in ("tap1_lsb_mv_e", "tap2_lsb_mv_e", "data_dac_step_mv_e", "data_offset_mv_e",
-                    "noise_sigma_mv"):
+        for key in ("tap1_lsb_mv_e", "tap2_lsb_mv_e", "noise_sigma_mv"):
             report(key, figures["params"][key], "schematic block bench")
         report("clkbuf_delay_ps", figures["phases"]["clkbuf_delay_ps"])
-        report("clk_to_q_ps", figures["slicer"]["clk_to_q_ps"][0], "slicer at code 0")
-        report("blocks_cpu_s", blocks_cpu, "this process and ngspice, characterisation")
-
-        started = cpu_seconds()
-        offsets, bits = die_offsets(spicelib.prepare_folder(folder / "die"), header_text, cells_text,
-                                    figures["vdd"])
-        for name, value in offsets.items():
-            report(f"die_offset_{name}_mv", value, f"schematic, seeds {', '.join(DIE_SEEDS)}, cal state")
-        for code, value in zip(DAC_BIT_CODES, bits):
+        die = figures["die"]
+        note = f"schematic, seeds {', '.join(DIE_SEEDS)}, cal state"
+        report("data_dac_step_mv", die["steps"]["data"],
+               f"schematic, nominal path, data slicer at code {STEP_CODES['data']}")
+        report("aux_dac_step_mv", die["steps"]["aux"],
+               f"schematic, nominal path, auxiliary slicer at code {STEP_CODES['aux']}")
+        report("clk_to_q_ps", die["clk_to_q_ps"], f"{note}, clock to qd, median")
+        for name, value in die["offsets"].items():
+            report(f"die_offset_{name}_mv", value, note)
+        for path, value in die["summer_offsets"].items():
+            report(f"die_summer_offset_{path}_mv", value, f"{note}, summer output at zero input")
+        for code, value in zip(DAC_BIT_CODES, die["bits"]):
             report(f"dac_shift_{'n' if code < 0 else 'p'}{abs(code)}_mv", value,
                    "schematic, nominal path, summer output")
-        report("die_cpu_s", cpu_seconds() - started)
-        record_figures["dac_bits_mv"] = {"data": bits, "aux": bits}
-        (folder / "blocks_figures.json").write_text(json.dumps(record_figures, indent=1))
+        report("blocks_cpu_s", blocks_cpu, "this process and ngspice, block and die decks")
+        offsets = die["offsets"]
 
         started = cpu_seconds()
         record = logic_training.train(record_figures, folder / "logic", args.corner, offsets=offsets)

@@ -154,7 +154,7 @@ def pwl_points(bits, ui_s, level_hi, level_lo, edge_s=TX_EDGE_S, t0=0.0):
 
 
 def _pwl_text(points, per_line=6):
-    items = [f"{t:.9g} {_fmt(v)}" for t, v in points]
+    items = [f"{t!r} {_fmt(v)}" for t, v in points]
     rows = [" ".join(items[i:i + per_line]) for i in range(0, len(items), per_line)]
     return "PWL(" + "\n+ ".join(rows) + ")"
 

@@ -310,3 +310,130 @@ were worked through with numbers.
      - The wall and CPU time printed by .ci/run. The offset bench runs its
        eight seeds side by side in one deck of summers and slicers, from the
        operating point.
+
+5. Review of the corners
+------------------------
+
+The design was read again once the lane carried PRBS7 at every corner on a
+mismatched die. The faults below were shown by a run or a line of the code.
+The logic faults (M3 to M7) are repaired with the logic's OpenROAD flow,
+and their rows name the pending items that hold them until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The error-stream check compared the summer with the auxiliary level
+       without the die's summer offset (+3.69 and -12.77 mV at tt), so the
+       odd path's threshold was 69.8 mV where the check used 82.6 mV.
+     - high
+     - The level in the check includes each path's summer intercept on the
+       die, read from the die's staircase decks.
+     - A known-answer test with a non-zero summer offset in
+       tests/test_lane_measures.py; err_agreement in the lane at every
+       corner.
+   * - M2
+     - The residual offset row took its worst over the data slicers only,
+       while the auxiliary slicers missed their levels by 16.5 to 28.6 mV.
+     - high
+     - residual_offset takes every data and auxiliary slicer at its trim
+       code, and the auxiliary error at the trained level is printed as
+       offset.aux_level_error_mv.
+     - residual_offset and the project row aux_level_error (8 mV) in the
+       offset bench at every corner.
+   * - M3
+     - The eye scan used one raw level for both paths and added their
+       counts, so the lane's die scanned 107 mV against about 155 mV.
+     - high
+     - Each auxiliary slicer scans at the level plus its own trim code, with
+       a count for each path.
+     - Pending: scan_model and logic_scan_per_path.
+   * - M4
+     - The SS-LMS update path was 55 cells and 2.4 ns against 1.33 ns at
+       the slow library corner.
+     - high
+     - The shift select, look-ahead error bits and vote sums are registered
+       ahead of the counters.
+     - Pending: the flow's setup slack rows.
+   * - M5
+     - Clock-tree synthesis ended with signal 11 on ck750 declared on the
+       divider register's output, and the capture used the clock as data.
+     - high
+     - The generated clock is declared on a gate after the divider register,
+       and no clock net is used as data.
+     - Pending: flow and route_violations.
+   * - M6
+     - The logic bench ran on block figures of the earlier DAC, with no DAC
+       table, and its time-out branch was never run.
+     - high
+     - The figures are regenerated from a tt blocks run of the present DAC,
+       with cases one code beyond the trim range and a forced time-out.
+     - Pending: logic_case_figures.
+   * - M7
+     - After a reset during adapt, run restarted at 1 with the model's fields
+       at 0, and a late host write left the lane in align_fail.
+     - medium
+     - run resets to 0, and ctle_code and aux_phase_offset are written only
+       in idle.
+     - Pending: logic_reset_in_adapt.
+   * - M8
+     - The slicer bench drove the StrongARM from 200 ohm, and reported
+       1.13 mV of kick, where the lane hangs it on the summer's 1.9 kohm.
+     - high
+     - The slicer bench drives the StrongARM from a summer loaded as in the
+       lane, at the corner's common mode, and prints the kick there.
+     - slicer.kick_mv in the slicer bench; kickback over all 64 codes is
+       pending (kickback).
+   * - M9
+     - The DAC step was signed off at 0.5 V, while the summer gives 0.45 to
+       0.58 V and the step there spread by a factor of 1.79 over the corners.
+     - medium
+     - The step is measured at each corner's summer output common mode.
+     - slicer_dac_step at every corner, from the summer-driven bench.
+   * - M10
+     - The power-up settling measure counted a repeating pattern as settled,
+       so a slicer that decided 001 over and over passed.
+     - medium
+     - The measure takes a single final value again.
+     - slicer_powerup_settle at every corner.
+   * - M11
+     - vcm_ref had a time constant of 28.6 to 37.8 ns and sat at 0.10 V
+       while the lane compared bits, so the termination drew a third of its
+       current.
+     - medium
+     - A capacitor of 500 fF from vdd to vcm_ref makes the divider
+       compensated (200 kohm x 500 fF = 500 kohm x 200 fF), so vcm_ref takes
+       5/7 of vdd from the start of the supply ramp.
+     - vcm_ref_settle in the frontend bench and vcm_before_first_bit in the
+       lane at every corner.
+   * - M12
+     - vcm follows the transmitter's common mode, and the CTLE window of
+       0.45 to 0.55 V held only because the bench transmitter sat at 0.5 V.
+     - low
+     - The transmitter's common-mode range is stated in the datasheet's
+       interface from a sweep in the frontend bench.
+     - frontend.tx_cm_min_v and frontend.tx_cm_max_v at every corner.
+   * - M13
+     - The code switches of the DAC do not scale with its units, so bit 0
+       moves 1.3 steps and codes -3 and -4 fold.
+     - low
+     - None yet. The model takes the measured single-bit shifts, and the
+       trim leaves at most 3.1 mV from quantisation.
+     - Pending: dac_near_zero.
+   * - M14
+     - A CI run took 6107 s of the 7200 s allowed, with 1 ps slicer ramps
+       repeated in every characterisation, the tap-2 fault rerunning the
+       whole blocks bench, and bench clock edges printed to seven digits.
+     - high
+     - Source times at full precision, one threshold search a slicer, a
+       cheaper fault rerun, no repeated operating points, one BLAS thread a
+       process, and the doubled-wire rows at one slow corner in CI with
+       make wires for both.
+     - The wall and CPU time printed by .ci/run, and the table of CPU
+       seconds a bench in the datasheet.

@@ -88,143 +88,78 @@ def test_tap_weights_missing_value_fails(tmp_path, monkeypatch, drop, garble):
 
 
 # ----------------------------------------------------------------------------
-# Slicer threshold ramps
+# Front-end response and noise
 # ----------------------------------------------------------------------------
-STEP = 1e-12
-CLOCK_EDGE = 15e-12
-OUTPUT_EDGE = 10e-12
 
-
-class Slicer:
-    """A slicer that flips up above threshold + hysteresis/2 and down below threshold - hysteresis/2."""
-
-    def __init__(self, threshold_mv, hysteresis_mv, clk_to_q_ps):
-        self.threshold = threshold_mv * 1e-3
-        self.hysteresis = hysteresis_mv * 1e-3
-        self.delay = clk_to_q_ps * 1e-12
-
-    def output(self, time, samples, inputs):
-        state = bool(inputs[0] > self.threshold)
-        qd = np.full_like(time, VDD if state else 0.0)
-        for sample, value in zip(samples, inputs):
-            if not state and value > self.threshold + self.hysteresis / 2:
-                state = True
-            elif state and value < self.threshold - self.hysteresis / 2:
-                state = False
-            else:
-                continue
-            # a straight edge that crosses VDD/2 exactly clk_to_q after the clock
-            ramp = np.clip((time - (sample + self.delay - OUTPUT_EDGE / 2)) / OUTPUT_EDGE, 0, 1)
-            qd += VDD * ramp if state else -VDD * ramp
-        return qd
-
-
-def ramp_sources(deck):
-    """The differential ramp of each slicer, as (time, volts) corners from its two PWL sources."""
-    sides = {}
-    for match in re.finditer(r"^vr([pn])(\d+) \S+ 0 pwl\(([^)]*)\)$", deck, re.M):
-        values = [float(x) for x in match.group(3).split()]
-        sides[(match.group(1), int(match.group(2)))] = (np.array(values[0::2]), np.array(values[1::2]))
-    ramps = []
-    for index in range(len(sides) // 2):
-        (time_p, volts_p), (time_n, volts_n) = sides[("p", index)], sides[("n", index)]
-        assert np.array_equal(time_p, time_n)
-        ramps.append((time_p, volts_p - volts_n))
-    return ramps
-
-
-def slicer_writer(slicers):
-    """Writes slicer_ramp.txt as the slicer deck would, for one Slicer a code in deck order."""
-
-    def write(deck, folder, name):
-        ramps = ramp_sources(deck)
-        assert len(ramps) == len(slicers)
-        stop = ramps[0][0][-1]
-        time = np.arange(0.0, stop + STEP / 2, STEP)
-
-        # the deck's clock: 0 to VDD, 15 ps edges, rising from half a period
-        phase = np.mod(time - blocks.PERIOD / 2, blocks.PERIOD)
-        high = blocks.PERIOD / 2 - CLOCK_EDGE
-        clock = np.interp(phase, [0, CLOCK_EDGE, CLOCK_EDGE + high, 2 * CLOCK_EDGE + high, blocks.PERIOD],
-                          [0, VDD, VDD, 0, 0])
-        clock[time < blocks.PERIOD / 2] = 0.0
-        samples = np.arange(blocks.PERIOD / 2 + CLOCK_EDGE / 2, stop, blocks.PERIOD)
-
-        names, columns = ["time", "v(clk)"], [time, clock]
-        for index, ((corners, volts), slicer) in enumerate(zip(ramps, slicers)):
-            inputs = np.interp(samples, corners, volts)
-            names += [f"v(inp{index},inn{index})", f"v(qd{index})"]
-            columns += [np.interp(time, corners, volts), slicer.output(time, samples, inputs)]
-        write_columns(folder / "slicer_ramp.txt", names, columns)
-
+def frontend_writer(gains, noise_mv=2.3, noise_text=None):
+    """Writes each code's .ac file with a flat gain, and a log with one noise print."""
+    def write(deck_text, folder, name):
+        freq = np.logspace(7, np.log10(4e10), 91)
+        for code, gain in enumerate(gains):
+            write_columns(folder / f"frontend_ac_{code}.txt",
+                          ["frequency", "re_out", "im_out", "re_pad", "im_pad"],
+                          [freq, gain * np.ones_like(freq), np.zeros_like(freq),
+                           np.ones_like(freq), np.zeros_like(freq)])
+        if noise_text is None:
+            return ""
+        return f"noise_mv = {noise_text}\n"
     return write
 
 
-# code: threshold mV, hysteresis mV, clock to output ps
-SLICERS = {3: (24.0, 10.0, 38.0), -7: (-41.0, 6.0, 52.0)}
+def test_frontend_deck_runs_noise_at_the_highest_code_only():
+    deck = blocks.frontend_deck(VDD)
+    control = deck[deck.index(".control"):].splitlines()
+    assert sum(line.startswith("ac ") for line in control) == 16
+    noise = [index for index, line in enumerate(control) if line.startswith("noise ")]
+    assert len(noise) == 1
+    # the last CTLE setting before the noise run is code 15
+    settings = [line for line in control[:noise[0]] if line.startswith("alter vc_")][-4:]
+    assert settings == [f"alter vc_{bit} dc = {VDD}" for bit in range(4)]
 
 
-@pytest.mark.parametrize("codes", [[3, -7], [-7, 3]])
-def test_slicer_thresholds_known_answer(tmp_path, monkeypatch, codes):
-    fake = FakeRun(slicer_writer([Slicer(*SLICERS[c]) for c in codes]))
-    monkeypatch.setattr(spicelib, "run", fake)
-    result = blocks.slicer_thresholds(tmp_path, HEADER, CELLS, VDD, codes, INPUT_CM)
-
-    # the two fine ramps run side by side after the coarse one
-    names = [name for name, _ in fake.calls]
-    assert names[0] == "slicer_coarse" and sorted(names[1:]) == ["slicer_down", "slicer_up"]
-    for code in codes:
-        threshold, hysteresis, delay = SLICERS[code]
-        # the fine ramp moves 2 mV a clock, so each edge lands within 1 mV
-        assert result["threshold_mv"][code] == pytest.approx(threshold, abs=1.0)
-        assert result["hysteresis_mv"][code] == pytest.approx(hysteresis, abs=2.0)
-        assert result["hysteresis_mv"][code] > 0
-        assert result["clk_to_q_ps"][code] == pytest.approx(delay, abs=0.1)
+def test_frontend_response_known_answer(tmp_path, monkeypatch):
+    gains = [0.5 + 0.1 * code for code in range(16)]
+    monkeypatch.setattr(spicelib, "run", FakeRun(frontend_writer(gains, noise_text="2.345000e+00")))
+    response, values = blocks.frontend_response(tmp_path, HEADER, CELLS, VDD)
+    assert values["noise_mv"] == pytest.approx(2.345)
+    for code in (0, 7, 15):
+        assert abs(response[code][1][0]) == pytest.approx(gains[code])
 
 
-@pytest.mark.parametrize("codes", [[3, -7], [-7, 3]])
-def test_ramp_up_and_down_give_the_two_flips(tmp_path, monkeypatch, codes):
-    monkeypatch.setattr(spicelib, "run", FakeRun(slicer_writer([Slicer(*SLICERS[c]) for c in codes])))
-    centres = [SLICERS[c][0] * 1e-3 for c in codes]
-    up = blocks.ramp_thresholds(tmp_path, VDD, codes, INPUT_CM, centres, blocks.FINE, "up")
-    down = blocks.ramp_thresholds(tmp_path, VDD, codes, INPUT_CM, centres, blocks.FINE, "down", direction=-1)
-    for code in codes:
-        threshold, hysteresis, delay = SLICERS[code]
-        assert up["threshold_mv"][code] == pytest.approx(threshold + hysteresis / 2, abs=1.0)
-        assert down["threshold_mv"][code] == pytest.approx(threshold - hysteresis / 2, abs=1.0)
-        assert up["clk_to_q_ps"][code] == pytest.approx(delay, abs=0.1)
-    assert down["clk_to_q_ps"] == {}
-
-
-def test_coarse_ramp_finds_threshold_to_its_step(tmp_path, monkeypatch):
-    monkeypatch.setattr(spicelib, "run", FakeRun(slicer_writer([Slicer(-150.0, 0.0, 45.0)])))
-    result = blocks.ramp_thresholds(tmp_path, VDD, [20], INPUT_CM, [0.0], blocks.COARSE, "coarse")
-    # the coarse ramp moves 8 mV a clock
-    assert result["threshold_mv"][20] == pytest.approx(-150.0, abs=4.0)
-    assert result["clk_to_q_ps"][20] == pytest.approx(45.0, abs=0.1)
-
-
-@pytest.mark.parametrize("stuck_mv", [900.0, -900.0])
-def test_slicer_that_never_flips_fails(tmp_path, monkeypatch, stuck_mv):
-    slicers = [Slicer(10.0, 4.0, 40.0), Slicer(stuck_mv, 0.0, 40.0)]
-    monkeypatch.setattr(spicelib, "run", FakeRun(slicer_writer(slicers)))
+@pytest.mark.parametrize("noise_text", [None, "******", "-1.0"])
+def test_frontend_without_noise_fails(tmp_path, monkeypatch, noise_text):
+    gains = [0.5 + 0.1 * code for code in range(16)]
+    monkeypatch.setattr(spicelib, "run", FakeRun(frontend_writer(gains, noise_text=noise_text)))
     with pytest.raises(spicelib.SimulationError):
-        blocks.slicer_thresholds(tmp_path, HEADER, CELLS, VDD, [1, 2], INPUT_CM)
+        blocks.frontend_response(tmp_path, HEADER, CELLS, VDD)
 
 
-def test_slicer_without_waveform_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(spicelib, "run", FakeRun(lambda deck, folder, name: None))
-    with pytest.raises((spicelib.SimulationError, OSError)):
-        blocks.slicer_thresholds(tmp_path, HEADER, CELLS, VDD, [0], INPUT_CM)
+def test_frontend_codes_that_do_not_move_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(spicelib, "run", FakeRun(frontend_writer([0.8] * 16, noise_text="2.3")))
+    with pytest.raises(spicelib.SimulationError):
+        blocks.frontend_response(tmp_path, HEADER, CELLS, VDD)
 
 
-def test_slicer_garbled_waveform_fails(tmp_path, monkeypatch):
-    def garbled(deck, folder, name):
-        (folder / "slicer_ramp.txt").write_text("time v(clk) v(inp0,inn0) v(qd0)\n0 0 -0.4 0\n1e-12 ****\n")
+# ----------------------------------------------------------------------------
+# Model parameters
+# ----------------------------------------------------------------------------
 
-    monkeypatch.setattr(spicelib, "run", FakeRun(garbled))
-    with pytest.raises((spicelib.SimulationError, ValueError)):
-        blocks.slicer_thresholds(tmp_path, HEADER, CELLS, VDD, [0], INPUT_CM)
+def test_model_parameters_take_each_step():
+    taps = {"tap1_lsb_mv": 2.9, "tap2_lsb_mv": 1.4}
+    params = blocks.model_parameters(taps, {"data": 3.5, "aux": 3.7}, 2.3)
+    for path in ("e", "o"):
+        assert params[f"data_dac_step_mv_{path}"] == 3.5
+        assert params[f"aux_dac_step_mv_{path}"] == 3.7
+        assert params[f"tap1_lsb_mv_{path}"] == 2.9 and params[f"tap2_lsb_mv_{path}"] == 1.4
+        assert params[f"data_offset_mv_{path}"] == 0.0 and params[f"aux_offset_mv_{path}"] == 0.0
+    assert params["noise_sigma_mv"] == 2.3
+
+
+@pytest.mark.parametrize("steps", [{"data": 0.0, "aux": 3.7}, {"data": 3.5, "aux": float("nan")},
+                                   {"data": 3.5}])
+def test_model_parameters_refuse_a_bad_step(steps):
+    with pytest.raises((ValueError, KeyError)):
+        blocks.model_parameters({"tap1_lsb_mv": 2.9, "tap2_lsb_mv": 1.4}, steps, 2.3)
 
 
 # ----------------------------------------------------------------------------

@@ -235,6 +235,37 @@ def test_settling_time_garbled_input_fails(garble):
         lane.settling_time(time, wave)
 
 
+def test_settling_bound_of_a_settled_wave_is_its_settling_time():
+    tau = 0.4e-9
+    time = np.linspace(0, 20 * tau, 40001)
+    wave = 0.45 * (1 - np.exp(-time / tau))
+    assert lane.settling_bound(time, wave) == lane.settling_time(time, wave)
+
+
+def test_settling_bound_of_a_wave_still_moving_is_the_stop():
+    # a drift of 1.5% over the last nanosecond ends within 1% of its mean
+    time = np.linspace(0, 10e-9, 10001)
+    wave = 1.0 + 0.015 * np.clip((time - 9e-9) / 1e-9, 0.0, None)
+    assert lane.settling_time(time, wave) < 9.5e-9
+    assert lane.settling_bound(time, wave) == time[-1]
+    # a 28.6 ns pole seen for 25 ns, where settling_time finds no band at the end
+    time = np.linspace(0, 25e-9, 25001)
+    wave = 0.5 * (1 - np.exp(-time / 28.6e-9))
+    assert lane.settling_bound(time, wave) == time[-1]
+
+
+@pytest.mark.parametrize("garble", ["nan", "short"])
+def test_settling_bound_garbled_input_fails(garble):
+    time = np.linspace(0, 10e-9, 1001)
+    wave = 1 - np.exp(-time / 1e-9)
+    if garble == "nan":
+        wave[5] = np.nan
+    else:
+        wave = wave[:-1]
+    with pytest.raises(ValueError):
+        lane.settling_bound(time, wave)
+
+
 # ----------------------------------------------------------------------------
 # Error-bit pairing
 # ----------------------------------------------------------------------------
@@ -368,6 +399,159 @@ def test_pairing_garbled_input_fails(garble):
         waves["v(xlane.ck)"] = waves["v(xlane.ck)"][:-10]
     with pytest.raises((ValueError, spicelib.SimulationError)):
         pair(waves, errors, sent, shift=shift, offset=offset)
+
+
+# ----------------------------------------------------------------------------
+# Auxiliary level at the summer output
+# ----------------------------------------------------------------------------
+# The model's levels (code times step plus slicer offset) are 60 and 75 mV,
+# and the die's summers add +35 and -20 mV, which puts the thresholds at the
+# 95 and 55 mV of the pairing case.
+LEVEL_RECORD = {"codes": {"dac_ae": 20, "dac_ao": 24},
+                "parameters": {"aux_dac_step_mv_e": 2.5, "aux_dac_step_mv_o": 3.0,
+                               "aux_offset_mv_e": 10.0, "aux_offset_mv_o": 3.0}}
+SUMMER_OFFSETS = {"e": 35.0, "o": -20.0}
+
+
+def test_aux_levels_add_the_summer_offset():
+    assert lane.aux_levels_mv(LEVEL_RECORD, SUMMER_OFFSETS) == pytest.approx(LEVELS)
+
+
+def test_aux_levels_take_the_dac_table():
+    bits = [4.2, 7.2, 11.7, 28.0, -6.3, -10.7, -15.2, -31.6]
+    record = dict(LEVEL_RECORD, codes={"dac_ae": 5, "dac_ao": -3}, dac_bits_mv={"aux": bits})
+    levels = lane.aux_levels_mv(record, SUMMER_OFFSETS)
+    assert levels["e"] == pytest.approx(4.2 + 11.7 + 10.0 + 35.0)
+    assert levels["o"] == pytest.approx(-6.3 - 10.7 + 3.0 - 20.0)
+
+
+def test_pairing_needs_the_summer_offset_with_its_sign():
+    waves, sent, errors, _ = pairing_case()
+    right = lane.aux_levels_mv(LEVEL_RECORD, SUMMER_OFFSETS)
+    assert tuple(pair(waves, errors, sent, levels=right)) == (0, 0, True)
+    left_out = lane.aux_levels_mv(LEVEL_RECORD, {"e": 0.0, "o": 0.0})
+    assert pair(waves, errors, sent, levels=left_out).err_disagreements > 3
+    reversed_sign = lane.aux_levels_mv(LEVEL_RECORD, {path: -value for path, value in SUMMER_OFFSETS.items()})
+    assert pair(waves, errors, sent, levels=reversed_sign).err_disagreements > 10
+
+
+@pytest.mark.parametrize("garble", ["missing path", "nan offset", "missing code"])
+def test_aux_levels_garbled_input_fails(garble):
+    record = {"codes": dict(LEVEL_RECORD["codes"]), "parameters": dict(LEVEL_RECORD["parameters"])}
+    summer = dict(SUMMER_OFFSETS)
+    if garble == "missing path":
+        del summer["o"]
+    elif garble == "nan offset":
+        summer["e"] = float("nan")
+    else:
+        del record["codes"]["dac_ao"]
+    with pytest.raises((KeyError, ValueError)):
+        lane.aux_levels_mv(record, summer)
+
+
+# ----------------------------------------------------------------------------
+# Slicer figures of the die and the nominal staircases
+# ----------------------------------------------------------------------------
+
+def die_entry(name, data_mv, aux_mv, summer_mv):
+    return {"name": name, "summer_offset_mv": summer_mv, "summer_gain": 0.8,
+            "data": {"offset_mv": data_mv, "threshold_mv": data_mv + summer_mv},
+            "aux": {"offset_mv": aux_mv, "threshold_mv": aux_mv + summer_mv}}
+
+
+def test_die_figures_map_seeds_to_paths():
+    entries = [die_entry("juniper", 12.8, 47.4, -12.77), die_entry("ibis", -12.4, 22.2, 3.69)]
+    die = lane.die_figures(entries, [48e-12, 50e-12, 52e-12], [1.0] * 8, {"data": 3.5, "aux": 3.6})
+    assert die["offsets"] == {"data_e": -12.4, "aux_e": 22.2, "data_o": 12.8, "aux_o": 47.4}
+    assert die["summer_offsets"] == {"e": 3.69, "o": -12.77}
+    assert die["clk_to_q_ps"] == pytest.approx(50.0)
+    assert die["steps"] == {"data": 3.5, "aux": 3.6}
+
+
+@pytest.mark.parametrize("garble", ["missing seed", "no delays", "nan summer"])
+def test_die_figures_garbled_input_fails(garble):
+    entries = [die_entry("ibis", -12.4, 22.2, 3.69), die_entry("juniper", 12.8, 47.4, -12.77)]
+    delays = [50e-12]
+    if garble == "missing seed":
+        entries = entries[:1]
+    elif garble == "no delays":
+        delays = []
+    else:
+        entries[1]["summer_offset_mv"] = float("nan")
+    with pytest.raises(ValueError):
+        lane.die_figures(entries, delays, [1.0] * 8, {"data": 3.5, "aux": 3.6})
+
+
+def test_staircase_paths_share_one_cycle_count():
+    from benches import offset
+
+    gain = 0.8
+    paths = lane.staircase_paths(gain)
+    assert [p["name"] for p in paths[:-1]] == [p["name"] for p in offset.bit_paths(gain)]
+    step = paths[-1]
+    assert len({len(p["levels_v"]) for p in paths}) == 1
+    assert step["codes"] == {"data": 16, "aux": 20}
+    assert all(value == 0.0 for value in step["dvt"].values()) and len(step["dvt"]) == 6
+    levels_mv = np.asarray(step["levels_v"]) * 1e3 * gain
+    assert levels_mv[1] == pytest.approx(30.0) and np.diff(levels_mv[1:-1]) == pytest.approx(2.0)
+    assert step["staircase"] == {"data": (1, len(levels_mv) - 1), "aux": (1, len(levels_mv) - 1)}
+
+
+def test_dac_steps_known_answer():
+    entry = {"name": "step", "data": {"threshold_mv": 56.0}, "aux": {"threshold_mv": 74.0}}
+    # data at code 16, auxiliary at code 20
+    assert lane.dac_steps(entry) == pytest.approx({"data": 3.5, "aux": 3.7})
+
+
+@pytest.mark.parametrize("garble", ["other path", "negative", "missing aux"])
+def test_dac_steps_garbled_input_fails(garble):
+    entry = {"name": "step", "data": {"threshold_mv": 56.0}, "aux": {"threshold_mv": 74.0}}
+    if garble == "other path":
+        entry["name"] = "bits_1_2"
+    elif garble == "negative":
+        entry["aux"]["threshold_mv"] = -74.0
+    else:
+        del entry["aux"]
+    with pytest.raises((ValueError, KeyError)):
+        lane.dac_steps(entry)
+
+
+# ----------------------------------------------------------------------------
+# Source times of the lane deck
+# ----------------------------------------------------------------------------
+
+def pulse_edges(line):
+    """Start times of the rising and falling edges of a pulse source over one period."""
+    fields = line.split("pulse(")[1].rstrip(")").split()
+    delay, rise, fall, width, period = (float(v) for v in fields[2:7])
+    return delay % period, (delay + rise + width) % period, period
+
+
+@pytest.mark.parametrize("delay", [0.0, 13.7e-12, 1 / 3 * 1e-10, 0.1234567891234e-9])
+def test_bench_clock_edges_coincide(delay):
+    lines = [line for line in blocks.bench_clocks(delay) if line.startswith("vck")]
+    edges = {line.split()[0]: pulse_edges(line) for line in lines}
+    rise_p, fall_p, period = edges["vckip"]
+    rise_n, fall_n, _ = edges["vckin"]
+    rise_q, fall_q, _ = edges["vckqp"]
+    rise_qb, fall_qb, _ = edges["vckqn"]
+    assert period == blocks.PERIOD
+    # complementary edges start at the same instant to well under a femtosecond
+    for a, b in ((fall_p, rise_n), (rise_p, fall_n % period), (fall_q, rise_qb), (rise_q, fall_qb % period)):
+        gap = (a - b + period / 2) % period - period / 2
+        assert abs(gap) < 1e-20
+    assert (rise_q - rise_p) % period == pytest.approx(period / 4, abs=1e-20)
+
+
+def test_lane_deck_times_at_full_precision():
+    codes = {"ctle_code": 15, "pi_code": 35, "sel_e": 3, "sel_o": 3}
+    codes.update(dict.fromkeys(("tap1e", "tap2e", "tap1o", "tap2o", "dacde", "dacae", "dacdo", "dacao"), 1))
+    stop = 27.123456789012345e-9
+    deck, _ = lane.lane_deck(0.7, codes, [], 1 / 3 * 1e-10, stop, reset_at=300e-12 + 1e-13 / 3)
+    assert f"{stop!r}" in deck
+    assert f"{300e-12 + 1e-13 / 3 + 20e-12!r}" in deck
+    assert "e-09 0 2e-12" in deck or f"{stop!r} 0 {lane.MAX_STEP!r}" in deck
+    assert lane.VCM_REF in deck
 
 
 # ----------------------------------------------------------------------------

@@ -246,7 +246,7 @@ def test_pulse_deck_is_clockless_from_its_operating_point():
     assert "uic" not in deck.lower()
     assert "xch txp txn padp padn channel" in deck
     assert str(blocks.CHANNEL) in deck
-    assert f"tran 2e-12 {12e-9:.6e} 0 2e-12" in deck
+    assert f"tran 2e-12 {12e-9!r} 0 2e-12" in deck
     # code 9 on the CTLE bank
     levels = [found[f"vc_{i}"].split()[3] for i in range(4)]
     assert levels == ["{vdd}", "0", "0", "{vdd}"]

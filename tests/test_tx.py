@@ -112,6 +112,29 @@ def test_garbled_bits_fail(bits):
         tx.transmitter_lines(bits, 83.333e-12, "a", "b")
 
 
+def pwl_times(line):
+    body = line.split("PWL(")[1].rstrip(")").replace("+", " ")
+    values = [float(v) for v in body.split()]
+    return values[0::2]
+
+
+def test_pwl_corners_at_full_precision():
+    # a UI and a start with no short decimal form
+    ui = 1 / 12e9
+    t0 = 1 / 3 * 1e-9
+    bits = tx.prbs7(40)
+    text = tx.transmitter_lines(bits, ui, "txp", "txn", t0=t0)
+    lines = " ".join(text.splitlines()).split(" Vtxn ")
+    positive = pwl_times(lines[0].split("Vtxp ")[1].split(" Rtxfp ")[0])
+    negative = pwl_times(lines[1].split(" Rtxfn ")[0])
+    expected = [t for t, _ in tx.pwl_points(bits, ui, 1.0, 0.0, t0=t0)]
+    assert positive == expected and negative == expected
+    # every edge is centred on its bit boundary to the last bit of a double
+    middles = [(a + b) / 2 for a, b in zip(expected[1:-1:2], expected[2:-1:2])]
+    for middle in middles:
+        assert (middle - t0) / ui == pytest.approx(round((middle - t0) / ui), abs=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Transmitter in ngspice
 # ----------------------------------------------------------------------------

@@ -67,6 +67,11 @@ gave a DAC step of 0.92 mV at tt against 1.43 mV with the ramps of 100 and
 80 clocks (blocks bench, schematic), while the slicer_dac deck, whose bias
 has settled, gives 3.01 mV. The shorter ramps were therefore not taken.
 
+The ramps have since been removed. Every slicer figure of the model now
+comes from latched decisions on staircases in the offset bench's decks (one
+threshold search a slicer), which run from the operating point at full
+supply, so no DAC bias has to settle (model notes, section 1.4).
+
 6. Bench transmitter at half the launch
 ---------------------------------------
 
@@ -124,6 +129,16 @@ fifth more CPU time. Rerun at 1 ps and analysed by the lane bench's code,
 the ff_cold deck gave 0 errors in 258 bits, an eye of 99.5 mVppd and
 0.87 UI. Why the step control fails at iref has not been traced.
 
+Those decks wrote the bench clocks with six digits (section 10), so the
+2 ps step was tried again once the clock edges coincided. An 8 ns window of
+the ff_cold lane deck (training of ``make blocks CORNER=ff_cold``, working
+tree, 2 ps maximum step) stopped at 6.07 ns with a time step too small at
+node iref, on a rising edge of ck1g5, after 89.9 CPU seconds. The same
+window at 1 ps ran to 8 ns in 175.7 CPU seconds (1,180 to 1,194 time points
+a nanosecond against 672 to 690 at 2 ps), and up to 6.07 ns the summer
+outputs of the two runs differ by at most 1.06 mV (0.09 mV rms). The fast
+process therefore keeps its 1 ps maximum step.
+
 9. The lane on a mismatched die
 -------------------------------
 
@@ -134,8 +149,150 @@ measures the four slicer offsets of that die at the summer outputs in the
 offset bench's deck (cal state, summer inputs at the CTLE output common
 mode), loads them into the model, and the logic trains against them. The
 transistor lane then runs with the same delvtrand and the logic's codes, and
-the error-bit check takes the measured auxiliary offsets. At ss_hot the die's
+the error-bit check takes the measured auxiliary and summer offsets
+(section 11). At ss_hot the die's
 offsets were -13.2 and +10.8 mV (data, even and odd) and +20.2 and +44.3 mV
 (auxiliary), and the logic trimmed the data slicers to codes +5 and -4
 (``make lane CORNER=ss_hot``, schematic).
 
+
+10. Cost of the blocks and lane benches
+---------------------------------------
+
+The lane bench took 1,912 to 2,712 CPU seconds a corner and the blocks
+bench about 1,000 in a CI run on a loaded machine, and ``make blocks
+CORNER=tt`` took 292 CPU seconds on an idle machine (characterisation 215,
+die decks 63, RTL training 12). The changes below brought the blocks bench
+to the CPU times listed here (``make blocks CORNER=...``, working tree, user
+and system time of make), with the planted tap-2 polarity fault at tt
+beside them (adapt_word_clocks infinite, tap 2 at codes -31 and -29).
+
+=====================================  ==========  ==========  ==========  ==========  ==========
+Figure                                 tt          ss_hot      ss_cold     ff_cold     tt, fault
+=====================================  ==========  ==========  ==========  ==========  ==========
+Blocks bench (CPU s)                   146         151         159         147         159
+Load average during the run            3 to 5      about 3     about 3     3 to 5      about 3
+=====================================  ==========  ==========  ==========  ==========  ==========
+
+The same bench took 174 CPU seconds at tt and 175 at ff_cold with a load
+average of about 40 on the machine.
+
+Each deck's CPU time below was read from its own ngspice process.
+
+=======================================  ======================  ======================  ==========================
+Change                                   Before (CPU s)          After (CPU s)           Waveform or figure
+=======================================  ======================  ======================  ==========================
+Bench clocks, transmitter and reset      112.7, 8,525 points     70.2, 4,102 points      summer outputs within
+times at full precision (tt lane, 6 ns                                                   0.35 mV (0.03 mV rms)
+window, 2 ps step)                                                                       from 2 to 6 ns
+Slicer ramps replaced by a step path     123 (coarse 45, up 39,  19 more in the bits     DAC step 3.65 mV (data)
+in the bits deck (tt)                    down 39)                deck (62.2 to 81.2)     and 3.40 mV (auxiliary)
+                                                                                         against 2.17 mV
+Noise at CTLE code 15 only (tt)          23.6                    14.2                    noise 2.320 mV, equal
+Pulse deck once, after the DAC step      two decks at ff_cold    one deck                same code at tt
+                                         when the code moved
+=======================================  ======================  ======================  ==========================
+
+The block decks (front end, taps, phases) run in one thread beside the
+die's staircases (common mode, bits and step, die) in another, and the
+pulse deck follows both, so no more than two ngspice runs are ever active.
+The lane's 333 UI take about 690 time points a nanosecond at tt with a 2 ps
+maximum step, where the six-digit clocks took about 1,420. The ff_cold lane
+keeps its 1 ps step (section 8). The whole lane bench cost is given below
+(``make lane``, working tree, load average 2 to 6).
+
+=====================================  ==========  ==========
+Figure (CPU s)                         tt          ff_cold
+=====================================  ==========  ==========
+Block and die decks (blocks_cpu_s)     139.7       147.6
+RTL training                           8.4         10.6
+Lane transient and analysis            270.6       566.0
+make lane, user and system             419.6       725.0
+=====================================  ==========  ==========
+
+An earlier tt run, while other benches loaded the machine more, took
+577.8 CPU seconds and gave the same lane figures.
+
+
+11. Error-bit level without the summer's offset
+-----------------------------------------------
+
+The lane checks each error bit against the summer output at the auxiliary
+clock edge less the level that the model gave the auxiliary code. The die
+deck fits each summer's output against its input (summer_offset_mv is the
+output at zero input) and reports each slicer's offset as its threshold
+less that intercept, which is the offset that the model needs, since the
+model's summer output has no offset. The lane's summer output carries the
+intercept, so the level of the check is the code's shift plus the slicer
+offset plus the summer offset. The check had taken the level without the
+summer offset, which on this die is +3.69 mV on the even path (seed ibis)
+and -12.77 mV on the odd path (seed juniper) at tt.
+
+The table below gives err_disagreements of the tt and ff_cold lanes
+(``make lane CORNER=tt`` and ``make lane CORNER=ff_cold``, working tree,
+256 and 258 bits compared, 10 mV guard band) read with each level.
+
+==========================  ==========  ==================  ==================  ================
+Level                       Corner      Even (mV)           Odd (mV)            Disagreements
+==========================  ==========  ==================  ==================  ================
+with the summer offset      tt          85.43               69.83               0
+without it                  tt          81.74               82.60               21
+with its sign reversed      tt          78.05               95.37               29
+with the summer offset      ff_cold     78.81               64.28               0
+without it                  ff_cold     75.53               78.14               33
+with its sign reversed      ff_cold     72.26               92.01               34
+==========================  ==========  ==================  ==================  ================
+
+Read without a guard band against a swept level, the odd path's error bits
+agree best at 70.5 mV (10 bits disagree), within 0.7 mV of the level with
+the summer offset, which explains the odd path's level error of about
+12 mV that earlier lanes showed. The even path's bits agree best from 81.25
+to 82.0 mV (9 bits disagree), 3.6 mV below its level. Its error bits change
+over a band from 78.9 to 84.6 mV of the summer output. A threshold that
+moves with the decision history (slicer notes, section 3.11) is the likely
+cause, and the 10 mV guard band covers that band. At ff_cold both paths
+agree best below their levels, the even path at 70.5 to 71.0 mV (7.8 mV
+below, 3 bits disagree) and the odd path at 59.5 mV (4.8 mV below, 4 bits),
+so the even path's level there lies within 2 mV of the guard band's edge.
+
+12. Common-mode reference at power-up
+-------------------------------------
+
+The lane prints the settling time of the termination's common-mode
+reference (vcm_ref in rx_term, probed as v(xlane.xterm.vcm_ref)) beside
+that of vbn, as vcm_settle_ns and vcm_margin_ns, the time from its settling
+within 1% of its final value to the first compared bit. A reference that
+still moves by more than its 1% band over the last nanosecond of the
+transient has no final value in the run, so its settling time is taken as
+the end of the transient and the margin comes out negative. The divider of
+200 kohm and 500 kohm with 200 fF to ground had a time constant of 28.6 ns.
+With the capacitor of 500 fF from vdd that now compensates it, vcm_ref
+settled 0.10 ns after the start of the supply ramp in the tt lane, 5.12 ns
+before the first compared bit (``make lane CORNER=tt``, working tree).
+
+13. Results of the working tree
+-------------------------------
+
+The figures below come from ``make lane CORNER=tt`` and ``make lane
+CORNER=ff_cold`` on the working tree (schematic with estimated wire loads,
+333 UI sent, the die of seeds ibis and juniper, 2 ps maximum step at tt
+and 1 ps at ff_cold).
+
+=====================================  ==========  ==========
+Figure                                 tt          ff_cold
+=====================================  ==========  ==========
+PRBS7 errors, bits compared            0, 256      0, 258
+RTL checker errors, bits               0, 240      0, 240
+Eye height, worse path (mVppd)         139.0       128.6
+Eye width (UI)                         0.885       0.920
+Model eye height (mVppd, model)        147.0       131.9
+Model eye error (%)                    5.8         2.6
+Energy (pJ/bit)                        0.147       0.172
+err_slips, err_disagreements           0, 0        0, 0
+Latch delay (ps)                       21.1        16.1
+vbn settling, margin (ns)              1.58, 3.64  1.37, 3.84
+vcm_ref settling, margin (ns)          0.10, 5.12  0.10, 5.11
+CTLE code, pi code                     15, 35      15, 41
+Data DAC codes (even, odd)             +4, -2      +5, -5
+Auxiliary DAC codes (even, odd)        16, 10      18, 10
+=====================================  ==========  ==========

@@ -22,12 +22,16 @@ each response into a pulse through the channel description and sweeps the
 codes with the taps at the nearest codes of h1 and h2. The best code whose
 taps and error level lie two codes inside their rails is chosen.
 
-The slicer thresholds come last in the characterisation, so the transient
-runs at the code that the sweep chooses without the error level's DAC
-range. Once the thresholds are known, the sweep is repeated with every
-parameter, and the transient is run again (pulse_rerun_code is printed) if
-the choice has moved. The model repeats the sweep when it reads the record
-and refuses a pulse taken at another code.
+The error level's DAC range takes the DAC step of the die's staircase
+deck (section 1.4), which runs beside the front-end, tap and phase decks.
+The pulse deck waits for both, so it runs once, at the code that the sweep
+chooses with every parameter. The model repeats the sweep when it reads the
+record and refuses a pulse taken at another code.
+
+The noise is taken from one .noise run at CTLE code 15. The output noise
+rises with the code, which was checked on the blocks bench at tt with a
+.noise run at every code (2.229 mV at code 0 to 2.320 mV at code 15, every
+step upwards, schematic).
 
 1.2 Large-signal pulse
 ----------------------
@@ -102,19 +106,42 @@ tap-1 settling deck takes as its input level.
 --------------
 
 The model places a slicer's threshold at its offset plus the shift of its
-DAC code. The StrongARM DAC does not move its threshold by its share of the
+DAC code. Every slicer figure of the model comes from the latched decisions
+of StrongARMs on staircases at the summer output, in the offset bench's
+decks (``offset.run_slicers``), at the CTLE output common mode with cal_en
+set. The decks and what each gives are listed below.
+
+=========================  ==============================================  ==========================
+Deck                       Paths                                           Figures
+=========================  ==============================================  ==========================
+bits (43 cycles)           the four nominal paths of ``offset.bit_paths``  DAC table, data and
+                           and a step path with the data slicer at code    auxiliary DAC steps
+                           16 and the auxiliary slicer at code 20, on a
+                           staircase of 2 mV a cycle from 30 mV
+die (9 cycles)             the die's two paths (seeds ibis and juniper)    slicer and summer offsets,
+                           at code 0, each level held for two cycles       clock-to-output delay
+=========================  ==============================================  ==========================
+
+A nominal slicer's threshold at code 0 is zero at the summer output by
+symmetry, so the step path's threshold over its code is the step, and the
+nominal data and auxiliary offsets of the model parameters are zero until
+the die's own offsets replace them before training. The clock-to-output
+delay is the median over the die's four slicers from the clock rise to the
+qd rise. The blocks bench took these figures from slow threshold ramps
+(a coarse ramp and a fine ramp up and down at code 0, 40 and -40) until the
+staircases replaced them. The ramps gave a far smaller step (2.17 mV a code
+at tt against 3.65 mV from the step path) and cost 123 CPU seconds at tt
+where the step path adds 19 to the bits deck. The StrongARM DAC does not move its threshold by its share of the
 step at codes 1 to 4 (slicer notes, section 3.10), so the model holds a
 table of the shifts that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone,
 measured on nominal paths of summer, data slicer and auxiliary slicer at
 the CTLE output common mode (``offset.bit_paths``, latched decisions on
 staircases of 1.5 mV). The four low bits of a code's magnitude add their
 shifts for the code's sign, and the higher bits go at the table's own step,
-the mean shift of codes 8 and -8 over 8. The blocks bench's slow ramps give
-a far smaller step at the slicer input (2.17 mV a code at tt against 3.5 mV
-from the table), and at ss_hot the lane's even auxiliary slicer at code 12
-agreed with the table's level (no error bit against the summer for levels
-from 68 to 80 mV, 73.9 mV from the table) and not with the ramp step
-(53.7 mV).
+the mean shift of codes 8 and -8 over 8. At ss_hot the lane's even
+auxiliary slicer at code 12 agreed with the table's level (no error bit
+against the summer for levels from 68 to 80 mV, 73.9 mV from the table) and
+not with the step of the slow ramps (53.7 mV).
 Without a table, as in the logic bench's figures, a shift is the code times
 the step. The lane bench measures the table beside the die's offsets and
 the offset bench beside its DAC steps, and both give the same table to the
@@ -126,74 +153,73 @@ at the summer output without the thresholds.
 -----------
 
 The figures below come from the blocks bench on the schematic with
-estimated wire loads (``python3 -m benches.lane --corner CORNER
---blocks-only``). The model eye is the worse path's inner eye with the
-codes that the RTL found on the model, without noise.
+estimated wire loads (``make blocks CORNER=...``, working tree). The model
+eye is the worse path's inner eye with the codes that the RTL found on the
+model of the die, without noise.
 
 =====================================  ==========  ==========  ==========
 Figure                                 tt          ss_hot      ff_cold
 =====================================  ==========  ==========  ==========
 CTLE output common mode (V)            0.494       0.465       0.520
-CTLE code of the pulse                 15          14          10
-Pulse peak, transient (mV)             86.9        73.9        67.2
-Pulse peak, small-signal (mV)          93.5        80.8        75.1
-Fit residual, rms (mV)                 1.33        1.68        1.19
-Fit residual, worst (mV)               4.02        5.73        3.59
-Fit offset (mV)                        -0.72       -0.53       -0.75
-Tap-1 and tap-2 step (mV)              2.87        3.20        2.41
-Model eye height (mVppd, model)        150.7       not run     102.6
+CTLE code of the pulse                 15          15          15
+Pulse peak, transient (mV)             84.0        72.4        77.8
+Pulse peak, small-signal (mV)          90.3        79.8        87.5
+Fit residual, rms (mV)                 1.58        1.63        1.31
+Fit residual, worst (mV)               5.37        5.28        4.74
+Fit offset (mV)                        -0.77       -0.70       -0.78
+Tap-1 and tap-2 step (mV)              2.87        3.19        2.41
+Data DAC step, code 16 (mV)            3.65        4.91        2.91
+Auxiliary DAC step, code 20 (mV)       3.40        4.52        2.72
+Model eye height (mVppd, model)        147.0       125.4       131.9
 =====================================  ==========  ==========  ==========
 
-At ss_hot the bench stopped in the slicer characterisation (the code-40
-slicer never changed its decision over the fine ramp), so the code there is
-the one chosen without the error level's DAC range, and the model eye was
-not reached. With tap codes at the nearest codes of h1 and h2, slicer
-offsets of zero and no noise, the ss_hot pulse gives an eye of
-131.3 mVppd against 155.8 mVppd for the tt pulse (model, an indication
-only).
-
-At ff_cold the sweep without the DAC range chose code 15 (peak 78.9 mV
-transient, 88.8 mV small-signal). With the auxiliary DAC step of 0.61 mV
-the error level of code 15 lies beyond the register's range, so the full
-sweep chose code 10 and the pulse deck ran again. The RTL trained the
-auxiliary levels to codes 113 and 112 there.
+With the ramp steps (1.43 mV at tt, 0.61 mV at ff_cold) the error level of
+code 15 lay beyond the register's range at ff_cold, so the sweep chose code
+10 there and the RTL trained the auxiliary levels to codes 113 and 112, and
+at ss_hot the ramps stopped the bench. With the staircase steps every
+corner chooses code 15, and the auxiliary levels train to codes 6 to 19.
 
 At tt the tap step was 2.94 mV with the summer alone at a fixed input of
-0.5 V, measured 590 ps after a supply ramp. With the same RTL codes
-(tap 1 at 2 and 3, tap 2 at -1) the model eye is 150.7 mVppd on the
-transient pulse, 151.7 mVppd on the small-signal pulse of the same loaded
-front end, and 153.0 mVppd on the small-signal pulse of the front end with
-one summer. The transient lowers h0 from 92.0 to 86.0 mV and h1 from 13.3
-to 9.1 mV at the sampling instant, so the RTL trains other taps on it.
+0.5 V, measured 590 ps after a supply ramp. With the RTL codes of an
+earlier tree (tap 1 at 2 and 3, tap 2 at -1) the model eye was 150.7 mVppd
+on the transient pulse, 151.7 mVppd on the small-signal pulse of the same
+loaded front end, and 153.0 mVppd on the small-signal pulse of the front
+end with one summer. The transient lowers h0 from 92.0 to 86.0 mV and h1
+from 13.3 to 9.1 mV at the sampling instant, so the RTL trains other taps
+on it.
 
 2. Cost
 =======
 
-The pulse deck held 663 BSIM-CMG devices when its cost was measured: the
-bias cell, rx_term and the CTLE (35), two summers (316) and four
-StrongARMs (312). The summer and StrongARM have since been rebuilt with 88
-and 57 devices, so the deck now holds about 140 and 80 fewer. Its transient takes
-the 2 ps maximum step almost everywhere (8317 points over 188 UI, 1.9 ps on
-average), including the first 32 UI, in which the receiver waits for the
-first bit to cross the channel. The costs are listed below.
+The pulse deck holds the bias cell, rx_term and the CTLE, two summers of 88
+devices and four StrongARMs of 57. Its transient takes the 2 ps maximum
+step almost everywhere (about 8,300 points over 188 UI), including the
+first 32 UI, in which the receiver waits for the first bit to cross the
+channel. The CPU time of each deck at tt is listed below, read from its own
+ngspice process (the decks of ``make blocks CORNER=tt`` at commit a73b4c8
+rerun alone on an idle machine, and the decks of the working tree rerun
+with a load average of about 6).
 
-=====================================  ==========  ==========  ==========
-Figure                                 tt          ss_hot      ff_cold
-=====================================  ==========  ==========  ==========
-Pulse deck, ngspice CPU (s)            167         158         176
-Pulse deck, ngspice analysis (s)       181         168         199, 168
-Characterisation, CPU (s)              909         stopped     1080
-Characterisation, wall (min)           8.6         stopped     11.2
-Blocks bench with RTL training (min)   9.1         7.9 (stop)  11.7
-=====================================  ==========  ==========  ==========
+=====================================  ==================  ==================
+Deck                                   a73b4c8 (CPU s)     Working tree (CPU s)
+=====================================  ==================  ==================
+Front end, .ac at 16 codes, .noise     23.6                14.2
+Taps, operating points                 3.0                 3.0
+Phases                                 22.9                22.9
+Pulse                                  34.9                about 35
+Slicer ramps (coarse, up, down)        123.1               none
+Common mode, operating points          1.7                 1.7
+Bits, and the step path                58.5 (62.2 loaded)  81.2
+Die                                    5.1                 about 5
+=====================================  ==================  ==================
 
-The characterisation runs two threads. The pulse deck follows the tap and
-phase decks in the second thread and ended 29 s (tt) and 4 s (ss_hot)
-before the coarse slicer ramp of the first, so it adds no wall time. At
-ff_cold the second pulse deck (code 10) ran after the slicer ramps and
-added 2.8 minutes. The ff_cold CPU figure is that of the first deck.
-Should the coarse ramp end sooner than the pulse deck, the pulse deck will
-run beside the two fine ramps, three ngspice runs at once.
+The characterisation runs two threads: the front-end, tap and phase decks
+in one, the common-mode, bits and die decks in the other. The pulse deck
+follows both, since its CTLE code needs the DAC step, so it runs once and
+no more than two ngspice runs are ever active. The whole blocks bench with
+its RTL training took 146 CPU seconds at tt and 147 at ff_cold (``make
+blocks``, working tree, load average 3 to 5), against 292 at tt for commit
+a73b4c8 on an idle machine.
 
 Note that ngspice's analysis time on this machine follows the wall clock
 (11.5 s against 10.4 s of user time on the tap deck), so the CPU figures
