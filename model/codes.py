@@ -71,21 +71,29 @@ def dac_shift_mv(code, step_mv, bits_mv=None):
     """Threshold shift of a signed DAC code at the summer output.
 
     Without a table it is the code times the step. A table holds the shifts
-    that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone. The four low bits
-    of the magnitude then add their own shifts for the code's sign, and the
-    higher bits go at the table's own step, the mean shift of codes 8 and -8
-    over 8, so that a table read in another deck than the step keeps one
-    scale over the whole code range.
+    that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone, and the step is not
+    used. A code adds the shifts of its four low bits for its sign. Each
+    negative shift of the table exceeds its positive one by a part that the
+    circuit does not add up over the bits of a code. That part is taken as
+    the mean sum of the positive and negative shift of one bit, and a
+    negative code holds it once. The higher bits go at the shift of code 8
+    of the code's sign over 8, less that part for a negative code.
     """
     code = _check_integer(code, "code")
     if bits_mv is None or code == 0:
         return code * step_mv
+    bits_mv = check_dac_bits(bits_mv)
     negative = code < 0
     magnitude = -code if negative else code
     low = magnitude & 15
-    shift = sum(bits_mv[index + (4 if negative else 0)] for index in range(4) if low >> index & 1)
-    table_step = (bits_mv[3] - bits_mv[7]) / 16
-    return shift + (magnitude - low) * table_step * (-1 if negative else 1)
+    positive_bits, negative_bits = bits_mv[:4], bits_mv[4:]
+
+    # negative part, once a code
+    part = sum(p + n for p, n in zip(positive_bits, negative_bits)) / 4 if negative else 0.0
+    side = negative_bits if negative else positive_bits
+    chosen = [side[index] for index in range(4) if low >> index & 1]
+    shift = sum(chosen) - (len(chosen) - 1) * part
+    return shift + (magnitude - low) * (side[3] - part) / 8
 
 
 def threshold_mv(code, step_mv, offset_mv, bits_mv=None):

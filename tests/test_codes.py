@@ -4,7 +4,7 @@
 import pytest
 
 from benches.codes import level_sources, sign_magnitude, unsigned
-from model.codes import check_dac_bits, dac_shift_mv, threshold_mv
+from model.codes import DAC_BIT_CODES, check_dac_bits, dac_shift_mv, threshold_mv
 
 
 def test_sign_magnitude_known_codes():
@@ -51,20 +51,40 @@ def test_linear_table_gives_code_times_step():
         assert dac_shift_mv(code, step) == pytest.approx(code * step)
 
 
-def test_table_adds_low_bits_by_sign_and_high_bits_at_the_tables_step():
-    # dead bits 0 and 1 on the positive side, a weak bit 2 on the negative side;
-    # codes 8 and -8 give 27 and -24 mV, so the high bits go at 51 / 16 mV a code
-    bits = [0.0, 0.0, 7.0, 27.0, -3.0, -6.0, -5.0, -24.0]
-    assert dac_shift_mv(1, 3.2, bits) == 0.0
-    assert dac_shift_mv(3, 3.2, bits) == 0.0
-    assert dac_shift_mv(5, 3.2, bits) == pytest.approx(7.0)
-    assert dac_shift_mv(12, 3.2, bits) == pytest.approx(34.0)
-    assert dac_shift_mv(-3, 3.2, bits) == pytest.approx(-9.0)
-    assert dac_shift_mv(-4, 3.2, bits) == pytest.approx(-5.0)
-    assert dac_shift_mv(21, 3.2, bits) == pytest.approx(16 * 51 / 16 + 7.0)
-    assert dac_shift_mv(-21, 3.2, bits) == pytest.approx(-16 * 51 / 16 - 3.0 - 5.0)
-    assert dac_shift_mv(16, 99.0, bits) == pytest.approx(51.0)
-    assert threshold_mv(-4, 3.2, 1.5, bits) == pytest.approx(-3.5)
+# A table whose negative bits each exceed their positive ones by a part of
+# mean -3.25 mV, with codes 8 and -8 at 28 and -32 mV
+TABLE = [4.0, 7.0, 12.0, 28.0, -6.0, -11.0, -15.0, -32.0]
+
+
+def test_single_bit_codes_are_the_table():
+    for code, shift in zip(DAC_BIT_CODES, TABLE):
+        assert dac_shift_mv(code, 3.2, TABLE) == shift
+
+
+def test_positive_code_adds_its_bits():
+    assert dac_shift_mv(3, 3.2, TABLE) == pytest.approx(11.0)
+    assert dac_shift_mv(6, 3.2, TABLE) == pytest.approx(19.0)
+    assert dac_shift_mv(15, 3.2, TABLE) == pytest.approx(51.0)
+
+
+def test_negative_code_holds_the_negative_part_once():
+    assert dac_shift_mv(-6, 3.2, TABLE) == pytest.approx(-11.0 - 15.0 + 3.25)
+    assert dac_shift_mv(-7, 3.2, TABLE) == pytest.approx(-6.0 - 11.0 - 15.0 + 2 * 3.25)
+    # a table of mirrored bits less 2 mV each gives the mirror of the positive code less 2 mV
+    mirrored = [4.0, 7.0, 12.0, 28.0, -6.0, -9.0, -14.0, -30.0]
+    for code in (3, 5, 6, 7, 11, 15):
+        assert dac_shift_mv(-code, 3.2, mirrored) == pytest.approx(-dac_shift_mv(code, 3.2, mirrored) - 2.0)
+
+
+def test_upper_bits_go_at_the_step_of_the_codes_own_sign():
+    assert dac_shift_mv(16, 3.2, TABLE) == pytest.approx(56.0)
+    assert dac_shift_mv(21, 3.2, TABLE) == pytest.approx(56.0 + 4.0 + 12.0)
+    assert dac_shift_mv(16, 99.0, TABLE) == pytest.approx(56.0)
+    assert dac_shift_mv(-16, 3.2, TABLE) == pytest.approx(-3.25 + 16 * (-32.0 + 3.25) / 8)
+    assert dac_shift_mv(-21, 3.2, TABLE) == pytest.approx(-6.0 - 15.0 + 3.25 + 16 * (-32.0 + 3.25) / 8)
+    assert dac_shift_mv(-127, 3.2, TABLE) == pytest.approx(-6.0 - 11.0 - 15.0 - 32.0 + 3 * 3.25
+                                                           + 112 * (-32.0 + 3.25) / 8)
+    assert threshold_mv(-6, 3.2, 1.5, TABLE) == pytest.approx(-22.75 + 1.5)
 
 
 def test_garbled_table_raises():
@@ -75,3 +95,10 @@ def test_garbled_table_raises():
         check_dac_bits([1.0, 2.0, 4.0, 8.0, -1.0, -2.0, -4.0, float("nan")])
     with pytest.raises(ValueError):
         dac_shift_mv(2.5, 3.0)
+    with pytest.raises(ValueError):
+        dac_shift_mv(True, 3.0, TABLE)
+    with pytest.raises(ValueError):
+        dac_shift_mv(-6, 3.2, TABLE[:7])
+    with pytest.raises(ValueError):
+        dac_shift_mv(-6, 3.2, TABLE[:7] + [float("nan")])
+    assert dac_shift_mv(0, 3.2, TABLE) == 0.0

@@ -422,7 +422,9 @@ def test_aux_levels_take_the_dac_table():
     record = dict(LEVEL_RECORD, codes={"dac_ae": 5, "dac_ao": -3}, dac_bits_mv={"aux": bits})
     levels = lane.aux_levels_mv(record, SUMMER_OFFSETS)
     assert levels["e"] == pytest.approx(4.2 + 11.7 + 10.0 + 35.0)
-    assert levels["o"] == pytest.approx(-6.3 - 10.7 + 3.0 - 20.0)
+    # code -3 holds the negative part, the mean of p + n over the bits
+    # (-3.175 mV), once
+    assert levels["o"] == pytest.approx(-6.3 - 10.7 + 3.175 + 3.0 - 20.0)
 
 
 def test_pairing_needs_the_summer_offset_with_its_sign():

@@ -205,19 +205,23 @@ def test_offset_moves_the_trim_crossing_by_offset_over_step(slicer, name, path):
 
 def test_dac_table_moves_the_trim_crossing():
     # +12 mV on data_e: with steps of 3 mV the crossing is code -4. With bits
-    # 0 and 1 dead on the negative side code -3 stays at 12 mV, and with bit 2
-    # at half its share the crossing moves to code -6.
+    # 0 and 1 dead on the negative side the negative part, the mean of each
+    # bit's positive plus negative shift, is +2.25 mV and a negative code holds
+    # it once, so code -3 sits at 12 - 2.25 mV. With bit 2 at three quarters
+    # of its share the part is +0.75 mV, code -5 sits at 12 - 12 - 0.75 mV
+    # and the crossing moves to code -5.
     params = {"noise_sigma_mv": 2.0}
     model = lane(params=params)
     model.set_offsets(data_e=12.0)
     model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, 0.0, 0.0, -12.0, -24.0])
-    assert model.data_level_mv(-3, "e") == pytest.approx(12.0)
+    assert model.data_level_mv(-3, "e") == pytest.approx(9.75)
     assert model.data_level_mv(-4, "e") == pytest.approx(0.0)
     assert model.level_mv(-3, "e") == pytest.approx(-9.0 + model.aux_offset[0])
     model = lane(params=params)
     model.set_offsets(data_e=12.0)
-    model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, -3.0, -6.0, -6.0, -24.0])
-    assert trim_crossing(model, "dac_de", 0) == -6
+    model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, -3.0, -6.0, -9.0, -24.0])
+    assert model.data_level_mv(-5, "e") == pytest.approx(-0.75)
+    assert trim_crossing(model, "dac_de", 0) == -5
     with pytest.raises(ValueError):
         model.set_dac_bits("scan", [0.0] * 8)
 

@@ -137,8 +137,9 @@ table of the shifts that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone,
 measured on nominal paths of summer, data slicer and auxiliary slicer at
 the CTLE output common mode (``offset.bit_paths``, latched decisions on
 staircases of 1.5 mV). The four low bits of a code's magnitude add their
-shifts for the code's sign, and the higher bits go at the table's own step,
-the mean shift of codes 8 and -8 over 8. At ss_hot the lane's even
+shifts for the code's sign, a negative code holds the part by which the
+negative shifts exceed the positive ones once, and the higher bits go at
+the step of code 8 of the code's sign (section 3.5). At ss_hot the lane's even
 auxiliary slicer at code 12 agreed with the table's level (no error bit
 against the summer for levels from 68 to 80 mV, 73.9 mV from the table) and
 not with the step of the slow ramps (53.7 mV).
@@ -296,3 +297,95 @@ ended as a failure, as it must.
 The sweep ranks the eye in millivolts, so it prefers gain. It now ranks
 first the codes whose h1, h2 and error level lie at least two codes inside
 the rails of their registers, and the others only after them.
+
+3.5 Combined DAC codes composed bit by bit
+------------------------------------------
+
+The DAC composition of section 1.4 added the single-bit shifts of a code's
+four low bits and placed the higher bits at the mean shift of codes +8 and
+-8 over 8. At ss_hot the offset bench (``make offset CORNER=ss_hot``,
+schematic) trimmed egret's auxiliary slicer to code -6, which that rule
+placed at -36.17 mV. In the circuit that slicer moved by 6.0 mV less and
+kept 9.61 mV of residual offset against the limit of 8 mV. Every negative
+single-bit shift of the table exceeds its positive one, by 2.1 to 3.6 mV
+at tt and by 3.2 to 6.1 mV at ss_hot.
+
+Every DAC unit has its own sign switch (slicer notes, section 1.1), so the
+sign bit alone is not expected to move the threshold. This was checked,
+together with a set of combined codes, on nominal paths (summer, data
+slicer and auxiliary slicer without mismatch) in the offset bench's slicer
+decks (``offset.run_slicers``, schematic), on rising staircases of 0.5 mV a
+cycle around each code, 85 to 176 cycles a deck. The sign bit alone
+(register word 128) read -1.25 mV at tt, the same as code 0, and -2.11 mV
+at ss_hot against -1.63 mV for code 0, within the staircase's step. The
+part that a negative code does not add up is therefore not a shift of the
+sign switch itself. The positive codes up to +15 lie within 1.5 mV at tt
+and 2.9 mV at ss_hot of the sum of their bits. The negative ones lie closer
+to zero than the sum, by 0.8 to 3.1 mV at tt and 2.8 to 6.3 mV at ss_hot
+for a code of two bits, and by 3.6 and 7.8 mV at tt and 7.4 and 15.9 mV at
+ss_hot for codes -7 and -15. That loss is of the order of the mean
+difference between the negative and positive shift of one bit, counted for
+every bit after the first.
+
+The model now takes that mean difference from the table, the mean over the
+four bits of the sum of the positive and the negative shift (-3.19 mV at
+tt, -4.69 mV at ss_hot), and counts it once in a negative code. A positive
+code adds the shifts of its low bits. The higher bits go at the shift of
+code +8 over 8 for a positive code, and at the shift of code -8 less the
+mean difference over 8 for a negative one. Every single-bit code keeps its
+table value. The measured thresholds and both rules, each computed from the
+bench's table at its corner, are listed below in mV. The thresholds include
+the reading of code 0 on a rising staircase, as the table does.
+
+=====  ========  ========  ========  ========  ========  ========
+Code   tt        tt        tt        ss_hot    ss_hot    ss_hot
+       measured  previous  present   measured  previous  present
+=====  ========  ========  ========  ========  ========  ========
+-3     -16.21    -16.98    -13.79    -21.43    -24.23    -19.54
+-5     -19.83    -21.45    -18.26    -26.74    -30.18    -25.50
+-6     -22.96    -25.93    -22.74    -31.55    -36.17    -31.49
+-7     -28.61    -32.18    -25.80    -37.94    -45.29    -35.92
+-12    -43.71    -46.80    -43.61    -57.98    -64.28    -59.59
+-15    -55.95    -63.78    -54.20    -72.66    -88.51    -74.45
++3     +12.83    +11.38    +11.38    +17.22    +16.27    +16.27
++5     +16.11    +15.85    +15.85    +22.28    +22.27    +22.27
++6     +19.60    +18.83    +18.83    +27.05    +26.76    +26.76
++7     +24.12    +23.03    +23.03    +32.97    +32.65    +32.65
++12    +38.50    +39.63    +39.63    +52.09    +53.50    +53.50
++15    +50.36    +51.01    +51.01    +66.90    +69.77    +69.77
++16    +59.32    +59.58    +55.96    +77.69    +80.34    +74.24
++24    +83.16    +87.56    +83.94    +108.89   +117.46   +111.36
+-16    -64.79    -59.58    -60.01    -83.78    -80.34    -81.75
+-24    -90.35    -91.18    -88.42    -115.58   -123.56   -120.29
+=====  ========  ========  ========  ========  ========  ========
+
+Over these 16 codes the rms error falls from 3.05 to 1.99 mV at tt and
+from 5.88 to 2.10 mV at ss_hot, and the worst from 7.83 to 4.78 mV and from
+15.85 to 4.71 mV. Note that codes -3 and -7 at tt and code +16 at both
+corners are worse than before. Code +16 lies 2.12 times code +8 at tt and
+2.09 times at ss_hot, which no step taken from code 8 gives. Codes +24
+and -24 lie 3.9 and 6.4 mV closer to zero at tt than the sums of the
+measured thresholds of codes 16 and 8 of their sign, so the upper bits do
+not add up either, which neither rule holds.
+
+The offset bench was run again with the present rule (``make offset
+CORNER=...``, schematic, working tree). The results are listed below with
+those of the previous rule on the same tree (offset bench notes, section
+2.1).
+
+==========================  ==============  ==============  ==============  ==============
+Figure                      tt previous     tt present      ss_hot          ss_hot
+                                                            previous        present
+==========================  ==============  ==============  ==============  ==============
+residual_offset_mv          5.52 (heron     3.53 (heron     9.61 (egret     5.57 (fennel
+                            aux)            aux)            aux)            aux)
+aux_level_error_mv          15.04 (heron)   10.53 (heron)   15.61 (heron)   15.60 (heron)
+cpu_s                       264.4           227.7           228.4           220.2
+==========================  ==============  ==============  ==============  ==============
+
+At ss_hot egret's auxiliary slicer is now trimmed to code -7 and left at
++2.52 mV. Fennel's auxiliary slicer at code +3 keeps +5.57 mV, since the
+positive codes compose as before. Heron's auxiliary slicer at code +29
+stays 15.6 mV below its level at ss_hot. Its pair carries +29.16 and
+-15.26 mV of ``delvtrand``, so its own DAC gain differs from that of the
+nominal table, which no composition of that table can give.

@@ -148,10 +148,8 @@ They hold their data and auxiliary slicers at codes +1 and +2, +4 and +8,
 -1 and -2, and -4 and -8, on summer outputs that rise from -12 mV to +48 mV
 (negative codes from -48 mV to +12 mV) in 1.5 mV steps, 41 levels. The
 eight shifts go into the model's figures (``dac_bits_mv``) for the data and
-auxiliary slicers alike, and the model adds the shifts of a code's four low
-bits to the table's own step times the rest of its magnitude. That step is
-the mean shift of codes +8 and -8 over 8 (section 4.6). The bench prints
-the shifts as a comment line.
+auxiliary slicers alike, and the model composes every code from them
+(model notes, section 3.5). The bench prints the shifts as a comment line.
 
 The auxiliary slicer's code also moves the data slicer's threshold (section
 4.5). ``offset.aux_to_data_mv_per_code`` is taken from the seeds whose data
@@ -250,7 +248,8 @@ nominal value.
 The bench as described in section 1 was run with ``make offset
 CORNER=CORNER`` at every corner on the working tree, every wire load at its
 nominal value, one corner at a time on a machine shared with other work
-(load average about 3). The figures are listed below.
+(load average about 3), with the model's earlier rule for composing DAC
+codes (model notes, section 3.5). The figures are listed below.
 
 ====================================  ========  ========  ========  ========
 Figure                                tt        ss_hot    ss_cold   ff_cold
@@ -831,8 +830,11 @@ shift belongs to the sign switch and is counted once for each bit of the
 code. Fennel's auxiliary slicer at code +3 is left at +5.57 mV against
 +2.28 mV on the model, so the shifts of positive bits do not add up either.
 
-Open. The bench measures the circuit at the codes that the logic found on
-the model, as the specification asks, and the residual follows the
-model's table wherever the DAC's bits do not add up. A model that holds
-the sign switch's own shift once, or the shifts of every code up to the
-trim range, or a DAC whose bits add up, would remove it.
+The bench measures the circuit at the codes that the logic found on the
+model, as the specification asks, so the residual follows the model's
+table wherever the DAC's bits do not add up. The model now holds the
+negative codes' own part once a code and takes the upper bits at the step
+of code 8 of each sign (model notes, section 3.5). With that rule egret's
+auxiliary slicer trims to code -7 and keeps +2.52 mV, and the worst
+residual at ss_hot is fennel's auxiliary slicer at code +3, 5.57 mV
+(``make offset CORNER=ss_hot``, working tree).
