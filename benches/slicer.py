@@ -545,8 +545,8 @@ def main():
         header_text = spicelib.header(args.corner, args.wire_scale)
     cells_text = spicelib.cells_text(CELLS)
     if os.environ.get("SIGNOFF_NETLIST"):
-        netlist = open(os.environ["SIGNOFF_NETLIST"]).read().lower()
-        missing = [cell for cell in CELLS if f".subckt {cell} " not in netlist]
+        defined = spicelib.netlist_subckts(os.environ["SIGNOFF_NETLIST"])
+        missing = [cell for cell in CELLS if cell not in defined]
         if missing:
             raise spicelib.SimulationError(f"the netlist handed over lacks {missing}")
     (folder / "header.spice").write_text(header_text)

@@ -123,6 +123,28 @@ def measures(log_text):
     return values
 
 
+def netlist_subckts(path):
+    """Subcircuit names, lower case, defined in a netlist and the files it includes."""
+    names, seen, stack = set(), set(), [Path(path).resolve()]
+    while stack:
+        current = stack.pop()
+        if current in seen:
+            continue
+        seen.add(current)
+        try:
+            text = current.read_text()
+        except OSError as error:
+            raise SimulationError(f"netlist {current} cannot be read: {error}") from error
+        for line in text.splitlines():
+            defined = re.match(r"\s*\.subckt\s+(\S+)", line, re.I)
+            if defined:
+                names.add(defined.group(1).lower())
+            included = re.match(r"\s*\.include\s+[\"']?([^\"'\s]+)", line, re.I)
+            if included:
+                stack.append((current.parent / included.group(1)).resolve())
+    return names
+
+
 def cells_text(cells=None):
     """Include lines for the cells: signoff's netlist under signoff, else build/netlists."""
     signed = os.environ.get("SIGNOFF_NETLIST")
