@@ -54,128 +54,178 @@ vdd_slc, vdd_clk, vdd_des           supply   slicers and latches, clocks, deseri
 The serial order of the received bits is e[0], o[0], e[1], o[1] and so on,
 for data and error words alike.
 
+The link is DC-coupled, so the transmitter sets the pads' common mode, and
+the termination's buffer holds vcm only with the pads open. The CTLE input
+stays within its window of 0.45 to 0.55 V for a transmitter common mode of
+0.450 to 0.550 V at every corner, where vcm follows the transmitter within
+1.7 mV (frontend bench, tx_cm_min_v and tx_cm_max_v, sign-off run of commit
+4c56c7c).
+
 3. Results
 ----------
 
-The figures below come from the sign-off run in CI of commit cbb2127
-(``signoff run signoff/cinra.toml``, lane bench at every corner), on the
+The figures below come from the sign-off run in CI of commit 4c56c7c
+(``signoff run signoff/cinra.toml``, every bench at every corner), on the
 schematic with estimated wire loads. The lane bench characterises the
-blocks at the corner, measures the four slicer offsets of its mismatched
-die (seeds ibis and juniper) and the DAC shifts of the single-bit codes on
-nominal paths, trains the SystemVerilog logic in Icarus on the link model
-built from all three, sets the bench clock phase at the model's eye centre,
-and simulates the transistor lane of that die with the logic's codes for
-333 UI at a 2 ps maximum step (1 ps for the fast process), comparing 256 to
-258 bits of PRBS7 after 24 settling bits. A run this short proves no low
-error rate, and the devices are noiseless in transient. Model figures are
-estimates with the noise of the front end's .noise run (2.32 to 2.49 mV rms
-over the corners) and 1 ps rms random jitter.
-
-That sign-off run ended SIGNOFF FAIL on two items alone: the rows of
-err_both_values and residual_offset were still listed in
-``signoff/pending`` while both were met at every corner, and a pending row
-under which nothing fails is itself a failure. Both rows were then removed
-from the list, and that change has not been through a sign-off run.
+blocks at the corner, measures the four slicer offsets, the summer offsets
+and the DAC step of its mismatched die (seeds ibis and juniper) and the DAC
+shifts of the single-bit codes on nominal paths, all on staircases of the
+summer input, trains the SystemVerilog logic in Icarus on the link model
+built from them, sets the bench clock phase at the model's eye centre, and
+simulates the transistor lane of that die with the logic's codes for 333
+UI at a 2 ps maximum step (1 ps for the fast process), comparing 256 to 258
+bits of PRBS7 after 24 settling bits. A run this short proves no low error
+rate, and the devices are noiseless in transient. Model figures are
+estimates with the noise of the front end's .noise run at CTLE code 15
+(2.18 to 2.49 mV rms over the corners) and 1 ps rms random jitter.
 
 =====================================  ============  ==========  ==========  ==========  ==========
 Figure                                 Limit         tt          ss_hot      ss_cold     ff_cold
 =====================================  ============  ==========  ==========  ==========  ==========
 PRBS7 errors (lane, schematic)         0             0 of 256    0 of 256    0 of 256    0 of 258
 PRBS7 errors, RTL replay of the words  0             0 of 240    0 of 240    0 of 240    0 of 240
-Eye height, worse summer (mVppd)       40 at ss      139.1       117.5       183.8       128.7
-Eye width, worse summer (UI)           0.30 at ss    0.89        0.86        0.92        0.92
+Eye height, worse summer (mVppd)       40 at ss      133.2       117.2       190.2       128.6
+Eye width, worse summer (UI)           0.30 at ss    0.87        0.86        0.91        0.92
 Error bits on a sent zero (lane)       0             0           0           0           0
-Error bits against the summer (lane)   0             21          8           11          33
+Error bits against the summer (lane)   0             0           0           0           0
 Both error values occur (lane)         yes           yes         yes         yes         yes
-Energy (pJ/bit)                        1.2 at tt     0.145       0.129       0.123       0.169
-Model eye height (mVppd, model)                      147.0       125.4       192.1       131.9
-Model eye against transistors (%)      20            5.7         6.7         4.5         2.5
-Adaptation (word clocks, RTL, model)   50,000        1812        1670        1767        1992
-Level inside the DAC rail (codes)      10            79          93          83          62
+Energy (pJ/bit)                        1.2 at tt     0.147       0.131       0.125       0.172
+Model eye height (mVppd, model)                      141.3       125.4       188.6       131.9
+Model eye against transistors (%)      20            6.1         7.0         0.8         2.6
+Adaptation (word clocks, RTL, model)   50,000        1861        1713        1790        2007
+Level inside the DAC rail (codes)      10            90          100         89          81
 vbn settled before first bit (ns)      0             3.64        4.22        3.99        3.84
-Model margin at 1e-12 (mVppd, model)   25 stretch    112.4       89.0        156.8       100.3
-Model margin at 1e-12 (UI, model)      0.25 stretch  0.72        0.69        0.74        0.70
+vcm_ref settled before first bit (ns)  0             5.12        5.12        5.12        5.11
+Model margin at 1e-12 (mVppd, model)   25 stretch    106.7       89.0        153.8       100.3
+Model margin at 1e-12 (UI, model)      0.25 stretch  0.72        0.69        0.72        0.71
 =====================================  ============  ==========  ==========  ==========  ==========
 
 The die's slicer offsets, measured at the summer outputs in the cal state,
 were -12.4 and +12.8 mV (data, even and odd) and +22.2 and +47.4 mV
-(auxiliary) at tt, within 3 mV of that at the other corners. The logic
-trimmed the data slicers to codes +4 and -2 at tt and trained the
-auxiliary levels to codes 16 and 10.
+(auxiliary) at tt, within 3 mV of that at the other corners, and its
+summers' own offsets +3.7 and -12.8 mV. The logic trimmed the data slicers
+to codes +4 and -3 at tt and trained the auxiliary levels to codes 17 and
+11.
 
-The error bits now take both values at every corner, but some disagree
-with the summer against the level that the logic trained on the model. The
-level error of each path was found by reading the same waveforms against
-other levels. On the odd path, whose auxiliary slicer (seed juniper) has an
-offset of +44 to +50 mV, the bits agree for levels 62 to 74 mV at tt, where
-the model puts 82.6 mV, so that slicer's DAC moves its threshold 20% to 40%
-less than the model's table, which was measured on nominal paths. On the
-even path 21 bits at tt disagree at every level from 77 to 86 mV, around
-the model's 81.7 mV, which no level error explains. A threshold that moves
-with the decision history (slicer notes, section 3.11) is the likely cause.
-The item is open in ``signoff/pending``. The CI run of commit 0d72a9b, with
-the StrongARM of the previous form and a linear DAC in the model, had 0, 1,
-3 and 0 such bits and no second error value at any corner.
-
-The same CI run carried the stretch rows with every wire load doubled at
-ss_hot and ss_cold: 0 errors in 256 bits at both, eyes of 120.5 and
-187.6 mVppd and 0.86 and 0.92 UI (model 3.8% and 0.3% away), 4 and 28
-error bits against the summer, residual offsets of 2.53 and 3.53 mV, and
-interpolator INL of 4.9 and 6.1 degrees.
+Each error bit is checked against the summer output at its auxiliary clock
+edge minus the level that the model gives its auxiliary code, with the
+path's summer offset added, since the die's staircases refer the slicer
+offsets past the summer's own intercept. Every error bit outside the 10 mV
+guard band agrees at every corner. Without the summer offsets the tt lane
+had 21 disagreements, and 29 with their sign reversed (lane notes, section
+11).
 
 The energy at tt is broken down below, from the six group supplies of the
-same tt lane run.
+same tt lane run. The termination's share is now that of a settled
+common-mode reference (section 4).
 
 ==========================  ===========
 Group                       pJ/bit
 ==========================  ===========
-termination bias            0.0013
+termination bias            0.0036
 CTLE                        0.0573
 summers with DFE            0.0234
-slicers and latches         0.0282
+slicers and latches         0.0284
 clock distribution          0.0284
 deserialisers               0.0062
-total                       0.145
+total                       0.147
 ==========================  ===========
+
+The lane, offset and interpolator benches were run again at both slow
+corners with every wire load doubled (``make wires`` at commit 7f4260f,
+schematic, outside CI), which stands in for layout on this kit. Every run
+ended normally. The figures are given below against those with nominal
+wires from the sign-off run.
+
+====================================  ==========  ==========  ==========  ==========
+Figure                                ss_hot      ss_hot      ss_cold     ss_cold
+                                      wires x1    wires x2    wires x1    wires x2
+====================================  ==========  ==========  ==========  ==========
+PRBS7 errors (lane)                   0 of 256    0 of 256    0 of 256    0 of 256
+Eye height, worse summer (mVppd)      117.2       113.8       190.2       193.2
+Eye width, worse summer (UI)          0.86        0.84        0.91        0.92
+Error bits against the summer         0           0           0           0
+Worst offset after trim (mV)          5.57        4.56        4.53        4.54
+Worst level error, auxiliary (mV)     15.6        15.4        21.2        20.3
+Interpolator INL (degrees)            5.01        4.90        6.36        6.05
+====================================  ==========  ==========  ==========  ==========
 
 4. Blocks at the corners
 ------------------------
 
 The block figures below come from the blocks' own benches on the
-schematic at each corner (command named with each table), in the CI run of
-commit cbb2127 unless another run is named.
+schematic at each corner (command named with each table), in the sign-off
+run in CI of commit 4c56c7c unless another run is named.
+
+The front end and the interpolator are given below (``make frontend
+CORNER=...`` and ``make pi CORNER=...``). Return loss is the worst from 10
+MHz to 6 GHz at the pad, referred to 100 ohm, and the CTLE loads are both
+summers.
+
+=======================================  ========  ========  ========  ========
+Figure                                   tt        ss_hot    ss_cold   ff_cold
+=======================================  ========  ========  ========  ========
+Return loss (dB), -10                    -17.05    -14.69    -14.67    -17.29
+Isolation with cal_en (dB)               -106.7    -58.1     -126.0    -166.9
+Compression at +-125 mV (dB)             0.83      1.30      0.64      0.45
+CTLE peaking, code 15 (dB)               9.47      9.05      10.54     8.65
+vcm_ref within 1% after the ramp (ns)    0.099     0.099     0.099     0.099
+Interpolator steps a UI, 32              32        32        32        32
+Interpolator reversals, 0                0         0         0         0
+Interpolator INL (degrees), 15           4.78      5.01      6.36      3.35
+=======================================  ========  ========  ========  ========
 
 The StrongARM threshold DAC is given below (``make slicer CORNER=...``,
-input common mode 0.5 V). The step is taken over codes -40 to +40, where the
-trim and the trained levels lie, and the level step over codes +40 to +127.
+from ``signoff sim signoff/cinra.toml slicer`` at each corner on commit
+60da0a7). Each StrongARM hangs on a summer loaded as in the lane, whose
+inputs sit at the CTLE output common mode of the corner behind 800 ohm a
+side, and a series source adds the level at the summer output. The trim
+step is taken over codes -40 to +40 and the level step over codes +40 to
++127, and the row judges whichever lies farther from 2.94 mV.
 
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
 ==================================  ========  ========  ========  ========
-DAC step, codes -40 to +40 (mV)     3.20      3.21      2.69      3.07
-DAC step, codes +40 to +127 (mV)    2.49      2.26      2.14      2.33
-Threshold at code 127 (mV)          341.6     322.2     290.7     323.2
-Settling after a code change (ns)   0.20      0.21      0.20      0.20
-Settling after power-up (ns)        0.64      0.64      0.80      0.97
-Shift for +12 mV on Ninp (mV)       -12.19    -11.95    -12.07    -11.95
-Clock to output at 10 mV (ps)       27.1      35.9      31.3      20.9
+Summer output common mode (V)       0.516     0.453     0.459     0.580
+DAC step, codes -40 to +40 (mV)     3.29      4.21      3.69      2.53
+DAC step, codes +40 to +127 (mV)    2.57      2.95      2.84      1.96
+Threshold at code 127 (mV)          350.2     420.2     390.1     267.6
+Settling after a code change (ns)   1.69      1.53      0.36      0.36
+Settling after power-up (ns)        none      none      none      none
+Shift for +12 mV on Ninp (mV)       -12.03    -11.93    -11.99    -12.02
+Kick of the auxiliary slicer (mV)   2.85      1.54      1.73      2.90
+Clock to output (ps)                27.2      38.7      33.8      20.0
 ==================================  ========  ========  ========  ========
 
-The shifts of the single-bit codes, which the link model takes in place of
-code times step, are given below in mV at the summer output, from nominal
-paths of summer, data slicer and auxiliary slicer in the offset bench.
+The step follows the summer output common mode, so over the corners it
+spans a factor of 2.1 against the 1.5 that slicer_dac_step allows, and
+misses the row at ss_hot, ss_cold and ff_cold. The change from code 0 to
++127 at tt and ss_hot, and the power-up at code +127 at every corner, end
+on decisions that still alternate at the end of the 2.6 ns run, so no
+settling time is given ("none"). The cause found is the DAC's unit source
+nodes, which float and which the threshold follows for several ns (slicer
+notes, section 3.11). The three rows are listed in ``signoff/pending``. The
+kick is the disturbance of the data slicer's input at its sampling instant
+by the auxiliary slicer at code +20, clocked 8 ps ahead, through the shared
+summer output.
+
+The shifts of the single-bit codes, from which the link model composes
+every code (model notes, section 3.5), are given below in mV at the summer
+output, from nominal paths of summer, data slicer and auxiliary slicer in
+the lane bench's staircases.
 
 ========  =======  =======  =======  =======  =======  =======  =======  =======
 Corner    +1       +2       +4       +8       -1       -2       -4       -8
 ========  =======  =======  =======  =======  =======  =======  =======  =======
-tt        +4.20    +7.18    +11.65   +27.98   -6.25    -10.73   -15.20   -31.60
-ss_hot    +5.89    +10.38   +16.38   +37.12   -9.11    -15.10   -21.06   -43.21
-ss_cold   +5.49    +9.98    +14.47   +33.84   -7.99    -12.47   -18.45   -37.83
-ff_cold   +3.55    +6.55    +9.54    +21.53   -3.93    -6.91    -9.90    -23.27
+tt        +4.20    +7.18    +11.66   +27.99   -6.25    -10.73   -15.21   -31.60
+ss_hot    +5.89    +10.39   +16.38   +37.12   -9.11    -15.10   -21.06   -43.21
+ss_cold   +5.49    +9.97    +14.46   +33.83   -7.98    -12.47   -18.45   -37.83
+ff_cold   +3.55    +6.54    +9.54    +21.53   -3.93    -6.91    -9.90    -23.27
 ========  =======  =======  =======  =======  =======  =======  =======  =======
 
-The bias cell's start-up is given below (``make deck-bias CORNER=...``,
-supply and iref ramped from 0 in 100 ps, 660 fins of load on vbn).
+The bias cell's start-up is given below (``make deck-bias CORNER=...`` at
+commit 4c56c7c, supply and iref ramped from 0 in 100 ps, 660 fins of load
+on vbn).
 
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
@@ -190,23 +240,28 @@ The offset bench draws eight named seeds (alder, basalt, cinder, dunlin,
 egret, fennel, garnet and heron), each setting a 12 mV sigma delvtrand on
 the six input devices of one path. Its figures are given below
 (``make offset CORNER=...``). Offsets are referred to the summer output and
-include the summer's own.
+include the summer's own. The residual is the worst of the data slicers at
+their retrim codes and the auxiliary slicers at the codes of the trim
+state, and the slicer that sets it is named.
 
-==================================  ========  ========  ========  ========
-Figure                              tt        ss_hot    ss_cold   ff_cold
-==================================  ========  ========  ========  ========
-Worst offset before trim (mV)       54.3      52.9      54.9      54.8
-Worst offset after trim (mV), 8     2.52      4.56      4.52      1.52
-Worst level error, auxiliary (mV)   16.5      17.0      28.6      15.9
-CPU time (s)                        1237      1215      1277      1259
-==================================  ========  ========  ========  ========
+==================================  ==========  ==========  ==========  ==========
+Figure                              tt          ss_hot      ss_cold     ff_cold
+==================================  ==========  ==========  ==========  ==========
+Worst offset before trim (mV)       54.2        52.9        55.0        54.9
+Worst offset after trim (mV), 8     3.53        5.57        4.53        4.53
+Slicer with that residual           heron aux   fennel aux  fennel aux  egret aux
+Worst level error, auxiliary (mV)   10.5        15.6        21.2        14.5
+==================================  ==========  ==========  ==========  ==========
 
 Every lane of seeds reached ready at every corner. The level error is the
-auxiliary threshold less the level that the model gives its trained code,
-and no limit applies to it. The worst is heron's at every corner, whose
-auxiliary pair carries +29.2 and -15.3 mV of delvtrand, so its DAC moves
-the threshold by less than the nominal paths' table. The auxiliary
-slicer's code moved the data slicer's threshold by at most 0.001 mV a code.
+auxiliary threshold at its trained code less the level that the model
+gives that code, and the project's row holds it to 8 mV, which it misses
+at every corner. The worst is heron's at every corner, whose auxiliary
+pair carries +29.2 and -15.3 mV of delvtrand, so its DAC moves the
+threshold by less than the nominal paths' table, and the upper bits of the
+DAC do not add up to the table's codes 8 (offset notes, section 4.6). The
+auxiliary slicer's code moved the data slicer's threshold by at most 0.02
+mV a code.
 
 5. Logic
 --------
@@ -216,27 +271,27 @@ makes one 16-bit word a 750 MHz cycle, and runs its bring-up sequencer
 (trim, align, adapt, retrim, ready) with SS-LMS on both taps and the error
 level of each path. Its registers, states and design failures are in the
 logic notes. The codes that it trained on the tt model of the lane's die,
-which the tt lane uses, are listed below (``make lane CORNER=tt``, RTL in
-Icarus on the model).
+which the tt lane uses, are listed below (lane bench at tt in the sign-off
+run of commit 4c56c7c, RTL in Icarus on the model).
 
 ==================  ==========  ==========
 Register            Even        Odd
 ==================  ==========  ==========
-tap1                3           3
+tap1                3           2
 tap2                -1          -1
-data trim (dac_d)   4           -2
-level (dac_a)       16          10
+data trim (dac_d)   4           -3
+level (dac_a)       17          11
 sel                 3           3
 ==================  ==========  ==========
 
 ctle_code is 15, written from the model, and the align state set pi_code to
-35. Ready came after 1812 word clocks. Adapt ends once no code has spanned
+35. Ready came after 1861 word clocks. Adapt ends once no code has spanned
 more than two codes for 256 word clocks and every code has stepped both up
 and down within the last 256, on a window that slides by one word clock.
-The logic bench (``make logic``, RTL in Icarus against the model of the tt
-block figures in tests/cases, which come from a blocks run of the earlier
-StrongARM DAC and hold no DAC table) passes its 11 cases, with ready after
-2250 word clocks:
+The logic bench (``make logic``, in the sign-off run of commit 4c56c7c,
+RTL in Icarus against the model of the tt block figures in tests/cases,
+which come from a blocks run of the earlier StrongARM DAC and hold no DAC
+table) passes its 11 cases, with ready after 2250 word clocks:
 reset with no unknown output, registers, bring-up to ready, a slicer offset
 beyond the trim range (flagged trim failure), offsets loaded per slicer, a
 tap at its rail (flagged), the retrim at the trained levels, the eye scan,
@@ -247,26 +302,55 @@ of them fail.
 6. Simulation cost
 ------------------
 
-In the CI run of commit cbb2127 a lane bench run took 1670 to 1920 CPU
-seconds at a 2 ps step and 2301 at the 1 ps step of ff_cold, of which the
-block characterisation took 800 to 850, the die's offsets and DAC table 210
-to 250 and the training 24 to 30. The offset bench took 1215 to 1277 CPU
-seconds a corner, about twice its earlier cost, since it now also reads the
-auxiliary levels, the coupling of the auxiliary code and the single-bit DAC
-codes. The slicer bench took 289 to 332.
+The CPU seconds of each bench run in the sign-off run in CI of commit
+4c56c7c are given below, as each bench prints them in its log under
+``build/signoff/cinra`` (the lane and blocks benches print their
+characterisation, training and lane parts, which are added here). The
+slicer bench stopped at once in that run, because it looked for the cells
+in the netlist file that signoff hands over, which only includes them. Its
+figures are from ``signoff sim signoff/cinra.toml slicer`` at each corner
+on commit 60da0a7.
 
-That run on eight cores took 6107 s of wall time and 35781 s of CPU time,
-against the 60 minutes that the plan allows, so the budget is not met. The
-sign-off spec check took 4886 s, the fault reruns 1154 s, and the build and
-tests the remaining 67 s. The run of commit 0d72a9b took 4611 s and the run
-of commit 22f2ab9, with three lanes, 3871 s.
+=====================  ======  ======  =======  =======  ==============
+Bench                  tt      ss_hot  ss_cold  ff_cold  doubled wires
+=====================  ======  ======  =======  =======  ==============
+lane                   376     360     385      529      326 (ss_hot)
+blocks                 120     117     121      125
+offset                 219     216     221      220      209 (ss_cold)
+slicer                 91      92      92       92
+pi                     61      61      61       63       60 (ss_cold)
+frontend               4       4       5        5
+logic                  9
+tap-2 fault, blocks    114     110     118      117
+pi fault, pi           59      58      60       60
+logic fault, logic     8
+=====================  ======  ======  =======  =======  ==============
+
+That run on eight cores took 852 s of wall time and 4615 s of CPU time, as
+.ci/run prints them, against the specification's aim of 30 minutes and the
+45 minutes of the plan. The spec check took 660 s with up to eight bench
+runs at a time and the fault reruns 175 s. The ff_cold lane, at its 1 ps
+step, is the longest single run. The run of commit cbb2127 had taken 6107 s
+and 35781 s of CPU.
+
+The levers were the following. Every source time in every deck is written
+at full precision, which halved the time points of the lane (8525 to 4102
+in a 6 ns window at tt) and its CPU time. The 1 ps slicer threshold ramps
+of the characterisation are gone, and the model takes the DAC step, the
+offsets and the clock-to-output delay from the die's staircases, so each
+threshold is searched once. The front end's noise runs at one CTLE code,
+the offset bench solves its operating points by source stepping and its
+front end's AC analyses from one operating point, and the slicer bench
+searches each threshold once in one transient. Every bench process runs
+one BLAS thread, since idle BLAS threads spinning on a full machine had
+multiplied the CPU time of the Python parts.
 
 7. Not built
 ------------
 
-The OpenROAD flow, the on-die scan in the model and the kickback
-measurement are not built. Each open item is listed in ``signoff/pending``
-with its figure.
+The OpenROAD flow, the on-die scan in the model and the kickback bench
+over every interpolator code are not built. Each open item is listed in
+``signoff/pending`` with its figure.
 
 8. Crossed corners
 ------------------
@@ -307,8 +391,17 @@ pair has -5.0 mV of Vds margin (the dump pair 39.6 mV) against 60 mV at
 x_ff_hot_lowv with 0.55 V at its input. Return loss stays between -14.7 and
 -17.3 dB, the interpolator keeps 32 steps a UI with no reversal and at most
 6.6 degrees of INL, the deserialiser keeps at least 29.3 ps of setup and
-hold, vbn settles within 4.0 ns, and the DAC step (tb_slicer_dac) lies
-between 2.18 and 3.09 mV. The three misses are listed in
-``signoff/pending``. The crossings were run with the StrongARM of the
-previous form, whose units of a bank shared one source node, and have not
-been run again with the present DAC.
+hold, vbn settles within 4.0 ns, and the DAC step of the present StrongARM
+(tb_slicer_dac, 200 ohm source at 0.5 V) lies between 2.65 and 3.82 mV. At
+x_ff_hot_lowv one threshold of tb_slicer_dac's search stayed unresolved,
+which its row does not judge. The three misses are listed in
+``signoff/pending``.
+
+These results come from ``make crossed`` (``python3 -m benches.crossed``)
+run in parts with ``--only``: the front end, summer, interpolator and bias
+at commit c51667a, the clock buffer, deserialiser, divider and
+tb_slicer_dac at commit 1d60d5b, and tb_slicer at commit 7f4260f. At commit
+1d60d5b tb_slicer stopped at both cold crossings, because the operating
+point of the present StrongARM at -40 C failed without a shunt on every
+node. The deck now carries the 10 Gohm shunt that the lane and the other
+slicer decks use, and passes at every crossing.

@@ -346,7 +346,7 @@ and their rows name the pending items that hold them until then.
        code, and the auxiliary error at the trained level is printed as
        offset.aux_level_error_mv.
      - residual_offset and the project row aux_level_error (8 mV) in the
-       offset bench at every corner.
+       offset bench at every corner. aux_level_error misses and is pending.
    * - M3
      - The eye scan used one raw level for both paths and added their
        counts, so the lane's die scanned 107 mV against about 155 mV.
@@ -395,13 +395,16 @@ and their rows name the pending items that hold them until then.
        0.58 V and the step there spread by a factor of 1.79 over the corners.
      - medium
      - The step is measured at each corner's summer output common mode.
-     - slicer_dac_step at every corner, from the summer-driven bench.
+     - slicer_dac_step at every corner, from the summer-driven bench. It
+       misses at ss_hot, ss_cold and ff_cold and is pending.
    * - M10
      - The power-up settling measure counted a repeating pattern as settled,
        so a slicer that decided 001 over and over passed.
      - medium
      - The measure takes a single final value again.
-     - slicer_powerup_settle at every corner.
+     - slicer_powerup_settle and slicer_code_settle at every corner. Code
+       +127 does not settle, from the DAC's floating unit source nodes, and
+       both rows are pending.
    * - M11
      - vcm_ref had a time constant of 28.6 to 37.8 ns and sat at 0.10 V
        while the lane compared bits, so the termination drew a third of its

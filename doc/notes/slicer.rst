@@ -777,3 +777,14 @@ the trim and level steps differ by a factor of 1.42.
 Open. Holding the summer output common mode over the corners, or a DAC
 whose step follows the input common mode less, would close it. ss_cold
 and ff_cold were not run with this bench.
+
+3.13 No operating point for tb_slicer at -40 C
+----------------------------------------------
+
+With the present DAC, tb_slicer stopped at both cold crossings of
+``make crossed`` (x_ss_cold_rlow and x_ss_cold_highv, commit 1d60d5b): gmin
+and source stepping failed, and the transient's own operating point with
+them. The deck had no shunt on its nodes, while the lane, the offset decks
+and tb_slicer_dac carry 10 Gohm on every node for the operating point at
+-40 C. With the same shunt the deck passes at every crossing (commit
+7f4260f) and at ss_cold (``make deck-slicer CORNER=ss_cold``).

@@ -21,7 +21,7 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below are from the sign-off run in CI of commit cbb2127
+The figures below are from the sign-off run in CI of commit 4c56c7c
 (`signoff run signoff/cinra.toml`), on the schematic with estimated wire
 loads and a die with mismatch (12 mV sigma delvtrand on every summer and
 slicer input device, seeds ibis and juniper). The lane's codes come from the
@@ -33,20 +33,25 @@ devices are noiseless in transient. Model figures are estimates.
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 258 | schematic, lane |
-| Eye height, worse summer output (mVppd) | 40 at ss | 139.1 | 117.5 | 183.8 | 128.7 | schematic, lane |
-| Eye width, worse summer output (UI) | 0.30 at ss | 0.89 | 0.86 | 0.92 | 0.92 | schematic, lane |
-| Model eye against transistors (%) | 20 | 5.7 | 6.7 | 4.5 | 2.5 | model and schematic |
-| Error bits against the summer minus the level | 0 | 21 | 8 | 11 | 33 | schematic, lane (unmet) |
-| Adaptation from reset (word clocks) | 50,000 | 1812 | 1670 | 1767 | 1992 | RTL on the model |
-| Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.145 | | | | schematic, lane |
-| Slicer offset after trim, 8 seeds (mV) | 8 | 2.52 | 4.56 | 4.52 | 1.52 | schematic, offset bench |
+| Eye height, worse summer output (mVppd) | 40 at ss | 133.2 | 117.2 | 190.2 | 128.6 | schematic, lane |
+| Eye width, worse summer output (UI) | 0.30 at ss | 0.87 | 0.86 | 0.91 | 0.92 | schematic, lane |
+| Model eye against transistors (%) | 20 | 6.1 | 7.0 | 0.8 | 2.6 | model and schematic |
+| Error bits against the summer minus the level | 0 | 0 | 0 | 0 | 0 | schematic, lane |
+| Adaptation from reset (word clocks) | 50,000 | 1861 | 1713 | 1790 | 2007 | RTL on the model |
+| Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.147 | | | | schematic, lane |
+| Slicer offset after trim, 8 seeds, every slicer (mV) | 8 | 3.53 | 5.57 | 4.53 | 4.53 | schematic, offset bench |
+| Auxiliary level error, 8 seeds (mV) | 8 (project) | 10.5 | 15.6 | 21.2 | 14.5 | schematic, offset bench (unmet) |
 
-Some error bits disagree with the summer against the level that the logic
-trained on the model, because one auxiliary slicer's DAC moves its
-threshold less than the model's table and the other's threshold likely moves with
-its decision history. The per-corner results, the blocks, the logic and the
-crossed corners, each with the run that made it, are in the datasheet.
-Every open item is listed in `signoff/pending` with its reason.
+The auxiliary slicers miss their trained levels by more than the
+project's 8 mV, because the model composes each DAC code from a table of
+nominal paths while a mismatched slicer's DAC has a gain of its own. The
+slicer bench, which drives the StrongARM from a loaded summer, finds that a
+change to code +127 and the power-up at code +127 do not settle to a single
+decision, and that the DAC step at ss_hot lies above its row. The
+per-corner results, the blocks, the logic, the doubled wires, the crossed
+corners and the CPU time of each bench, each with the run that made it,
+are in the datasheet. Every open item is listed in `signoff/pending` with
+its reason.
 
 ## Use
 
