@@ -319,6 +319,11 @@ def load_lines(has_summer):
         "two nmos_slvt pairs of 8 fins a side standing in for the even and odd summer inputs"
 
 
+WIRES = "\n".join(f"cw_{name} {net} 0 {{1f * wire_scale}}" for name, net in
+                  (("padp", "padp"), ("padn", "padn"), ("termp", "term_outp"), ("termn", "term_outn"),
+                   ("ctlep", "ctle_outp"), ("ctlen", "ctle_outn"), ("vbn", "vbn")))
+
+
 def build_deck(text, has_summer):
     bits = prbs7(SETTLE_BITS + MEASURED_BITS)
     pwl = pwl_text(bits, TX_SWING, -TX_SWING)
@@ -369,13 +374,7 @@ xctle {' '.join(ctle_connections)} ctle
 {chr(10).join(load)}
 
 * wires between blocks
-cw_padp padp 0 {{1f * wire_scale}}
-cw_padn padn 0 {{1f * wire_scale}}
-cw_termp term_outp 0 {{1f * wire_scale}}
-cw_termn term_outn 0 {{1f * wire_scale}}
-cw_ctlep ctle_outp 0 {{1f * wire_scale}}
-cw_ctlen ctle_outn 0 {{1f * wire_scale}}
-cw_vbn vbn 0 {{1f * wire_scale}}
+{WIRES}
 
 .control
 set wr_singlescale
@@ -442,13 +441,7 @@ xbias iref vbn vdd 0 bias
 xterm padp padn term_outp term_outn cal_en vbn vdd 0 rx_term
 xctle term_outp term_outn ctle_outp ctle_outn code code code code vbn vdd 0 ctle
 
-cw_padp padp 0 {{1f * wire_scale}}
-cw_padn padn 0 {{1f * wire_scale}}
-cw_termp term_outp 0 {{1f * wire_scale}}
-cw_termn term_outn 0 {{1f * wire_scale}}
-cw_ctlep ctle_outp 0 {{1f * wire_scale}}
-cw_ctlen ctle_outn 0 {{1f * wire_scale}}
-cw_vbn vbn 0 {{1f * wire_scale}}
+{WIRES}
 
 * shunt and abstol of the lane's power-up, so that both start alike
 .options abstol=1e-10 rshunt=1e10
