@@ -59,12 +59,12 @@ the termination's buffer holds vcm only with the pads open. The CTLE input
 stays within its window of 0.45 to 0.55 V for a transmitter common mode of
 0.450 to 0.550 V at every corner, where vcm follows the transmitter within
 1.7 mV (frontend bench, tx_cm_min_v and tx_cm_max_v, sign-off run of commit
-4c56c7c).
+05fa22b).
 
 3. Results
 ----------
 
-The figures below come from the sign-off run in CI of commit 4c56c7c
+The figures below come from the sign-off run in CI of commit 05fa22b
 (``signoff run signoff/cinra.toml``, every bench at every corner), on the
 schematic with estimated wire loads. The lane bench characterises the
 blocks at the corner, measures the four slicer offsets, the summer offsets
@@ -155,7 +155,7 @@ Interpolator INL (degrees)            5.01        4.90        6.36        6.05
 
 The block figures below come from the blocks' own benches on the
 schematic at each corner (command named with each table), in the sign-off
-run in CI of commit 4c56c7c unless another run is named.
+run in CI of commit 05fa22b unless another run is named.
 
 The front end and the interpolator are given below (``make frontend
 CORNER=...`` and ``make pi CORNER=...``). Return loss is the worst from 10
@@ -175,9 +175,7 @@ Interpolator reversals, 0                0         0         0         0
 Interpolator INL (degrees), 15           4.78      5.01      6.36      3.35
 =======================================  ========  ========  ========  ========
 
-The StrongARM threshold DAC is given below (``make slicer CORNER=...``,
-from ``signoff sim signoff/cinra.toml slicer`` at each corner on commit
-60da0a7). Each StrongARM hangs on a summer loaded as in the lane, whose
+The StrongARM threshold DAC is given below (``make slicer CORNER=...``). Each StrongARM hangs on a summer loaded as in the lane, whose
 inputs sit at the CTLE output common mode of the corner behind 800 ohm a
 side, and a series source adds the level at the summer output. The trim
 step is taken over codes -40 to +40 and the level step over codes +40 to
@@ -272,7 +270,7 @@ makes one 16-bit word a 750 MHz cycle, and runs its bring-up sequencer
 level of each path. Its registers, states and design failures are in the
 logic notes. The codes that it trained on the tt model of the lane's die,
 which the tt lane uses, are listed below (lane bench at tt in the sign-off
-run of commit 4c56c7c, RTL in Icarus on the model).
+run of commit 05fa22b, RTL in Icarus on the model).
 
 ==================  ==========  ==========
 Register            Even        Odd
@@ -288,7 +286,7 @@ ctle_code is 15, written from the model, and the align state set pi_code to
 35. Ready came after 1861 word clocks. Adapt ends once no code has spanned
 more than two codes for 256 word clocks and every code has stepped both up
 and down within the last 256, on a window that slides by one word clock.
-The logic bench (``make logic``, in the sign-off run of commit 4c56c7c,
+The logic bench (``make logic``, in the sign-off run of commit 05fa22b,
 RTL in Icarus against the model of the tt block figures in tests/cases,
 which come from a blocks run of the earlier StrongARM DAC and hold no DAC
 table) passes its 11 cases, with ready after 2250 word clocks:
@@ -303,35 +301,33 @@ of them fail.
 ------------------
 
 The CPU seconds of each bench run in the sign-off run in CI of commit
-4c56c7c are given below, as each bench prints them in its log under
+05fa22b are given below, as each bench prints them in its log under
 ``build/signoff/cinra`` (the lane and blocks benches print their
-characterisation, training and lane parts, which are added here). The
-slicer bench stopped at once in that run, because it looked for the cells
-in the netlist file that signoff hands over, which only includes them. Its
-figures are from ``signoff sim signoff/cinra.toml slicer`` at each corner
-on commit 60da0a7.
+characterisation, training and lane parts, which are added here).
 
 =====================  ======  ======  =======  =======  ==============
 Bench                  tt      ss_hot  ss_cold  ff_cold  doubled wires
 =====================  ======  ======  =======  =======  ==============
-lane                   376     360     385      529      326 (ss_hot)
-blocks                 120     117     121      125
-offset                 219     216     221      220      209 (ss_cold)
-slicer                 91      92      92       92
-pi                     61      61      61       63       60 (ss_cold)
-frontend               4       4       5        5
+lane                   378     358     386      554      369 (ss_hot)
+blocks                 128     123     125      133
+offset                 218     215     221      222      209 (ss_cold)
+slicer                 96      97      108      109
+pi                     61      59      60       61       59 (ss_cold)
+frontend               5       5       5        5
 logic                  9
-tap-2 fault, blocks    114     110     118      117
-pi fault, pi           59      58      60       60
-logic fault, logic     8
+tap-2 fault, blocks    142     139     178      174
+pi fault, pi           72      71      70       72
+logic fault, logic     10
 =====================  ======  ======  =======  =======  ==============
 
-That run on eight cores took 852 s of wall time and 4615 s of CPU time, as
-.ci/run prints them, against the specification's aim of 30 minutes and the
-45 minutes of the plan. The spec check took 660 s with up to eight bench
-runs at a time and the fault reruns 175 s. The ff_cold lane, at its 1 ps
-step, is the longest single run. The run of commit cbb2127 had taken 6107 s
-and 35781 s of CPU.
+That run on eight cores took 974 s of wall time and 5340 s of CPU time, as
+.ci/run prints them, within the specification's aim of 30 minutes and the
+45 minutes of the plan. The spec check took 713 s with up to eight bench
+runs at a time and the fault reruns 246 s. The ff_cold lane, at its 1 ps
+step, is the longest single run. The CI run of commit 4c56c7c, in which the
+slicer bench stopped at once because it looked for its cells in the
+netlist file that signoff hands over, which only includes them, took 852
+s. The run of commit cbb2127 had taken 6107 s and 35781 s of CPU.
 
 The levers were the following. Every source time in every deck is written
 at full precision, which halved the time points of the lane (8525 to 4102

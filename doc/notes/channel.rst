@@ -69,7 +69,7 @@ exp(-g) with half of the loss in series and half in shunt.
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 An L-section with series Z0 x and shunt x/Z0 has an echo of second order,
-x^2/(2 + 2x + x^2). With |x| near 0.7 at 6 GHz this beat against the pad
+x^2/(2 + 2x + x^2). With the magnitude of x near 0.7 at 6 GHz this beat against the pad
 and connector capacitance and left a ripple of 0.25 dB. A pi section with
 x/(2 Z0) at each end has an echo of third order and removed the ripple
 when the fit was exact.

@@ -78,7 +78,7 @@ and 0.55 V, with each end interpolated between sweep points.
 2. Results
 ==========
 
-The figures below come from the schematic in the working tree, one ``make
+The figures below come from the schematic in the tree of commit c51667a, one ``make
 frontend CORNER=NAME`` run per corner, with the summer cells of both paths as
 the load. The isolation transient holds 64 bits of PRBS7 after 8 settling
 bits.

@@ -163,7 +163,7 @@ The lane bench took 1,912 to 2,712 CPU seconds a corner and the blocks
 bench about 1,000 in a CI run on a loaded machine, and ``make blocks
 CORNER=tt`` took 292 CPU seconds on an idle machine (characterisation 215,
 die decks 63, RTL training 12). The changes below brought the blocks bench
-to the CPU times listed here (``make blocks CORNER=...``, working tree, user
+to the CPU times listed here (``make blocks CORNER=...``, commit 42610b0, user
 and system time of make), with the planted tap-2 polarity fault at tt
 beside them (adapt_word_clocks infinite, tap 2 at codes -31 and -29).
 
@@ -199,7 +199,7 @@ pulse deck follows both, so no more than two ngspice runs are ever active.
 The lane's 333 UI take about 690 time points a nanosecond at tt with a 2 ps
 maximum step, where the six-digit clocks took about 1,420. The ff_cold lane
 keeps its 1 ps step (section 8). The whole lane bench cost is given below
-(``make lane``, working tree, load average 2 to 6).
+(``make lane``, commit 42610b0, load average 2 to 6).
 
 =====================================  ==========  ==========
 Figure (CPU s)                         tt          ff_cold
@@ -229,7 +229,7 @@ summer offset, which on this die is +3.69 mV on the even path (seed ibis)
 and -12.77 mV on the odd path (seed juniper) at tt.
 
 The table below gives err_disagreements of the tt and ff_cold lanes
-(``make lane CORNER=tt`` and ``make lane CORNER=ff_cold``, working tree,
+(``make lane CORNER=tt`` and ``make lane CORNER=ff_cold``, commit 42610b0,
 256 and 258 bits compared, 10 mV guard band) read with each level.
 
 ==========================  ==========  ==================  ==================  ================
@@ -268,13 +268,13 @@ the end of the transient and the margin comes out negative. The divider of
 200 kohm and 500 kohm with 200 fF to ground had a time constant of 28.6 ns.
 With the capacitor of 500 fF from vdd that now compensates it, vcm_ref
 settled 0.10 ns after the start of the supply ramp in the tt lane, 5.12 ns
-before the first compared bit (``make lane CORNER=tt``, working tree).
+before the first compared bit (``make lane CORNER=tt``, commit 42610b0).
 
-13. Results of the working tree
+13. Results of commit 42610b0
 -------------------------------
 
 The figures below come from ``make lane CORNER=tt`` and ``make lane
-CORNER=ff_cold`` on the working tree (schematic with estimated wire loads,
+CORNER=ff_cold`` on the tree of commit 42610b0 (schematic with estimated wire loads,
 333 UI sent, the die of seeds ibis and juniper, 2 ps maximum step at tt
 and 1 ps at ff_cold).
 

@@ -154,7 +154,7 @@ at the summer output without the thresholds.
 -----------
 
 The figures below come from the blocks bench on the schematic with
-estimated wire loads (``make blocks CORNER=...``, working tree). The model
+estimated wire loads (``make blocks CORNER=...``, commit 42610b0). The model
 eye is the worse path's inner eye with the codes that the RTL found on the
 model of the die, without noise.
 
@@ -198,7 +198,7 @@ step almost everywhere (about 8,300 points over 188 UI), including the
 first 32 UI, in which the receiver waits for the first bit to cross the
 channel. The CPU time of each deck at tt is listed below, read from its own
 ngspice process (the decks of ``make blocks CORNER=tt`` at commit a73b4c8
-rerun alone on an idle machine, and the decks of the working tree rerun
+rerun alone on an idle machine, and the decks of the tree of commit 42610b0 rerun
 with a load average of about 6).
 
 =====================================  ==================  ==================
@@ -219,7 +219,7 @@ in one, the common-mode, bits and die decks in the other. The pulse deck
 follows both, since its CTLE code needs the DAC step, so it runs once and
 no more than two ngspice runs are ever active. The whole blocks bench with
 its RTL training took 146 CPU seconds at tt and 147 at ff_cold (``make
-blocks``, working tree, load average 3 to 5), against 292 at tt for commit
+blocks``, commit 42610b0, load average 3 to 5), against 292 at tt for commit
 a73b4c8 on an idle machine.
 
 Note that ngspice's analysis time on this machine follows the wall clock
@@ -369,7 +369,7 @@ measured thresholds of codes 16 and 8 of their sign, so the upper bits do
 not add up either, which neither rule holds.
 
 The offset bench was run again with the present rule (``make offset
-CORNER=...``, schematic, working tree). The results are listed below with
+CORNER=...``, schematic, commit 7f4260f). The results are listed below with
 those of the previous rule on the same tree (offset bench notes, section
 2.1).
 

@@ -246,7 +246,7 @@ nominal value.
 -----------------
 
 The bench as described in section 1 was run with ``make offset
-CORNER=CORNER`` at every corner on the working tree, every wire load at its
+CORNER=CORNER`` at every corner on the tree of commit 4cdc14f, every wire load at its
 nominal value, one corner at a time on a machine shared with other work
 (load average about 3), with the model's earlier rule for composing DAC
 codes (model notes, section 3.5). The figures are listed below.
@@ -545,7 +545,7 @@ Section 3.5 of the Cinra architecture gives the bench 700 CPU seconds a
 run in CI, where it runs five times. ``make offset CORNER=tt`` at a73b4c8
 took 379 CPU s on an otherwise idle machine. Its decks are listed below
 with the wall time of each single-threaded run, two at a time, against
-those of the working tree (``make offset CORNER=tt``, section 2.1), where
+those of the tree of commit 4cdc14f (``make offset CORNER=tt``, section 2.1), where
 the slicer decks give their ngspice analysis time.
 
 =====================================  ========  =====================================  ========
@@ -680,7 +680,7 @@ heron. The single-bit shifts do not add up exactly either. At tt code +20
 The bench gives the model the measured single-bit shifts as they are and
 cannot change the model's step for the upper bits. Two such steps were
 tried on copies of the model, with ``python3 -m benches.offset`` on the
-working tree otherwise, and the lanes trained again. The results are
+commit 4cdc14f otherwise, and the lanes trained again. The results are
 listed below in mV.
 
 ==============================================  ===========  ===========  ===========  ===========
@@ -837,4 +837,4 @@ negative codes' own part once a code and takes the upper bits at the step
 of code 8 of each sign (model notes, section 3.5). With that rule egret's
 auxiliary slicer trims to code -7 and keeps +2.52 mV, and the worst
 residual at ss_hot is fennel's auxiliary slicer at code +3, 5.57 mV
-(``make offset CORNER=ss_hot``, working tree).
+(``make offset CORNER=ss_hot``, commit 7f4260f).

@@ -164,7 +164,7 @@ The bench needs the cells bias, rx_term, ctle, summer, strongarm and
 sr_latch.
 
 The figures of the present cell behind the summer are listed below, each
-from one run of the working tree.
+from one run of the tree of commit fefd505.
 
 =====================================  =======  =======
 Figure                                 tt       ss_hot
@@ -722,14 +722,14 @@ the power-up settling grew to 1.64 ns, so the cell keeps 50 fF.
 The settling measure was then changed to take any final pattern that
 repeats with a period of one to four decisions as settled, which also
 passed a slicer that never settles. It takes a single final value again
-(working tree): the run must end on at least three decisions equal to the
+(commit fefd505): the run must end on at least three decisions equal to the
 expected one, and a slicer that does not is given the length of its run.
 
 In the run of ``make slicer CORNER=tt`` at commit a73b4c8 the search gave
 340.59 mV after a 0 and 342.23 mV after a 1 at code +127, and the slicer
 held at 338.77 mV decided 1100000100100, so its threshold under a steady
 input near it lay more than 1.8 mV below the searched one. To find the
-cause, the settling deck of the present bench (working tree, summer-driven,
+cause, the settling deck of the present bench (commit fefd505, summer-driven,
 tt) was run for 6 ns with codes +127 and +40 held and levels 1.5 mV either
 side of their searched thresholds. From the operating point at full
 supply, all four slicers took the expected decision on all 34 edges. After

@@ -21,7 +21,7 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below are from the sign-off run in CI of commit 4c56c7c
+The figures below are from the sign-off run in CI of commit 05fa22b
 (`signoff run signoff/cinra.toml`), on the schematic with estimated wire
 loads and a die with mismatch (12 mV sigma delvtrand on every summer and
 slicer input device, seeds ibis and juniper). The lane's codes come from the
