@@ -8,7 +8,7 @@ CELLS   := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signo
 NETLIST := $(CELLS:%=build/netlists/%.sp)
 DECKS   := $(patsubst benches/tb_%.sp,deck-%,$(wildcard benches/tb_*.sp))
 
-.PHONY: all netlists channel channel-fit plots lane blocks frontend pi slicer offset logic logic-figures flow word-delays \
+.PHONY: all netlists channel channel-fit plots lane blocks frontend pi kickback slicer offset logic logic-figures flow word-delays \
         decks $(DECKS) crossed wires test signoff clean
 
 all: netlists channel
@@ -61,6 +61,9 @@ frontend: netlists
 
 pi: netlists
 	$(PYTHON) -m benches.pi_sweep --corner $(CORNER)
+
+kickback: netlists
+	$(PYTHON) -m benches.kickback --corner $(CORNER)
 
 # SLICER_FLAGS=--near-zero adds the single-bit codes to the search
 slicer: netlists

@@ -483,3 +483,313 @@ def tap1_settle(folder, header_text, cells_text, vdd, input_cm):
     if len(reached) == 0:
         raise spicelib.SimulationError("settle deck: the output never reached 90%")
     return float((reached[0] - falls[0]) * 1e12), float((before - after) / 2 / 31 * 1e3)
+
+
+# ----------------------------------------------------------------------------
+# Auxiliary pairing on the deserialisers at every interpolator code
+# ----------------------------------------------------------------------------
+
+PI_CODES = 64
+
+# Clocks, reset, sel and the data and auxiliary inputs come straight from
+# sources with 10 ps edges, so each crossing lies in the middle of its edge.
+# sel changes 50 ps after the rise of I that raises ck1g5, about when the
+# logic's register would change it.
+PAIRING_EDGE         = 10e-12
+PAIRING_FIRST_RISE   = 200e-12
+PAIRING_RELEASE_EDGE = 2
+PAIRING_SEL_DELAY    = 50e-12
+PAIRING_SETTLE_WORDS = 1
+PAIRING_TAIL_WORDS   = 1
+PAIRING_MAX_STEP     = 2e-12
+PAIRING_DATA_SEED    = {"e": tx.PRBS7_SEED_ALL_ONES, "o": tx.PRBS7_SEED_LANE}
+SEL_OF_OCTANT        = (2, 3, 3, 0, 0, 1, 1, 2)
+PAIRING_OUTPUTS      = tuple(f"{kind}_{path}{bit}" for path in PATHS for kind in ("word", "err")
+                             for bit in range(4))
+
+
+def logic_aux_phase_offset(phases_ps, aux_delay_ps):
+    """aux_phase_offset as the model sets it: code 0's auxiliary decision, in codes."""
+    period_ps = PERIOD * 1e12
+    return int(round((phases_ps[0] % period_ps + aux_delay_ps) / (period_ps / PI_CODES))) % PI_CODES
+
+
+def logic_sel(pi_code, aux_phase_offset):
+    """sel of both paths as the logic drives it, from the octant of the auxiliary decision."""
+    return SEL_OF_OCTANT[((pi_code + aux_phase_offset) % PI_CODES) >> 3]
+
+
+def logic_shift(pi_code, pi_align, aux_phase_offset):
+    """Path bits by which the logic moves the error stream, +1 late and -1 early."""
+    relative = (pi_code - pi_align + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+    arrival = relative + (aux_phase_offset + pi_align) % PI_CODES
+    return 1 if arrival >= 56 else -1 if arrival < -8 else 0
+
+
+def signed_phase_ps(phase_ps):
+    period_ps = PERIOD * 1e12
+    phase = phase_ps % period_ps
+    return phase - period_ps if phase >= period_ps / 2 else phase
+
+
+def pairing_plan(phases_ps, aux_delay_ps):
+    """Every code in the order of its auxiliary sample, from half a period before the data sample.
+
+    phase_ps is the auxiliary sample after the data sample of the bit that
+    the logic pairs it with, whose code lies within half a turn of pi_align,
+    and decision_ps is aux_delay_ps later. farthest is choose_sel of that
+    decision, against the logic's sel.
+    """
+    phases = [float(phases_ps[code]) for code in range(PI_CODES)]
+    if not all(math.isfinite(p) for p in phases):
+        raise ValueError("the phase table holds a non-finite phase")
+    if not (math.isfinite(aux_delay_ps) and aux_delay_ps > 0):
+        raise ValueError(f"the auxiliary decision delay is {aux_delay_ps} ps")
+    period_ps = PERIOD * 1e12
+    offset = logic_aux_phase_offset(phases, aux_delay_ps)
+    pi_align = int(np.argmin([abs(signed_phase_ps(p)) for p in phases]))
+    origin = signed_phase_ps(phases[pi_align])
+    codes = []
+    for relative in range(-PI_CODES // 2, PI_CODES // 2):
+        code = (pi_align + relative) % PI_CODES
+        target = origin + relative * period_ps / PI_CODES
+        phase = phases[code] + period_ps * round((target - phases[code]) / period_ps)
+        decision = phase + aux_delay_ps
+        codes.append({"code": code, "phase_ps": phase, "decision_ps": decision,
+                      "sel": logic_sel(code, offset), "shift": logic_shift(code, pi_align, offset),
+                      "farthest": choose_sel(decision)})
+    return {"pi_align": pi_align, "aux_phase_offset": offset, "aux_delay_ps": float(aux_delay_ps),
+            "codes": codes}
+
+
+def pairing_schedule(plan):
+    """Plan entry and comparison of each path bit from the first word on.
+
+    A word holds the bits decided on four edges of I, from the one that
+    raises ck1g5. The code steps every bit while sel holds, and a run of
+    one sel is filled up to whole words with its last code. The word in
+    flight when sel changes is not compared, so it repeats the last code.
+    """
+    codes = plan["codes"]
+    entries = [0] * (4 * PAIRING_SETTLE_WORDS)
+    compared = [False] * len(entries)
+    start = 0
+    while start < len(codes):
+        end = start
+        while end + 1 < len(codes) and codes[end + 1]["sel"] == codes[start]["sel"]:
+            end += 1
+        run = list(range(start, end + 1))
+        run += [end] * (-len(run) % 4)
+        entries += run
+        compared += [True] * len(run)
+        if end + 1 < len(codes):
+            entries += [end] * 4
+            compared += [False] * 4
+        start = end + 1
+    entries += [len(codes) - 1] * (4 * PAIRING_TAIL_WORDS)
+    compared += [False] * (4 * PAIRING_TAIL_WORDS)
+    return entries, compared
+
+
+def bit_pwl(bits, times, vdd):
+    """PWL points of a bit stream whose crossings lie at the given times."""
+    half = PAIRING_EDGE / 2
+    level = [0.0, float(vdd)]
+    points = [(0.0, level[bits[0]])]
+    for index in range(1, len(bits)):
+        if bits[index] != bits[index - 1]:
+            points += [(times[index] - half, level[bits[index - 1]]), (times[index] + half, level[bits[index]])]
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise ValueError("bit edges overlap")
+    return [f"{float(t)!r} {float(v)!r}" for t, v in points]
+
+
+def pwl_lines(name, node, points):
+    rows = [" ".join(points[i:i + 4]) for i in range(0, len(points), 4)]
+    return [f"{name} {node} 0 pwl("] + [f"+ {row}" for row in rows] + ["+ )"]
+
+
+def pairing_stimulus(plan):
+    """Bits and edge times of the deck, with the shift and comparison of every path bit.
+
+    Bit k of a path is decided on rise k of I (even) or the rise of IB after
+    it (odd). The data input changes aux_delay_ps after that edge, and the
+    auxiliary input aux_delay_ps after the auxiliary sample of the bit's
+    code. The auxiliary bits alternate, so a slip by one bit flips every
+    compared bit.
+    """
+    entries, compared = pairing_schedule(plan)
+    first_word = PAIRING_RELEASE_EDGE + 2
+    entries = [entries[0]] * first_word + entries
+    compared = [False] * first_word + compared
+    count = len(entries)
+    codes = plan["codes"]
+    delay = plan["aux_delay_ps"] * 1e-12
+    rises = PAIRING_FIRST_RISE + PERIOD * np.arange(count)
+    phase = np.array([codes[i]["phase_ps"] for i in entries]) * 1e-12
+    stimulus = {"entry": np.array(entries), "rises": rises, "first_word": first_word,
+                "code": np.array([codes[i]["code"] for i in entries]),
+                "sel": np.array([codes[i]["sel"] for i in entries]),
+                "shift": np.array([codes[i]["shift"] for i in entries]),
+                "compared": np.array(compared)}
+    for number, (path, half) in enumerate((("e", 0.0), ("o", PERIOD / 2))):
+        stimulus[f"data_{path}"] = np.array(tx.prbs7(count, PAIRING_DATA_SEED[path]), dtype=np.int8)
+        stimulus[f"aux_{path}"] = ((np.arange(count) + number) % 2).astype(np.int8)
+        stimulus[f"data_{path}_times"] = rises + half + delay
+        stimulus[f"aux_{path}_times"] = rises + half + phase + delay
+    # sel changes with the first bit of a word, which the schedule ensures
+    changes = np.nonzero(np.diff(stimulus["sel"]))[0] + 1
+    if np.any((changes - first_word) % 4):
+        raise ValueError("sel changes inside a word")
+    stimulus["sel_times"] = rises[changes] + PAIRING_SEL_DELAY
+    stimulus["sel_values"] = np.concatenate(([stimulus["sel"][0]], stimulus["sel"][changes]))
+    # the last word is presented on the fall of ck1g5 three edges after its
+    # last bit and read on the rise two edges later
+    stimulus["stop"] = float(rises[-1] + 5 * PERIOD + 100e-12)
+    return stimulus
+
+
+def pairing_deck(vdd, stimulus):
+    """Both deserialiser paths on one divider, the auxiliary inputs stepping through every code."""
+    rises = stimulus["rises"]
+    edge = PAIRING_EDGE
+    lines = ["* aux pairing  both deserialiser paths at every interpolator code",
+             ".include header.spice", ".include cells.spice",
+             f"vdd vdd 0 pwl(0 0 100p {vdd})"]
+
+    # clocks, reset and sel
+    high = PERIOD / 2 - edge
+    for name, shift in (("ci", 0.0), ("cq", 0.25), ("cib", 0.5), ("cqb", 0.75)):
+        start = float(rises[0] - edge / 2 + shift * PERIOD)
+        lines.append(f"v{name} {name} 0 pulse(0 {vdd} {start!r} {edge!r} {edge!r} {high!r} {PERIOD!r})")
+    release = float(rises[PAIRING_RELEASE_EDGE] + PERIOD / 4)
+    lines.append(f"vrst rstb 0 pwl(0 0 {release - edge / 2!r} 0 {release + edge / 2!r} {vdd})")
+    times = np.concatenate(([0.0], stimulus["sel_times"]))
+    for bit in (1, 0):
+        values = [(int(s) >> bit) & 1 for s in stimulus["sel_values"]]
+        lines += pwl_lines(f"vsel{bit}", f"sel{bit}", bit_pwl(values, times, vdd))
+
+    # data and auxiliary bits
+    for path in PATHS:
+        for kind in ("data", "aux"):
+            node = f"{kind[0]}_{path}"
+            lines += pwl_lines(f"v{node}", node, bit_pwl(stimulus[f"{kind}_{path}"],
+                                                        stimulus[f"{kind}_{path}_times"], vdd))
+
+    lines += ["xdiv ci cib ck3g ck1g5 rstb vdd 0 divider",
+              "xde d_e a_e ci cib cq cqb ck3g ck1g5 sel1 sel0",
+              "+ word_e3 word_e2 word_e1 word_e0 err_e3 err_e2 err_e1 err_e0 vdd 0 deser",
+              "xdo d_o a_o cib ci cqb cq ck3g ck1g5 sel1 sel0",
+              "+ word_o3 word_o2 word_o1 word_o0 err_o3 err_o2 err_o1 err_o0 vdd 0 deser"]
+    lines += wires(["ci", "cib", "cq", "cqb", "ck3g", "d_e", "a_e", "d_o", "a_o"])
+    # the logic's inputs, one gate each
+    lines += [f"cin_{net} {net} 0 {{0.5f + 1f * wire_scale}}" for net in PAIRING_OUTPUTS + ("ck1g5",)]
+    probes = ["v(ck1g5)"] + [f"v({net})" for net in PAIRING_OUTPUTS]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {PAIRING_MAX_STEP!r} {stimulus['stop']!r} 0 {PAIRING_MAX_STEP!r}",
+               "wrdata pairing_wave.txt " + " ".join(probes), "rusage time", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def read_words(time, ck1g5, outputs, vdd):
+    """Path streams of word and err bits, read on each rise of ck1g5 after its first fall.
+
+    outputs maps each of PAIRING_OUTPUTS to its wave, and the streams come
+    back word[0] first, as word_e, err_e, word_o and err_o.
+    """
+    missing = [name for name in PAIRING_OUTPUTS if name not in outputs]
+    if missing:
+        raise spicelib.SimulationError(f"the pairing deck wrote no {missing}")
+    falls = crossings(time, ck1g5, vdd / 2, rising=False)
+    if falls.size == 0:
+        raise spicelib.SimulationError("ck1g5 never fell")
+    rises = crossings(time, ck1g5, vdd / 2)
+    rises = rises[rises > falls[0]]
+    if rises.size < 2:
+        raise spicelib.SimulationError("ck1g5 rose fewer than twice after its first fall")
+    streams = {}
+    for path in PATHS:
+        for kind in ("word", "err"):
+            bits = np.array([np.interp(rises, time, outputs[f"{kind}_{path}{bit}"]) > vdd / 2
+                             for bit in range(4)], dtype=np.int8)
+            streams[f"{kind}_{path}"] = bits.T.reshape(-1)
+    return streams
+
+
+def pairing_errors(sent_data, sent_aux, shift, compared, data, aux, max_lag):
+    """Compared auxiliary bits that do not reach the logic beside their own data bit.
+
+    data[n] and aux[n] are the received streams of one path and sent_data[n
+    + lag] the data bit in slot n, at the lag of 0..max_lag with the fewest
+    data errors. The logic pairs aux[n + shift] with that bit. A compared bit
+    counts when its data slot or its paired auxiliary slot holds the wrong
+    bit. Returns the count, the compared bits and the lag.
+    """
+    streams = [np.asarray(s) for s in (sent_data, sent_aux, shift, compared, data, aux)]
+    if any(s.ndim != 1 for s in streams) or len({s.size for s in streams[:4]}) != 1:
+        raise ValueError("the sent streams must be one-dimensional and of equal length")
+    if streams[4].size != streams[5].size:
+        raise ValueError("the received data and auxiliary streams differ in length")
+    sent_data, sent_aux, shift, compared, data, aux = streams
+    for name, bits in (("sent data", sent_data), ("sent auxiliary", sent_aux),
+                       ("received data", data), ("received auxiliary", aux)):
+        if not np.isin(bits, (0, 1)).all():
+            raise ValueError(f"the {name} stream holds a value other than 0 and 1")
+    if not np.isin(shift, (-1, 0, 1)).all():
+        raise ValueError("a shift lies outside -1..+1")
+    if not compared.any():
+        raise ValueError("no bit is compared")
+    index = np.nonzero(compared)[0]
+    best = None
+    for lag in range(max_lag + 1):
+        slots = index - lag
+        paired = slots + shift[index]
+        if min(slots.min(), paired.min()) < 0 or max(slots.max(), paired.max()) >= data.size:
+            continue
+        wrong = int(np.count_nonzero(data[slots] != sent_data[index]))
+        if best is None or wrong < best[0]:
+            best = (wrong, lag)
+    if best is None:
+        raise ValueError("the received streams do not cover the compared bits at any lag")
+    if best[0] > index.size // 4:
+        raise ValueError(f"the data words follow the sent bits at no lag ({best[0]} of {index.size} wrong)")
+    lag = best[1]
+    slots = index - lag
+    wrong = (data[slots] != sent_data[index]) | (aux[slots + shift[index]] != sent_aux[index])
+    return int(np.count_nonzero(wrong)), int(index.size), lag
+
+
+def aux_pairing(folder, header_text, cells_text, vdd, phases_ps, aux_delay_ps):
+    """Auxiliary bits on both transistor deserialisers that miss their data bit over every code."""
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    plan = pairing_plan(phases_ps, aux_delay_ps)
+    stimulus = pairing_stimulus(plan)
+    log = spicelib.run(pairing_deck(vdd, stimulus), folder, name="pairing")
+    data = read_wrdata(folder / "pairing_wave.txt")
+    if data.shape[1] != 2 + len(PAIRING_OUTPUTS):
+        raise spicelib.SimulationError("the pairing deck wrote too few waves")
+    if data[-1, 0] < stimulus["stop"] - 1e-12:
+        raise spicelib.SimulationError(f"the pairing transient ended at {data[-1, 0]:.4g} s")
+    outputs = dict(zip(PAIRING_OUTPUTS, data[:, 2:].T))
+    streams = read_words(data[:, 0], data[:, 1], outputs, vdd)
+    errors, bits = 0, 0
+    for path in PATHS:
+        try:
+            wrong, compared, _ = pairing_errors(stimulus[f"data_{path}"], stimulus[f"aux_{path}"],
+                                                stimulus["shift"], stimulus["compared"],
+                                                streams[f"word_{path}"], streams[f"err_{path}"],
+                                                max_lag=stimulus["first_word"] + 12)
+        except ValueError as error:
+            raise spicelib.SimulationError(f"pairing deck, path {path}: {error}") from error
+        errors += wrong
+        bits += compared
+    elapsed = re.search(r"total analysis time \(seconds\) = ([0-9.eE+-]+)", log, re.I)
+    codes = plan["codes"]
+    return {"errors": errors, "bits": bits,
+            "codes": len({int(c) for c in stimulus["code"][stimulus["compared"]]}),
+            "sel_differences": sum(c["sel"] != c["farthest"] for c in codes),
+            "early_codes": sum(c["shift"] < 0 for c in codes),
+            "late_codes": sum(c["shift"] > 0 for c in codes),
+            "pi_align": plan["pi_align"], "aux_phase_offset": plan["aux_phase_offset"],
+            "cpu_s": float(elapsed.group(1)) if elapsed else math.nan}

@@ -148,7 +148,7 @@ def cpu_seconds():
     return times.user + times.system + times.children_user + times.children_system
 
 
-def characterise(folder, corner, header_text, cells_text):
+def characterise(folder, corner, header_text, cells_text, pairing_deck=True):
     """Block figures and the die's slicer figures at this corner, as the link model takes them."""
     from concurrent.futures import ThreadPoolExecutor
 
@@ -174,8 +174,17 @@ def characterise(folder, corner, header_text, cells_text):
     params = blocks.model_parameters(taps, die["steps"], fe_values["noise_mv"])
     code = blocks.ctle_choice(response, params)
 
-    pulse = blocks.pulse_response(sub("pulse"), header_text, cells_text, vdd, code)
-    pulse.update(blocks.pulse_check(response, params, pulse))
+    # the deserialisers' pairing deck runs beside the pulse deck, in the
+    # blocks bench only, since the lane bench at ff_cold is near its CPU limit
+    pairing = None
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        if pairing_deck:
+            pairing = pool.submit(blocks.aux_pairing, sub("pairing"), header_text, cells_text, vdd,
+                                  phases["ck_minus_ci_ps"], die["clk_to_q_ps"])
+        pulse = blocks.pulse_response(sub("pulse"), header_text, cells_text, vdd, code)
+        pulse.update(blocks.pulse_check(response, params, pulse))
+        if pairing is not None:
+            pairing = pairing.result()
     report("pulse_ctle_code", pulse["ctle_code"], "small-signal sweep")
     report("pulse_peak_mv", pulse["peak_mv"], "schematic, large-signal transient, fitted")
     report("pulse_small_signal_peak_mv", pulse["small_signal_peak_mv"], "schematic, small-signal")
@@ -186,6 +195,17 @@ def characterise(folder, corner, header_text, cells_text):
     if pulse["analysis_s"] is not None:
         report("pulse_analysis_s", pulse["analysis_s"], "ngspice analysis time of the pulse deck, wall")
     report("ctle_cm_v", taps["ctle_cm"], "schematic, CTLE output common mode under both summers")
+    if pairing is not None:
+        report("aux_pairing_errors", pairing["errors"],
+               "schematic, both deserialisers, every interpolator code with the logic's sel and shift, "
+               "word in flight at each change of sel not compared")
+        report("aux_pairing_bits", pairing["bits"], "auxiliary bits compared")
+        report("aux_pairing_codes", pairing["codes"], "interpolator codes compared")
+        report("aux_pairing_early_codes", pairing["early_codes"], "codes whose error bit the logic takes one bit early")
+        report("aux_pairing_late_codes", pairing["late_codes"], "codes whose error bit the logic takes one bit late")
+        report("aux_pairing_sel_differences", pairing["sel_differences"],
+               "codes where the logic's sel is not choose_sel of the decision")
+        report("aux_pairing_cpu_s", pairing["cpu_s"], "ngspice, pairing deck")
     return {"response": response, "params": params, "slicer": {"clk_to_q_ps": {0: die["clk_to_q_ps"]}},
             "phases": phases, "pulse": pulse, "input_cm": fe_values["out_cm"], "ctle_cm": taps["ctle_cm"],
             "vdd": vdd, "die": die}
@@ -228,11 +248,12 @@ def die_mismatch(seeds=DIE_SEEDS):
 
 
 # Data slicer at code 16 and auxiliary slicer at code 20, as in the offset
-# bench. The staircase climbs 2 mV a cycle from 30 mV over as many cycles
-# as the bit paths take, which finds steps of 1.9 to 6.9 mV (data) and 1.5
-# to 5.5 mV (auxiliary) at the summer output.
+# bench. The staircase climbs 2.5 mV a cycle from 30 mV over as many cycles
+# as the bit paths take, which finds steps of 1.9 to 8.1 mV (data) and 1.5
+# to 6.5 mV (auxiliary) at the summer output. The auxiliary step at ss_hot
+# is about 5.2 mV.
 STEP_CODES        = {"data": 16, "aux": 20}
-STEP_STAIRCASE_MV = (30.0, 2.0)
+STEP_STAIRCASE_MV = (30.0, 2.5)
 NOMINAL_DVT       = dict.fromkeys(("sum_p", "sum_n", "data_p", "data_n", "aux_p", "aux_n"), 0.0)
 
 
@@ -699,7 +720,7 @@ def main():
     cells_text = spicelib.cells_text()
     try:
         started = cpu_seconds()
-        figures = characterise(folder, args.corner, header_text, cells_text)
+        figures = characterise(folder, args.corner, header_text, cells_text, pairing_deck=args.blocks_only)
         blocks_cpu = cpu_seconds() - started
         record_figures = figures_record(figures)
         (folder / "blocks_figures.json").write_text(json.dumps(record_figures, indent=1))

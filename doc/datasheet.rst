@@ -61,7 +61,49 @@ stays within its window of 0.45 to 0.55 V for a transmitter common mode of
 1.7 mV (frontend bench, tx_cm_min_v and tx_cm_max_v, sign-off run of commit
 ab60d6d).
 
-3. Results
+3. Operating conditions
+-----------------------
+
+The slice runs from 0.7 V plus or minus 5% on every supply group, at a
+junction temperature of -40 to 125 C. Resistors and capacitors are the
+kit's ideal elements with a spread of plus or minus 15%. Every bench runs
+at the four corners below, whose names the rest of this datasheet uses.
+
+===========  =======  =======  ========  ================  ==========
+Corner       Process  vdd (V)  Temp (C)  rscale, cscale    wire_scale
+===========  =======  =======  ========  ================  ==========
+tt           tt       0.700    25        1.00              1
+ss_hot       ss       0.665    125       1.15              1
+ss_cold      ss       0.665    -40       1.15              1
+ff_cold      ff       0.735    -40       0.85              1
+===========  =======  =======  ========  ================  ==========
+
+The loads and sources of the lane bench are listed below. The block
+benches apply the same wire loads and load each block with its next stage.
+Section 9 gives the crossed corners, and section 4 the lane with every wire
+load doubled (wire_scale 2).
+
+=================================  ==================================================
+Item                               Condition
+=================================  ==================================================
+Wire load inside a cell            0.15 fF a net, times wire_scale
+Wire load between cells            1 fF a net, times wire_scale
+Pad and ESD                        150 fF a side
+Channel                            5.4 mm package trace at each end, 5 in daughter
+                                   card stripline, connector, backplane trace in FR4,
+                                   14 dB pad to pad at 6 GHz (project's RLGC model)
+Transmitter                        1000 mVppd from 50 ohm a side, one pole at 9 GHz,
+                                   common mode 0.5 V (0.45 to 0.55 V, section 2)
+Clocks                             6 GHz I and Q, 0.40 to 0.70 V a side, 30 ps edges,
+                                   from 50 ohm a side
+Reference current                  20 uA into iref
+Logic inputs                       0.5 fF plus the wire load on every word, error
+                                   word and ck1g5 output
+Mismatch                           12 mV sigma of threshold voltage on each summer and
+                                   slicer input device, fixed named seeds
+=================================  ==================================================
+
+4. Results
 ----------
 
 The figures below come from the sign-off run in CI of commit ab60d6d
@@ -123,7 +165,7 @@ had 21 disagreements, and 29 with their sign reversed (lane notes, section
 
 The energy at tt is broken down below, from the six group supplies of the
 same tt lane run. The termination's share is now that of a settled
-common-mode reference (section 4).
+common-mode reference (section 5).
 
 ==========================  ===========
 Group                       pJ/bit
@@ -160,7 +202,7 @@ Worst level error, auxiliary (mV)     15.6        15.4        21.2        20.3
 Interpolator INL (degrees)            5.01        4.90        6.36        6.05
 ====================================  ==========  ==========  ==========  ==========
 
-4. Blocks at the corners
+5. Blocks at the corners
 ------------------------
 
 The block figures below come from the blocks' own benches on the
@@ -273,7 +315,7 @@ DAC do not add up to the table's codes 8 (offset notes, section 4.6). The
 auxiliary slicer's code moved the data slicer's threshold by at most 0.02
 mV a code.
 
-5. Logic
+6. Logic
 --------
 
 The SystemVerilog logic captures the words on the rising edge of ck1g5,
@@ -380,7 +422,7 @@ left 1 violation after the router's last iteration (``route_violations`` =
 1) in 1,433 CPU s. The plot ``doc/plots/logic_routed.png`` shows the routed
 layout of ``make flow`` at commit ab60d6d.
 
-6. Simulation cost
+7. Simulation cost
 ------------------
 
 The CPU seconds of each bench run in the sign-off run in CI of commit
@@ -439,14 +481,14 @@ searches each threshold once in one transient. Every bench process runs
 one BLAS thread, since idle BLAS threads spinning on a full machine had
 multiplied the CPU time of the Python parts.
 
-7. Not built
+8. Not built
 ------------
 
 The kickback bench over every interpolator code and the error pairing over
 all 64 codes on the transistor deserialiser are not built. Each open item is
 listed in ``signoff/pending`` with its figure.
 
-8. Crossed corners
+9. Crossed corners
 ------------------
 
 Each block's shortest bench was run once at the crossed corners that the
@@ -500,8 +542,8 @@ point of the present StrongARM at -40 C failed without a shunt on every
 node. The deck now carries the 10 Gohm shunt that the lane and the other
 slicer decks use, and passes at every crossing.
 
-9. Plots
---------
+10. Plots
+---------
 
 The plots in ``doc/plots`` other than the channel loss and the routed
 layout are drawn by ``python3 -m benches.plots``, the second step of ``make
@@ -525,7 +567,7 @@ codes that the RTL trained for the tt lane, spreads each sample by 2.32 mV
 rms of noise and by 1 ps rms of random jitter times its slope. The plot
 gives the error rate of the worst pattern of each path against the
 sampling offset. Its widths at 1e-12 (0.719 UI even, 0.718 UI odd) agree
-with the model margin of 0.72 UI in section 3.
+with the model margin of 0.72 UI in section 4.
 
 ``training_tt.png`` traces the codes of the RTL in Icarus at every word
 clock from the run bit to 64 word clocks past ready, on the link model of

@@ -32,7 +32,8 @@ The faults of the first review are listed below.
        end with cal_en set, loads it into the model, lets the RTL trim against
        it, and simulates the same seed with those codes.
      - Logic bench, trim_loaded_offsets (four unequal offsets loaded in the
-       model, each trimmed within one code). Pending: offset bench.
+       model, each trimmed within one code); residual_offset and raw_offset
+       from the offset bench's eight seeds at every corner.
    * - R2
      - A switch across the pads left about 45 mV of PRBS from a transmitting
        partner, so the trim stopped anywhere.
@@ -78,13 +79,17 @@ The faults of the first review are listed below.
      - medium
      - The auxiliary bit is retimed first on the quadrature edge farthest from
        its decision, chosen by sel.
-     - Lane bench chooses sel from the measured decision time; the pi bench
-       case at the quadrant boundaries is pending.
+     - Lane bench chooses sel from the measured decision time; the blocks
+       bench runs both transistor deserialisers at all 64 interpolator codes
+       with the logic's sel and shift (aux_pairing_all_codes, every corner).
    * - R9
      - Auxiliary slicer kickback reached the data slicer at some codes.
      - medium
-     - Kickback held under 5 mV at every interpolator code.
-     - Pending: pi bench kickback row.
+     - Kickback held under 5 mV at every interpolator code by the
+       StrongARM's own isolation, with no preamplifier.
+     - The kickback bench (summer-driven, all 64 codes in one transient,
+       against a copy with the auxiliary clock held) and its locked row
+       kickback at every corner.
    * - R10
      - A tap pinned at its rail read as trained.
      - medium
@@ -95,7 +100,8 @@ The faults of the first review are listed below.
      - pi_steps_per_ui sat exactly on its limit.
      - medium
      - Forward steps around one whole measured turn, over 2 UI.
-     - Pending: pi bench.
+     - pi_steps_per_ui and pi_reversals from the pi bench at every corner,
+       and the planted quadrant swap against pi_reversals.
    * - R12
      - The CI time left out block characterisation and fault reruns.
      - medium
@@ -135,8 +141,9 @@ Each is set against the design as built.
        85 ps. Beyond that the logic shifts the error stream by one path bit
        either way, from pi_code, pi_align and aux_phase_offset.
      - tb_deser at phases beside each sel boundary (schematic, every corner);
-       logic bench, error_pairing with shifts of -1, 0 and +1. Pending: all 64
-       codes on the transistor deserialiser.
+       logic bench, error_pairing with shifts of -1, 0 and +1; the blocks
+       bench at all 64 codes on both transistor deserialisers with the
+       logic's sel and shift (aux_pairing_all_codes, every corner).
    * - S2
      - The bit order of the words and the pairing of even and odd words were
        undefined, so the RTL and the lane bench could each pass in their own
@@ -153,8 +160,9 @@ Each is set against the design as built.
      - medium
      - Words change on the falling edge of ck1g5 and are captured on its
        rising edge.
-     - tb_deser (launch edge). Pending: input delays measured on the
-       transistor deserialiser in the flow's constraints.
+     - tb_deser (launch edge); ``make word-delays`` measures the word delays
+       after the ck1g5 fall at the slow and fast corners, and the flow's
+       constraints take them (flow slack rows).
    * - S4
      - err_slips passed with a dead auxiliary path, since it counts only
        error bits set on a sent zero.
@@ -396,8 +404,8 @@ logic's OpenROAD flow.
      - high
      - The slicer bench drives the StrongARM from a summer loaded as in the
        lane, at the corner's common mode, and prints the kick there.
-     - slicer.kick_mv in the slicer bench; kickback over all 64 codes is
-       pending (kickback).
+     - slicer.kick_mv in the slicer bench; the kickback bench over all 64
+       codes at every corner (kickback).
    * - M9
      - The DAC step was signed off at 0.5 V, while the summer gives 0.45 to
        0.58 V and the step there spread by a factor of 1.79 over the corners.
@@ -409,10 +417,13 @@ logic's OpenROAD flow.
      - The power-up settling measure counted a repeating pattern as settled,
        so a slicer that decided 001 over and over passed.
      - medium
-     - The measure takes a single final value again.
-     - slicer_powerup_settle and slicer_code_settle at every corner. Code
-       +127 does not settle, from the DAC's floating unit source nodes, and
-       both rows are pending.
+     - The measure takes a single final value again. The idle bank's unit
+       sources are reset to vdd while the clock is low, so every DAC node is
+       set in every cycle (slicer notes, section 3.14).
+     - slicer_code_settle (met at every corner) and slicer_powerup_settle
+       at every corner. Power-up at code +127 still does not settle within
+       the run, since the threshold follows the bias cell's vbn as it
+       settles, and that row is pending.
    * - M11
      - vcm_ref had a time constant of 28.6 to 37.8 ns and sat at 0.10 V
        while the lane compared bits, so the termination drew a third of its
@@ -434,9 +445,13 @@ logic's OpenROAD flow.
      - The code switches of the DAC do not scale with its units, so bit 0
        moves 1.3 steps and codes -3 and -4 fold.
      - low
-     - None yet. The model takes the measured single-bit shifts, and the
-       trim leaves at most 3.1 mV from quantisation.
-     - Pending: dac_near_zero.
+     - Each bit's units and sign switches have 2^k fins and its code
+       switch half as many (one fin for bits 0 and 1), so the DAC is
+       monotonic over every code searched. Bits 0 and 1 still give 0.7 of a
+       step, and the model takes the measured single-bit shifts.
+     - The slicer bench's threshold search and the offset bench's
+       single-bit shifts (slicer notes, section 3.14). Pending:
+       dac_near_zero, for a DNL above 0.5 step from code 7 to 8.
    * - M14
      - A CI run took 6107 s of the 7200 s allowed, with 1 ps slicer ramps
        repeated in every characterisation, the tap-2 fault rerunning the

@@ -39,10 +39,14 @@ export GPL_TIMING_DRIVEN      = 0
 export GPL_ROUTABILITY_DRIVEN = 0
 
 # Clock tree and repair
-# PRE_CTS_TCL keeps the generated clock off an inverter that the flow
-# replaces. Timing repair runs in POST_CTS_TCL once the constraints are read
-# again against the built tree.
+# PRE_CTS_TCL shares the tie cells of the register set and reset pins, and
+# keeps the generated clock off an inverter that the flow replaces. Timing
+# repair runs in POST_CTS_TCL once the constraints are read again against
+# the built tree.
 export PRE_CTS_TCL            = $(CINRA_ROOT)/flow/pre_cts.tcl
+export CINRA_TIE              = $(TIEHI_CELL_AND_PORT)
+export CINRA_TIE_FANOUT       = 8
+export CINRA_TIE_DISTANCE     = 3
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(CINRA_ROOT)/flow/post_cts.tcl
 export SKIP_LAST_GASP         = 1
@@ -56,10 +60,12 @@ export CINRA_REPAIR_ITERATIONS = 400
 # violations that the detailed router leaves after its last iteration. The
 # detailed router takes the pin access points that global routing stored
 # rather than computing them a second time. These arguments replace the
-# stock ones, so the iteration bound is given here.
+# stock ones, so the iteration bound is given here. The router stops once no
+# violation is left, and the last few are cleared only by its slower passes
+# from iteration 5 on, so the bound leaves room beyond the first of them.
 export SKIP_INCREMENTAL_REPAIR = 1
 export GLOBAL_ROUTE_ARGS       = -congestion_iterations 10 -allow_congestion -verbose
-export DETAILED_ROUTE_ARGS     = -droute_end_iter 3 -no_pin_access -verbose 1
+export DETAILED_ROUTE_ARGS     = -droute_end_iter 7 -no_pin_access -verbose 1
 export SKIP_REPORT_METRICS     = 1
 
 # No drop analysis of the supply grid, which the bench does not read

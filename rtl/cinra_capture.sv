@@ -55,17 +55,15 @@ module cinra_capture (
   logic [7:0] data_byte,  error_byte;
   logic [7:0] data_first, error_first;
 
-  always_ff @(posedge ck1g5 or negedge reset_n) begin
-    if (!reset_n) begin
-      data_byte  <= '0;
-      error_byte <= '0;
-    end else begin
-      for (int i = 0; i < 4; i++) begin
-        data_byte[2 * i]      <= word_e[i];
-        data_byte[2 * i + 1]  <= word_o[i];
-        error_byte[2 * i]     <= err_e[i];
-        error_byte[2 * i + 1] <= err_o[i];
-      end
+  // The capture and word registers have no reset, because they hold known
+  // words before the word clock domain leaves its own reset.
+
+  always_ff @(posedge ck1g5) begin
+    for (int i = 0; i < 4; i++) begin
+      data_byte[2 * i]      <= word_e[i];
+      data_byte[2 * i + 1]  <= word_o[i];
+      error_byte[2 * i]     <= err_e[i];
+      error_byte[2 * i + 1] <= err_o[i];
     end
   end
 
@@ -76,13 +74,8 @@ module cinra_capture (
   // whole word clock. Its path into the word clock domain is one ck1g5
   // period long, so it must end in a register with no logic before it.
 
-  always_ff @(posedge ck1g5 or negedge reset_n) begin
-    if (!reset_n) begin
-      data_first  <= '0;
-      error_first <= '0;
-      data_word   <= '0;
-      error_word  <= '0;
-    end else if (!word_phase) begin
+  always_ff @(posedge ck1g5) begin
+    if (!word_phase) begin
       data_first  <= data_byte;
       error_first <= error_byte;
     end else begin

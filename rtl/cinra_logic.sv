@@ -151,7 +151,6 @@ module cinra_logic
 
   cinra_pairing u_pairing (
     .clk              (ck750),
-    .rst_n            (reset_n),
     .data_word        (data_word),
     .error_word       (error_word),
     .pi_code          (pi_code),
@@ -167,7 +166,6 @@ module cinra_logic
 
   cinra_word_figures u_figures (
     .clk           (ck750),
-    .rst_n         (reset_n),
     .data          (data),
     .error_raw     (error_raw),
     .error_paired  (error_paired),
@@ -189,7 +187,6 @@ module cinra_logic
 
   cinra_sslms #(.ODD(0), .UPDATE_COUNT(UPDATE_COUNT)) u_sslms_e (
     .clk       (ck750),
-    .rst_n     (reset_n),
     .enable    (adapting),
     .data      (data),
     .error     (error_paired),
@@ -200,7 +197,6 @@ module cinra_logic
 
   cinra_sslms #(.ODD(1), .UPDATE_COUNT(UPDATE_COUNT)) u_sslms_o (
     .clk       (ck750),
-    .rst_n     (reset_n),
     .enable    (adapting),
     .data      (data),
     .error     (error_paired),

@@ -5,7 +5,6 @@
 
 module cinra_pairing (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic [15:0] data_word,
   input  logic [15:0] error_word,
   input  logic [5:0]  pi_code,
@@ -24,27 +23,19 @@ module cinra_pairing (
   // --------------------------------------------------------------------------
   // The capture words have only one ck1g5 period to get here, so they go
   // into data_next and error_next with no logic on the way. error_next is
-  // also the look-ahead word of the shift.
+  // also the look-ahead word of the shift. The pipeline has no reset and is
+  // flushed before any counter reads it.
 
   logic [15:0] error_next;
   logic [1:0]  error_older;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      data_next   <= '0;
-      error_next  <= '0;
-      data        <= '0;
-      error_raw   <= '0;
-      history     <= '0;
-      error_older <= '0;
-    end else begin
-      data_next   <= data_word;
-      error_next  <= error_word;
-      data        <= data_next;
-      error_raw   <= error_next;
-      history     <= data[15:14];
-      error_older <= error_raw[15:14];
-    end
+  always_ff @(posedge clk) begin
+    data_next   <= data_word;
+    error_next  <= error_word;
+    data        <= data_next;
+    error_raw   <= error_next;
+    history     <= data[15:14];
+    error_older <= error_raw[15:14];
   end
 
   assign error_run = {error_next[1:0], error_raw, error_older};
@@ -65,14 +56,9 @@ module cinra_pairing (
   assign delay    = aux_phase_offset + pi_align;
   assign arrival  = 8'(relative) + $signed({2'b00, delay});
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      late  <= 1'b0;
-      early <= 1'b0;
-    end else begin
-      late  <= arrival >= 8'sd56;
-      early <= arrival < -8'sd8;
-    end
+  always_ff @(posedge clk) begin
+    late  <= arrival >= 8'sd56;
+    early <= arrival < -8'sd8;
   end
 
   assign error_paired = late  ? error_run[19:4]

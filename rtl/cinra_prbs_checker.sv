@@ -20,7 +20,8 @@ module cinra_prbs_checker
   // The register is loaded with the received bits, one word for PRBS7 and two
   // for PRBS31, and then runs free, so one wrong bit counts once. A seed of
   // all zeros is the lock-up state and no PRBS has such a run, so each such
-  // word counts 16 errors and seeding goes on.
+  // word counts 16 errors and seeding goes on. The register has no reset,
+  // because seeding loads it before it is compared.
 
   logic        long_sequence, active;
   logic [1:0]  mode_seen;
@@ -30,7 +31,7 @@ module cinra_prbs_checker
   logic [30:0] loaded;
   logic [15:0] expected;
   logic [4:0]  wrong;
-  logic        dead_seed;
+  logic        dead_seed, checking;
   logic [16:0] total;
 
   assign long_sequence = mode == 2'd2;
@@ -42,6 +43,7 @@ module cinra_prbs_checker
   assign expected      = prbs_next(state, long_sequence);
   assign wrong         = ones16(expected ^ received);
   assign total         = {1'b0, errors} + (seeded ? 17'(wrong) : 17'd16);
+  assign checking      = !resync && mode == mode_seen && active;
 
   // --------------------------------------------------------------------------
   // Checking
@@ -49,18 +51,16 @@ module cinra_prbs_checker
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state        <= '0;
       seeded_words <= '0;
       mode_seen    <= '0;
       errors       <= '0;
     end else begin
       mode_seen <= mode;
-      if (resync || mode != mode_seen || !active) begin
+      if (!checking) begin
         seeded_words <= '0;
         if (resync)
           errors <= '0;
       end else if (!seeded) begin
-        state <= loaded;
         if (dead_seed) begin
           seeded_words <= '0;
           errors       <= total[16] ? 16'hFFFF : total[15:0];
@@ -68,10 +68,13 @@ module cinra_prbs_checker
           seeded_words <= seeded_words + 2'd1;
         end
       end else begin
-        state  <= {expected, state[30:16]};
         errors <= total[16] ? 16'hFFFF : total[15:0];
       end
     end
   end
+
+  always_ff @(posedge clk)
+    if (checking)
+      state <= seeded ? {expected, state[30:16]} : loaded;
 
 endmodule

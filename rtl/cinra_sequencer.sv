@@ -139,7 +139,8 @@ module cinra_sequencer
   // state left for it, so both paths scan the same level. The two codes
   // share one adder on alternate word clocks, the sum first and its sign and
   // magnitude a word clock later, so a new scan_level reaches both within
-  // three word clocks, well inside the SETTLE_WORDS that a scan skips.
+  // three word clocks, well inside the SETTLE_WORDS that a scan skips. Only
+  // the alternation is reset, and the sum and the codes follow it.
 
   logic signed [8:0] trim_ae, trim_ao, scan_sum;
   logic              scan_odd, sum_odd;
@@ -148,18 +149,18 @@ module cinra_sequencer
     if (!rst_n) begin
       scan_odd <= 1'b0;
       sum_odd  <= 1'b0;
-      scan_sum <= '0;
-      scan_ae  <= '0;
-      scan_ao  <= '0;
     end else begin
       scan_odd <= !scan_odd;
       sum_odd  <= scan_odd;
-      scan_sum <= dac_clip(10'(dac_code(scan_level)) + 10'(scan_odd ? trim_ao : trim_ae));
-      if (sum_odd)
-        scan_ao <= dac_word(scan_sum);
-      else
-        scan_ae <= dac_word(scan_sum);
     end
+  end
+
+  always_ff @(posedge clk) begin
+    scan_sum <= dac_clip(10'(dac_code(scan_level)) + 10'(scan_odd ? trim_ao : trim_ae));
+    if (sum_odd)
+      scan_ao <= dac_word(scan_sum);
+    else
+      scan_ae <= dac_word(scan_sum);
   end
 
   // --------------------------------------------------------------------------
@@ -454,19 +455,11 @@ module cinra_sequencer
   // --------------------------------------------------------------------------
   // Sweep search registers
   // --------------------------------------------------------------------------
+  // The search registers have no reset, because they are cleared in every
+  // state but align. The starts are loaded before they are read.
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sweep_dirty  <= '0;
-      searching    <= 1'b0;
-      search_over  <= 1'b0;
-      run_length   <= '0;
-      run_start    <= '0;
-      best_length  <= '0;
-      best_start   <= '0;
-      first_open   <= 1'b1;
-      first_length <= '0;
-    end else if (state != ALIGN) begin
+  always_ff @(posedge clk) begin
+    if (state != ALIGN) begin
       sweep_dirty  <= '0;
       searching    <= 1'b0;
       search_over  <= 1'b0;
@@ -509,18 +502,10 @@ module cinra_sequencer
   // Adaptation window registers
   // --------------------------------------------------------------------------
   // They are cleared whenever SS-LMS is not running, so each adapt starts
-  // with no span and no step remembered.
+  // with no span and no step remembered, and they need no reset.
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      window <= '0;
-      for (int n = 0; n < 6; n++) begin
-        place[n]       <= '0;
-        width[n]       <= '0;
-        recent_up[n]   <= '0;
-        recent_down[n] <= '0;
-      end
-    end else if (!adapting) begin
+  always_ff @(posedge clk) begin
+    if (!adapting) begin
       window <= '0;
       for (int n = 0; n < 6; n++) begin
         place[n]       <= '0;

@@ -10,7 +10,6 @@ module cinra_sslms
   parameter int UPDATE_COUNT = DEFAULT_UPDATE_COUNT
 ) (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic        enable,
   input  logic [15:0] data,
   input  logic [15:0] error,
@@ -51,7 +50,8 @@ module cinra_sslms
   // The vote sums are registered ahead of the counters to keep the vote
   // adders and the counter in separate word clocks. A counter that holds
   // stays within UPDATE_COUNT - 1 of zero, so it is one bit narrower than
-  // the total.
+  // the total. The registers need no reset, because they are cleared
+  // whenever the path is not enabled, which includes reset.
 
   logic signed [4:0]            vote_sum [3];
   logic signed [TOTAL_BITS-2:0] count [3];
@@ -66,15 +66,8 @@ module cinra_sslms
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int n = 0; n < 3; n++) begin
-        vote_sum[n] <= '0;
-        count[n]    <= '0;
-      end
-      step_up   <= '0;
-      step_down <= '0;
-    end else if (!enable) begin
+  always_ff @(posedge clk) begin
+    if (!enable) begin
       for (int n = 0; n < 3; n++) begin
         vote_sum[n] <= '0;
         count[n]    <= '0;

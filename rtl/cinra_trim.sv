@@ -46,21 +46,36 @@ module cinra_trim
   assign earlier_nearer = rising ? pair < (COUNT_BITS + 1)'(2 * HALF) : pair > (COUNT_BITS + 1)'(2 * HALF);
   assign upward         = first ? above : rising;
 
+  // The search registers have no reset, because start loads them before the
+  // first count. The steps and flags are reset, since the sequencer reads them.
+
+  always_ff @(posedge clk) begin
+    if (start) begin
+      count    <= '0;
+      previous <= '0;
+      first    <= 1'b1;
+      rising   <= 1'b0;
+    end else if (!done && !fail) begin
+      if (accumulate)
+        count <= count + COUNT_BITS'(ones);
+
+      if (evaluate) begin
+        count    <= '0;
+        previous <= count;
+        first    <= 1'b0;
+        if (first)
+          rising <= above;
+      end
+    end
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count     <= '0;
-      previous  <= '0;
-      first     <= 1'b1;
-      rising    <= 1'b0;
       step_up   <= 1'b0;
       step_down <= 1'b0;
       done      <= 1'b0;
       fail      <= 1'b0;
     end else if (start) begin
-      count     <= '0;
-      previous  <= '0;
-      first     <= 1'b1;
-      rising    <= 1'b0;
       step_up   <= 1'b0;
       step_down <= 1'b0;
       done      <= 1'b0;
@@ -68,28 +83,18 @@ module cinra_trim
     end else begin
       step_up   <= 1'b0;
       step_down <= 1'b0;
-      if (!done && !fail) begin
-        if (accumulate)
-          count <= count + COUNT_BITS'(ones);
-
-        if (evaluate) begin
-          count    <= '0;
-          previous <= count;
-          first    <= 1'b0;
-          if (first && !above && !below) begin
-            done <= 1'b1;
-          end else if (!first && crossed) begin
-            done      <= 1'b1;
-            step_up   <= earlier_nearer && !rising;
-            step_down <= earlier_nearer && rising;
-          end else begin
-            if (first)
-              rising <= above;
-            step_up   <= upward;
-            step_down <= !upward;
-            if (code[7] != upward && code[6:0] == 7'(DAC_RAIL - 1))
-              fail <= 1'b1;
-          end
+      if (!done && !fail && evaluate) begin
+        if (first && !above && !below) begin
+          done <= 1'b1;
+        end else if (!first && crossed) begin
+          done      <= 1'b1;
+          step_up   <= earlier_nearer && !rising;
+          step_down <= earlier_nearer && rising;
+        end else begin
+          step_up   <= upward;
+          step_down <= !upward;
+          if (code[7] != upward && code[6:0] == 7'(DAC_RAIL - 1))
+            fail <= 1'b1;
         end
       end
     end

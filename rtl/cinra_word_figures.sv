@@ -7,7 +7,6 @@ module cinra_word_figures
   import cinra_pkg::*;
 (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic [15:0] data,
   input  logic [15:0] error_raw,
   input  logic [15:0] error_paired,
@@ -21,24 +20,15 @@ module cinra_word_figures
   output logic [2:0]  shift_clean
 );
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      ones_data_e     <= '0;
-      ones_data_o     <= '0;
-      ones_aux_e      <= '0;
-      ones_aux_o      <= '0;
-      disagreements_e <= '0;
-      disagreements_o <= '0;
-      shift_clean     <= '0;
-    end else begin
-      ones_data_e     <= ones_path(data, 1'b0);
-      ones_data_o     <= ones_path(data, 1'b1);
-      ones_aux_e      <= ones_path(error_raw, 1'b0);
-      ones_aux_o      <= ones_path(error_raw, 1'b1);
-      disagreements_e <= ones_path(data ^ error_paired, 1'b0);
-      disagreements_o <= ones_path(data ^ error_paired, 1'b1);
-      shift_clean     <= {data == error_run[19:4], data == error_run[17:2], data == error_run[15:0]};
-    end
+  // No reset, since the figures follow the word pipeline
+  always_ff @(posedge clk) begin
+    ones_data_e     <= ones_path(data, 1'b0);
+    ones_data_o     <= ones_path(data, 1'b1);
+    ones_aux_e      <= ones_path(error_raw, 1'b0);
+    ones_aux_o      <= ones_path(error_raw, 1'b1);
+    disagreements_e <= ones_path(data ^ error_paired, 1'b0);
+    disagreements_o <= ones_path(data ^ error_paired, 1'b1);
+    shift_clean     <= {data == error_run[19:4], data == error_run[17:2], data == error_run[15:0]};
   end
 
 endmodule

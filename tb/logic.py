@@ -16,7 +16,7 @@ SIMULATION_SEED = 1
 
 # Cases that fail for a known reason stay in the bench and are printed, and
 # signoff/pending lists each one. They are not counted as failures.
-LISTED_MISSES = {"trim_round_offsets": "aux_e crossing midway between two codes, closer than a "
+LISTED_MISSES = {"trim_round_offsets": "crossings midway between two codes, closer than a "
                                        "128-bit count resolves"}
 TIMEOUT_BUILD = "sim_build_timeout"
 TRIM_TIMEOUT_WORDS = 480

@@ -241,3 +241,85 @@ The bounds over the three corners, rounded outward to 0.1 ps, are 21.1 ps and
 43.2 ps, and ``flow/word_delays.tcl`` sets them as ``word_delay_min_ps`` and
 ``word_delay_max_ps``. The latest crossing at every corner is an error bit of
 the even path, and the earliest a word bit of either path.
+
+7. Pairing at every interpolator code
+-------------------------------------
+
+The blocks bench (``make blocks``) checks at each corner that every auxiliary
+bit reaches the logic beside its own data bit at all 64 interpolator codes,
+each with the sel and error-stream shift that the logic gives it. Both paths
+run on one divider, with the output loads of ``benches/tb_deser.sp``. Clocks,
+reset, sel and the ``d`` and ``a`` inputs come from sources with 10 ps edges,
+with every time at full precision. ``d`` changes one slicer delay D after the
+edge that decides its bit, and ``a`` changes D after the auxiliary sample of
+its bit's code. The sample is the phase of ``ck`` after ``ci`` from the
+interpolator deck of the same bench, and D is the die's clock-to-output delay
+(``clk_to_q_ps``), from which the model also sets ``aux_phase_offset``.
+
+sel and the shift follow ``rtl/cinra_sel.sv`` and ``rtl/cinra_pairing.sv``.
+sel comes from the octant of the code plus ``aux_phase_offset``, and a code is
+late or early by one path bit when its arrival is at least 56 codes or below
+-8 codes. The bench takes pi_align as the code whose auxiliary sample lies
+nearest the data sample, which is the model's data phase code. The logic's
+trained pi_align lies a few codes from it (35 against 33 at tt). That only
+moves the codes, half a turn from pi_align, whose sample is given to the later
+data bit with an early shift rather than to the earlier one with none, and
+the bit lands in the same slot either way.
+
+The codes are taken in the order of their auxiliary sample, from half a period
+before the data sample to just under half a period after it, one code a bit on
+each path. The sample thus moves forward by about 2.6 ps a bit, and sel
+changes only where the logic's octant does. Each run of one sel is filled up
+to whole words with its last code. sel changes 50 ps after the rise of I that
+raises ``ck1g5``, about when the logic's register would change it. The word in
+flight at that moment, whose bits were decided before the change, is not
+compared, as the logic discards the first word after a change of sel
+(section 3). The data bits are PRBS7 on each path and the auxiliary bits
+alternate, so a slip by one bit inverts every compared bit.
+
+The data words are first aligned to the bits sent. A compared bit counts in
+``aux_pairing_errors`` when its word slot holds the wrong data bit, or when the
+error slot that the logic pairs with it does not hold its auxiliary bit. That
+slot is the bit's own, or the next or previous one for a late or early code.
+``aux_pairing_sel_differences`` counts the codes whose sel is not the edge
+farthest from the auxiliary decision (``choose_sel``). The logic takes the
+codes as evenly spaced and rounds ``aux_phase_offset`` to a whole code, so the
+two can differ near an octant boundary, where the two edges lie about
+62.5 ps from the decision.
+
+The figures below are from ``make blocks`` at each corner (schematic). The
+auxiliary decisions span the codes' samples plus D, and the early and late
+codes are those that the logic shifts. The nearest sel edge is the least time
+between a decision and the retiming edge that the logic's sel picks for it.
+The transient holds 96 path bits a path (92 at ss_hot), and the CPU time is
+ngspice's for the pairing deck alone.
+
+====================================  ==========  ==========  ==========  ==========
+Figure                                tt          ss_hot      ss_cold     ff_cold
+====================================  ==========  ==========  ==========  ==========
+aux_pairing_errors                    0           0           0           0
+aux_pairing_bits (both paths)         136         128         136         136
+aux_pairing_codes                     64          64          64          64
+D (ps)                                56.6        80.7        65.4        38.7
+auxiliary decisions (ps)              -28 to 135  -3 to 161   -19 to 145  -44 to 121
+early / late codes                    3 / 0       0 / 8       0 / 2       9 / 0
+aux_pairing_sel_differences           0           0           8           4
+nearest sel edge (ps)                 63.4        63.4        58.5        61.2
+transient (ns)                        17.0        16.3        17.0        17.0
+aux_pairing_cpu_s                     94.2        81.5        96.7        100.0
+====================================  ==========  ==========  ==========  ==========
+
+Of the bits not compared, the words in flight held one wrong auxiliary bit on
+each path at ss_hot and at ss_cold, at the change from sel 1 to sel 2, and
+none at tt and ff_cold. At ss_cold the codes where sel differs from
+``choose_sel`` have decisions up to 4.1 ps from an octant boundary, since the
+interpolator's phases depart from even steps there by about 1.5 codes.
+
+With every sel turned to the opposite edge (sel XOR 2) the same deck at tt
+(schematic) counted 64 of its 136 bits, so a retiming on the wrong edge is
+seen. A whole word of each code was the first plan. It would take 74 words
+(49.5 ns) and about 240 CPU s at tt, from 30 CPU s for the first 6.2 ns of that
+deck. One bit of each code on each path keeps the deck under 100 CPU s, and
+the alternating auxiliary bits let that one bit show a slip by one. A slip by
+two bits would go unseen, but it would need a decision misplaced by more than
+a period.

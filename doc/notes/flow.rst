@@ -30,12 +30,15 @@ Variable                            Value                       Reason
 ``FAST_LIB_FILES``                  ``$(BC_NLDM_LIB_FILES)``    0.77 V, 25 C
 ``ADDER_MAP_FILE``                  empty                       see 5.3
 ``HOLD_SLACK_MARGIN``               20 ps                       margin over the two-corner repair
-``CORE_UTILIZATION``                35%                         routes clean in four detailed-route iterations
+``CORE_UTILIZATION``                35%                         routes clean, see 5.6
 ``PLACE_DENSITY_LB_ADDON``          0.10                        density 0.49, a tenth of the way from its
                                                                 lower bound to 1
 ``GPL_TIMING_DRIVEN``               0                           placement CPU, timing is repaired after the tree
 ``GPL_ROUTABILITY_DRIVEN``          0                           the sparse placement routes without it
-``PRE_CTS_TCL``                     ``flow/pre_cts.tcl``        root gate of the 750 MHz tree, see 5.1
+``PRE_CTS_TCL``                     ``flow/pre_cts.tcl``        shared tie cells (5.7) and the root gate of the
+                                                                750 MHz tree (5.1)
+``CINRA_TIE_FANOUT``                8                           pins of one shared tie cell at most
+``CINRA_TIE_DISTANCE``              3 um                        reach of one shared tie cell
 ``SKIP_CTS_REPAIR_TIMING``          1                           repair runs in ``POST_CTS_TCL``
 ``POST_CTS_TCL``                    ``flow/post_cts.tcl``       constraints read again, repair, legalisation
 ``CINRA_REPAIR_ITERATIONS``         400                         bounds setup and hold repair by count
@@ -43,7 +46,7 @@ Variable                            Value                       Reason
 ``SKIP_LAST_GASP``                  1                           repair CPU
 ``SKIP_INCREMENTAL_REPAIR``         1                           no repair after global routing
 ``GLOBAL_ROUTE_ARGS``               ``-allow_congestion``       overflow is judged by the detailed router
-``DETAILED_ROUTE_ARGS``             ``-droute_end_iter 3``      bounds detailed routing by count and reuses the
+``DETAILED_ROUTE_ARGS``             ``-droute_end_iter 7``      bounds detailed routing by count and reuses the
                                     ``-no_pin_access``          pin access of global routing, see 5.6
 ``SKIP_REPORT_METRICS``             1                           report CPU
 ``PWR_NETS_VOLTAGES``,              empty                       no drop analysis of the supply grid, which the
@@ -113,41 +116,42 @@ an unreadable line ends the bench with an error and no figure.
 4. Results
 ==========
 
-The figures below are from ``make flow`` at commit ab60d6d, with the
-RTL reduced in area (6,030 cells after synthesis) and the
-word delays of ``flow/word_delays.tcl`` (21.1 to 43.2 ps). The run took
-1,026 CPU s and 374 s of wall time on four threads.
+The figures below are from ``make flow`` on the tree of commit 1a94e1f with
+the register and tie changes of section 5.7 (5,927 cells after synthesis)
+and the word delays of ``flow/word_delays.tcl`` (21.1 to 43.2 ps). The run
+took 857 CPU s and 316 s of wall time on four threads, beside other
+benches (load average about 3.5).
 
-=========================  ==========  =========================================================
+=========================  ==========  ==============================================================
 Figure                     Value       Worst path
-=========================  ==========  =========================================================
-``setup_slack_slow_ns``    0.0842      ``u_pairing.data_next[1]`` to ``u_checker.errors[5]``
-``hold_slack_slow_ns``     0.0491      ``u_pairing.error_next[15]`` to ``u_pairing.error_raw[15]``
-``setup_slack_fast_ns``    0.3057      ``word_e[1]`` to ``u_capture.data_byte[2]``
-``hold_slack_fast_ns``     0.0198      ``u_pairing.error_next[7]`` to ``u_pairing.error_raw[7]``
+=========================  ==========  ==============================================================
+``setup_slack_slow_ns``    0.0804      ``reg_addr[3]`` to ``u_registers.scan_words[10]``
+``hold_slack_slow_ns``     0.0400      ``reg_wdata[6]`` to ``u_registers.scan_words[6]``
+``setup_slack_fast_ns``    0.3115      ``word_e[3]`` to ``u_capture.data_byte[6]``
+``hold_slack_fast_ns``     0.0182      ``reg_wdata[6]`` to ``u_registers.scan_words[6]``
 ``derate_pct``             5
-``route_violations``       0           1,418, 110, 35 and 0 in iterations 0 to 3
-``cell_count``             7,271       fillers, decaps and tap cells aside
-``area_um2``               945.7
-``utilisation_pct``        39.0        after repair, tree and port buffers
-``cpu_s``                  1,026       process and children
-=========================  ==========  =========================================================
+``route_violations``       0           1,394, 104, 32, 4, 4 and 0 in iterations 0 to 5
+``cell_count``             6,331       fillers, decaps and tap cells aside
+``area_um2``               891.9
+``utilisation_pct``        37.6        after repair, tree and port buffers
+``cpu_s``                  857         process and children
+=========================  ==========  ==============================================================
 
 The CPU of the run is spread over the steps as listed below.
 
 =============================  =======
 Step                           CPU s
 =============================  =======
-synthesis                      15
-floorplan and placement        56
-clock tree and repair          18
-global routing (pin access)    78
-detailed routing               808
-fill, GDS and final report     23
-timing sessions and plot       29
+synthesis                      17
+floorplan and placement        46
+clock tree and repair          15
+global routing (pin access)    99
+detailed routing               635
+fill, GDS and final report     18
+timing sessions and plot       26
 =============================  =======
 
-Hold repair after the tree inserted 27 buffers, and setup needed none. The
+Hold repair after the tree inserted 23 buffers, and setup needed none. The
 routed layout is drawn in the plot ``logic_routed.png`` (M2 blue, M3 red, M4
 green, M5 orange, M6 purple).
 
@@ -226,13 +230,16 @@ buffers.
 5.6 Detailed-routing CPU
 ------------------------
 
-Detailed routing takes about four fifths of the bench's CPU. Its first two
-iterations each route every net, the second after ripping all of them up, so
-their cost follows the nets and their pins rather than the congestion. In
-the run of section 4 they took 321 and 345 CPU s. The clean design needs
-iterations 0 to 3 in every run (35 to 75 violations are left after
-iteration 2), so the bound is 3. Pin access and iteration 0 take the same
-CPU at two and four threads, so four threads are kept for the wall time.
+Detailed routing takes about three quarters of the bench's CPU. Its first
+two iterations each route every net, the second after ripping all of them
+up, so their cost follows the nets and their pins rather than the
+congestion. In the run of section 4 they took 233 and 239 CPU s. Every
+clean run so far left 13 to 75 violations after iteration 2. On the RTL of
+section 5.7, iteration 3 left 2 to 4 in every run, which only the router's
+slower pass at iteration 5 cleared (75 to 153 CPU s). The router stops as
+soon as no violation is left, so the bound of 7 costs nothing in a run that
+needs fewer iterations. Pin access and iteration 0 take the same CPU at two
+and four threads, so four threads are kept for the wall time.
 
 The attempts below ran on a copy of ``rtl/`` taken before its reduction in
 area (8,720 cells after synthesis, 10,203 placed). Where the placement did
@@ -266,52 +273,127 @@ SPEF the timing sessions read. Global routing itself takes about 1 s, and
 the rest of its step is the pin access that detailed routing now reuses,
 so its settings are no lever.
 
-With the RTL reduced in area, the run of section 4 took 1,026 CPU s. It
-meets the 1,500 CPU s limit of a bench run, but not the 750 CPU s that the
-architecture gives the flow, because detailed routing alone takes 808.
+With the RTL reduced in area, the run of commit ab60d6d took 1,026 CPU s,
+808 of them in detailed routing. The attempts below ran on that RTL with
+the register changes of section 5.7, each as a full run of the bench. A run
+beside other benches takes more CPU for the same work (global placement 10
+to 27 s, pin access 83 to 132 s), so each row gives the load.
+
+==========================================  ===============================================================  =======
+Setting                                     Result (CPU s)                                                   Kept
+==========================================  ===============================================================  =======
+no reset on 467 registers, bound 3          6,649 cells, 766 in all with few other jobs, detailed routing    yes
+                                            565 (243 and 220 in iterations 0 and 1), violations 1,329, 83,
+                                            39 and 2
+no reset on the trim counts too (539        6,621 cells, 1,009 in all beside other benches, violations       yes
+registers), bound 5                         1,338, 121, 13, 4, 4 and 0, iteration 5 took 75
+``repair_tie_fanout -max_fanout 8``         469 tie cells, one a pin as without the option                   no
+tie cells shared in ``flow/pre_cts.tcl``    397 to 107 tie cells, 6,331 cells, 1,022 in all beside other     yes
+                                            benches, violations 1,394, 104, 32, 4, 4 and 0
+``REMOVE_ABC_BUFFERS = 1``                  6,021 cells, setup slack at the slow corner 0.080 to 0.036 ns,   no
+                                            1,027 in all beside other benches, iteration 5 took 153
+bound 7, run of section 4                   6,331 cells, 857 in all beside other benches (load average       yes
+                                            about 3.5), iteration 5 took 69, the same iterations and figures
+                                            as the row before
+==========================================  ===============================================================  =======
+
+Removing the ABC buffers cuts the setup margin by more than half for a gain
+in CPU that the shared machine does not resolve, and the variable is
+deprecated in the flow, so it is not kept. The run of section 4 meets the
+1,500 CPU s limit of a bench run. It does not meet the 750 CPU s that the
+architecture gives the flow, because detailed routing alone takes 635.
+
+5.7 Register resets and tie cells
+---------------------------------
+
+An ASAP7 register with an asynchronous reset (``DFFASRHQNx1``) has both a
+set and a reset pin, and the flow ties the unused one high with a tie cell
+of its own. With every register reset, 934 of the 6,030 cells after
+synthesis were such registers, and 936 of the 7,271 placed cells were tie
+cells. Registers that are loaded before they are read now have no reset
+(539 of 934), and they map to ``DFFHQx4``, which has no set or reset pin.
+These are the capture bytes and words, the word pipeline and the word
+figures, the SS-LMS votes and counters (cleared while adaptation is off),
+the search and window registers of the sequencer (cleared outside align and
+adapt), the scan-code adder, the PRBS checker's state (loaded by its
+seeding), the scan counters and the trim counts (loaded at their start).
+Every register that the host or an output reads keeps its reset, as do the
+states, the flags and the reset synchronisers. ``python3 -m tb.logic``
+gives the same case results as before, with no output unknown after reset.
+
+The remaining 397 tie cells are shared in ``flow/pre_cts.tcl`` after
+placement. Ties within 3 um of each other (``CINRA_TIE_DISTANCE``) are
+merged into one of up to 8 pins (``CINRA_TIE_FANOUT``), which leaves 107.
+The option ``-max_fanout`` of ``repair_tie_fanout`` had no effect in this
+OpenROAD, so it is not used.
 
 6. Planted fault
 ================
 
-``tests/faults/flow_density.patch`` sets ``PLACE_DENSITY_LB_ADDON`` to 0.98
-where 0.10 belongs, so the placer packs the cells at a density of 0.998 in
-the middle of the core. Run with ``python3 -m benches.flow`` on a copy of
-the tree of section 4 with the patch applied, the detailed router
-left 1,890, 169, 143 and 1 violations in iterations 0 to 3, and the bench
-printed ``route_violations = 1``. The slack figures stayed positive
-(0.104 and 0.055 ns at the slow corner). The run took 1,273 CPU s, of which
-detailed routing took 977 and global routing 147 (pin access 136).
+``tests/faults/flow_route_iterations.patch`` sets the detailed router's iteration
+bound to 2 where 7 belongs, so the router stops after iteration 2, before
+the passes that clear its last violations. Run with ``python3 -m
+benches.flow`` on a copy of the tree of section 4 with the patch applied,
+the router left 1,394, 104 and 32 violations in iterations 0 to 2, exactly
+as in the clean run of the same tree, and the bench printed
+``route_violations = 32``. The slack figures stayed positive (0.0802 and
+0.0399 ns at the slow corner). The run took 811 CPU s beside
+other benches, of which detailed routing took 596 and global routing 91.
+It is cheaper than the clean run, because it skips the late iterations.
 
-The slips tried on the RTL of section 4 are listed below. The first three
-were full runs of the bench, each beside another flow run, which raised
-their CPU over the 1,273 s that the add-on of 0.98 took alone.
+The slip was a placement density until the register changes of section
+5.7. On the RTL of section 4, no density that the flow places leaves the
+router stuck, as the runs below show (``python3 -m benches.flow`` on
+patched copies of the tree). The densest placements left 1 to 29
+violations after iteration 3, and the router cleared them by iteration 6
+at the latest. The asap7 stack leaves so many tracks that a placement at a
+density of 0.99 still routes, and a denser one stops at placement
+(FLW-0024), so no density slip can be relied on to fail.
 
-==================================  ===================================  ===========
-Slip                                Violations in iterations 0 to 3      CPU s
-==================================  ===================================  ===========
-add-on 0.95                         1,824, 218, 152 and 0                1,414
-add-on 0.98                         1,890, 169, 143 and 1                1,376
-utilisation 80% (density 0.965)     1,867, 239, 166 and 1                1,375
-add-on 0.99                         placement stops (FLW-0024)
-utilisation 85%                     placement stops (FLW-0024)
-==================================  ===================================  ===========
+==========================================  ===================================  =============
+Slip                                        Violations by iteration              CPU s
+==========================================  ===================================  =============
+add-on 0.98, 467 registers without reset,   1,742, 196, 112 and 0                1,114
+bound 3
+utilisation 85%                             placement stops (FLW-0024) at a
+                                            density of 1.0 after port buffers
+utilisation 83% (density 0.992), before     1,937, 198, 135, 3, 2 and 2          1,106
+tie sharing, bound 5
+utilisation 83%, tree of section 4,         2,055, 181, 156, 3 and 0             1,196
+bound 5
+add-on 0.98 (density 0.998), tree of        1,818, 223, 201, 5 and 0             1,268
+section 4, bound 5
+utilisation 84% (density 0.992, 88.8%       2,043, 156, 115 and 0                931
+after routing), tree of section 4
+add-on 0.98, global placement stopped at    2,026, 291, 211, 8, 2, 2 and 0       1,339
+an overflow of 0.3, tree of section 4
+utilisation 84%, overflow 0.3, tree of      2,129, 255, 254, 1, 1 and 0          1,352
+section 4
+utilisation 84%, overflow 0.5, tree of      3,778, 971, 724, 29, 7, 7 and 0      2,732
+section 4
+==========================================  ===================================  =============
 
-The flow stops at placement when the density would exceed 1.0, so the
-add-on of 0.98 is the densest slip of this kind, and it leaves a single
-violation. On the RTL before its reduction in area the add-on of 0.95 left
-2,530, 308, 199 and 4 violations at 1,924 CPU s, while a utilisation of
-75% (density 0.91) routed clean. The fault therefore depends on the RTL.
-A further reduction in area or a newer router can let it route clean, as
-happened to the add-on of 0.95, so the fault must be checked again after
-each such change.
+The fourth and fifth rows ran with a bound of 5, and the router stopped
+with no violation left before it, so a bound of 7 gives the same result.
+The last four rows ran with a bound of 7, two at a time beside other
+benches (load average 4 to 9). The overflow is the global placer's stopping
+point (``-overflow`` in ``GLOBAL_PLACEMENT_ARGS``, 0.1 by default), so a
+larger one leaves the cells more crowded than the target density before
+detailed placement. The cell padding of global and detailed placement is
+already 0 on this platform, so it gives no denser slip.
 
-The global router cannot judge this slip. With the add-on of 0.98 it left
-no overflow, with 18% of the M2 resource and 8% of all layers used, and at
-80% utilisation it used 40% of M2. The asap7 stack (M2 to M7) leaves 2-D
-routing demand far below capacity at any density that the placer accepts,
-so a slip dense enough to stop global routing would not be placed at all.
-The fault is judged by the detailed router, and its run costs about 1.25
-times the clean one, because the four iterations run on a packed placement
-and pin access takes about twice as long there (136 to 167 CPU s against
-68). It meets the 1,500 CPU s limit of a bench run with about 230 s to
-spare.
+A slip that fails would have to crowd the cells more than the last row
+does, and the first iterations cost more as the violations grow (439, 448
+and 402 CPU s for iterations 0 to 2 of the last row, against 224, 211 and
+147 at a utilisation of 84% alone). The last row also spent 815 CPU s in
+iteration 6. A density slip that fails would therefore cost more than the
+rows that needed iteration 4 or later, which took 1,196 to 2,732 CPU s
+against the 1,500 CPU s limit of a bench run, so the planted fault stays
+on the iteration bound.
+
+On the RTL before section 5.7, the add-on of 0.98 left 1,890, 169, 143 and
+1 violations with a bound of 3 in 1,273 CPU s, so it failed by one
+violation. Each run repeats its iterations exactly, so the fault's result
+holds for a given tree. A bound of 2 fails with a wide margin, since no
+clean run has left fewer than 13 violations after iteration 2. It must be
+checked again if the router or its schedule change.

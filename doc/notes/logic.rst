@@ -13,6 +13,12 @@ captured bytes make one 16-bit word a cycle of ``ck750``. Everything but
 the capture and the 8:16 step runs on ``ck750``. ``rst_n`` is asserted
 asynchronously and released through a two-flop synchroniser in each clock
 domain. Every analog-facing output is a register with a reset value.
+Registers that are loaded before they are read (the capture and word
+pipeline, word figures, SS-LMS counters, the sequencer's search and window
+registers, the scan and trim counters and the PRBS checker state) carry
+no reset, so they map to flip-flops without set or reset pins. The
+registers that the host or an output reads, the states and flags, and the
+synchronisers keep theirs.
 
 ``ck750`` is divided from ``ck1g5`` by the register ``divider`` in
 ``cinra_capture``, which drives nothing but the net ``ck750`` and its own
@@ -422,13 +428,16 @@ scan_level plus its own trim code with a count of its own, and the same
 case read 142.6 and 139.3 mV.
 
 With the trim pass mark taken from the model's DAC table, the case with
-round offsets (+20, -35, +45 and -12 mV, trim_round_offsets) fails. The
-auxiliary even slicer's crossing lies close to the middle of codes -12 and
--13, whose densities in the model are 0.271 and 0.761, and the trim's
-128-bit counts keep -13 where -12 is nearer 50% by 0.03. That difference
-is within the spread of two 128-bit counts, so no trim of this count
-length can choose reliably there, and the threshold between the two codes
-differs by less than 0.1 mV. The case stays in the bench as a listed miss,
+round offsets (+20, -35, +45 and -12 mV, trim_round_offsets) fails. With
+the DAC tables of the earlier StrongARM, the auxiliary even slicer's
+crossing lay close to the middle of codes -12 and -13, whose densities in
+the model were 0.271 and 0.761, and the trim's 128-bit counts kept -13
+where -12 was nearer 50% by 0.03. With the present tables (``make
+logic-figures`` after the DAC of slicer notes section 3.14) the data
+slicers miss instead: dac_de stays at -6 (density 0.758) where -5 (0.277)
+is nearer by 0.035, and dac_do at 10 (0.255) where 9 (0.740) is nearer by
+0.005. Such differences are within the spread of two 128-bit counts, so no
+trim of this count length can choose reliably there. The case stays in the bench as a listed miss,
 printed with its figures and not counted in logic.failures. The case
 trim_loaded_offsets places each crossing 0.3 of a table step from a target
 code, on the later code of the walk for two slicers and the earlier for

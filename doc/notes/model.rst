@@ -117,7 +117,7 @@ Deck                       Paths                                           Figur
 bits (43 cycles)           the four nominal paths of ``offset.bit_paths``  DAC table, data and
                            and a step path with the data slicer at code    auxiliary DAC steps
                            16 and the auxiliary slicer at code 20, on a
-                           staircase of 2 mV a cycle from 30 mV
+                           staircase of 2.5 mV a cycle from 30 mV
 die (9 cycles)             the die's two paths (seeds ibis and juniper)    slicer and summer offsets,
                            at code 0, each level held for two cycles       clock-to-output delay
 =========================  ==============================================  ==========================
@@ -132,7 +132,7 @@ qd rise. The blocks bench took these figures from slow threshold ramps
 staircases replaced them. The ramps gave a far smaller step (2.17 mV a code
 at tt against 3.65 mV from the step path) and cost 123 CPU seconds at tt
 where the step path adds 19 to the bits deck. The StrongARM DAC does not move its threshold by its share of the
-step at codes 1 to 4 (slicer notes, section 3.10), so the model holds a
+step at codes 1 to 4 (slicer notes, sections 3.10 and 3.14), so the model holds a
 table of the shifts that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone,
 measured on nominal paths of summer, data slicer and auxiliary slicer at
 the CTLE output common mode (``offset.bit_paths``, latched decisions on

@@ -15,27 +15,36 @@ The StrongARM is built from SLVT devices. A clocked tail (28 fins) feeds a
 4-fin input pair whose drains are the integration nodes xp and xn. A
 cross-coupled pair (10-fin NMOS on the integration nodes, 4-fin PMOS to
 vdd) drives outp and outn. While clk is low, 3-fin PMOS devices hold both
-outputs and both integration nodes at vdd. Two 0.12 fF capacitors couple
-each input to the opposite integration node and cancel part of the
-kickback. The input devices carry the mismatch parameters dvtp (Ninp) and
-dvtn (Ninn), 0 by default.
+outputs and 6-fin PMOS devices both integration nodes at vdd. Two 0.12 fF
+capacitors couple each input to the opposite integration node and cancel
+part of the kickback. The input devices carry the mismatch parameters dvtp
+(Ninp) and dvtn (Ninn), 0 by default.
 
 The threshold DAC draws an extra current from one integration node while
-the tail is on. Each side has a binary bank of nmos_slvt units of 1 to 64
-fins. The drain of each unit reaches its integration node through a code
-switch, and its source reaches the tail through a sign switch of its own
-(a quarter of the unit's fins, at least one). The sign bit chooses the
-bank. Sign 0 turns on the sign switches of the xn bank, which speeds up xn,
-so inp must exceed inn by the threshold before outp falls. The code
+the tail is on. Each side has a binary bank of nmos_slvt units, 2^k fins
+for bit k. Every unit fin has a sign switch fin of its own between its
+source and the tail, so no bit loses more of its current to its sign
+switch than another. The drain of each bit reaches its integration node
+through a code switch of one fin per two unit fins (one fin at bit 0), 64
+fins on each integration node in all (section 3.14). The sign bit chooses
+the bank. Sign 0 turns on the sign switches of the xn bank, which speeds up
+xn, so inp must exceed inn by the threshold before outp falls. The code
 switches of both banks follow the magnitude bits, so both integration
 nodes carry the same switches, unit drains and unit sources at every code
-and sign, and code 0 has no offset of its own. An idle unit whose code
-switch is on charges its own small source node to about one threshold
-below vbd while the clock is low and then carries no current, so it shares
-charge with no other unit (section 3.10).
+and sign, and code 0 has no offset of its own.
+
+While clk is low, a 1-fin pmos_slvt on every unit source of the idle bank
+pulls that source to vdd. The seven reset devices of a bank meet at one
+node, which a 2-fin pmos_slvt connects to vdd only when the bank is idle
+(gate dac[7] for the xp bank, signb for the xn bank). An idle unit then
+begins every evaluation with the same source potential and stays off until
+its integration node falls below vbd less a threshold, late in the
+decision. The active bank's sources follow the tail. A drain node whose
+code switch is off is held near vbd less a threshold by its unit, so every
+DAC node has a defined potential in every cycle (section 3.11).
 
 All units share one gate bias, vbd, which is never parked. A 2-fin
-pmos_slvt with its gate at vss feeds a 6-fin nmos_slvt diode, so the bias
+pmos_slvt with its gate at vss feeds a 9-fin nmos_slvt diode, so the bias
 current needs no reference and is present as soon as the supply is. The
 PMOS current falls with the slow process and with temperature in the same
 way as the input pair gm, so the unit current follows the gm and the
@@ -47,8 +56,8 @@ slicer connects the same way. The sign switch of the xn bank is driven by a
 one-stage inverter whose 4-fin PMOS holds its gate at vdd against the
 coupling of the tail swing.
 
-The cell holds 57 BSIM-CMG devices (78 before the DAC was redrawn), of
-which 11 form the latch core and 46 the DAC.
+The cell holds 73 BSIM-CMG devices, of which 11 form the latch core and
+62 the DAC (57 and 46 before the repair of section 3.14).
 
 The devices and their sizes are listed below.
 
@@ -60,15 +69,17 @@ Ninp, Ninn                 nmos_slvt  4                       input pair
 Ncrossp, Ncrossn           nmos_slvt  10                      cross-coupled NMOS
 Npullp, Npulln             pmos_slvt  4                       cross-coupled PMOS
 Nresetp, Nresetn           pmos_slvt  3                       output reset
-Nprechp, Nprechn           pmos_slvt  3                       integration node reset
+Nprechp, Nprechn           pmos_slvt  6                       integration node reset
 Cneutp, Cneutn             capacitor  0.12 fF                 input to opposite integration node
 Nbiasp                     pmos_slvt  2                       bias current, gate at vss
-Nbiasd                     nmos_slvt  6                       unit bias diode (vbd)
+Nbiasd                     nmos_slvt  9                       unit bias diode (vbd)
 Cbias                      capacitor  50 fF                   holds vbd
 Nsignp, Nsignn             pmos_slvt  4, 1                    sign inverter (signb)
-Nselp<i>, Nseln<i>         nmos_slvt  1, 1, 1, 2, 4, 8, 16    unit source to the tail by sign
-Nswitchp<i>, Nswitchn<i>   nmos_slvt  1, 1, 1, 2, 4, 6, 12    code switches to xp, xn
+Nselp<i>, Nseln<i>         nmos_slvt  2^i                     unit source to the tail by sign
+Nswitchp<i>, Nswitchn<i>   nmos_slvt  1, 1, 2, 4, 8, 16, 32   code switches to xp, xn
 Nunitp<i>, Nunitn<i>       nmos_slvt  2^i                     DAC units on vbd
+Nrstsp, Nrstsn             pmos_slvt  2                       reset supply of the idle bank
+Nrstp<i>, Nrstn<i>         pmos_slvt  1                       unit source reset while clk is low
 =========================  =========  ======================  ====================================
 
 1.2 SR latch
@@ -163,8 +174,49 @@ delays of the data latch of the copy, from the clock at 50% to q at 50%.
 The bench needs the cells bias, rx_term, ctle, summer, strongarm and
 sr_latch.
 
-The figures of the present cell behind the summer are listed below, each
-from one run of the tree of commit fefd505.
+The figures of the cell of section 1.1 (section 3.14, attempt A13) are
+listed below, each from one run of ``python3 -m benches.slicer --corner C``
+on the tree of commit 1a94e1f with this cell in place.
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_hot   ss_cold  ff_cold
+=====================================  =======  =======  =======  =======
+ctle_cm_v (summer inputs)              0.494    0.465    0.470    0.520
+summer_cm_v                            0.516    0.453    0.459    0.580
+dac_step_trim_mv (-40 to +40)          3.36     4.77     3.91     2.18
+dac_step_level_mv (+40 to +127)        2.46     3.21     2.67     1.67
+dac_step_mv (row)                      2.46     4.77     3.91     1.67
+threshold_p40_mv                       137.5    192.9    156.6    92.3
+threshold_n40_mv                       -131.4   -188.8   -155.9   -82.1
+full_scale_mv (code +127)              351.2    472.5    389.1    237.6
+offset_mv (code 0)                     -0.50    -0.15    -0.30    0.02
+search_bracket_mv                      1.65     4.24     0.12     0.17
+mismatch_shift_mv (dvtp +12 mV)        -11.98   -12.08   -12.10   -12.02
+mismatch_ratio                         -0.998   -1.007   -1.009   -1.002
+code_settle_ns                         0.53     0.53     0.53     0.36
+powerup_settle_ns                      2.63     2.63     2.63     2.62
+kick_mv (auxiliary +20, 8 ps ahead)    1.31     0.78     2.00     2.67
+clk_to_q_ps (10 mV)                    29.5     41.8     36.9     21.6
+slicer_cpu_s                           134      139      149      157
+=====================================  =======  =======  =======  =======
+
+Every code change settles within 0.53 ns at every corner, where the cell
+before took 1.69 and 1.53 ns at tt and ss_hot. In every power-up run one of
+the two code +127 slicers did not end on its expected decision, and at
+ss_cold the slicer below the threshold decided 1 on every edge. At tt this
+follows the bias cell's vbn after the ramp (section 3.11). Only tt meets
+slicer_dac_step, with a level step 0.06 mV above its lower limit. The trim
+step spans a factor of 2.19 over the corners and the level step a factor of
+1.92 (section 3.12). The widest bracket at tt and ss_hot is that of code
++127. The clock-to-q delay is 2.3 ps longer at tt and 3.2 ps longer at
+ss_hot than with the cell before, likely because each integration node
+carries 64 code switch fins and a 6-fin reset. Taking the level step down
+from code 127, code 117 lies at 327 mV at tt, 440 mV at ss_hot, 362 mV at
+ss_cold and 221 mV at ff_cold, 1 mV above the 220 mV of section 2.1 at
+ff_cold. The lane and offset figures of this cell are in section 3.14.
+
+The figures of the cell before section 3.14 behind the summer are listed
+below, each from one run of the tree of commit fefd505.
 
 =====================================  =======  =======
 Figure                                 tt       ss_hot
@@ -221,7 +273,7 @@ between neighbouring codes over that range, less one step, in steps of
 dac_step_mv, and dac_near_error_steps the largest distance of a single-bit
 code from code 0 plus the code times dac_step_mv, in steps.
 
-The present cell (one sign switch a unit, section 1.1) gave the figures
+The cell of section 3.10 (one sign switch a unit) gave the figures
 below in the sign-off run of commit cbb2127, without ``--near-zero``.
 
 =====================================  =======  =======  =======  =======
@@ -363,6 +415,36 @@ the wider code switches on the integration nodes likely explain, and it fell
 at ss_hot. The power rises by 36 uW a slicer at tt and 18 uW at ss_hot,
 mostly the static current of the unit bias, which adds about 0.14 mW to the
 four slicers of a lane at tt, within the 1.6 mW of the slicer group.
+
+The cell of section 1.1 (section 3.14) was run through the same deck at tt
+and ss_hot (``make deck-slicer``, schematic, tree of commit 1a94e1f with
+this cell in place, about 11 CPU s each). Its figures are listed below
+against the DAC of the table above.
+
+=====================================  ========  ========  ========  ========
+Figure                                 tt        tt        ss_hot    ss_hot
+                                       before    this      before    this
+                                                 cell                cell
+=====================================  ========  ========  ========  ========
+clk_to_q_ps                            26.7      29.5      35.1      38.4
+strongarm_decision_ps                  16.1      19.5      21.2      25.3
+latch_ps                               10.6      10.0      13.9      13.2
+clk_to_qd_ps                           55.5      58.3      77.3      80.6
+clk_to_both_cm045_ps                   28.8      32.1      37.5      41.5
+clk_to_both_cm055_ps                   25.5      28.0      33.7      36.8
+kickback_mv                            1.13      0.97      0.71      0.65
+kickback_10mv_mv                       0.20      0.48      0.07      0.28
+slicer_power_uw                        93.9      107.2     72.5      82.5
+slicer_power_code127_uw                90.8      116.3     66.9      85.0
+clk_load_ff                            2.22      3.05      1.93      2.66
+latch_glitch_mv                        103       73        128       107
+=====================================  ========  ========  ========  ========
+
+The StrongARM decides within 25.3 ps at ss_hot, still inside the 30 ps of
+the tap-1 loop, but 4.1 ps later than before. The clock load rose by 37%,
+from the 6-fin integration node resets and the 14 reset devices on clk,
+and the power by 13 uW a slicer at tt. The kickback with 10 mV at the
+input rose to 0.48 mV at tt, still far below the 5 mV of slicer_kick.
 
 2.3 Threshold against code deck
 -------------------------------
@@ -700,9 +782,9 @@ step (model notes, section 1.4), and the logic trims against them. With
 that, the offset bench left a worst data residual of 2.52 mV at tt over its
 eight seeds, against 8.54 mV before.
 
-Open. The DNL of -8 to +8 is not within 0.5 step. A unit current that does
-not depend on how many units are on, and bit 0 and bit 1 nearer their
-shares, would close it.
+Partly fixed in section 3.14, where every bit's sign switch scales with its
+units and the code switches scale from bit 1 up. The DAC is monotonic over
+every code searched, but the DNL of -8 to +8 is still beyond 0.5 step.
 
 3.11 Memory of two decisions at code 127
 ----------------------------------------
@@ -755,13 +837,23 @@ nanoseconds after power-up, and an input 1 to 1.5 mV beyond the threshold
 lies inside that drift. The repeated 001 is this drift with the decision
 dependence of code +127 (section 3.5) on top.
 
-Open. slicer_powerup_settle is not met, and the slicer above the code +127
-threshold did not settle within the 2.6 ns run at tt or at ss_hot (table
-in section 2.1). A repair needs a defined potential on every DAC node in
-every cycle, for example a reset of each unit source node while the clock
-is low, without the current into the idle integration node that the held
-sources of section 3.10 gave. No such repair was tried on a copy of the
-cell.
+The unit sources of the idle bank are now reset to vdd while clk is low,
+and the integration node resets have 6 fins (section 3.14). Every code
+change then settles within 0.53 ns at every corner (section 2.1), but
+power-up still does not. A power-up transient of the installed cell at tt
+held code +127 with its input 1.4 mV above the searched threshold. The
+idle bank's sources repeated within 0.2 mV from one clock edge to the next
+from 0.9 ns on, and the active bank's sources followed the tail. The slicer
+decided 0 from 0.7 ns to the end of the run. Over that time vbn of the bias
+cell fell from 0.3424 V at 1.2 ns to 0.3384 V at 2.56 ns, and the summer
+output common mode rose from 503 to 514 mV, against 516.3 mV at the
+operating point. The code +127 threshold moves by more than 0.5 mV for
+each mV of summer output common mode (section 3.12), so after the ramp it
+follows the bias cell, not the DAC.
+
+Open. slicer_powerup_settle is not met at any corner. A vbn that settles
+to well within 1 mV by 2 ns after the ramp, or a DAC step that follows the
+summer output common mode far less, would close it.
 
 3.12 DAC step at the summer output common mode
 ----------------------------------------------
@@ -774,9 +866,14 @@ ss_hot step lies above the 3.6 mV of slicer_dac_step. The step from +40 to
 +127 is 2.57 and 2.95 mV, so at ss_hot
 the trim and level steps differ by a factor of 1.42.
 
+A replica bias that adds a current following the input common mode left
+the spread as it was (section 3.14, A9). With the installed cell the trim
+step is 3.36, 4.77, 3.91 and 2.18 mV at tt, ss_hot, ss_cold and ff_cold and
+the level step 2.46, 3.21, 2.67 and 1.67 mV (section 2.1), so only tt
+meets slicer_dac_step.
+
 Open. Holding the summer output common mode over the corners, or a DAC
-whose step follows the input common mode less, would close it. ss_cold
-and ff_cold were not run with this bench.
+whose step follows the input common mode less, would close it.
 
 3.13 No operating point for tb_slicer at -40 C
 ----------------------------------------------
@@ -788,3 +885,174 @@ them. The deck had no shunt on its nodes, while the lane, the offset decks
 and tb_slicer_dac carry 10 Gohm on every node for the operating point at
 -40 C. With the same shunt the deck passes at every crossing (commit
 7f4260f) and at ss_cold (``make deck-slicer CORNER=ss_cold``).
+
+3.14 Unit scaling and defined DAC nodes
+---------------------------------------
+
+In the cell of section 3.10 the code switches had 1, 1, 1, 2, 4, 6 and 12
+fins and the sign switches a quarter of the unit fins, at least one. Bit 0
+moved the threshold by 1.2 to 1.6 steps, and codes 3 and 4 folded (12.80
+and 11.26 mV at tt in the search below). The source nodes of the idle bank
+floated, so the change from code 0 to +127 and power-up did not settle
+(section 3.11). Each repair below was made on a copy of the netlist and
+checked either with the threshold search of the slicer bench alone, over
+the codes of the table and in one transient of 10 halvings as in section
+2.1, or with the whole bench (``python3 -m benches.slicer --corner C``,
+schematic, on the copy). Steps are the slope from -40 to +40 (trim) and
+from +40 to +127 (level).
+
+The thresholds of the searches at tt are listed below in mV, with the CPU
+time of each search.
+
+==========  ========  ========  ========  ========  ========  ========  ========
+Code        As drawn  A1        A2        A4        A11       A12       Installed
+==========  ========  ========  ========  ========  ========  ========  ========
+0           -0.48     -0.33     -0.35     -0.35     -0.51     -0.51     -0.51
++1          4.57      4.02      1.57      1.98      3.27      3.27      2.59
++2          7.74      10.14     5.07      5.27      7.58      7.24      6.23
++3          12.80     14.05     6.85      7.70      10.69     10.78     9.23
++4          11.26     22.42     11.53     12.09     14.71     17.18     14.76
++8          27.14     45.58     24.16     25.18     32.34     36.18     31.16
++40         126.99    193.64    108.74    111.80    138.24    156.84    137.43
+-40         -136.12   -188.78   -104.72   -111.18   -126.53   -149.31   -131.29
++127        350.24    409.73    259.00    291.83    357.30    399.24    350.77
+trim (mV)   3.29      4.78      2.67      2.79      3.31      3.83      3.36
+level (mV)  2.57      2.48      1.73      2.07      2.52      2.79      2.45
+CPU (s)     161       169       126       136       168       159       252
+==========  ========  ========  ========  ========  ========  ========  ========
+
+The attempts are listed below in the order in which they were made.
+
+A1. Every device of bit k at 2^k fins (code switch, unit and sign switch),
+so that bit k is 2^k copies of one cell, with the 6-fin diode. The DAC is
+monotonic at every code searched, but the trim step rose to 4.78 mV while
+the level step stayed at 2.48 mV. The DAC current no longer scales at high
+codes. In a transient at code +127 the 127 units drew about 380 uA, which
+lifted the tail to 0.104 V 5 ps after the edge, against 0.057 V at code +1,
+and the units lose current with their source potential.
+
+A2. A1 with a 10-fin diode. The trim step fell to 2.67 mV and the level
+step to 1.73 mV, a ratio of 1.54 that no single unit current fits into the
+2.4 to 3.6 mV of slicer_dac_step. Bit 0 gave 0.7 of a step.
+
+A3. A1 with the sign switches on a DAC tail of their own, a 16-fin clocked
+nmos_slvt, to keep the DAC current off the input pair's tail. Code +1 moved
+the threshold by 19 mV and codes +2 to +8 lay beyond the window. The light
+tail node falls at once at the edge, so every source of the active bank
+drew a burst of current that does not scale with the code. Rejected.
+
+A4. A2 with a reset of the idle unit sources while clk is low (section
+1.1). The DAC is monotonic, and bit 0 rose to 0.83 of a step. The level
+step rose from 1.73 to 2.07 mV, since the idle units no longer take charge
+from their integration node.
+
+A5. A4 with an 8-fin diode, whole bench at tt: trim step 3.59 mV, level
+step 2.54 mV, but code +127 did not settle in either deck and alternated
+0101 with a steady input 1.5 mV below its threshold from the operating
+point. A transient showed xp at 0.59 to 0.61 V at the clock edge, where xn
+reached 0.70 V. While clk is low the input device on the high side
+recharges the tail and the active sources, which now carry 127 sign switch
+fins a bank, from its integration node, and the 3-fin reset could not make
+up that charge. How short xp fell depended on the last decision.
+
+A6. Two checks of A5 at tt. With Cbias at 2 pF, and with reset devices of
+a quarter of the unit fins behind a 24-fin supply, code +127 still did not
+settle, so neither vbd nor the reset strength caused A5's memory.
+
+A7. A5 with 6-fin integration node resets: code_settle_ns 0.525 at tt
+(157 CPU s). Power-up still failed, for the cause of section 3.11.
+
+A8. A7 with a 9-fin diode and with a 10-fin diode, whole bench at ss_hot.
+The search did not converge at ss_hot. With 9 fins code +127 lay above
+0.46 V, and with 10 fins the levels of codes +40, -40 and +127 stopped moving
+while the slicer kept one decision. The search deck steps each level 50 to
+85 ps after the edge in the direction of the outputs at that time, and near
+threshold these decisions resolved 55 to 77 ps after the edge, so a late
+decision can step the level the wrong way. The cell as drawn resolves as
+late at ss_hot (54 to 75 ps) and still converges, so the heavier
+integration nodes are only the likely cause. At ff_cold (9 fins) the trim
+step was 2.32 mV and the level step 1.80 mV (201 CPU s).
+
+A9. A replica bias for section 3.12. A 1-fin nmos_slvt on inp and one on
+inn, with a 2-fin PMOS mirror, added a current that follows the input
+common mode to that of Nbiasp, with a 15-fin diode. The trim step was
+4.46 mV at ss_hot and 2.12 mV at ff_cold, a ratio of 2.1, as without the replica
+(4.83 and 2.32 mV). Operating points at each corner's summer output common
+mode give the ratio of the replica current to the pair gm a spread of 1.51
+from ss_hot to ff_cold, near the 1.34 of the PMOS, so the mix cannot
+flatten the step. Rejected.
+
+A10. A 2-fin PMOS that precharges the tail while clk is low, on A8 with 9
+fins. The code +40 threshold at ss_hot still depended on the last
+decision by 4.7 mV, and codes -40 and +127 stayed outside the window.
+Rejected.
+
+A11. A7 with sign switches at 2^k fins but code switches as drawn (1 to 12
+fins), 4-fin resets. Bits 0 to 3 gave 3.78 to 4.11 mV a code, but code +40
+reached only 138.2 mV. Bit 5 behind its 6-fin code switch held about 0.8
+of its share, so codes 31 and 32 would likely fold by several steps.
+
+A12. A11 with code switches of one fin per two unit fins, 64 fins on each
+integration node against 127 in A1, 6-fin resets and an 8-fin diode.
+Every code searched is in order, including 15 and 16 and 31 and 32. The
+trim step was 3.83 mV at tt, and code +127 lay at 522.6 mV at ss_hot,
+outside the search window of the bench.
+
+A13. A12 with the 9-fin diode, the cell now installed (section 1.1). Its
+search at tt above held 19 codes. Codes 7, 15, 16, 31 and 32 gave 23.60,
+52.31, 61.47, 105.21 and 114.67 mV, and codes -1, -2, -3, -4 and -8 gave
+-3.53, -6.91, -9.83, -14.92 and -29.99 mV, so every code searched is in
+order. The bench figures at the four corners are in section 2.1.
+
+The installed cell was also run through the offset bench (``python3 -m
+benches.offset --corner tt``), the lane bench (``python3 -m benches.lane
+--corner tt``) and the blocks bench at ff_cold (``python3 -m benches.lane
+--corner ff_cold --blocks-only``), schematic, on copies of the netlist
+equal to the installed one. The figures are listed below against those of
+the cell before.
+
+=====================================  ==============  ==============
+Figure                                 This cell       Cell before
+=====================================  ==============  ==============
+offset.residual_offset_mv (tt)         4.54            5.52
+offset.aux_level_error_mv (tt)         15.05           15.04
+offset.raw_offset_mv (tt)              53.62           54.21
+offset.data_dac_step_mv (tt)           3.890           3.652
+offset.cpu_s (tt)                      324             264
+lane.prbs7_errors (tt)                 0 of 256        0 of 256
+lane.eye_height_mv (tt)                138.9           139.4
+lane.err_disagreements (tt)            0               0
+lane.energy_pj_per_bit (tt)            0.153           0.147
+lane.energy_slicers_pj_per_bit (tt)    0.0329          0.0284
+blocks.level_rail_margin_codes (tt)    91              90
+blocks.level_rail_margin_codes (ff)    79              82
+=====================================  ==============  ==============
+
+The worst residual is egret's data slicer at its code +8, +4.54 mV, where
+the gap from code 7 to 8 is 2.1 steps. The figures of the cell before come
+from offset notes section 2.1 (commit 4cdc14f) and the datasheet (CI run of
+commit 224a50e). The slicers' energy rose by 16%, which the 64 code switch
+fins on each integration node, the 6-fin resets and the reset devices on
+clk likely explain. The lane bench took 661 CPU s at tt (blocks_cpu_s 203,
+lane_cpu_s 431) and the blocks bench 305 CPU s at ff_cold, on a machine
+shared with other benches. The tt block figures that the logic bench reads
+were regenerated with this cell (``make logic-figures``, 293 CPU s).
+
+A14. The cell as drawn with only the reset of the idle sources. Code
+settling was 0.36 ns at ss_hot but 1.69 ns at tt, where the change from
+code 0 to +127 alternated 0101. With 6-fin integration node resets as well
+it settled in 0.19 ns at tt with a trim step of 3.53 mV and a level step of
+2.71 mV (199 CPU s). This form mends section 3.11's floating nodes but not
+the bit shares, so A13 was preferred.
+
+Partly fixed. The DAC is monotonic over every code searched and every DAC
+node is set in every cycle. The single-bit shifts at the summer output
+(offset bench, tt) are +2.63, +5.61, +14.56 and +30.88 mV for codes 1, 2, 4
+and 8 and -4.84, -7.83, -15.32 and -31.74 mV for -1 to -8, against a step
+of 3.89 mV at code 16. Bits 0 and 1 still give 0.7 of a step on the
+positive side, so code 7 to 8 is a gap of 2.1 steps there. Each bit node
+carries the same 0.15 fF of estimated wire, which weighs most on the
+smallest bits. The bits also add up to less than their sum, since the tail
+rises with the DAC current. In the search, codes 15 and 31 lie 4.0 and 13.0
+mV below the sums of their bits, and codes 15 to 16 and 31 to 32 are gaps
+of 2.7 and 2.8 steps.
