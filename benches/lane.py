@@ -249,9 +249,9 @@ def die_mismatch(seeds=DIE_SEEDS):
 
 # Data slicer at code 16 and auxiliary slicer at code 20, as in the offset
 # bench. The staircase climbs 2.5 mV a cycle from 30 mV over as many cycles
-# as the bit paths take, which finds steps of 1.9 to 8.1 mV (data) and 1.5
-# to 6.5 mV (auxiliary) at the summer output. The auxiliary step at ss_hot
-# is about 5.2 mV.
+# as the bit paths take (51), which finds steps of 1.9 to 9.4 mV (data) and
+# 1.5 to 7.5 mV (auxiliary) at the summer output. The auxiliary step at
+# ss_hot is about 5.2 mV.
 STEP_CODES        = {"data": 16, "aux": 20}
 STEP_STAIRCASE_MV = (30.0, 2.5)
 NOMINAL_DVT       = dict.fromkeys(("sum_p", "sum_n", "data_p", "data_n", "aux_p", "aux_n"), 0.0)

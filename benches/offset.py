@@ -48,7 +48,7 @@ AUX_STEP_CODE      = 20
 # single-bit codes, two a path (data, auxiliary), on staircases that reach
 # past code 8 at every corner
 BIT_PATHS          = ((1, 2), (4, 8), (-1, -2), (-4, -8))
-BIT_STAIRCASE_MV   = (-12.0, 48.0, 1.5)
+BIT_STAIRCASE_MV   = (-12.0, 60.0, 1.5)
 STEP_STAIRCASE_MV  = (10.0, 160.0, 2.0)
 STEP_FINE_MV       = (46.0, 100.0)
 # Residual staircases, summer output about zero or about the trained level

@@ -496,8 +496,8 @@ def test_staircase_paths_share_one_cycle_count():
     assert all(value == 0.0 for value in step["dvt"].values()) and len(step["dvt"]) == 6
     levels_mv = np.asarray(step["levels_v"]) * 1e3 * gain
     assert levels_mv[1] == pytest.approx(30.0) and np.diff(levels_mv[1:-1]) == pytest.approx(2.5)
-    # an auxiliary step of 6 mV at code 20 lies inside the staircase
-    assert levels_mv[-2] > 20 * 6.0
+    # an auxiliary step of 7 mV at code 20 lies inside the staircase
+    assert levels_mv[-2] > 20 * 7.0
     assert step["staircase"] == {"data": (1, len(levels_mv) - 1), "aux": (1, len(levels_mv) - 1)}
 
 

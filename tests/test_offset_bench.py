@@ -555,8 +555,9 @@ def test_bit_paths_rise_over_their_codes_side():
         levels = np.asarray(path["levels_v"]) * 0.5e3
         assert np.all(np.diff(levels[1:-1]) > 0)
         sign = 1 if path["codes"]["data"] > 0 else -1
-        # the staircase reaches 48 mV on the code's own side and 12 mV on the other
-        assert max(sign * levels) == pytest.approx(48.0)
+        # the staircase reaches 60 mV on the code's own side and 12 mV on the other
+        # code 8 moves 47.2 mV at ss_hot, and more with doubled wires
+        assert max(sign * levels) == pytest.approx(60.0)
         assert min(sign * levels) == pytest.approx(-12.0)
 
 

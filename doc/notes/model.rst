@@ -114,7 +114,7 @@ set. The decks and what each gives are listed below.
 =========================  ==============================================  ==========================
 Deck                       Paths                                           Figures
 =========================  ==============================================  ==========================
-bits (43 cycles)           the four nominal paths of ``offset.bit_paths``  DAC table, data and
+bits (51 cycles)           the four nominal paths of ``offset.bit_paths``  DAC table, data and
                            and a step path with the data slicer at code    auxiliary DAC steps
                            16 and the auxiliary slicer at code 20, on a
                            staircase of 2.5 mV a cycle from 30 mV

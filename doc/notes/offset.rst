@@ -145,8 +145,10 @@ step path's summer transfer also places the level staircase of section 1.6.
 The DAC's single-bit codes do not move the threshold by their shares of the
 step (slicer notes, section 3.10), so the four other paths measure them.
 They hold their data and auxiliary slicers at codes +1 and +2, +4 and +8,
--1 and -2, and -4 and -8, on summer outputs that rise from -12 mV to +48 mV
-(negative codes from -48 mV to +12 mV) in 1.5 mV steps, 41 levels. The
+-1 and -2, and -4 and -8, on summer outputs that rise from -12 mV to +60 mV
+(negative codes from -60 mV to +12 mV) in 1.5 mV steps, 49 levels. Code 8
+moves the threshold by 47.2 mV at ss_hot, and the doubled wires took it
+beyond the earlier top of 48 mV. The
 eight shifts go into the model's figures (``dac_bits_mv``) for the data and
 auxiliary slicers alike, and the model composes every code from them
 (model notes, section 3.5). The bench prints the shifts as a comment line.
