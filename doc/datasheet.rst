@@ -106,7 +106,7 @@ Mismatch                           12 mV sigma of threshold voltage on each summ
 4. Results
 ----------
 
-The figures below come from the sign-off run in CI of commit ab60d6d
+The figures below come from the sign-off run in CI of commit f953bfc
 (``signoff run signoff/cinra.toml``, every bench at every corner), on the
 schematic with estimated wire loads. The lane bench characterises the
 blocks at the corner, measures the four slicer offsets, the summer offsets
@@ -126,34 +126,39 @@ Figure                                 Limit         tt          ss_hot      ss_
 =====================================  ============  ==========  ==========  ==========  ==========
 PRBS7 errors (lane, schematic)         0             0 of 256    0 of 256    0 of 256    0 of 258
 PRBS7 errors, RTL replay of the words  0             0 of 240    0 of 240    0 of 240    0 of 240
-Eye height, worse summer (mVppd)       40 at ss      139.4       117.2       183.6       128.8
-Eye width, worse summer (UI)           0.30 at ss    0.89        0.86        0.92        0.92
+Eye height, worse summer (mVppd)       40 at ss      138.9       119.6       186.7       130.6
+Eye width, worse summer (UI)           0.30 at ss    0.90        0.87        0.93        0.92
 Error bits on a sent zero (lane)       0             0           0           0           0
 Error bits against the summer (lane)   0             0           0           0           0
 Both error values occur (lane)         yes           yes         yes         yes         yes
-Energy (pJ/bit)                        1.2 at tt     0.147       0.131       0.125       0.172
-Model eye height (mVppd, model)                      147.0       125.4       192.1       131.7
-Model eye against transistors (%)      20            5.5         7.0         4.6         2.3
-Adaptation (word clocks, RTL, model)   50,000        1829        1778        1777        1958
-Level inside the DAC rail (codes)      10            90          101         89          82
+Energy (pJ/bit)                        1.2 at tt     0.153       0.134       0.129       0.180
+Model eye height (mVppd, model)                      141.3       125.4       192.1       131.9
+Model eye against transistors (%)      20            1.7         4.9         2.9         1.0
+Adaptation (word clocks, RTL, model)   50,000        1798        1642        1762        1999
+Level inside the DAC rail (codes)      10            91          104         92          79
 vbn settled before first bit (ns)      0             3.64        4.22        3.99        3.84
 vcm_ref settled before first bit (ns)  0             5.12        5.12        5.12        5.11
-Model margin at 1e-12 (mVppd, model)   25 stretch    112.4       89.0        156.8       99.8
-Model margin at 1e-12 (UI, model)      0.25 stretch  0.72        0.69        0.74        0.70
-Scan against transistor eye (%)        10 stretch    6.9         1.1         3.0         8.2
+Kickback, every pi code (mV)           5             2.16        2.78        2.86        3.00
+Pairing at all 64 pi codes (bits)      0             0 of 136    0 of 136    0 of 128    0 of 136
+Residual offset, 8 seeds (mV)          8             4.54        3.54        3.50        3.54
+Level error, auxiliary (mV)            8 (project)   15.0        15.5        27.3        26.3
+Model margin at 1e-12 (mVppd, model)   25 stretch    106.7       89.0        156.8       100.3
+Model margin at 1e-12 (UI, model)      0.25 stretch  0.71        0.69        0.74        0.71
+Scan against transistor eye (%)        10 stretch    2.4         5.1         4.2         8.5
 =====================================  ============  ==========  ==========  ==========  ==========
 
-The row of the scan against the transistor eye comes from the sign-off run
-in CI of commit 224a50e, the first that has it. The RTL scans each path of
-the model of the corner's die at the trained pi_code, and the row takes the
-worse path's height against the transistor eye of the same path.
+The RTL scans each path of the model of the corner's die at the trained
+pi_code, and the scan row takes the worse path's height against the
+transistor eye of the same path. The kickback and pairing rows come from
+their own benches (section 5), and the offset rows from the offset bench's
+eight seeds (section 5). The auxiliary level error misses the project's
+8 mV at every corner and is listed in section 8.
 
 The die's slicer offsets, measured at the summer outputs in the cal state,
-were -12.4 and +12.8 mV (data, even and odd) and +22.2 and +47.4 mV
-(auxiliary) at tt, within 3 mV of that at the other corners, and its
-summers' own offsets +3.7 and -12.8 mV. The logic trimmed the data slicers
-to codes +4 and -3 at tt and trained the auxiliary levels to codes 17 and
-11.
+were -12.1 and +12.9 mV (data, even and odd) and +21.8 and +46.9 mV
+(auxiliary) at tt, and its summers' own offsets +3.6 and -12.9 mV. The
+logic trimmed the data slicers to codes +4 and -3 at tt and trained the
+auxiliary levels to codes 17 and 10.
 
 Each error bit is checked against the summer output at its auxiliary clock
 edge minus the level that the model gives its auxiliary code, with the
@@ -163,31 +168,54 @@ guard band agrees at every corner. Without the summer offsets the tt lane
 had 21 disagreements, and 29 with their sign reversed (lane notes, section
 11).
 
-The energy at tt is broken down below, from the six group supplies of the
-same tt lane run. The termination's share is now that of a settled
-common-mode reference (section 5).
+The energy is broken down below, from the six group supplies of the same
+lane runs, in pJ/bit. The logic is excluded.
 
-==========================  ===========
-Group                       pJ/bit
-==========================  ===========
-termination bias            0.0036
-CTLE                        0.0573
-summers with DFE            0.0234
-slicers and latches         0.0284
-clock distribution          0.0284
-deserialisers               0.0062
-total                       0.147
-==========================  ===========
+==========================  ========  ========  ========  ========
+Group                       tt        ss_hot    ss_cold   ff_cold
+==========================  ========  ========  ========  ========
+termination bias            0.0036    0.0032    0.0027    0.0046
+CTLE                        0.0573    0.0538    0.0528    0.0607
+summers with DFE            0.0234    0.0221    0.0214    0.0246
+slicers and latches         0.0329    0.0234    0.0247    0.0480
+clock distribution          0.0292    0.0258    0.0225    0.0355
+deserialisers               0.0062    0.0059    0.0049    0.0072
+total                       0.153     0.134     0.129     0.180
+==========================  ========  ========  ========  ========
 
-The lane, offset and interpolator benches were run again at both slow
-corners with every wire load doubled (``make wires`` at commit 7f4260f,
-schematic, outside CI), which stands in for layout on this kit. Every run
-ended normally. The figures are given below against those with nominal
-wires from the sign-off run of commit 05fa22b, whose cells and logic were
-those of commit 7f4260f. In the sign-off run of commit ab60d6d the stretch
-rows with doubled wires gave 0 PRBS7 errors in 256 bits, 114.2 mVppd and
-0.84 UI for the ss_hot lane, a worst residual offset of 4.54 mV at ss_cold
-and 6.05 degrees of interpolator INL at ss_cold.
+The slicers' share at tt rose from 0.028 to 0.033 pJ/bit with the DAC of
+slicer notes section 3.14, whose 64 code switch fins and resets load each
+integration node and the clock.
+
+Every wire load doubled (wire_scale 2) stands in for layout on this kit.
+The sign-off run reruns the lane at ss_hot and the offset and interpolator
+benches at ss_cold with doubled wires, and ``make wires`` reruns all three
+at both slow corners outside CI. The figures of the sign-off run of commit
+f953bfc are given below against the same run's figures with nominal wires.
+
+====================================  ==========  ==========  ==========
+Figure                                Corner      wires x1    wires x2
+====================================  ==========  ==========  ==========
+PRBS7 errors (lane)                   ss_hot      0 of 256    0 of 256
+Eye height, worse summer (mVppd)      ss_hot      119.6       115.6
+Eye width, worse summer (UI)          ss_hot      0.87        0.84
+Error bits against the summer         ss_hot      0           0
+Worst offset after trim (mV)          ss_cold     3.50        3.50
+Worst level error, auxiliary (mV)     ss_cold     27.3        26.6
+Interpolator INL (degrees)            ss_cold     6.36        6.05
+====================================  ==========  ==========  ==========
+
+The doubled wires cost 4.0 mV of eye height and 0.03 UI of width in the
+ss_hot lane, and move the ss_cold residual and level error by less than
+1 mV and the INL by 0.3 degrees. In the sign-off run of commit 23e15ae,
+whose cells were those of f953bfc, the doubled-wire lane stopped before its
+transient, because the single-bit staircase of the die measurement ended
+at 48 mV and code 8 of the auxiliary slicer went beyond it. The staircase
+now reaches 60 mV, which also moved code -8 at ss_hot from -46.32 to
+-47.77 mV. The
+table of ``make wires`` at commit 7f4260f, with the StrongARM before
+slicer notes section 3.14 and the nominal figures of the sign-off run of
+commit 05fa22b, is given below for both slow corners.
 
 ====================================  ==========  ==========  ==========  ==========
 Figure                                ss_hot      ss_hot      ss_cold     ss_cold
@@ -207,9 +235,9 @@ Interpolator INL (degrees)            5.01        4.90        6.36        6.05
 
 The block figures below come from the blocks' own benches on the
 schematic at each corner (command named with each table), in the sign-off
-run in CI of commit ab60d6d unless another run is named. The front end,
-interpolator and slicer figures are the same as in the run of commit
-05fa22b to the digits given.
+run in CI of commit f953bfc unless another run is named. The front end and
+interpolator figures are the same as in the run of commit 05fa22b to the
+digits given.
 
 The front end and the interpolator are given below (``make frontend
 CORNER=...`` and ``make pi CORNER=...``). Return loss is the worst from 10
@@ -229,51 +257,102 @@ Interpolator reversals, 0                0         0         0         0
 Interpolator INL (degrees), 15           4.78      5.01      6.36      3.35
 =======================================  ========  ========  ========  ========
 
-The StrongARM threshold DAC is given below (``make slicer CORNER=...``). Each StrongARM hangs on a summer loaded as in the lane, whose
-inputs sit at the CTLE output common mode of the corner behind 800 ohm a
-side, and a series source adds the level at the summer output. The trim
-step is taken over codes -40 to +40 and the level step over codes +40 to
-+127, and the row judges whichever lies farther from 2.94 mV.
+The StrongARM threshold DAC is given below (``make slicer CORNER=...``).
+Each bit k has units and sign switches of 2^k fins, and the idle bank's
+unit sources are reset to vdd while the clock is low (slicer notes,
+sections 1.1 and 3.14). Each StrongARM hangs on a summer loaded as in the
+lane, whose inputs sit at the CTLE output common mode of the corner behind
+800 ohm a side, and a series source adds the level at the summer output.
+The trim step is taken over codes -40 to +40 and the level step over codes
++40 to +127, and the row judges whichever lies farther from 2.94 mV.
 
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
 ==================================  ========  ========  ========  ========
 Summer output common mode (V)       0.516     0.453     0.459     0.580
-DAC step, codes -40 to +40 (mV)     3.29      4.21      3.69      2.53
-DAC step, codes +40 to +127 (mV)    2.57      2.95      2.84      1.96
-Threshold at code 127 (mV)          350.2     420.2     390.1     267.6
-Settling after a code change (ns)   1.69      1.53      0.36      0.36
+DAC step, codes -40 to +40 (mV)     3.36      4.77      3.91      2.18
+DAC step, codes +40 to +127 (mV)    2.46      3.21      2.67      1.67
+Threshold at code 127 (mV)          351.2     472.5     389.1     237.6
+Settling after a code change (ns)   0.53      0.53      0.53      0.36
 Settling after power-up (ns)        none      none      none      none
-Shift for +12 mV on Ninp (mV)       -12.03    -11.93    -11.99    -12.02
-Kick of the auxiliary slicer (mV)   2.85      1.54      1.73      2.90
-Clock to output (ps)                27.2      38.7      33.8      20.0
+Shift for +12 mV on Ninp (mV)       -11.98    -12.08    -12.10    -12.02
+Kick of the auxiliary slicer (mV)   1.31      0.78      2.00      2.67
+Clock to output (ps)                29.5      41.8      36.9      21.6
 ==================================  ========  ========  ========  ========
 
-The step follows the summer output common mode, so over the corners it
-spans a factor of 2.1 against the 1.5 that slicer_dac_step allows, and
-misses the row at ss_hot, ss_cold and ff_cold. The change from code 0 to
-+127 at tt and ss_hot, and the power-up at code +127 at every corner, end
-on decisions that still alternate at the end of the 2.6 ns run, so no
-settling time is given ("none"). The cause found is the DAC's unit source
-nodes, which float and which the threshold follows for several ns (slicer
-notes, section 3.11). The three rows are listed in ``signoff/pending``. The
-kick is the disturbance of the data slicer's input at its sampling instant
-by the auxiliary slicer at code +20, clocked 8 ps ahead, through the shared
+Every code change settles within 0.53 ns. The step follows the summer
+output common mode, so over the corners the trim step spans a factor of
+2.19 against the 1.5 that slicer_dac_step allows, and the row is met at tt
+alone, 0.06 mV above its lower limit. The power-up at code +127 still ends
+on a decision other than the expected one at the end of the 2.6 ns run at
+every corner, so no settling time is given ("none"). Every DAC node is now
+set in every cycle, and at tt the code +127 threshold follows the bias
+cell's vbn, which moves by 4 mV from 1.2 to 2.56 ns after the supply ramp
+(slicer notes, section 3.14). Both rows are listed in section 8. The kick
+is the disturbance of the data slicer's input at its sampling instant by
+the auxiliary slicer at code +20, clocked 8 ps ahead, through the shared
 summer output.
 
 The shifts of the single-bit codes, from which the link model composes
 every code (model notes, section 3.5), are given below in mV at the summer
-output, from nominal paths of summer, data slicer and auxiliary slicer in
-the lane bench's staircases.
+output, from nominal paths of summer, data slicer and auxiliary slicer on
+the offset bench's staircases.
 
 ========  =======  =======  =======  =======  =======  =======  =======  =======
 Corner    +1       +2       +4       +8       -1       -2       -4       -8
 ========  =======  =======  =======  =======  =======  =======  =======  =======
-tt        +4.20    +7.18    +11.66   +27.99   -6.25    -10.73   -15.21   -31.60
-ss_hot    +5.89    +10.39   +16.38   +37.12   -9.11    -15.10   -21.06   -43.21
-ss_cold   +5.49    +9.97    +14.46   +33.83   -7.98    -12.47   -18.45   -37.83
-ff_cold   +3.55    +6.54    +9.54    +21.53   -3.93    -6.91    -9.90    -23.27
+tt        +2.63    +5.61    +14.56   +30.88   -4.84    -7.83    -15.32   -31.74
+ss_hot    +4.30    +10.28   +22.26   +47.22   -7.73    -12.24   -25.69   -47.77
+ss_cold   +3.98    +8.47    +18.95   +38.33   -5.03    -9.52    -20.02   -39.42
+ff_cold   +2.06    +5.05    +9.53    +21.48   -2.43    -3.92    -9.89    -18.81
 ========  =======  =======  =======  =======  =======  =======  =======  =======
+
+Bits 0 and 1 give about 0.7 of a step at tt, so the gap from code 7 to 8
+is 2.1 steps there, and the bits of codes 16 and up add up to less than
+their sum as the tail rises with the DAC current (slicer notes, section
+3.14).
+
+The auxiliary slicer's kick on the data slicer over every interpolator
+code is given below (``make kickback CORNER=...``). One transient holds the
+clock receiver, the interpolator and two copies of one lane path on
+summers loaded as in the lane, the auxiliary slicer at code +25 (about +80
+mV) clocked by the interpolator in one copy and held in the other, and
+steps pi_code through all 64 codes, three periods each, with levels that
+make the auxiliary slicer decide both ways (kickback notes, section 1).
+Each figure is the largest difference of the data slicer's differential
+input between the two copies, from the data clock's 50% crossing to the end
+of its integration.
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+Kickback, worst code (mV), 5        2.16      2.78      2.86      3.00
+Worst code                          1         57        28        39
+At the clock crossing alone (mV)    1.96      2.72      2.74      3.00
+After an auxiliary decision 1 (mV)  1.64      1.48      2.86      3.00
+After an auxiliary decision 0 (mV)  2.16      2.78      2.65      2.98
+==================================  ========  ========  ========  ========
+
+The worst codes move with the corner because the interpolator's phase at
+code 0 does. The largest kicks come from the auxiliary slicer integrating
+and regenerating while the data slicer integrates.
+
+Both transistor deserialisers, on one divider, were run at all 64
+interpolator codes in the blocks bench (``make blocks CORNER=...``), with
+the sel and the error-stream shift that the logic gives each code, and the
+auxiliary input changing at each code's interpolator phase plus the die's
+clock-to-output delay. One auxiliary bit a code and path is compared, and
+the word in flight at each change of sel is not compared, as the logic
+discards it (deserialiser notes, section 7).
+
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+Auxiliary bits off their data bit   0         0         0         0
+Auxiliary bits compared             136       136       128       136
+Codes taken one bit early           2         0         0         9
+Codes taken one bit late            0         10        4         0
+==================================  ========  ========  ========  ========
 
 The bias cell's start-up is given below (``make deck-bias CORNER=...`` at
 commit 4c56c7c, supply and iref ramped from 0 in 100 ps, 660 fins of load
@@ -296,24 +375,27 @@ include the summer's own. The residual is the worst of the data slicers at
 their retrim codes and the auxiliary slicers at the codes of the trim
 state, and the slicer that sets it is named.
 
-==================================  ==========  ==========  ==========  ==========
-Figure                              tt          ss_hot      ss_cold     ff_cold
-==================================  ==========  ==========  ==========  ==========
-Worst offset before trim (mV)       54.2        52.9        55.0        54.9
-Worst offset after trim (mV), 8     3.53        5.57        4.53        4.53
-Slicer with that residual           heron aux   fennel aux  fennel aux  egret aux
-Worst level error, auxiliary (mV)   10.5        11.1        21.2        14.5
-==================================  ==========  ==========  ==========  ==========
+===================================  ===========  ===========  ===========  ===========
+Figure                               tt           ss_hot       ss_cold      ff_cold
+===================================  ===========  ===========  ===========  ===========
+Worst offset before trim (mV)        53.6         52.3         54.5         54.0
+Worst offset after trim (mV), 8      4.54         3.54         3.50         3.54
+Slicer with that residual            egret data   heron data   garnet data  basalt data
+Worst level error, auxiliary (mV)    -15.0        -15.5        -27.3        -26.3
+Level code of that slicer            +38          +22          +35          +54
+===================================  ===========  ===========  ===========  ===========
 
 Every lane of seeds reached ready at every corner. The level error is the
 auxiliary threshold at its trained code less the level that the model
 gives that code, and the project's row holds it to 8 mV, which it misses
-at every corner. The worst is heron's at every corner, whose auxiliary
-pair carries +29.2 and -15.3 mV of delvtrand, so its DAC moves the
-threshold by less than the nominal paths' table, and the upper bits of the
-DAC do not add up to the table's codes 8 (offset notes, section 4.6). The
-auxiliary slicer's code moved the data slicer's threshold by at most 0.02
-mV a code.
+at every corner. The worst is heron's at every corner, at the highest
+level code of the eight seeds, and every seed's error has the same sign.
+The model composes the bits of codes 16 and up at the shift of code 8 over
+8, while the DAC's codes add up to less as its current lifts the tail. In
+the slicer bench's search at tt, code 32 lay 8.8 mV and code 40 17 mV
+below that composition (slicer notes, section 3.14, and offset notes,
+section 4.6). The auxiliary slicer's code moved the data slicer's
+threshold by at most 0.02 mV a code.
 
 6. Logic
 --------
@@ -331,20 +413,20 @@ and aux_phase_offset, which are accepted only while the sequencer is idle,
 and then sets run. The registers, states and design failures are in the
 logic notes. The codes that the logic trained on the tt model of the
 lane's die, which the tt lane uses, are listed below (lane bench at tt in
-the sign-off run of commit ab60d6d, RTL in Icarus on the model).
+the sign-off run of commit f953bfc, RTL in Icarus on the model).
 
 ==================  ==========  ==========
 Register            Even        Odd
 ==================  ==========  ==========
-tap1                3           4
-tap2                -1          -1
+tap1                3           3
+tap2                0           -1
 data trim (dac_d)   4           -3
-level (dac_a)       17          11
-sel                 3           3
+level (dac_a)       17          10
+sel                 0           0
 ==================  ==========  ==========
 
 ctle_code is 15, written from the model, and the align state set pi_code to
-35. Ready came after 1829 word clocks. Adapt ends once no code has spanned
+35. Ready came after 1798 word clocks. Adapt ends once no code has spanned
 more than two codes for 256 word clocks and every code has stepped both up
 and down within the last 256 to 319 word clocks.
 
@@ -352,7 +434,7 @@ The logic bench (``make logic``) runs the RTL in Icarus against the model
 of tests/cases/blocks_tt.json, which ``make logic-figures`` writes from a
 tt blocks run of the present cells, with their DAC tables and the die's
 slicer offsets. The bench refuses a figures file without the DAC tables.
-Its cases and their results in the sign-off run of commit ab60d6d (35 s of
+Its cases and their results in the sign-off run of commit f953bfc (29 s of
 CPU time) are listed below.
 
 =========================  ==================================================  ===========
@@ -361,7 +443,7 @@ Case                       Figures                                             R
 reset                      0 of 16 outputs unknown, every output at its        pass
                            reset value
 registers                  49 checks, writes outside idle ignored              pass
-bring_up_to_ready          ready after 1829 word clocks, codes within their    pass
+bring_up_to_ready          ready after 1798 word clocks, codes within their    pass
                            marks of the pulse
 offset_beyond_trim_range   one table step beyond code +127, trim_fail at the   pass
                            rail, never ready
@@ -369,15 +451,16 @@ trim_timeout               480 word clock time-out, trim_fail with dac_de at   p
                            -20, never ready
 trim_loaded_offsets        every trim code the one of its crossing nearer      pass
                            50% in the model
-trim_round_offsets         dac_ae -13 kept where -12 is nearer 50% by 0.03     listed miss
+trim_round_offsets         dac_de -6 kept where -5 is nearer 50% by 0.035,     listed miss
+                           dac_do 10 where 9 is nearer by 0.005
 tap_at_rail                tap-2 sign reversed, adapt_fail, tap 2 at its rail  pass
 retrim_at_trained_levels   each data code nearer 50% than its neighbours       pass
 reset_during_adapt         reset 300 word clocks into adapt, fields and run    pass
-                           written 2000 later, ready 2080 word clocks after
+                           written 2000 later, ready 1968 word clocks after
                            run
-eye_scan                   auxiliary offsets +22.2 and +46.0 mV, scanned       pass
-                           height 142.6 mV (even) and 139.4 mV (odd) against
-                           the model's 150.4 mV
+eye_scan                   auxiliary offsets +21.8 and +46.0 mV, scanned       pass
+                           height 135.6 mV (even) and 145.9 mV (odd) against
+                           the model's 144.6 and 150.4 mV
 error_pairing              shifts -1, 0 and +1, no error bit off the model's   pass
 prbs7_checker              13 injected errors counted                          pass
 prbs31_checker             11 injected errors counted                          pass
@@ -385,10 +468,10 @@ prbs31_checker             11 injected errors counted                          p
 
 On the RTL of commit 179158f the eye_scan case read 114.7 mV on both paths,
 23.8% short of the model's eye (logic notes, section 3). The planted SS-LMS
-sign fault makes 6 cases fail. The listed miss is a trim crossing midway
-between two codes, where the 128-bit trim count cannot tell the densities
-0.271 and 0.761 apart from 50% by their difference of 0.03, and the two
-thresholds lie less than 0.1 mV apart.
+sign fault makes 6 cases fail. The listed miss is a pair of trim
+crossings midway between two codes, where the 128-bit trim count cannot
+tell densities that lie 0.035 and 0.005 nearer 50% from their neighbours
+(logic notes, section 3).
 
 The logic goes through the stock OpenROAD flow on the kit's asap7 platform
 (``make flow``). It is synthesised at the slow library corner, placed at
@@ -397,77 +480,78 @@ word inputs are constrained by the delays of the transistor deserialiser
 after the falling edge of ck1g5, 21.1 to 43.2 ps over ss_hot, ss_cold and
 ff_cold (``make word-delays``, deserialiser notes, section 6). The code
 outputs, which change only between bring-up states, are held to one word
-clock. The routed design is timed with one library corner loaded at a time,
-with its extracted parasitics, propagated clocks and a 5% early and late
-derate on cells and nets. The figures of the sign-off run of commit ab60d6d
-are given below.
+clock. Registers that are loaded before they are read carry no reset, so
+they map to flip-flops without set or reset pins, and the tie cells of the
+others are shared between neighbours after placement. The router runs up
+to seven iterations and stops when no violation is left. The routed design
+is timed with one library corner loaded at a time, with its extracted
+parasitics, propagated clocks and a 5% early and late derate on cells and
+nets. The figures of the sign-off run of commit f953bfc are given below.
 
 ==============================  ==========  ==========
 Figure                          Limit       Value
 ==============================  ==========  ==========
-Setup slack, slow corner (ns)   0           0.084
-Hold slack, slow corner (ns)    0           0.049
-Setup slack, fast corner (ns)   0           0.306
-Hold slack, fast corner (ns)    0           0.020
+Setup slack, slow corner (ns)   0           0.080
+Hold slack, slow corner (ns)    0           0.040
+Setup slack, fast corner (ns)   0           0.312
+Hold slack, fast corner (ns)    0           0.018
 Derate (%)                      5           5
 Route violations                0           0
-Cells placed                                7,271
-Cell area (um2)                             945.7
-Utilisation (%)                             39.0
-CPU time (s)                                1,159
+Cells placed                                6,331
+Cell area (um2)                             891.9
+Utilisation (%)                             37.6
+CPU time (s)                                966
 ==============================  ==========  ==========
 
-The planted fault, a placement density add-on of 0.98 where 0.10 belongs,
-left 1 violation after the router's last iteration (``route_violations`` =
-1) in 1,433 CPU s. The plot ``doc/plots/logic_routed.png`` shows the routed
-layout of ``make flow`` at commit ab60d6d.
+The planted layout fault writes the router's iteration bound as 2 where 7
+belongs, and leaves 32 violations (``route_violations`` = 32) in 799
+CPU s. A placement density slip is no fault on this design: the densest
+placements that the flow accepts (a utilisation of 84%, a density add-on of
+0.98, global placement stopped at an overflow of 0.5) all routed clean by
+the router's sixth iteration, in 931 to 2,732 CPU s, and a denser one stops
+at placement (flow notes, section 6). The plot ``doc/plots/logic_routed.png``
+shows the routed layout of ``python3 -m benches.flow`` with the logic and
+flow of commit f953bfc (flow notes, section 4).
 
 7. Simulation cost
 ------------------
 
 The CPU seconds of each bench run in the sign-off run in CI of commit
-ab60d6d are given below, as each bench prints them in its log under
+f953bfc are given below, as each bench prints them in its log under
 ``build/signoff/cinra`` (the lane and blocks benches print their
 characterisation, training and lane parts, which are added here).
 
 =====================  ======  ======  =======  =======  ==============
 Bench                  tt      ss_hot  ss_cold  ff_cold  doubled wires
 =====================  ======  ======  =======  =======  ==============
-lane                   713     670     689      1032     622 (ss_hot)
-blocks                 223     208     218      220
-offset                 366     354     368      366      345 (ss_cold)
-slicer                 191     185     199      190
-pi                     89      89      88       92       97 (ss_cold)
-frontend               6       7       7        8
-logic                  35
-flow                   1159
-tap-2 fault, blocks    206     213     222      211
-pi fault, pi           94      93      97       99
-logic fault, logic     32
-flow fault, flow       1433
+lane                   638     616     635      882      600 (ss_hot)
+blocks                 318     310     322      325
+offset                 344     338     349      354      339 (ss_cold)
+slicer                 151     155     149      161
+kickback               324     302     310      314
+pi                     76      71      74       74       80 (ss_cold)
+frontend               6       5       6        7
+logic                  31
+flow                   966
+tap-2 fault, blocks    277     275     295      292
+pi fault, pi           71      72      77       79
+logic fault, logic     24
+layout fault, flow     799
 =====================  ======  ======  =======  =======  ==============
 
-That run on eight cores took 1793 s of wall time and 11601 s of CPU time,
+That run on eight cores took 1853 s of wall time and 12015 s of CPU time,
 as .ci/run prints them, within the 45 minutes of the plan and above its
-aim of 30 minutes. The spec check took 1265 s with up to eight bench runs
-at a time and the fault reruns 501 s. Every bench run stayed under the
-1,500 CPU s limit, the flow's fault rerun by 67 s. The flow runs four
-threads beside the other benches, and every other bench took 1.6 to 1.9
-times the CPU time of the run of commit 05fa22b (974 s of wall time and
-5340 s of CPU time), in which the flow did not yet run, although the
-front end, interpolator and slicer decks are unchanged. The flow and its fault exceed the 750 CPU s that the plan gives
-each. Their detailed routing takes about 800 and 980 CPU s, its first two
-iterations each route every net, and pin access and those iterations take
-the same CPU time at two and four threads (flow notes, section 5.6).
-
-The sign-off run in CI of commit 224a50e, which adds the eye scan to the
-lane bench (about 15 CPU s a run) and the plots, took 2026 s of wall time
-and 13002 s of CPU time. Its flow took 1270 CPU s and the flow's fault
-rerun 1517 CPU s, 17 s over the 1,500 CPU s limit of a bench run, with the
-same figures as before (route_violations 1), and the ff_cold lane 1157 CPU
-s. The flow's fault rerun therefore sits at the limit, and the CPU time of
-every bench moves by up to 15% from one CI run to the next on this
-machine.
+aim of 30 minutes. The spec check took 1411 s with up to eight bench runs
+at a time and the fault reruns 416 s. Every bench run stayed under the
+1,500 CPU s limit, the ff_cold lane by 618 s. The blocks bench's pairing
+deck at all 64 interpolator codes took 156 to 167 CPU s of each blocks
+run. The flow exceeds the 750 CPU s that the plan gives it, with detailed
+routing at about 600 CPU s, and its layout fault, which stops the router
+after iteration 2, stays under it. The sign-off run of commit 23e15ae,
+whose doubled-wire lane stopped early (section 4), took 1674 s of wall
+time and 11363 s of CPU time, with the flow at 1050 CPU s and its fault
+at 846 CPU s. The CPU time of a bench moves by up to 20% from one CI run
+to the next on this machine.
 
 The levers of the earlier reduction of the CI time were the following. Every source time in every deck is written
 at full precision, which halved the time points of the lane (8525 to 4102
@@ -481,12 +565,38 @@ searches each threshold once in one transient. Every bench process runs
 one BLAS thread, since idle BLAS threads spinning on a full machine had
 multiplied the CPU time of the Python parts.
 
-8. Not built
-------------
+8. Not met
+----------
 
-The kickback bench over every interpolator code and the error pairing over
-all 64 codes on the transistor deserialiser are not built. Each open item is
-listed in ``signoff/pending`` with its figure.
+Every part of the specification is built. The rows and cases that are not
+met are listed below with their best figures, each from the sign-off run in
+CI of commit f953bfc unless another run is named. Each stands in
+``signoff/pending`` with its reason, and none is yet shown out of reach.
+
+=========================  ===========================================  ==========================================
+Item                       Best figure                                  Cause
+=========================  ===========================================  ==========================================
+aux_level_error            15.0 mV at tt (15.0 to 27.3 mV over the      the model composes codes 16 and up from
+(project, 8 mV)            corners; 10.5 to 21.2 mV with the            the shift of code 8, while the DAC adds
+                           StrongARM before, commit ab60d6d)            up to less as its current lifts the tail
+slicer_dac_step            met at tt (2.46 mV), 4.77 mV at ss_hot,      the step follows the summer output
+(project, 2.4 to 3.6 mV)   3.91 at ss_cold, 1.67 at ff_cold             common mode
+slicer_powerup_settle      no settling within the 2.62 ns run at any    the code +127 threshold follows vbn as
+(project, 2 ns)            corner                                       the bias cell settles
+dac_near_zero              DNL of 2.1 steps from code 7 to 8 at tt      bits 0 and 1 give 0.7 of a step
+logic_trim_round_offsets   two trim codes kept where their neighbours   a 128-bit count cannot resolve
+                           are nearer 50% by 0.035 and 0.005            densities so close
+crossed_ctle_peaking       7.81 dB at x_ff_hot_highv against 8 dB       degeneration resistor at -15% with a
+                           (``make crossed``, commit c51667a)           weak pair
+crossed_summer_headroom    -5.0 mV of Vds margin against 60 mV at       0.55 V at the summer input at 0.665 V
+                           x_ff_hot_lowv (commit c51667a)
+model_pairing_half_turn    no bench case compares the model and the     the two give the sample half a turn from
+                           logic at that code                           the data code to different data bits
+=========================  ===========================================  ==========================================
+
+The density slip that the planted layout fault was meant to be routes clean
+on this design (section 6), so the layout fault is the router's iteration
+bound instead.
 
 9. Crossed corners
 ------------------
@@ -540,7 +650,9 @@ tb_slicer_dac at commit 1d60d5b, and tb_slicer at commit 7f4260f. At commit
 1d60d5b tb_slicer stopped at both cold crossings, because the operating
 point of the present StrongARM at -40 C failed without a shunt on every
 node. The deck now carries the 10 Gohm shunt that the lane and the other
-slicer decks use, and passes at every crossing.
+slicer decks use, and passes at every crossing. The StrongARM of slicer
+notes section 3.14 has not been run at the crossings, so the two slicer
+rows of the table are those of the cell before it.
 
 10. Plots
 ---------
@@ -548,7 +660,8 @@ slicer decks use, and passes at every crossing.
 The plots in ``doc/plots`` other than the channel loss and the routed
 layout are drawn by ``python3 -m benches.plots``, the second step of ``make
 plots``, from the folders of finished lane runs. The four took 18 CPU s,
-the Icarus trace included.
+the Icarus trace included. They were drawn from runs with the StrongARM
+before slicer notes section 3.14 and have not been drawn again since.
 
 ``eye_tt.png`` shows both summer outputs of ``make lane CORNER=tt`` at
 commit ab60d6d (schematic, 256 bits of PRBS7 compared, no error), folded
@@ -567,7 +680,8 @@ codes that the RTL trained for the tt lane, spreads each sample by 2.32 mV
 rms of noise and by 1 ps rms of random jitter times its slope. The plot
 gives the error rate of the worst pattern of each path against the
 sampling offset. Its widths at 1e-12 (0.719 UI even, 0.718 UI odd) agree
-with the model margin of 0.72 UI in section 4.
+with the model margin of 0.72 UI of the tt lane in the sign-off run of
+commit ab60d6d.
 
 ``training_tt.png`` traces the codes of the RTL in Icarus at every word
 clock from the run bit to 64 word clocks past ready, on the link model of

@@ -7,8 +7,9 @@ Design review
 
 Faults found in the plan before design work are listed below, each with the
 case that showed it. The tables give the fix that is now in the design and
-the test or run that covers it. "Pending" names the part that will carry the
-test and is listed in ``signoff/pending``.
+the test or run that covers it. Every part that carries a test now exists.
+A row that its test shows unmet is called pending and is listed in
+``signoff/pending`` with its figure.
 
 1. Review of the plan
 ---------------------

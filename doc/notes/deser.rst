@@ -287,7 +287,27 @@ codes as evenly spaced and rounds ``aux_phase_offset`` to a whole code, so the
 two can differ near an octant boundary, where the two edges lie about
 62.5 ps from the decision.
 
-The figures below are from ``make blocks`` at each corner (schematic). The
+The figures of the present StrongARM (slicer notes, section 3.14) come
+from the blocks bench in the sign-off run in CI of commit 23e15ae
+(schematic).
+
+====================================  ==========  ==========  ==========  ==========
+Figure                                tt          ss_hot      ss_cold     ff_cold
+====================================  ==========  ==========  ==========  ==========
+aux_pairing_errors                    0           0           0           0
+aux_pairing_bits (both paths)         136         136         128         136
+D (ps)                                59.2        84.6        68.5        40.3
+early / late codes                    2 / 0       0 / 10      0 / 4       9 / 0
+aux_pairing_sel_differences           0           3           12          0
+aux_pairing_cpu_s                     174         164         171         195
+====================================  ==========  ==========  ==========  ==========
+
+The pairing deck took 164 to 195 CPU s there, about half of each blocks
+bench run, against 82 to 100 s when it ran alone, with up to eight bench
+runs sharing the machine.
+
+The figures below are from ``make blocks`` at each corner (schematic) with
+the StrongARM before section 3.14 of the slicer notes. The
 auxiliary decisions span the codes' samples plus D, and the early and late
 codes are those that the logic shifts. The nearest sel edge is the least time
 between a decision and the retiming edge that the logic's sel picks for it.

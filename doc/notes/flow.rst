@@ -293,8 +293,8 @@ tie cells shared in ``flow/pre_cts.tcl``    397 to 107 tie cells, 6,331 cells, 1
 ``REMOVE_ABC_BUFFERS = 1``                  6,021 cells, setup slack at the slow corner 0.080 to 0.036 ns,   no
                                             1,027 in all beside other benches, iteration 5 took 153
 bound 7, run of section 4                   6,331 cells, 857 in all beside other benches (load average       yes
-                                            about 3.5), iteration 5 took 69, the same iterations and figures
-                                            as the row before
+                                            about 3.5), iteration 5 took 69, the same iterations and
+                                            figures as the row before
 ==========================================  ===============================================================  =======
 
 Removing the ABC buffers cuts the setup margin by more than half for a gain

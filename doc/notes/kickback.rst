@@ -109,10 +109,24 @@ of its integration, both kicks and the auxiliary decision before it.
 3. Results
 ==========
 
-The figures of each corner are listed below, each from
+The figures of the present StrongARM (slicer notes, section 3.14) are
+listed below, from the sign-off run in CI of commit 23e15ae, with 64 codes
+of three periods (192 data edges, 128 read).
+
+=========================  =======  =======  =======  =======
+Figure                     tt       ss_hot   ss_cold  ff_cold
+=========================  =======  =======  =======  =======
+kickback_mv (row, 5 max)   2.16     2.78     2.86     3.00
+kickback_worst_code        1        57       28       39
+kickback_edge_mv           1.96     2.72     2.74     3.00
+kickback_aux1_mv           1.64     1.48     2.86     3.00
+kickback_aux0_mv           2.16     2.78     2.65     2.98
+kickback_cpu_s             294      289      277      310
+=========================  =======  =======  =======  =======
+
+The figures of the StrongARM before it are listed below, each from
 ``signoff sim signoff/cinra.toml kickback --corner CORNER`` on the schematic
-netlists of commit 1a94e1f, with 64 codes of three periods (192 data
-edges, 128 read).
+netlists of commit 1a94e1f. The rest of this section describes those runs.
 
 =========================  =======  =======  =======  =======
 Figure                     tt       ss_hot   ss_cold  ff_cold

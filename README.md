@@ -21,44 +21,51 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 
 ## Results
 
-The figures below are from the sign-off run in CI of commit ab60d6d
-(`signoff run signoff/cinra.toml`), on the schematic with estimated wire
-loads and a die with mismatch (12 mV sigma delvtrand on every summer and
-slicer input device, seeds ibis and juniper). The lane's codes come from the
-SystemVerilog logic, trained in Icarus on the link model of the same corner
-and die. A transistor lane run compares 256 to 258 bits of PRBS7 after 24
-settling bits; that short run proves no low error rate, and ngspice's
-devices are noiseless in transient. Model figures are estimates.
+The figures below are the datasheet's headline figures, from the sign-off
+run in CI of commit f953bfc (`signoff run signoff/cinra.toml`), on the
+schematic with estimated wire loads and a die with mismatch (12 mV sigma
+delvtrand on every summer and slicer input device, seeds ibis and juniper).
+The lane's codes come from the SystemVerilog logic, trained in Icarus on
+the link model of the same corner and die. A transistor lane run compares
+256 to 258 bits of PRBS7 after 24 settling bits; that short run proves no
+low error rate, and ngspice's devices are noiseless in transient. Model
+figures are estimates with 2.2 to 2.5 mV rms of noise and 1 ps rms of
+random jitter.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 in 256 | 0 in 256 | 0 in 256 | 0 in 258 | schematic, lane |
-| Eye height, worse summer output (mVppd) | 40 at ss | 139.4 | 117.2 | 183.6 | 128.8 | schematic, lane |
-| Eye width, worse summer output (UI) | 0.30 at ss | 0.89 | 0.86 | 0.92 | 0.92 | schematic, lane |
-| Model eye against transistors (%) | 20 | 5.5 | 7.0 | 4.6 | 2.3 | model and schematic |
+| Eye height, worse summer output (mVppd) | 40 at ss | 138.9 | 119.6 | 186.7 | 130.6 | schematic, lane |
+| Eye width, worse summer output (UI) | 0.30 at ss | 0.90 | 0.87 | 0.93 | 0.92 | schematic, lane |
+| Model eye against transistors (%) | 20 | 1.7 | 4.9 | 2.9 | 1.0 | model and schematic |
 | Error bits against the summer minus the level | 0 | 0 | 0 | 0 | 0 | schematic, lane |
-| Adaptation from reset (word clocks) | 50,000 | 1829 | 1778 | 1777 | 1958 | RTL on the model |
-| Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.147 | | | | schematic, lane |
-| Slicer offset after trim, 8 seeds, every slicer (mV) | 8 | 3.53 | 5.57 | 4.53 | 4.53 | schematic, offset bench |
-| Auxiliary level error, 8 seeds (mV) | 8 (project) | 10.5 | 11.1 | 21.2 | 14.5 | schematic, offset bench (unmet) |
+| Adaptation from reset (word clocks) | 50,000 | 1798 | 1642 | 1762 | 1999 | RTL on the model |
+| Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.153 | 0.134 | 0.129 | 0.180 | schematic, lane |
+| Slicer offset after trim, 8 seeds, every slicer (mV) | 8 | 4.54 | 3.54 | 3.50 | 3.54 | schematic, offset bench |
+| Kickback over all 64 interpolator codes (mV) | 5 | 2.16 | 2.78 | 2.86 | 3.00 | schematic, kickback bench |
+| Interpolator INL (degrees), 32 steps a UI, no reversal | 15 | 4.78 | 5.01 | 6.36 | 3.35 | schematic, pi bench |
+| Return loss to 6 GHz (dB) | -10 | -17.1 | -14.7 | -14.7 | -17.3 | schematic, frontend bench |
+| Eye scan against the transistor eye (%) | 10 (stretch) | 2.4 | 5.1 | 4.2 | 8.5 | RTL on the model, schematic |
+| Auxiliary level error, 8 seeds (mV) | 8 (project) | 15.0 | 15.5 | 27.3 | 26.3 | schematic, offset bench (unmet) |
 
 The logic routes through the stock OpenROAD flow on the kit's asap7
 platform with no violation, and with a 5% derate its worst setup and hold
-slack are 0.084 and 0.049 ns at the slow library corner and 0.306 and
-0.020 ns at the fast one (7,271 cells, 946 um2, flow bench). Its bench
-on the model passes every case but one listed miss, and the on-die scan
-reads each path's eye within 7.3% of the model's.
+slack are 0.080 and 0.040 ns at the slow library corner and 0.312 and
+0.018 ns at the fast one (6,331 cells, 892 um2, flow bench). Its bench on
+the model passes every case but one listed miss. Both transistor
+deserialisers keep every error bit beside its own data bit at all 64
+interpolator codes.
 
 The auxiliary slicers miss their trained levels by more than the
-project's 8 mV, because the model composes each DAC code from a table of
-nominal paths while a mismatched slicer's DAC has a gain of its own. The
-slicer bench, which drives the StrongARM from a loaded summer, finds that a
-change to code +127 and the power-up at code +127 do not settle to a single
-decision, and that the DAC step at ss_hot lies above its row. The
-per-corner results, the blocks, the logic, the doubled wires, the crossed
-corners and the CPU time of each bench, each with the run that made it,
-are in the datasheet. Every open item is listed in `signoff/pending` with
-its reason.
+project's 8 mV, because the model composes the DAC's codes from 16 up out
+of the shift of code 8, while the DAC adds up to less as its current
+grows. The slicer bench, which drives the StrongARM from a loaded summer,
+finds that the power-up at code +127 does not settle within its run and
+that the DAC step lies outside its row at three corners. The per-corner
+results, the blocks, the logic, the doubled wires, the crossed corners, the
+CPU time of each bench and the list of what is not met, each with the run
+that made it, are in the datasheet. Every open item is listed in
+`signoff/pending` with its reason.
 
 ## Use
 
@@ -88,7 +95,7 @@ SIGNOFF PASS is signed off. Items that are not met yet are listed in
 | `xschem/` | leaf cells as xschem schematics, and the project's ASAP7 device symbols |
 | `spice/` | `rx_path.sp` and `rx_lane.sp`, the levels above the leaf cells |
 | `channel/` | RLGC channel description, its generated SPICE ladder `channel.sp` |
-| `benches/` | hand testbench decks and the bench scripts (lane, blocks, frontend, interpolator, slicer, offset, flow, word delays, crossed corners) |
+| `benches/` | hand testbench decks and the bench scripts (lane, blocks, frontend, interpolator, kickback, slicer, offset, flow, word delays, crossed corners) |
 | `model/` | bit-by-bit link model, its lane object for the logic bench, reference SS-LMS |
 | `rtl/` | SystemVerilog logic |
 | `flow/` | OpenROAD flow configuration, constraints and hooks for the logic, the measured word delays |
