@@ -190,45 +190,35 @@ integration node and the clock.
 Every wire load doubled (wire_scale 2) stands in for layout on this kit.
 The sign-off run reruns the lane at ss_hot and the offset and interpolator
 benches at ss_cold with doubled wires, and ``make wires`` reruns all three
-at both slow corners outside CI. The figures of the sign-off run of commit
-f953bfc are given below against the same run's figures with nominal wires.
-
-====================================  ==========  ==========  ==========
-Figure                                Corner      wires x1    wires x2
-====================================  ==========  ==========  ==========
-PRBS7 errors (lane)                   ss_hot      0 of 256    0 of 256
-Eye height, worse summer (mVppd)      ss_hot      119.6       115.6
-Eye width, worse summer (UI)          ss_hot      0.87        0.84
-Error bits against the summer         ss_hot      0           0
-Worst offset after trim (mV)          ss_cold     3.50        3.50
-Worst level error, auxiliary (mV)     ss_cold     27.3        26.6
-Interpolator INL (degrees)            ss_cold     6.36        6.05
-====================================  ==========  ==========  ==========
-
-The doubled wires cost 4.0 mV of eye height and 0.03 UI of width in the
-ss_hot lane, and move the ss_cold residual and level error by less than
-1 mV and the INL by 0.3 degrees. In the sign-off run of commit 23e15ae,
-whose cells were those of f953bfc, the doubled-wire lane stopped before its
-transient, because the single-bit staircase of the die measurement ended
-at 48 mV and code 8 of the auxiliary slicer went beyond it. The staircase
-now reaches 60 mV, which also moved code -8 at ss_hot from -46.32 to
--47.77 mV. The
-table of ``make wires`` at commit 7f4260f, with the StrongARM before
-slicer notes section 3.14 and the nominal figures of the sign-off run of
-commit 05fa22b, is given below for both slow corners.
+at both slow corners outside CI. The figures of ``make -j3 wires`` at commit
+2814e68, whose design is that of f953bfc, are given below against those
+with nominal wires from the sign-off run of commit f953bfc (schematic).
+The doubled-wire figures of the sign-off run agree with them to the digits
+given.
 
 ====================================  ==========  ==========  ==========  ==========
 Figure                                ss_hot      ss_hot      ss_cold     ss_cold
                                       wires x1    wires x2    wires x1    wires x2
 ====================================  ==========  ==========  ==========  ==========
 PRBS7 errors (lane)                   0 of 256    0 of 256    0 of 256    0 of 256
-Eye height, worse summer (mVppd)      117.2       113.8       190.2       193.2
-Eye width, worse summer (UI)          0.86        0.84        0.91        0.92
+Eye height, worse summer (mVppd)      119.6       115.6       186.7       193.0
+Eye width, worse summer (UI)          0.87        0.84        0.93        0.90
 Error bits against the summer         0           0           0           0
-Worst offset after trim (mV)          5.57        4.56        4.53        4.54
-Worst level error, auxiliary (mV)     15.6        15.4        21.2        20.3
+Worst offset after trim (mV)          3.54        3.55        3.50        3.50
+Worst level error, auxiliary (mV)     15.5        15.5        27.3        26.6
 Interpolator INL (degrees)            5.01        4.90        6.36        6.05
 ====================================  ==========  ==========  ==========  ==========
+
+The doubled wires cost 4.0 mV of eye height and 0.03 UI of width in the
+ss_hot lane, and at ss_cold the eye grows by 6.3 mV while it narrows by
+0.03 UI. The residual offsets and level errors move by less than 1 mV and
+the INL by at most 0.31 degrees. Each lane run took 590 to 644 CPU s, each
+offset run 359 to 389 and each interpolator run 84 to 92. In the sign-off
+run of commit 23e15ae, whose cells were those of f953bfc, the doubled-wire
+lane stopped before its transient, because the single-bit staircase of the
+die measurement ended at 48 mV and code 8 of the auxiliary slicer went
+beyond it. The staircase now reaches 60 mV, which also moved code -8 at
+ss_hot from -46.32 to -47.77 mV.
 
 5. Blocks at the corners
 ------------------------
@@ -657,41 +647,41 @@ rows of the table are those of the cell before it.
 10. Plots
 ---------
 
-The plots in ``doc/plots`` other than the channel loss and the routed
-layout are drawn by ``python3 -m benches.plots``, the second step of ``make
-plots``, from the folders of finished lane runs. The four took 18 CPU s,
-the Icarus trace included. They were drawn from runs with the StrongARM
-before slicer notes section 3.14 and have not been drawn again since.
+The plots in ``doc/plots`` other than the channel loss, the routed layout
+and the scan grid are drawn by ``python3 -m benches.plots``, the second step
+of ``make plots``, from the folders of finished lane runs. They were drawn
+from ``make lane CORNER=tt`` and ``make lane CORNER=ss_hot`` at commit
+2814e68, whose design is that of f953bfc, and the four took 15 CPU s, the
+Icarus trace included.
 
-``eye_tt.png`` shows both summer outputs of ``make lane CORNER=tt`` at
-commit ab60d6d (schematic, 256 bits of PRBS7 compared, no error), folded
-over plus and minus one UI around each path's data clock edges from the
-first compared bit to the end of the run. The marked openings of 139.4 mV
-(even) and 144.8 mV (odd) equal the lane bench's own eye heights.
+``eye_tt.png`` shows both summer outputs of the tt lane (schematic, 256
+bits of PRBS7 compared, no error), folded over plus and minus one UI around
+each path's data clock edges from the first compared bit to the end of the
+run. The marked openings of 138.9 mV (even) and 142.7 mV (odd) equal the
+lane bench's own eye heights. That run took 677 CPU s, of which the
+transistor lane took 431.
 
-``eye_ss_hot.png`` shows the same for ``make lane CORNER=ss_hot`` at commit
-e8817c9, whose design is that of ab60d6d (schematic, 256 bits compared, no
-error), with openings of 117.2 mV (even) and 117.5 mV (odd). That run took
-710 CPU s, of which the transistor lane took 495.
+``eye_ss_hot.png`` shows the same for the ss_hot lane (schematic, 256 bits
+compared, no error), with openings of 119.6 mV (even) and 120.1 mV (odd).
+That run took 523 CPU s, of which the transistor lane took 321.
 
-``bathtub_tt.png`` is a model estimate. The link model of the tt blocks
-figures that the logic bench uses, with the die's slicer offsets and the
-codes that the RTL trained for the tt lane, spreads each sample by 2.32 mV
-rms of noise and by 1 ps rms of random jitter times its slope. The plot
-gives the error rate of the worst pattern of each path against the
-sampling offset. Its widths at 1e-12 (0.719 UI even, 0.718 UI odd) agree
-with the model margin of 0.72 UI of the tt lane in the sign-off run of
-commit ab60d6d.
+``bathtub_tt.png`` is a model estimate. The link model of the tt lane's
+blocks figures, with the die's slicer offsets and the codes that the RTL
+trained for the tt lane, spreads each sample by 2.32 mV rms of noise and by
+1 ps rms of random jitter times its slope. The plot gives the error rate of
+the worst pattern of each path against the sampling offset. Its widths at
+1e-12 (0.715 UI even, 0.719 UI odd) agree with the model margin of 0.71 UI
+in section 4.
 
 ``training_tt.png`` traces the codes of the RTL in Icarus at every word
 clock from the run bit to 64 word clocks past ready, on the link model of
 the same figures and die (``tb.trace``, run by ``make plots`` in
-``build/work/trace/tt``). The logic reports ready after 1829 word clocks
+``build/work/trace/tt``). The logic reports ready after 1798 word clocks
 from reset, as in the tt lane.
 
 ``scan_tt.png`` shows each path's count of the RTL's eye scan on the link
-model of the tt lane's die, at the trained codes, over pi_code 19 to 51 and
-scan_level -45 to +45 with 64 words a point (``python3 -m tb.scan --plot``
-on the tt lane run of section 14 of the lane notes, model). The lane bench
-itself scans each path at the trained pi_code with 256 words a point and
-compares the heights with the transistor eye (``scan_eye_error_pct``).
+model of the same tt lane's die, at the trained codes, over pi_code 19 to
+51 and scan_level -45 to +45 with 64 words a point (``python3 -m tb.scan
+--plot`` on that run folder, model, 34 CPU s). The lane bench itself scans
+each path at the trained pi_code with 256 words a point and compares the
+heights with the transistor eye (``scan_eye_error_pct``).
