@@ -139,7 +139,7 @@ kickback_aux0_mv           2.27     2.61     3.20     3.56
 kickback_cpu_s             295      351      357      350
 =========================  =======  =======  =======  =======
 
-The kick follows the lead of the auxiliary clock edge over the data edge,
+The kick follows how far the auxiliary clock edge runs ahead of the data edge,
 and the interpolator's code 0 phase moves with the corner, so the same
 events fall on different codes. Two events give the peaks at every corner.
 
