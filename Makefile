@@ -65,9 +65,8 @@ pi: netlists
 kickback: netlists
 	$(PYTHON) -m benches.kickback --corner $(CORNER)
 
-# SLICER_FLAGS=--near-zero adds the single-bit codes to the search
 slicer: netlists
-	$(PYTHON) -m benches.slicer --corner $(CORNER) $(SLICER_FLAGS)
+	$(PYTHON) -m benches.slicer --corner $(CORNER)
 
 offset: netlists channel
 	$(PYTHON) -m benches.offset --corner $(CORNER)

@@ -26,6 +26,8 @@ BIAS_LINES = ["iref vdd iref 20u", "xbias iref vbn vdd 0 bias", "cwvbn vbn 0 {1f
 
 # codes searched, and the spans whose slope is a DAC step
 BIT_CODES = [1, 2, 4, 8, -1, -2, -4, -8]
+GAP_CODES = [7, 15, 16]
+GAPS = [(7, 8), (15, 16)]
 SEARCH_CODES = [0, 40, -40, 127]
 STEP_SPANS = {"trim": (-40, 40), "level": (40, 127)}
 NEAR_RANGE = 8
@@ -37,7 +39,7 @@ MISMATCH_DVT = 0.012
 # search: middle and half width of each window at the StrongARM input, in
 # volts, wide enough for every corner's step
 SEARCH_GUESS = {0: (0.0, 0.04), 40: (0.14, 0.08), -40: (-0.14, 0.08), 127: (0.35, 0.15)}
-SEARCH_GUESS.update({code: (0.0035 * code, 0.025) for code in BIT_CODES})
+SEARCH_GUESS.update({code: (0.0035 * code, 0.025) for code in BIT_CODES + GAP_CODES})
 
 # The search is a successive approximation inside one transient: after each
 # decision the level moves against it by a step that shrinks by
@@ -244,6 +246,23 @@ def near_error_steps(thresholds_mv, step_mv, reach=NEAR_RANGE):
         raise MeasureError(f"the error needs a positive step, not {step_mv}")
     weights = bit_weights(thresholds_mv, reach)
     return max(abs(weight - code * step_mv) / step_mv for code, weight in weights.items())
+
+
+def gap_steps(thresholds_mv, step_mv, low, high):
+    """Threshold distance from code low to code high over the step, in steps a code."""
+    if not np.isfinite(step_mv) or step_mv <= 0:
+        raise MeasureError(f"a gap needs a positive step, not {step_mv}")
+    for code in (low, high):
+        if code not in thresholds_mv or not np.isfinite(thresholds_mv[code]):
+            raise MeasureError(f"no threshold for code {code}")
+    return (thresholds_mv[high] - thresholds_mv[low]) / (step_mv * (high - low))
+
+
+def worst_dnl_steps(thresholds_mv, step_mv, gaps=GAPS, reach=NEAR_RANGE):
+    """Worst |DNL| in steps: the codes within reach of 0 and the measured gaps."""
+    errors = [dnl_steps(thresholds_mv, step_mv, reach)]
+    errors += [abs(gap_steps(thresholds_mv, step_mv, low, high) - 1) for low, high in gaps]
+    return max(errors)
 
 
 def mismatch_figures(shifted_mv, nominal_mv, dvt=MISMATCH_DVT):
@@ -523,13 +542,15 @@ def run_kick(folder, vdd, common):
     return kick, delay
 
 
+def stage(text):
+    print(f"slicer: {text}", file=sys.stderr, flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description="StrongARM threshold DAC behind the loaded summer at one corner.")
     parser.add_argument("--corner", default=spicelib.current_corner())
     parser.add_argument("--wire-scale", type=float, default=spicelib.current_wire_scale())
     parser.add_argument("--folder", help="run folder, build/work/slicer/CORNER by default")
-    parser.add_argument("--near-zero", action="store_true",
-                        help="also search the single-bit codes and print the DNL near code 0")
     args = parser.parse_args()
     if args.corner not in spicelib.corners():
         sys.exit(f"slicer: unknown corner {args.corner}")
@@ -555,10 +576,12 @@ def main():
     begin = sum(os.times()[:4])
 
     # common mode
+    stage("operating point of the loaded summer")
     common, summer_cm = common_mode(folder, vdd)
 
     # static thresholds
-    codes = SEARCH_CODES + (BIT_CODES if args.near_zero else [])
+    codes = SEARCH_CODES + BIT_CODES + GAP_CODES
+    stage(f"threshold search, {len(codes) + 1} slicers")
     instances = [(code, 0.0) for code in codes] + [(0, MISMATCH_DVT)]
     found = search(folder, vdd, common, instances)
     threshold = {code: found[index][2] * 1e3 for index, code in enumerate(codes)}
@@ -568,9 +591,9 @@ def main():
         for (code, dvtp), (below, above, middle) in zip(instances, found):
             handle.write(f"{code:5} {dvtp:6.3f} {below * 1e3:9.3f} {above * 1e3:9.3f} {middle * 1e3:9.3f}\n")
     steps, step_min, step_max = step_figures(threshold)
-    if args.near_zero:
-        dnl = dnl_steps(threshold, steps["trim"])
-        near_error = near_error_steps(threshold, steps["trim"])
+    dnl = worst_dnl_steps(threshold, steps["trim"])
+    near_error = near_error_steps(threshold, steps["trim"])
+    gaps = {(low, high): gap_steps(threshold, steps["trim"], low, high) for low, high in GAPS}
     bracket = max(abs(above - below) for below, above, _ in found) * 1e3
 
     # Settling: each target code gets one level above its final threshold
@@ -589,13 +612,16 @@ def main():
         above, below = band(after, half_step)
         cases += [(before, after, above), (before, after, below)]
         expected += [True, False]
+    stage("code changes")
     code_settle, unsettled = settle_run(folder, vdd, common, cases, expected, powerup=False)
     above, below = band(POWERUP_CODE, POWERUP_TOLERANCE)
     cases = [(POWERUP_CODE, POWERUP_CODE, above), (POWERUP_CODE, POWERUP_CODE, below)]
+    stage("power-up")
     powerup_settle, late = settle_run(folder, vdd, common, cases, [True, False], powerup=True)
     unsettled += late
 
     # kick and clock-to-q
+    stage("kick and clock to output")
     kick, delay = run_kick(folder, vdd, common)
     cpu = sum(os.times()[:4]) - begin
 
@@ -614,9 +640,10 @@ def main():
     print(f"offset_mv = {threshold[0]:.4g}")
     for code in codes:
         print(f"threshold_{'n' if code < 0 else 'p'}{abs(code)}_mv = {threshold[code]:.4g}")
-    if args.near_zero:
-        print(f"dac_dnl_steps = {dnl:.3f}")
-        print(f"dac_near_error_steps = {near_error:.3f}")
+    print(f"dac_dnl_steps = {dnl:.3f}")
+    print(f"dac_near_error_steps = {near_error:.3f}")
+    for (low, high), value in gaps.items():
+        print(f"dac_gap_{low}_{high}_steps = {value:.3f}")
     print(f"search_bracket_mv = {bracket:.3g}")
     print(f"mismatch_shift_mv = {shift:.4g}")
     print(f"mismatch_ratio = {ratio:.4g}")

@@ -384,3 +384,57 @@ def test_source_times_are_written_at_full_precision():
     assert repr(slicer.edge_time(1) + slicer.PERIOD / 2) in side
     steps = slicer.step_pwl()
     assert repr(slicer.edge_time(1) + slicer.STEP_WINDOW[0]) in steps and "np." not in steps
+
+
+# ----------------------------------------------------------------------------
+# Measured gaps
+# ----------------------------------------------------------------------------
+
+def gap_table(step=3.0, offset=-0.5):
+    table = bit_table(step, offset)
+    table.update({code: offset + code * step for code in (7, 15, 16)})
+    return table
+
+
+def test_gap_of_a_linear_dac_is_one_step():
+    table = gap_table()
+    assert slicer.gap_steps(table, 3.0, 7, 8) == pytest.approx(1.0)
+    assert slicer.gap_steps(table, 3.0, 15, 16) == pytest.approx(1.0)
+    assert slicer.worst_dnl_steps(table, 3.0) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_a_gap_of_two_steps_reads_two_and_sets_the_dnl():
+    table = gap_table()
+    table[8] += 3.0
+    assert slicer.gap_steps(table, 3.0, 7, 8) == pytest.approx(2.0)
+    assert slicer.worst_dnl_steps(table, 3.0) == pytest.approx(1.0)
+
+
+def test_a_reversed_gap_is_negative_and_the_worse_gap_wins_in_either_order():
+    table = gap_table()
+    table[16] = table[15] - 3.0
+    assert slicer.gap_steps(table, 3.0, 15, 16) == pytest.approx(-1.0)
+    assert slicer.worst_dnl_steps(table, 3.0) == pytest.approx(2.0)
+    table = gap_table()
+    table[8] += 1.5
+    table[16] += 3.0
+    assert slicer.worst_dnl_steps(table, 3.0) == pytest.approx(1.0)
+    table = gap_table()
+    table[8] += 3.0
+    table[16] += 1.5
+    assert slicer.worst_dnl_steps(table, 3.0) == pytest.approx(1.0)
+
+
+def test_a_gap_without_its_codes_or_step_fails():
+    table = gap_table()
+    del table[15]
+    with pytest.raises(slicer.MeasureError):
+        slicer.gap_steps(table, 3.0, 15, 16)
+    with pytest.raises(slicer.MeasureError):
+        slicer.worst_dnl_steps(table, 3.0)
+    table = gap_table()
+    table[7] = float("nan")
+    with pytest.raises(slicer.MeasureError):
+        slicer.gap_steps(table, 3.0, 7, 8)
+    with pytest.raises(slicer.MeasureError):
+        slicer.gap_steps(gap_table(), 0.0, 7, 8)

@@ -20,66 +20,73 @@ capacitors couple each input to the opposite integration node and cancel
 part of the kickback. The input devices carry the mismatch parameters dvtp
 (Ninp) and dvtn (Ninn), 0 by default.
 
-The threshold DAC draws an extra current from one integration node while
-the tail is on. Each side has a binary bank of nmos_slvt units, 2^k fins
-for bit k. Every unit fin has a sign switch fin of its own between its
-source and the tail, so no bit loses more of its current to its sign
-switch than another. The drain of each bit reaches its integration node
-through a code switch of one fin per two unit fins (one fin at bit 0), 64
-fins on each integration node in all (section 3.14). The sign bit chooses
-the bank. Sign 0 turns on the sign switches of the xn bank, which speeds up
-xn, so inp must exceed inn by the threshold before outp falls. The code
-switches of both banks follow the magnitude bits, so both integration
-nodes carry the same switches, unit drains and unit sources at every code
-and sign, and code 0 has no offset of its own.
+The threshold is set by a trim pair, Ntrimp and Ntrimn, in parallel with
+the input pair on the same tail and at the same 4 fins. Ntrimp drains into
+xp with its gate at tp, and Ntrimn into xn with its gate at tn. The two
+pairs draw equal currents from each integration node when inp - inn equals
+tn - tp, whatever the level, so the threshold is the trim voltage tn - tp
+itself and the pairs' large-signal curves cancel. The trim pair acts
+during integration, as the input pair does.
 
-While clk is low, a 1-fin pmos_slvt on every unit source of the idle bank
-pulls that source to vdd. The seven reset devices of a bank meet at one
-node, which a 2-fin pmos_slvt connects to vdd only when the bank is idle
-(gate dac[7] for the xp bank, signb for the xn bank). An idle unit then
-begins every evaluation with the same source potential and stays off until
-its integration node falls below vbd less a threshold, late in the
-decision. The active bank's sources follow the tail. A drain node whose
-code switch is off is held near vbd less a threshold by its unit, so every
-DAC node has a defined potential in every cycle (section 3.11).
+The trim voltage comes from two resistor legs, Rtp from vdd to tp and Rtn
+from vdd to tn, that share a constant current of 254 units of 0.31 uA. A
+fixed bank of 127 unit fins always feeds leg x, and each magnitude bit k
+steers 2^k unit fins to leg x when it is set and to leg y when it is clear.
+Leg x therefore carries 127 + m units and leg y 127 - m for magnitude m, so
+tn - tp is 2m units times Rt and the legs' common mode, vdd less 127 units
+times Rt, does not move with the code. The sign switches (Nxp, Nxn, Nyp,
+Nyn) hand leg x to tp for a positive code, so tp falls and inp must exceed
+inn by the threshold before outp falls, and to tn for a negative code.
+Code 0 and code -0 both leave the legs equal, so code 0 has no offset of
+its own.
 
-All units share one gate bias, vbd, which is never parked. A 2-fin
-pmos_slvt with its gate at vss feeds a 9-fin nmos_slvt diode, so the bias
-current needs no reference and is present as soon as the supply is. The
-PMOS current falls with the slow process and with temperature in the same
-way as the input pair gm, so the unit current follows the gm and the
-input-referred step moves far less over the corners than with a fixed
-current (section 3.2). A 50 fF capacitor holds vbd against the swing of the
-unit sources in every cycle, and the diode recharges it within 1 ns after
-power-up. The DAC takes no current from vbn. The port is kept so that every
-slicer connects the same way. The sign switch of the xn bank is driven by a
-one-stage inverter whose 4-fin PMOS holds its gate at vdd against the
-coupling of the tail swing.
+Every unit is a nmos_lvt on vbt behind a nmos_lvt cascode on vcas, so its
+drain does not move when its bit steers and the switching does not kick
+vbt. vbt is a 64-fin diode fed 19.7 uA by a PMOS copy of one vbn mirror fin
+(0.31 uA a fin), and vcas sits 110 mV above a replica of that diode through
+5.6 kohm, fed by a copy of its own, so the cascode gate never starves the
+unit diode while it recovers from a kick. The unit current is thus
+referenced to the bias current, and the step is twice a unit current times
+Rt, 2.9 mV at tt.
 
-The cell holds 73 BSIM-CMG devices, of which 11 form the latch core and
-62 the DAC (57 and 46 before the repair of section 3.14).
+Two 4 fF capacitors on xp and xn restore the integration gain that the trim
+pair's current takes away. Without them the decision depended on the last
+one by 2.2 mV at code 0, against 0.3 mV with the cell before (section
+3.15). The legs carry 20 fF each, so the kick of the trim pair's gates
+recovers within a period.
+
+The cell holds 70 BSIM-CMG devices, of which 11 form the latch core, 2 the
+trim pair and 57 the DAC and its bias.
 
 The devices and their sizes are listed below.
 
 =========================  =========  ======================  ====================================
-Instance                   Model      Fins                    Role
+Instance                   Model      Fins or value           Role
 =========================  =========  ======================  ====================================
 Ntail                      nmos_slvt  28                      clocked tail
 Ninp, Ninn                 nmos_slvt  4                       input pair
+Ntrimp, Ntrimn             nmos_slvt  4                       trim pair, gates at tp and tn
 Ncrossp, Ncrossn           nmos_slvt  10                      cross-coupled NMOS
 Npullp, Npulln             pmos_slvt  4                       cross-coupled PMOS
 Nresetp, Nresetn           pmos_slvt  3                       output reset
 Nprechp, Nprechn           pmos_slvt  6                       integration node reset
 Cneutp, Cneutn             capacitor  0.12 fF                 input to opposite integration node
-Nbiasp                     pmos_slvt  2                       bias current, gate at vss
-Nbiasd                     nmos_slvt  9                       unit bias diode (vbd)
-Cbias                      capacitor  50 fF                   holds vbd
-Nsignp, Nsignn             pmos_slvt  4, 1                    sign inverter (signb)
-Nselp<i>, Nseln<i>         nmos_slvt  2^i                     unit source to the tail by sign
-Nswitchp<i>, Nswitchn<i>   nmos_slvt  1, 1, 2, 4, 8, 16, 32   code switches to xp, xn
-Nunitp<i>, Nunitn<i>       nmos_slvt  2^i                     DAC units on vbd
-Nrstsp, Nrstsn             pmos_slvt  2                       reset supply of the idle bank
-Nrstp<i>, Nrstn<i>         pmos_slvt  1                       unit source reset while clk is low
+Cxp, Cxn                   capacitor  4 fF                    integration gain
+Rtp, Rtn                   resistor   4.3 kohm                trim legs from vdd
+Ctp, Ctn                   capacitor  20 fF                   trim gate hold
+Nref                       nmos_lvt   1                       vbn mirror fin, 4.9 uA
+Npref                      pmos_lvt   4                       diode of the copies
+Npunit, Npcopy             pmos_lvt   16, 16                  19.7 uA into vbt and into vcas
+Nbt, Nbc                   nmos_lvt   64, 64                  unit diode and its replica
+Rcas                       resistor   5.6 kohm                cascode gate 110 mV above the replica
+Cbt, Ccas                  capacitor  20 fF, 2 fF             bias holds
+Nsignp, Nsignn             pmos_slvt  1, 1                    sign inverter (signb)
+Nxp, Nxn, Nyp, Nyn         nmos_slvt  16                      sign switches, legs to tp and tn
+Nfix, Nfixc                nmos_lvt   127                     fixed half-scale current of leg x
+Nfixsw                     nmos_slvt  18                      always on, matches the bit switches
+Nu<k>, Nc<k>               nmos_lvt   2^k                     units and their cascodes
+Nx<k>, Ny<k>               nmos_slvt  1, 1, 1, 1, 2, 4, 8     steering switches to legs x and y
+Nip<k>, Nin<k>             slvt       1                       complement of bit k (PMOS, NMOS)
 =========================  =========  ======================  ====================================
 
 1.2 SR latch
@@ -101,11 +108,11 @@ The ports of both cells are listed below.
 ==========  ==========  ==================================================
 Cell        Port        Use
 ==========  ==========  ==================================================
-strongarm   inp, inn    summer output, common mode 0.45 to 0.55 V
+strongarm   inp, inn    summer output, common mode 0.50 to 0.60 V
 strongarm   clk         CMOS clock, samples on the rising edge
 strongarm   outp, outn  active low, both high while clk is low
 strongarm   dac[7:0]    static CMOS code, bit 7 sign, bits 6:0 magnitude
-strongarm   vbn         not used inside the cell, kept for the lane wiring
+strongarm   vbn         reference of the trim DAC's unit current
 sr_latch    sp, sn      outp, outn of the StrongARM
 sr_latch    q, qb       far tap-1 pair of the other path's summer
 sr_latch    qd, qdb     tap 2 and the deserialiser
@@ -174,9 +181,50 @@ delays of the data latch of the copy, from the clock at 50% to q at 50%.
 The bench needs the cells bias, rx_term, ctle, summer, strongarm and
 sr_latch.
 
-The figures of the cell of section 1.1 (section 3.14, attempt A13) are
-listed below, each from one run of ``python3 -m benches.slicer --corner C``
-on the tree of commit 1a94e1f with this cell in place.
+The figures of the trim pair of section 1.1 are listed below, each from
+one run of ``python3 -m benches.slicer --corner C`` (schematic) on the
+tree of this cell with the summer of summer notes section 1. The bench now
+always searches codes 1, 2, 4 and 8 of both signs and codes 7, 15 and 16.
+dac_dnl_steps is the worst difference from one step between neighbouring
+codes from -8 to +8, built from the single-bit shifts, and the measured
+gaps from code 7 to 8 and from 15 to 16, and the row slicer_dac_near_zero
+holds it to 0.5.
+
+=====================================  =======  =======  =======  =======
+Figure                                 tt       ss_hot   ss_cold  ff_cold
+=====================================  =======  =======  =======  =======
+ctle_cm_v (summer inputs)              0.494    0.465    0.470    0.520
+summer_cm_v                            0.585    0.535    0.540    0.636
+dac_step_trim_mv (-40 to +40)          2.92     3.17     2.90     2.62
+dac_step_level_mv (+40 to +127)        2.80     2.86     2.70     2.61
+dac_step_mv (row)                      2.80     3.17     2.70     2.61
+full_scale_mv (code +127)              360.4    375.8    351.2    332.0
+offset_mv (code 0)                     -0.10    -0.17    -0.09    -0.07
+dac_dnl_steps                          0.17     0.19     0.08     0.15
+dac_gap_7_8_steps                      1.12     1.06     1.03     0.98
+dac_gap_15_16_steps                    0.95     1.01     0.99     1.01
+search_bracket_mv                      0.31     0.16     0.29     0.31
+mismatch_ratio                         -0.970   -0.971   -0.989   -0.990
+code_settle_ns                         0.69     0.69     0.69     0.52
+powerup_settle_ns                      2.63     2.63     2.63     2.62
+kick_mv (auxiliary +20, 8 ps ahead)    0.43     0.54     0.97     0.94
+clk_to_q_ps (10 mV)                    28.9     42.9     37.6     20.4
+slicer_cpu_s                           660      687      705      718
+=====================================  =======  =======  =======  =======
+
+The step holds within a factor of 1.21 over the corners (2.61 to
+3.17 mV), where the cell before spanned 2.86. The level step lies up to
+10% below the trim step at ss_hot, because the legs' common mode, vdd less
+half the full scale, sits 60 to 75 mV below the summer's output common
+mode, where the trim pair's gm is lower. Every code change settles within
+0.69 ns. Power-up does not settle at any corner: code +127 follows vbn,
+which is still above its final value at the end of the run (section
+3.15). The clock-to-q delay is within 1.2 ps of the cell before at every
+corner. The CPU times come from a machine shared with about ten other
+ngspice runs.
+
+The figures of the cell of section 3.14, attempt A13, are listed below,
+each from one run of ``python3 -m benches.slicer --corner C`` on the tree of commit 1a94e1f with this cell in place.
 
 =====================================  =======  =======  =======  =======
 Figure                                 tt       ss_hot   ss_cold  ff_cold
@@ -1056,3 +1104,68 @@ smallest bits. The bits also add up to less than their sum, since the tail
 rises with the DAC current. In the search, codes 15 and 31 lie 4.0 and 13.0
 mV below the sums of their bits, and codes 15 to 16 and 31 to 32 are gaps
 of 2.7 and 2.8 steps.
+
+3.15 Threshold set through precharged node charge
+-------------------------------------------------
+
+Case. In the cell of section 3.14 each bit was a code switch from the
+integration node, a unit and a sign switch to the shared tail. While clk
+was low the node between code switch and unit charged to about 0.6 V, so
+most of a code's shift arrived as charge during regeneration rather than as
+current during integration. Codes +8 and +16 referred to only 5.0 and
+12.1 mV when the output had fallen by 10%, against 31 and 61 mV from the
+bench. The low bits gave 0.7 of a step, the step followed the summer's
+common mode (a factor of 2.86 over the corners), code +127 followed vbn at
+power-up, and the high codes added up to less than their bits. The
+fourteen attempts of section 3.14 all varied that topology.
+
+Fix. A trim pair in parallel with the input pair on the same tail, whose
+gates sit at a trim voltage either side of a common mode, set by a current
+DAC referenced to the bias current in two resistor legs (section 1.1).
+The attempts below were made on copies of the netlist and run with the
+slicer bench (``python3 -m benches.slicer --corner C``, schematic, on the
+copy, with the search of the near-zero codes), with operating points of
+the DAC alone, and with a threshold search of the form of
+``benches/tb_slicer_dac.sp`` cut to codes 0 and +40, searched after a
+decision 0 and after a decision 1 (200 ohm source), whose difference is
+the decision history. They are listed in the order in which they were
+made.
+
+A15. An 8-fin trim pair (twice the input pair) at plus and minus half the
+trim voltage about a replica of the summer's output common mode (9.3 kohm
+from vdd with four vbn mirror fins), fed by a PMOS mirror of a binary NMOS
+DAC into one leg and a copy of that DAC from the other. At tt the trim step
+was 2.95 mV but the level step 3.67 mV. The input pair nears cut-off at
+the high codes while the larger trim pair swings half as far, so the
+threshold expands. The PMOS source lost 22% of its current at code +127
+with 125 mV across it, and the difference between source and sink moved
+the replica by 73 mV. The DNL was 2.1 steps, the code changes alternated,
+and the kick was 3.7 mV. Rejected.
+
+A16. A 4-fin trim pair, so that the two pairs' curves cancel, with both
+legs as resistors from vdd sharing a constant current (section 1.1), no
+cascodes and no integration capacitors. At tt the trim and level steps
+were 3.03 and 3.03 mV. The code changes did not settle. At the change from
+0 to +127 the unit drains fell by 0.1 V and kicked vbt down by 10.8 mV,
+and the subthreshold units recovered over 0.6 ns. Near code 0 the threshold
+depended on the last decision by 2.2 mV (0.3 mV with the cell of section
+3.14), because the trim pair doubles the current that discharges the
+integration nodes and halves the integration gain. The DNL read 1.2 steps
+and the kick 3.75 mV. Rejected.
+
+A17. A16 with a cascode on every unit, 4 fF on each integration node and a
+16-fin unit diode with 100 fF. The history fell to 0.41 mV (1.25 mV with
+1 fF, 0.82 mV with 2 fF, 0.57 mV with 3 fF). At tt the steps were 3.05
+and 3.05 mV, the DNL 0.14 steps and the kick 0.66 mV, and at ss_hot 3.53
+and 3.46 mV. The change from 0 to +127 still drifted for over a nanosecond
+at both corners. vcas, fed by the same copy as vbt through 22 kohm into
+50 fF, dipped by 5 mV at the change, and while it recharged the unit diode
+lost current. Rejected.
+
+A18. A17 with separate copies of 19.7 uA for vbt and for vcas, a 64-fin
+unit diode and 2 fF on vcas. At tt the steps were 3.06 and 3.06 mV, the
+DNL 0.10 steps, the code changes settled in 0.69 ns and the kick was
+0.66 mV. At ff_cold the steps were 2.69 and 2.69 mV and the code changes
+settled in 0.52 ns. Power-up did not settle at either corner. With 100 fF
+on vbt the unit diode slewed for 1 ns after the ramp, so the installed cell
+has 20 fF, with Rt at 4.3 kohm to centre the step between the corners.
