@@ -289,11 +289,12 @@ def pulse_response(folder, header_text, cells_text, vdd, ctle_code):
 # ----------------------------------------------------------------------------
 
 def model_parameters(taps, steps, noise_mv):
-    """Link model parameters from the tap weights, the DAC steps of a staircase and the noise.
+    """Link model parameters from the tap weights, the DAC steps of the DAC tables and the noise.
 
     steps holds the data and auxiliary DAC steps in mV a code at the summer
-    output. A nominal slicer's offset is zero by symmetry, and the die's own
-    offsets replace it before training.
+    output, which the model keeps for the CTLE choice and the rail margins
+    while its thresholds come from the tables. A nominal slicer's offset is
+    zero by symmetry, and the die's own offsets replace it before training.
     """
     for kind in ("data", "aux"):
         if not (math.isfinite(steps[kind]) and steps[kind] > 0):

@@ -12,7 +12,7 @@ import numpy as np
 from benches import blocks, logic_training, spicelib
 from benches.measure import crossings, MeasureError, read_wrdata
 from benches.codes import level_sources, sign_magnitude, unsigned
-from model.codes import DAC_BIT_CODES, dac_shift_mv
+from model.codes import dac_shift_mv
 
 ROOT = spicelib.ROOT
 UI = blocks.UI
@@ -164,19 +164,21 @@ def characterise(folder, corner, header_text, cells_text, pairing_deck=True):
         phases = blocks.pi_phases(sub("phases"), header_text, cells_text, vdd)
         return response, fe_values, taps, phases
 
-    # the block decks run beside the die's staircases, and the pulse deck
-    # waits for both, since its CTLE code needs the DAC step
+    # The block decks run beside the die's decks, at most two at a time,
+    # and the pulse deck waits for both, since its CTLE code needs the DAC
+    # step.
     with ThreadPoolExecutor(max_workers=2) as pool:
+        stage("front end, taps and interpolator phases")
         first = pool.submit(front_end_taps_and_phases)
-        second = pool.submit(die_slicers, sub("die"), header_text, cells_text, vdd)
+        die = die_slicers(sub("die"), header_text, cells_text, vdd, pool=pool)
         response, fe_values, taps, phases = first.result()
-        die = second.result()
     params = blocks.model_parameters(taps, die["steps"], fe_values["noise_mv"])
     code = blocks.ctle_choice(response, params)
 
     # the deserialisers' pairing deck runs beside the pulse deck, in the
     # blocks bench only, since the lane bench at ff_cold is near its CPU limit
     pairing = None
+    stage(f"pulse at CTLE code {code}" + (" and the deserialisers' pairing" if pairing_deck else ""))
     with ThreadPoolExecutor(max_workers=1) as pool:
         if pairing_deck:
             pairing = pool.submit(blocks.aux_pairing, sub("pairing"), header_text, cells_text, vdd,
@@ -224,10 +226,11 @@ def figures_record(figures):
     return {"source": "schematic block benches", "response": blocks.response_record(figures["response"]),
             "params": figures["params"], "slicer": slicer, "phases": phases, "pulse": pulse,
             "input_cm": figures["input_cm"], "ctle_cm": figures["ctle_cm"], "vdd": figures["vdd"],
-            "dac_bits_mv": {"data": list(die["bits"]), "aux": list(die["bits"])},
+            "dac_tables_mv": {kind: [list(pair) for pair in table] for kind, table in die["tables"].items()},
             "die": {"seeds": list(DIE_SEEDS), "offsets_mv": dict(die["offsets"]),
                     "summer_offsets_mv": dict(die["summer_offsets"]), "steps_mv": dict(die["steps"]),
-                    "clk_to_q_ps": die["clk_to_q_ps"]}}
+                    "clk_to_q_ps": die["clk_to_q_ps"], "dac_zero_mv": dict(die["zeros"]),
+                    "dac_table_bracket_mv": die["bracket_mv"]}}
 
 
 # The lane's die: one mismatch seed a path, drawn as the offset bench draws
@@ -247,79 +250,43 @@ def die_mismatch(seeds=DIE_SEEDS):
     return mismatch
 
 
-# Data slicer at code 16 and auxiliary slicer at code 20, as in the offset
-# bench. The staircase climbs 2.5 mV a cycle from 30 mV over as many cycles
-# as the bit paths take (51), which finds steps of 1.9 to 9.4 mV (data) and
-# 1.5 to 7.5 mV (auxiliary) at the summer output. The auxiliary step at
-# ss_hot is about 5.2 mV.
-STEP_CODES        = {"data": 16, "aux": 20}
-STEP_STAIRCASE_MV = (30.0, 2.5)
-NOMINAL_DVT       = dict.fromkeys(("sum_p", "sum_n", "data_p", "data_n", "aux_p", "aux_n"), 0.0)
-
-
-def step_path(gain, cycles):
-    """A mismatch-free path, both slicers at their step codes, on a rising staircase of cycles cycles."""
-    first, rise = STEP_STAIRCASE_MV
-    if cycles < 5:
-        raise ValueError(f"a step staircase needs five or more cycles, got {cycles}")
-    levels = [first + rise * k for k in range(cycles - 2)]
-    levels = [levels[0]] + levels + [levels[-1]]
-    whole = (1, cycles - 1)
-    return {"name": "step", "dvt": dict(NOMINAL_DVT), "codes": dict(STEP_CODES),
-            "levels_v": [level * 1e-3 / gain for level in levels],
-            "staircase": {"data": whole, "aux": whole}, "fit": whole}
-
-
-def staircase_paths(gain):
-    """The offset bench's bit paths and the step path, all of one cycle count, for one deck."""
-    from benches import offset
-
-    paths = offset.bit_paths(gain)
-    return paths + [step_path(gain, len(paths[0]["levels_v"]))]
-
-
-def dac_steps(entry):
-    """Data and auxiliary DAC steps in mV a code from the step path's thresholds.
-
-    A nominal slicer's threshold at code 0 is zero at the summer output by
-    symmetry, so each threshold over its code is the step.
-    """
-    from benches import offset
-
-    if entry.get("name") != "step":
-        raise MeasureError(f"the DAC steps need the step path, got {entry.get('name')!r}")
-    return {kind: offset.dac_step(entry[kind]["threshold_mv"], -entry[kind]["threshold_mv"], code)
-            for kind, code in STEP_CODES.items()}
-
-
-def die_slicers(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS):
+def die_slicers(folder, header_text, cells_text, vdd, seeds=DIE_SEEDS, pool=None):
     """Slicer figures of the die and of nominal paths at the summer outputs, cal state.
 
-    Returns the die's four slicer offsets and two summer offsets (mV), the
-    DAC shifts of the single-bit codes (offset.dac_bits_table), which the
-    model takes in place of code times step for the four low bits, the DAC
-    steps of the step path, and the median clock-to-output delay of the
-    die's slicers (ps).
+    Returns the die's four slicer offsets and two summer offsets (mV), each
+    slicer kind's DAC table from the table decks of the offset bench
+    (offset.dac_tables) with its threshold at code 0 and the widest search
+    bracket, the DAC steps read from the tables, and the median
+    clock-to-output delay of the die's slicers (ps). The decks go to pool
+    when one is given, else they run one after another.
     """
     from benches import offset
 
+    stage("common mode of the cal state")
     common_folder = spicelib.prepare_folder(folder / "common_mode")
     (common_folder / "header.spice").write_text(header_text)
     (common_folder / "cells.spice").write_text(cells_text)
     common, gain, _ = offset.common_mode(common_folder, vdd)
 
-    staircase, _ = offset.run_slicers(folder / "bits", header_text, cells_text, vdd, common,
-                                      staircase_paths(gain), "bits")
-    bits = offset.dac_bits_table(staircase[:-1])
-    steps = dac_steps(staircase[-1])
-
     paths = [{"name": name, "dvt": offset.draw(name), "codes": {"data": 0, "aux": 0},
               "levels_v": [level * 1e-3 / gain for level in offset.RAW_LEVELS_MV]} for name in seeds]
-    entries, delays = offset.run_slicers(folder / "slicers", header_text, cells_text, vdd, common, paths, "die")
-    return die_figures(entries, delays, bits, steps, seeds)
+    table_paths = offset.table_paths()
+    stage(f"{len(table_paths)} DAC table decks over {len(offset.table_codes())} codes and the die deck")
+    jobs = [(offset.run_table, folder / path["name"], header_text, cells_text, vdd, common, path)
+            for path in table_paths]
+    jobs.append((offset.run_slicers, folder / "slicers", header_text, cells_text, vdd, common, paths, "die"))
+    if pool is None:
+        results = [job[0](*job[1:]) for job in jobs]
+    else:
+        results = [run.result() for run in [pool.submit(*job) for job in jobs]]
+    found, (entries, delays) = results[:-1], results[-1]
+    tables, zeros = offset.dac_tables(found)
+    die = die_figures(entries, delays, tables, offset.table_steps(tables), seeds)
+    die.update(zeros=zeros, bracket_mv=offset.worst_bracket(found))
+    return die
 
 
-def die_figures(entries, delays, bits, steps, seeds=DIE_SEEDS):
+def die_figures(entries, delays, tables, steps, seeds=DIE_SEEDS):
     """The die deck's entries as offsets and summer offsets by path, with the other slicer figures."""
     by_name = {entry["name"]: entry for entry in entries}
     missing = [name for name in seeds if name not in by_name]
@@ -335,18 +302,19 @@ def die_figures(entries, delays, bits, steps, seeds=DIE_SEEDS):
         raise MeasureError("a die offset is not finite")
     if len(delays) == 0:
         raise MeasureError("no latch output rose in the die deck")
-    return {"offsets": offsets, "summer_offsets": summer_offsets, "bits": list(bits), "steps": dict(steps),
+    return {"offsets": offsets, "summer_offsets": summer_offsets, "tables": dict(tables), "steps": dict(steps),
             "clk_to_q_ps": float(np.median(delays)) * 1e12}
 
 
-def aux_levels_mv(record, summer_offsets):
+def aux_levels_mv(record, summer_offsets, table=None):
     """Auxiliary threshold of each path against the lane's summer output, mV.
 
-    The lane's summer output carries the summer's own offset (its intercept
-    in the die deck), where the model's summer output has none.
+    The shift of the trained code comes from the auxiliary DAC table, or is
+    the code times the step without one. The lane's summer output carries
+    the summer's own offset (its intercept in the die deck), where the
+    model's summer output has none.
     """
     parameters = record["parameters"]
-    table = (record.get("dac_bits_mv") or {}).get("aux")
     levels = {}
     for path in ("e", "o"):
         shift = dac_shift_mv(int(record["codes"][f"dac_a{path}"]), parameters[f"aux_dac_step_mv_{path}"], table)
@@ -562,6 +530,10 @@ def report(name, value, unit=""):
     print(f"{name} = {value:.6g}" + (f"   ({unit})" if unit else ""), flush=True)
 
 
+def stage(text):
+    print(f"lane: {text}", file=sys.stderr, flush=True)
+
+
 def run_lane(folder, corner, header_text, cells_text, figures, record):
     from benches import tx
     from benches.measure import eye_from_waveform, energy_by_supply, worse_eye
@@ -622,7 +594,7 @@ def run_lane(folder, corner, header_text, cells_text, figures, record):
     worst = worse_eye(*eyes)
 
     # error bits against the summer at the auxiliary clock
-    levels_mv = aux_levels_mv(record, figures["die"]["summer_offsets"])
+    levels_mv = aux_levels_mv(record, figures["die"]["summer_offsets"], figures["die"]["tables"]["aux"])
     pairing = pair_error_bits(waves, vdd, errors, bits, shift, first_bit_time, aux_offset * 1e-12,
                               levels_mv)
 
@@ -713,6 +685,7 @@ def main():
     parser.add_argument("--wire-scale", type=float, default=spicelib.current_wire_scale())
     parser.add_argument("--blocks-only", action="store_true")
     args = parser.parse_args()
+    from benches import offset
 
     name = "blocks" if args.blocks_only else "lane"
     folder = spicelib.run_folder(name, args.corner)
@@ -730,21 +703,24 @@ def main():
         die = figures["die"]
         note = f"schematic, seeds {', '.join(DIE_SEEDS)}, cal state"
         report("data_dac_step_mv", die["steps"]["data"],
-               f"schematic, nominal path, data slicer at code {STEP_CODES['data']}")
+               f"schematic, nominal path, data DAC table at codes +-{offset.DATA_STEP_CODE}")
         report("aux_dac_step_mv", die["steps"]["aux"],
-               f"schematic, nominal path, auxiliary slicer at code {STEP_CODES['aux']}")
+               f"schematic, nominal path, auxiliary DAC table at codes +-{offset.AUX_STEP_CODE}")
         report("clk_to_q_ps", die["clk_to_q_ps"], f"{note}, clock to qd, median")
         for name, value in die["offsets"].items():
             report(f"die_offset_{name}_mv", value, note)
         for path, value in die["summer_offsets"].items():
             report(f"die_summer_offset_{path}_mv", value, f"{note}, summer output at zero input")
-        for code, value in zip(DAC_BIT_CODES, die["bits"]):
-            report(f"dac_shift_{'n' if code < 0 else 'p'}{abs(code)}_mv", value,
-                   "schematic, nominal path, summer output")
+        report("dac_table_codes", len(die["tables"]["aux"]), "schematic, codes searched on each slicer kind")
+        report("dac_table_bracket_mv", die["bracket_mv"], "widest search bracket of the table")
+        for kind, value in die["zeros"].items():
+            report(f"dac_zero_{kind}_mv", value, f"schematic, nominal {kind} slicer's threshold at code 0")
+        print(f"# DAC table shifts (mV, schematic, nominal paths): {offset.table_line(die['tables'])}", flush=True)
         report("blocks_cpu_s", blocks_cpu, "this process and ngspice, block and die decks")
         offsets = die["offsets"]
 
         started = cpu_seconds()
+        stage("training on the model")
         record = logic_training.train(record_figures, folder / "logic", args.corner, offsets=offsets)
         (folder / "training.json").write_text(json.dumps(record, indent=2, default=float))
         report("adapt_word_clocks", logic_training.adapt_figure(record),
@@ -768,7 +744,9 @@ def main():
             raise spicelib.SimulationError(f"the RTL ended its bring-up with {record['status']}, "
                                            "so the lane has no trained codes")
         if not args.blocks_only:
+            stage("transistor lane")
             summary = run_lane(folder, args.corner, header_text, cells_text, figures, record)
+            stage("eye scan on the model")
             scan_agreement(folder, record_figures, record, summary)
     except (spicelib.SimulationError, ValueError, KeyError) as error:
         print(f"lane: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@
 import argparse
 import hashlib
 import json
+import math
 import os
 import sys
 import time
@@ -40,17 +41,15 @@ SPEC_MV      = 8.0
 # The first cycle is not read either, since the first evaluation after the
 # operating point differs from the later ones.
 RAW_LEVELS_MV      = (48.0, -48.0, -48.0, -16.0, -16.0, 16.0, 16.0, 48.0, 48.0)
-# Away from code 0 only latched decisions give the threshold (offset bench notes, 4.1),
-# so the DAC steps and the residual come from rising staircases, one cycle a
-# level, read as on a slow ramp.
+# codes whose shifts and those of their negatives give the DAC steps
 DATA_STEP_CODE     = 16
 AUX_STEP_CODE      = 20
-# single-bit codes, two a path (data, auxiliary), on staircases that reach
-# past code 8 at every corner
-BIT_PATHS          = ((1, 2), (4, 8), (-1, -2), (-4, -8))
-BIT_STAIRCASE_MV   = (-12.0, 60.0, 1.5)
-STEP_STAIRCASE_MV  = (10.0, 160.0, 2.0)
-STEP_FINE_MV       = (46.0, 100.0)
+# The summer's transfer, which places the level staircase where the summer
+# compresses, comes from a rising staircase over these outputs (mV), fine
+# where the trained levels lie.
+TRANSFER_MV        = (10.0, 160.0, 2.0)
+TRANSFER_FINE_MV   = (46.0, 100.0)
+TRANSFER_LEVELS    = 41
 # Residual staircases, summer output about zero or about the trained level
 # (mV). The steps are fine where a figure meets its 8 mV limit and coarse
 # beyond, where a residual fails either way.
@@ -473,7 +472,7 @@ def read_deck(folder, vectors, paths, vdd, stop):
 
     results, delays = [], []
     for index, path in enumerate(paths):
-        if path.get("staircase"):
+        if "fit" in path:
             results.append(read_staircase(time, columns, edges, index, path, vdd))
             continue
         read = read_cycles(path["levels_v"])
@@ -550,6 +549,353 @@ def run_slicers(folder, header_text, cells_text, vdd, common, paths, name):
 
 
 # ----------------------------------------------------------------------------
+# DAC table
+# ----------------------------------------------------------------------------
+
+# Codes in use: every code near 0, where the trim codes lie, every fourth
+# code over the auxiliary levels that training reaches at any corner, and
+# every sixteenth out to the rails for the eye scan and a trim held at its
+# rail. The trim pair's DNL stays under 0.2 steps at every corner (slicer
+# notes, section 2.1), so a code between grid codes reads the straight line
+# between them to within about half a step.
+TABLE_DENSE = (-8, 8)
+TABLE_GRID  = ((72, 4), (127, 16))
+TABLE_PATHS = 6
+# This bench scans no eye, so beyond the level codes it measures the rails alone.
+OFFSET_GRID = ((72, 4), (127, 127))
+
+# Both slicers of a table path walk one run of codes in one transient, and
+# each searches every code by successive approximation. A series source
+# between the summer output and each slicer adds its search level, so
+# thresholds beyond the summer's own output range are reached at the
+# summer's impedance and common mode. The two slicers search the same code
+# at once, so each one's kick reaches the other from about the level that
+# it sees itself, as on the lane's summer output.
+SEARCH_RATIO         = 0.55
+SEARCH_RESOLUTION_MV = 1.5
+SEARCH_STEP_MV       = 3.5
+SEARCH_START_MV      = 40.0
+SEARCH_TRACK_MV      = 12.5
+SEARCH_LATE          = 4
+SEARCH_WINDOW        = (90e-12, 135e-12)
+SEARCH_RAMP          = 5e-12
+SEARCH_SLEW          = 20.0
+SEARCH_FARADS        = 1e-12
+CODE_CHANGE          = 100e-12
+CODE_EDGE            = 20e-12
+
+
+def table_codes(dense=TABLE_DENSE, grid=TABLE_GRID, rail=127):
+    """Codes of the DAC table: every code of the dense span, and beyond it the grid and both rails.
+
+    grid holds (reach, spacing) pairs in rising reach, and a code beyond
+    the dense span is on the grid when it is a multiple of the spacing of
+    the first reach that holds it.
+    """
+    low, high = dense
+    reaches = [reach for reach, _ in grid]
+    if (not -rail <= low < high <= rail or not grid or reaches != sorted(reaches) or reaches[-1] != rail
+            or any(not isinstance(spacing, int) or spacing < 1 for _, spacing in grid)):
+        raise ValueError(f"a table needs a span inside +-{rail} and a grid to the rail, got {dense}, {grid}")
+    codes = set(range(low, high + 1)) | {-rail, rail}
+    for code in range(-rail, rail + 1):
+        spacing = next(spacing for reach, spacing in grid if abs(code) <= reach)
+        if code % spacing == 0:
+            codes.add(code)
+    return tuple(sorted(codes))
+
+
+def search_trials(half_mv):
+    """Trials of a search whose last step is no larger than the resolution."""
+    first = (1 - SEARCH_RATIO) * half_mv
+    if not np.isfinite(first) or first <= 0:
+        raise ValueError(f"a search needs a positive window, got {half_mv}")
+    if first <= SEARCH_RESOLUTION_MV:
+        return 2
+    return 2 + math.ceil(math.log(SEARCH_RESOLUTION_MV / first) / math.log(SEARCH_RATIO))
+
+
+def track_window_mv(previous, code):
+    """Half window of a search that starts where the search of the code before ended."""
+    return SEARCH_TRACK_MV + 2 * abs(code - previous) * SEARCH_STEP_MV
+
+
+def search_schedule(run):
+    """The searches of a run of codes, cycle by cycle.
+
+    Cycle 0 follows the operating point and is never read. The first code
+    is searched over a wide window about its code times SEARCH_STEP_MV.
+    Every later code starts from the level where the code before ended, in a
+    window that grows with the code difference, after one cycle in which its
+    DAC settles.
+    """
+    segments, cycle, previous = [], 1, None
+    for code in run:
+        if previous is None:
+            centre = code * SEARCH_STEP_MV
+            half = abs(code) * SEARCH_STEP_MV + SEARCH_START_MV
+        else:
+            centre = None
+            half = track_window_mv(previous, code)
+            cycle += 1
+        trials = search_trials(half)
+        segments.append({"code": int(code), "first": cycle, "trials": trials, "half_mv": half,
+                         "centre_mv": centre})
+        cycle += trials
+        previous = code
+    return segments
+
+
+def schedule_cycles(segments):
+    """Cycles of a deck that reads every trial of these searches."""
+    return max(segment["first"] + segment["trials"] for segment in segments) + 1
+
+
+def table_runs(codes, count):
+    """The codes in count runs of neighbouring codes, of about equal length in cycles.
+
+    A run walks away from code 0, so its first and widest search lies
+    nearest zero.
+    """
+    codes = sorted(codes)
+    if count < 1 or len(codes) < count:
+        raise ValueError(f"{len(codes)} codes do not fill {count} runs")
+    cost = [search_trials(track_window_mv(a, b)) + 1 for a, b in zip(codes, codes[1:])]
+    total = sum(cost)
+    runs, current, spent = [], [codes[0]], 0
+    for code, price in zip(codes[1:], cost):
+        if spent + price / 2 > total * (len(runs) + 1) / count and len(runs) < count - 1:
+            runs.append(current)
+            current = []
+        current.append(code)
+        spent += price
+    runs.append(current)
+    if len(runs) != count:
+        raise ValueError(f"the codes split into {len(runs)} runs, not {count}")
+    return [run[::-1] if run[-1] <= 0 else run for run in runs]
+
+
+def table_paths(codes=None, count=TABLE_PATHS):
+    """Nominal paths whose data and auxiliary slicers search every table code, a run of codes a path."""
+    runs = table_runs(table_codes() if codes is None else codes, count)
+    paths = []
+    for index, run in enumerate(runs):
+        schedule = search_schedule(run)
+        paths.append({"name": f"table_{index}", "dvt": dict.fromkeys(DEVICES, 0.0), "schedule": schedule,
+                      "cycles": schedule_cycles(schedule)})
+    return paths
+
+
+def edge_time(cycle):
+    return FIRST_EDGE + cycle * PERIOD
+
+
+def search_steps_pwl(segments):
+    """Rate of the level steps, one trapezoid after every trial but the last of each search."""
+    width = SEARCH_WINDOW[1] - SEARCH_WINDOW[0]
+    points = [(0.0, 0.0)]
+    for segment in segments:
+        for trial in range(segment["trials"] - 1):
+            size = (1 - SEARCH_RATIO) * SEARCH_RATIO ** trial * segment["half_mv"] * 1e-3
+            height = size / (width - SEARCH_RAMP)
+            begin = edge_time(segment["first"] + trial) + SEARCH_WINDOW[0]
+            points += [(begin, 0.0), (begin + SEARCH_RAMP, height),
+                       (begin + width - SEARCH_RAMP, height), (begin + width, 0.0)]
+    return "pwl(" + " ".join(f"{t:.17g} {v:.17g}" for t, v in points) + ")"
+
+
+def code_sources(segments, vdd):
+    """Code pins on sources that change to each search's code after the last trial before it."""
+    changes = [(edge_time(segment["first"] - 2) + CODE_CHANGE, segment["code"]) for segment in segments[1:]]
+    nets, lines = [], []
+    first = sign_magnitude_nets(segments[0]["code"]).split()
+    for position in range(8):
+        bit = 7 - position
+        level = vdd if first[position] == "vdd" else 0.0
+        points = [(0.0, level)]
+        for at, code in changes:
+            new = vdd if sign_magnitude_nets(code).split()[position] == "vdd" else 0.0
+            points += [(at, level), (at + CODE_EDGE, new)]
+            level = new
+        node = f"code_{bit}"
+        nets.append(node)
+        lines.append(f"vcode_{bit} {node} 0 pwl(" + " ".join(f"{t:.17g} {v!r}" for t, v in points) + ")")
+    return " ".join(nets), lines
+
+
+def table_deck(vdd, common, path):
+    """One nominal path, summer at zero input, both slicers at each code behind series sources of their own."""
+    segments = path["schedule"]
+    cycles = path["cycles"]
+    stop = FIRST_EDGE + (cycles - 1) * PERIOD + PERIOD / 2
+    high = PERIOD / 2 - 15e-12
+    centre = segments[0]["centre_mv"] * 1e-3
+    nets, sources = code_sources(segments, vdd)
+    lines = ["* offset  DAC table of one nominal path, cal state",
+             ".include header.spice", ".include cells.spice",
+             f"vdd vdd 0 {vdd}",
+             f"vck cks 0 pulse(0 {vdd} {FIRST_EDGE - 25e-12:.17g} 15p 15p {high:.17g} {PERIOD:.17g})",
+             "rck cks ckin 100",
+             "iref0 vdd iref0 20u",
+             "xbias0 iref0 vbn0 vdd 0 bias",
+             f"vinp0 inp0 0 {common!r}",
+             f"vinn0 inn0 0 {common!r}",
+             f"xsum0 inp0 inn0 vdd 0 vdd 0 {' '.join(['0'] * 12)} sump0 sumn0 vbn0 vdd 0 summer",
+             "Nclk0ap ckm0 ckin vdd vdd pmos_slvt nfin=3 l=20n",
+             "Nclk0an ckm0 ckin 0 0 nmos_slvt nfin=3 l=20n",
+             "Nclk0bp clk0 ckm0 vdd vdd pmos_slvt nfin=10 l=20n",
+             "Nclk0bn clk0 ckm0 0 0 nmos_slvt nfin=10 l=20n",
+             "cwp0 sump0 0 {1f * wire_scale}", "cwn0 sumn0 0 {1f * wire_scale}",
+             "cwc0 clk0 0 {1f * wire_scale}",
+             f"* codes {segments[0]['code']} to {segments[-1]['code']}",
+             *sources,
+             f"vrate rate 0 {search_steps_pwl(segments)}"]
+    vectors = ["v(clk0)"]
+    for tag in ("d", "a"):
+        # the level is the run's first centre plus the charge on acc, which
+        # each step moves against the latched decision
+        lines += [f"cacc{tag} acc{tag} 0 {SEARCH_FARADS!r}",
+                  f"bacc{tag} acc{tag} 0 i = {SEARCH_FARADS!r} * v(rate) * "
+                  f"tanh({SEARCH_SLEW!r} * (v(q{tag}) - v(qb{tag})))",
+                  f"bsp{tag} ip{tag} sump0 v = ({centre!r} + v(acc{tag})) / 2",
+                  f"bsn{tag} in{tag} sumn0 v = -({centre!r} + v(acc{tag})) / 2",
+                  f"xsa{tag} ip{tag} in{tag} clk0 sp{tag} sn{tag} {nets} vbn0 vdd 0 strongarm",
+                  f"xla{tag} sp{tag} sn{tag} q{tag} qb{tag} qd{tag} qdb{tag} vdd 0 sr_latch",
+                  f"cq{tag} q{tag} 0 {{0.6f + 1f * wire_scale}}",
+                  f"cqb{tag} qb{tag} 0 {{0.6f + 1f * wire_scale}}",
+                  f"cqd{tag} qd{tag} 0 {{2f + 1f * wire_scale}}",
+                  f"cqdb{tag} qdb{tag} 0 {{2f + 1f * wire_scale}}",
+                  f"cwp{tag} sp{tag} 0 {{1f * wire_scale}}",
+                  f"cwn{tag} sn{tag} 0 {{1f * wire_scale}}"]
+        vectors += [f"v(ip{tag},in{tag})", f"v(qd{tag})"]
+    lines += [".options rshunt=1e10", ".options noopiter gminsteps=0"]
+    lines += [".save " + " ".join(v if "," not in v else
+                                  "v({}) v({})".format(*v[2:-1].split(",")) for v in vectors)]
+    control = [".control", "set wr_singlescale", "set wr_vecnames",
+               f"tran {MAX_STEP:.17g} {stop:.17g} 0 {MAX_STEP:.17g}",
+               "wrdata table.txt " + " ".join(vectors),
+               "rusage time", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n", vectors, stop
+
+
+def search_threshold(levels, decisions, late=SEARCH_LATE):
+    """Threshold of one search and its bracket, mV.
+
+    The threshold is the middle of the highest level decided 0 and the
+    lowest decided 1 over the last trials. Where those took one decision
+    only, earlier trials of the same search give the other side. The
+    bracket is the lowest 1 less the highest 0. A 1 more than twice the
+    resolution below a 0 contradicts the search, as a swapped decision
+    would.
+    """
+    levels = np.asarray(levels, dtype=float)
+    decisions = np.asarray(decisions)
+    if levels.ndim != 1 or levels.shape != decisions.shape or levels.size < 2:
+        raise MeasureError("a search needs two or more trials, one decision each")
+    if not np.all(np.isfinite(levels)) or not np.all(np.isin(decisions, (0, 1))):
+        raise MeasureError("search levels must be finite and decisions 0 or 1")
+    decisions = decisions.astype(bool)
+    for count in range(min(late, levels.size), levels.size + 1):
+        tail, decided = levels[-count:], decisions[-count:]
+        if decided.any() and not decided.all():
+            below, above = tail[~decided].max(), tail[decided].min()
+            if above < below - 2 * SEARCH_RESOLUTION_MV:
+                raise MeasureError(f"a decision 1 at {above:.1f} mV and a 0 at {below:.1f} mV contradict "
+                                   "the search")
+            return float((below + above) / 2), float(above - below)
+    raise MeasureError(f"every trial from {levels.min():.1f} to {levels.max():.1f} mV took one decision, "
+                       "so the threshold lies outside the search")
+
+
+def read_table_deck(folder, vectors, path, vdd, stop):
+    """Threshold and bracket of every searched code, by slicer kind, mV at the slicer input."""
+    data = read_wrdata(folder / "table.txt")
+    if data.shape[1] != len(vectors) + 1:
+        raise spicelib.SimulationError(f"table.txt holds {data.shape[1] - 1} vectors, expected {len(vectors)}")
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
+    if data[-1, 0] < stop - 1e-12:
+        raise spicelib.SimulationError(f"the table transient ended at {data[-1, 0]:.4g} s")
+    time = data[:, 0]
+    columns = {name: data[:, i + 1] for i, name in enumerate(vectors)}
+    edges = crossings(time, columns["v(clk0)"], vdd / 2)
+    if edges.size != path["cycles"]:
+        raise MeasureError(f"{edges.size} clock edges in the table deck, expected {path['cycles']}")
+    found = {}
+    for kind in ("data", "aux"):
+        tag = kind[0]
+        level = 1e3 * columns[f"v(ip{tag},in{tag})"]
+        latch = columns[f"v(qd{tag})"]
+        found[kind] = {}
+        for segment in path["schedule"]:
+            trials = np.arange(segment["first"], segment["first"] + segment["trials"])
+            levels = np.interp(edges[trials] - SAMPLE_AHEAD, time, level)
+            decisions = (np.interp(edges[trials + 1] - SAMPLE_AHEAD, time, latch) > vdd / 2).astype(int)
+            try:
+                found[kind][segment["code"]] = search_threshold(levels, decisions)
+            except MeasureError as error:
+                raise MeasureError(f"{path['name']}, {kind} slicer at code {segment['code']}: {error}") from error
+    return found
+
+
+def dac_tables(found, codes=None):
+    """Each slicer kind's DAC table and its threshold at code 0 (mV).
+
+    found holds each table deck's (threshold, bracket) by kind and code.
+    Each kind must hold every table code once. A table holds the shift of
+    every code from the kind's own threshold at code 0, as (code, shift)
+    pairs in code order.
+    """
+    codes = tuple(sorted(table_codes() if codes is None else codes))
+    if 0 not in codes:
+        raise MeasureError("a DAC table needs code 0, from which every shift is taken")
+    tables, zeros = {}, {}
+    for kind in ("data", "aux"):
+        merged = {}
+        for deck in found:
+            for code, (threshold, _) in deck[kind].items():
+                if code in merged:
+                    raise MeasureError(f"the {kind} slicers searched code {code} twice")
+                if not np.isfinite(threshold):
+                    raise MeasureError(f"the {kind} threshold at code {code} is not finite")
+                merged[code] = float(threshold)
+        missing = sorted(set(codes) - set(merged))
+        extra = sorted(set(merged) - set(codes))
+        if missing or extra:
+            raise MeasureError(f"the {kind} table decks miss codes {missing} and hold others {extra}")
+        zeros[kind] = merged[0]
+        tables[kind] = [[code, merged[code] - merged[0]] for code in codes]
+    return tables, zeros
+
+
+def worst_bracket(found):
+    """Widest search bracket over every table deck, mV."""
+    brackets = [bracket for deck in found for kind in ("data", "aux") for _, bracket in deck[kind].values()]
+    if not brackets:
+        raise MeasureError("the table decks hold no search")
+    return float(max(brackets))
+
+
+def table_steps(tables):
+    """Data and auxiliary DAC steps in mV a code from the tables at DATA_STEP_CODE and AUX_STEP_CODE."""
+    steps = {}
+    for kind, code in (("data", DATA_STEP_CODE), ("aux", AUX_STEP_CODE)):
+        shifts = dict((int(c), float(v)) for c, v in tables[kind])
+        if code not in shifts or -code not in shifts:
+            raise MeasureError(f"the {kind} table holds no codes +-{code}")
+        steps[kind] = dac_step(shifts[code], shifts[-code], code)
+    return steps
+
+
+def run_table(folder, header_text, cells_text, vdd, common, path):
+    folder = spicelib.prepare_folder(folder)
+    (folder / "header.spice").write_text(header_text)
+    (folder / "cells.spice").write_text(cells_text)
+    deck, vectors, stop = table_deck(vdd, common, path)
+    spicelib.run(deck, folder, name=path["name"])
+    return read_table_deck(folder, vectors, path, vdd, stop)
+
+
+# ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
 
@@ -574,72 +920,22 @@ def padded(levels):
     return [levels[0]] + levels + [levels[-1]]
 
 
-def step_paths(gain, count=None):
-    """A mismatch-free path, both slicers at their step codes, on a rising staircase.
+def transfer_path(gain, count=TRANSFER_LEVELS):
+    """A mismatch-free path on a rising staircase that gives the summer's transfer.
 
-    A nominal slicer's threshold at code 0 is zero at the summer output by
-    symmetry, so each threshold over its code is the step. count, when
-    given, spreads that many levels over the same span.
+    The levels are TRANSFER_MV's step where the trained levels lie,
+    coarser below and above. Its slicers sit at code 0 and are not read.
     """
-    low, high, step = STEP_STAIRCASE_MV
-    if count is None:
-        levels = padded(np.arange(low, high + step / 2, step))
-    else:
-        # the step's own size where the thresholds at codes 16 and 20 lie at
-        # every corner, coarser below and above
-        fine = np.arange(STEP_FINE_MV[0], STEP_FINE_MV[1] + step / 2, step)
-        below = np.arange(low, fine[0] - 1e-9, 3 * step)
-        upper = count - below.size - fine.size
-        if upper < 1:
-            raise ValueError(f"a step staircase of {count} levels does not reach {high:g} mV")
-        levels = padded(np.concatenate((below, fine, np.linspace(fine[-1], high, upper + 1)[1:])))
-    whole = (1, len(levels) - 1)
-    return [{"name": "step", "dvt": dict.fromkeys(DEVICES, 0.0),
-             "codes": {"data": DATA_STEP_CODE, "aux": AUX_STEP_CODE},
-             "levels_v": [level * 1e-3 / gain for level in levels],
-             "staircase": {"data": whole, "aux": whole}, "fit": whole}]
-
-
-def bit_paths(gain):
-    """Mismatch-free paths with their slicers at single-bit codes, on rising staircases."""
-    low, high, step = BIT_STAIRCASE_MV
-    rising = np.arange(low, high + step / 2, step)
-    paths = []
-    for data_code, aux_code in BIT_PATHS:
-        levels = rising if data_code > 0 else -rising[::-1]
-        levels = padded(levels)
-        whole = (1, len(levels) - 1)
-        paths.append({"name": f"bits_{data_code}_{aux_code}", "dvt": dict.fromkeys(DEVICES, 0.0),
-                      "codes": {"data": data_code, "aux": aux_code},
-                      "levels_v": [level * 1e-3 / gain for level in levels],
-                      "staircase": {"data": whole, "aux": whole}, "fit": whole})
-    return paths
-
-
-def dac_paths(gain):
-    """The step path and the bit paths, the step path on as many levels as a bit path."""
-    bits = bit_paths(gain)
-    return step_paths(gain, len(bits[0]["levels_v"]) - 2) + bits
-
-
-def dac_bits_table(entries):
-    """Shifts of codes 1, 2, 4, 8, -1, -2, -4, -8 in the model's order, from the bit paths.
-
-    A nominal slicer's code 0 threshold is zero at the summer output, so each
-    threshold is its code's shift.
-    """
-    from model.codes import DAC_BIT_CODES
-
-    found = {}
-    for (data_code, aux_code), entry in zip(BIT_PATHS, entries):
-        if entry["name"] != f"bits_{data_code}_{aux_code}":
-            raise MeasureError(f"bit path {entry['name']} is not the one for codes {data_code}, {aux_code}")
-        found[data_code] = entry["data"]["threshold_mv"]
-        found[aux_code] = entry["aux"]["threshold_mv"]
-    missing = [code for code in DAC_BIT_CODES if code not in found or not np.isfinite(found[code])]
-    if missing:
-        raise MeasureError(f"no threshold for DAC codes {missing}")
-    return [float(found[code]) for code in DAC_BIT_CODES]
+    low, high, step = TRANSFER_MV
+    fine = np.arange(TRANSFER_FINE_MV[0], TRANSFER_FINE_MV[1] + step / 2, step)
+    below = np.arange(low, fine[0] - 1e-9, 3 * step)
+    upper = count - below.size - fine.size
+    if upper < 1:
+        raise ValueError(f"a transfer staircase of {count} levels does not reach {high:g} mV")
+    levels = padded(np.concatenate((below, fine, np.linspace(fine[-1], high, upper + 1)[1:])))
+    return {"name": "transfer", "dvt": dict.fromkeys(DEVICES, 0.0), "codes": {"data": 0, "aux": 0},
+            "levels_v": [level * 1e-3 / gain for level in levels], "staircase": {},
+            "fit": (1, len(levels) - 1)}
 
 
 def aux_to_data(threshold_low, threshold_high, code_low, code_high):
@@ -652,8 +948,8 @@ def aux_to_data(threshold_low, threshold_high, code_low, code_high):
     return shift
 
 
-def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, vdd, bits=None):
-    """Blocks figures for the lane model, with this bench's DAC steps and clock-to-output delay.
+def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, vdd, tables=None):
+    """Blocks figures for the lane model, with this bench's DAC tables, steps and clock-to-output delay.
 
     The model takes the small-signal response of every CTLE code, since the
     bench runs no large-signal pulse.
@@ -679,7 +975,7 @@ def model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps, common, 
                                           for code, value in phases["ck_minus_ci_ps"].items()},
                        "clkbuf_delay_ps": float(phases["clkbuf_delay_ps"])},
             "input_cm": float(common), "vdd": float(vdd),
-            **({"dac_bits_mv": {"data": list(bits), "aux": list(bits)}} if bits is not None else {})}
+            **({"dac_tables_mv": tables} if tables is not None else {})}
 
 
 def train_lane(figures, folder, even, odd):
@@ -725,12 +1021,13 @@ def summer_inputs(targets_mv, gain, transfer=None):
     return [float(v) for v in inputs]
 
 
-def residual_paths(raw, codes, steps, transfer=None, nominal_gain=None, bits=None):
+def residual_paths(raw, codes, steps, transfer=None, nominal_gain=None, table=None):
     """Seed paths at their trained codes, on a rising staircase around zero and one around the level.
 
     The auxiliary slicer sits at its trained code, as in the retrim state.
-    Its trained level is its code times the model's step plus its raw
-    offset. transfer, the step path's summer (input V, output mV) on a
+    Its trained level is the model's shift of that code, from the
+    auxiliary DAC table (or the code times the step without one), plus its
+    raw offset. transfer, the transfer path's summer (input V, output mV) on a
     summer of gain nominal_gain, places the upper staircase where the
     summer compresses.
     """
@@ -741,7 +1038,7 @@ def residual_paths(raw, codes, steps, transfer=None, nominal_gain=None, bits=Non
     aux_cycles = (count + 2, count + level_count + 2)
     paths = []
     for entry in raw:
-        level = dac_shift_mv(codes[entry["name"]]["aux"], steps["aux"], bits) + entry["aux"]["offset_mv"]
+        level = dac_shift_mv(codes[entry["name"]]["aux"], steps["aux"], table) + entry["aux"]["offset_mv"]
         gain = entry["summer_gain"]
         scaled = None
         if transfer is not None:
@@ -828,6 +1125,23 @@ def seed_aux_to_data(retrim, trim, codes, trimmed):
     return float(np.mean(shifts)), len(shifts)
 
 
+# codes whose shifts the benches print
+SHOWN_CODES = (-127, -64, -20, -8, -1, 1, 8, 20, 40, 70, 127)
+
+
+def table_line(tables, codes=SHOWN_CODES):
+    """A comment line with each kind's shift at some table codes, mV."""
+    parts = []
+    for kind in ("data", "aux"):
+        shifts = dict((int(code), float(value)) for code, value in tables[kind])
+        parts.append(f"{kind} " + ", ".join(f"{code:+d} {shifts[code]:+.2f}" for code in codes if code in shifts))
+    return "; ".join(parts)
+
+
+def stage(text):
+    print(f"offset: {text}", file=sys.stderr, flush=True)
+
+
 def deck_seconds(folder, name):
     """ngspice analysis time of a deck from its log, or None."""
     try:
@@ -904,28 +1218,33 @@ def main():
         # front end and phases for the model, beside the operating points and the slicer decks
         jobs = max(1, args.jobs)
         with ThreadPoolExecutor(max_workers=jobs) as pool:
+            stage("operating points, front end and interpolator phases")
             first = pool.submit(timed, "common_mode", common_mode, sub("common_mode"), vdd)
             front = pool.submit(timed, "frontend", frontend_response, sub("frontend"), header_text,
                                 cells_text, vdd)
             phase_run = pool.submit(timed, "phases", blocks.pi_phases, sub("phases"), header_text,
                                     cells_text, vdd)
             common, gain, taps = first.result()
+            stage(f"{len(SEED_NAMES)} raw decks, {TABLE_PATHS} DAC table decks and the summer transfer, "
+                  f"{jobs} at a time")
             raw_runs = deck_group(pool, "raw", raw_paths(gain))
-            dac_runs = deck_group(pool, "dac", dac_paths(gain))
+            transfer_runs = deck_group(pool, "summer", [transfer_path(gain)])
+            codes_run = table_codes(grid=OFFSET_GRID)
+            table_paths_run = table_paths(codes_run)
+            table_runs = [pool.submit(run_table, sub(path["name"]), header_text, cells_text, vdd, common, path)
+                          for path in table_paths_run]
             response, noise_mv = front.result()
             phases = phase_run.result()
             raw, delays = collect("raw", *raw_runs)
-            dac, _ = collect("dac", *dac_runs)
+            summer, _ = collect("summer", *transfer_runs)
+            found = [run.result() for run in table_runs]
+            timing["table"] = round(sum(deck_seconds(folder / path["name"], path["name"]) or 0.0
+                                        for path in table_paths_run), 1)
 
-        by_name = {entry["name"]: entry for entry in raw + dac}
-        step = by_name["step"]
-        # The step path's line fit runs into the summer's compression above
-        # about 80 mV, so its intercept is no offset. A nominal slicer's
-        # threshold is zero at the summer output, so the step is read from
-        # the threshold alone.
-        steps = {"data": dac_step(step["data"]["threshold_mv"], -step["data"]["threshold_mv"], DATA_STEP_CODE),
-                 "aux": dac_step(step["aux"]["threshold_mv"], -step["aux"]["threshold_mv"], AUX_STEP_CODE)}
-        bits = dac_bits_table([by_name[f"bits_{d}_{a}"] for d, a in BIT_PATHS])
+        by_name = {entry["name"]: entry for entry in raw}
+        tables, zeros = dac_tables(found, codes_run)
+        steps = table_steps(tables)
+        bracket = worst_bracket(found)
         if not delays:
             raise MeasureError("no latch output rose in the raw deck")
         clk_to_q_ps = float(np.median(delays)) * 1e12
@@ -936,15 +1255,23 @@ def main():
               f"{common * 1e3:.1f} mV with cal_en set", file=printout, flush=True)
         report("raw_offset_mv", abs(worst(raw_offsets)), "schematic, worst slicer before trim, summer included",
                stream=printout)
-        report("data_dac_step_mv", steps["data"], f"schematic, code {DATA_STEP_CODE}", stream=printout)
-        report("aux_dac_step_mv", steps["aux"], f"schematic, code {AUX_STEP_CODE}", stream=printout)
+        report("data_dac_step_mv", steps["data"], f"schematic, DAC table at codes +-{DATA_STEP_CODE}",
+               stream=printout)
+        report("aux_dac_step_mv", steps["aux"], f"schematic, DAC table at codes +-{AUX_STEP_CODE}",
+               stream=printout)
         report("clk_to_q_ps", clk_to_q_ps, "schematic, clock to qd, median", stream=printout)
-        print("# DAC shifts of codes 1, 2, 4, 8, -1, -2, -4, -8 (mV, schematic, data and auxiliary "
-              "slicers of nominal paths): " + ", ".join(f"{v:+.2f}" for v in bits), file=printout, flush=True)
+        report("dac_table_codes", len(tables["aux"]), "schematic, codes searched on each slicer kind",
+               stream=printout)
+        report("dac_table_bracket_mv", bracket, "widest search bracket of the table", stream=printout)
+        for kind, value in zeros.items():
+            report(f"dac_zero_{kind}_mv", value, f"schematic, nominal {kind} slicer's threshold at code 0",
+                   stream=printout)
+        print(f"# DAC table shifts (mV, schematic, nominal paths): {table_line(tables)}", file=printout, flush=True)
 
         # RTL bring-up on the model of each lane of two seeds
+        stage(f"training of {len(SEED_NAMES) // 2} lanes on the model")
         figures = model_figures(response, taps, phases, steps, noise_mv, clk_to_q_ps,
-                                common, vdd, bits)
+                                common, vdd, tables)
         (folder / "offset_figures.json").write_text(json.dumps(figures, indent=1))
         pairs = lanes()
         begin = time.monotonic()
@@ -961,8 +1288,9 @@ def main():
         trimmed = trim_codes(pairs, trained)
 
         # the same seeds again, at their retrim codes and at their trim codes
-        transfer = (np.asarray(dac_paths(gain)[0]["levels_v"][1:-1]), step["summer_mv"])
-        paths = residual_paths(seeds, codes, steps, transfer, gain, bits)
+        stage("residual and trim decks")
+        transfer = (np.asarray(transfer_path(gain)["levels_v"][1:-1]), summer[0]["summer_mv"])
+        paths = residual_paths(seeds, codes, steps, transfer, gain, tables["aux"])
         with ThreadPoolExecutor(max_workers=jobs) as pool:
             retrim_runs = deck_group(pool, "residual", paths)
             trim_runs = deck_group(pool, "trim", trim_paths(seeds, trimmed))
@@ -979,9 +1307,10 @@ def main():
         sys.exit(1)
 
     summary = {"corner": corner, "ctle_cm_v": common, "nominal_summer_gain": gain, "dac_steps_mv": steps,
-               "dac_bits_mv": bits,
+               "dac_tables_mv": tables, "dac_zero_mv": zeros, "dac_table_bracket_mv": bracket,
+               "dac_table_searches": found,
                "aux_to_data_mv_per_code": aux_shift, "clk_to_q_ps": clk_to_q_ps, "codes": codes,
-               "trim_codes": trimmed, "raw": raw, "dac": dac, "residual": residual, "trim": trim,
+               "trim_codes": trimmed, "raw": raw, "summer_transfer": summer, "residual": residual, "trim": trim,
                "aux_levels_mv": {p["name"]: p["level_mv"] for p in paths}, "aux_level_error_mv": level_errors,
                "seconds": timing}
     (folder / "offset_summary.json").write_text(json.dumps(summary, indent=1))

@@ -1,6 +1,9 @@
 # ============================================================================
 # codes.py  sign-and-magnitude register codes
 # ============================================================================
+import bisect
+import math
+import numbers
 import re
 from pathlib import Path
 
@@ -133,52 +136,95 @@ def tap_weight_mv(code, lsb_mv):
     return code * lsb_mv
 
 
-# codes whose shifts a measured DAC table holds, in this order
-DAC_BIT_CODES = (1, 2, 4, 8, -1, -2, -4, -8)
+# ----------------------------------------------------------------------------
+# Measured DAC table
+# ----------------------------------------------------------------------------
 
 
-def check_dac_bits(bits_mv):
-    """A measured DAC table as a tuple of eight finite shifts, or None for none."""
-    if bits_mv is None:
-        return None
-    values = tuple(float(v) for v in bits_mv)
-    if len(values) != len(DAC_BIT_CODES) or not all(v == v and abs(v) != float("inf") for v in values):
-        raise ValueError(f"a DAC table holds {len(DAC_BIT_CODES)} finite shifts, got {bits_mv!r}")
-    return values
+class DacTable:
+    """Threshold shift of a slicer's DAC codes, mV at the summer output, from the die's decks.
+
+    A measured code reads its own shift. A code between two measured codes
+    reads the straight line between them, and a code beyond the measured
+    ones raises ValueError. Iterating gives the (code, shift) pairs in code
+    order, as the figures file holds them.
+    """
+
+    def __init__(self, pairs):
+        if isinstance(pairs, (str, bytes, dict)):
+            raise ValueError(f"a DAC table is a sequence of (code, shift) pairs, got {pairs!r}")
+        try:
+            pairs = [tuple(pair) for pair in pairs]
+        except TypeError as error:
+            raise ValueError(f"a DAC table is a sequence of (code, shift) pairs, got {pairs!r}") from error
+        if len(pairs) < 2 or any(len(pair) != 2 for pair in pairs):
+            raise ValueError("a DAC table holds two or more (code, shift) pairs")
+        checked = {}
+        for code, shift in pairs:
+            try:
+                code = _check_integer(code, "table code")
+            except TypeError as error:
+                raise ValueError(f"table code {code!r} is not an integer") from error
+            if abs(code) > DAC_RAIL:
+                raise ValueError(f"table code {code} is beyond +-{DAC_RAIL}")
+            if code in checked:
+                raise ValueError(f"table code {code} is given twice")
+            if isinstance(shift, bool) or not isinstance(shift, numbers.Real) or not math.isfinite(shift):
+                raise ValueError(f"the shift of table code {code} is not a finite number: {shift!r}")
+            checked[code] = float(shift)
+        self.codes = tuple(sorted(checked))
+        self.shifts_mv = tuple(checked[code] for code in self.codes)
+
+    def __iter__(self):
+        return iter(zip(self.codes, self.shifts_mv))
+
+    def __len__(self):
+        return len(self.codes)
+
+    def __eq__(self, other):
+        return isinstance(other, DacTable) and list(self) == list(other)
+
+    def __repr__(self):
+        return f"DacTable({len(self)} codes, {self.codes[0]} to {self.codes[-1]})"
+
+    def spans(self, low, high):
+        return self.codes[0] <= low and high <= self.codes[-1]
+
+    def shift_mv(self, code):
+        code = _check_integer(code, "code")
+        if not self.spans(code, code):
+            raise ValueError(f"code {code} lies beyond the table's {self.codes[0]} to {self.codes[-1]}")
+        upper = bisect.bisect_left(self.codes, code)
+        if self.codes[upper] == code:
+            return self.shifts_mv[upper]
+        lower = upper - 1
+        fraction = (code - self.codes[lower]) / (self.codes[upper] - self.codes[lower])
+        return self.shifts_mv[lower] + fraction * (self.shifts_mv[upper] - self.shifts_mv[lower])
 
 
-def dac_shift_mv(code, step_mv, bits_mv=None):
+def check_dac_table(table):
+    """A DacTable from a table or its (code, shift) pairs, or None for none."""
+    if table is None or isinstance(table, DacTable):
+        return table
+    return DacTable(table)
+
+
+def dac_shift_mv(code, step_mv, table=None):
     """Threshold shift of a signed DAC code at the summer output.
 
-    Without a table it is the code times the step. A table holds the shifts
-    that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone, and the step is not
-    used. A code adds the shifts of its four low bits for its sign. Each
-    negative shift of the table exceeds its positive one by a part that the
-    circuit does not add up over the bits of a code. That part is taken as
-    the mean sum of the positive and negative shift of one bit, and a
-    negative code holds it once. The higher bits go at the shift of code 8
-    of the code's sign over 8, less that part for a negative code.
+    With a measured table it is the table's shift and the step is not used.
+    Without one it is the code times the step.
     """
     code = _check_integer(code, "code")
-    if bits_mv is None or code == 0:
+    table = check_dac_table(table)
+    if table is None:
         return code * step_mv
-    bits_mv = check_dac_bits(bits_mv)
-    negative = code < 0
-    magnitude = -code if negative else code
-    low = magnitude & 15
-    positive_bits, negative_bits = bits_mv[:4], bits_mv[4:]
-
-    # negative part, once a code
-    part = sum(p + n for p, n in zip(positive_bits, negative_bits)) / 4 if negative else 0.0
-    side = negative_bits if negative else positive_bits
-    chosen = [side[index] for index in range(4) if low >> index & 1]
-    shift = sum(chosen) - (len(chosen) - 1) * part
-    return shift + (magnitude - low) * (side[3] - part) / 8
+    return table.shift_mv(code)
 
 
-def threshold_mv(code, step_mv, offset_mv, bits_mv=None):
+def threshold_mv(code, step_mv, offset_mv, table=None):
     """Slicer threshold at the summer output: the DAC code's shift plus offset."""
-    return dac_shift_mv(code, step_mv, bits_mv) + offset_mv
+    return dac_shift_mv(code, step_mv, table) + offset_mv
 
 
 def trim_code(offset_mv, step_mv):

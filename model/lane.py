@@ -9,7 +9,7 @@ import numpy as np
 
 from ._numba import njit
 from .adapt import ctle_sweep
-from .codes import CTLE_CODES, check_dac_bits, dac_shift_mv, decode_dac, decode_tap
+from .codes import CTLE_CODES, DAC_RAIL, check_dac_table, dac_shift_mv, decode_dac, decode_tap
 from .params import by_path, check_parameters
 from .prbs import POLYNOMIALS
 from .pulse import pick_sampling_time, sample_cursors, summer_pulse_for, tail_length
@@ -357,7 +357,7 @@ class LaneModel:
         self.aux_step = np.array(by_path(self.params, "aux_dac_step_mv"))
         self.data_offset = np.array(by_path(self.params, "data_offset_mv"))
         self.aux_offset = np.array(by_path(self.params, "aux_offset_mv"))
-        self.dac_bits = {"data": None, "aux": None}
+        self.dac_tables = {"data": None, "aux": None}
 
         self.build_cursors()
         self.seed = seed
@@ -372,7 +372,8 @@ class LaneModel:
         The sampling instant is picked on the pulse of the chosen code, the
         large-signal one where the figures hold it. The isolation is the
         figures' own isolation_db where they hold one, else ISOLATION_DB,
-        unless given here.
+        unless given here. Each slicer kind takes its DAC table from
+        dac_tables_mv where the figures hold one.
         """
         figures = read_figures(figures)
         params = check_parameters(figures["params"])
@@ -383,8 +384,8 @@ class LaneModel:
         model = cls(pulses, params, figures_phases(figures, period_ps), figures_aux_delay(figures),
                     ctle_code=code, seed=seed, pattern=pattern, isolation_db=isolation_db)
         model.sweep = sweep
-        for kind, bits in figures.get("dac_bits_mv", {}).items():
-            model.set_dac_bits(kind, bits)
+        for kind, table in figures.get("dac_tables_mv", {}).items():
+            model.set_dac_table(kind, table)
         model.pulse_source = "large-signal transient" if "pulse" in figures else "small-signal"
         model.figures_source = figures.get("generated_by", figures.get("source"))
         return model
@@ -515,16 +516,31 @@ class LaneModel:
             steps[path_index(path)] = value
         self.last_ports = None
 
-    def set_dac_bits(self, kind, bits_mv):
-        """Measured DAC table of one slicer kind (see codes.dac_shift_mv); None for code times step."""
-        if kind not in self.dac_bits:
+    def set_dac_table(self, kind, table):
+        """Measured DAC table of one slicer kind (codes.DacTable or its pairs); None for code times step.
+
+        The logic can drive any code, so a table must reach both rails.
+        """
+        if kind not in self.dac_tables:
             raise ValueError(f"slicer kind {kind!r} is neither data nor aux")
-        self.dac_bits[kind] = check_dac_bits(bits_mv)
+        table = check_dac_table(table)
+        if table is not None and not table.spans(-DAC_RAIL, DAC_RAIL):
+            raise ValueError(f"the {kind} DAC table does not reach both rails: {table!r}")
+        self.dac_tables[kind] = table
         self.last_ports = None
+
+    # tb.cases and benches.logic_training still use the names of the
+    # single-bit table
+    @property
+    def dac_bits(self):
+        return self.dac_tables
+
+    def set_dac_bits(self, kind, table):
+        self.set_dac_table(kind, table)
 
     def dac_threshold_mv(self, kind, code, index):
         steps, offsets = (self.data_step, self.data_offset) if kind == "data" else (self.aux_step, self.aux_offset)
-        return float(dac_shift_mv(code, steps[index], self.dac_bits[kind]) + offsets[index])
+        return float(dac_shift_mv(code, steps[index], self.dac_tables[kind]) + offsets[index])
 
     # ------------------------------------------------------------------
     # Levels and records

@@ -9,7 +9,7 @@ from scipy.special import ndtri
 from benches.measure import open_width
 
 from ._numba import njit
-from .codes import DAC_RAIL, TAP_RAIL, tap_weight_mv, threshold_mv
+from .codes import DAC_RAIL, TAP_RAIL, check_dac_table, tap_weight_mv, threshold_mv
 from .params import by_path, check_parameters
 from .prbs import period, prbs, to_symbols
 from .pulse import check_pulse, sample_cursors, tail_length
@@ -97,10 +97,12 @@ class Link:
 
     codes holds signed values (tap1_e, tap2_e, dac_de, dac_ae and the odd
     ones). time_s is the even path's sampling instant on the pulse's time
-    axis. Voltages are mV differential at the summer output.
+    axis. Voltages are mV differential at the summer output. tables maps
+    data and aux to a slicer kind's measured DAC table, and a kind without
+    one takes its code times its step.
     """
 
-    def __init__(self, t_s, p_mv, time_s, params, codes, pre=2, post=None):
+    def __init__(self, t_s, p_mv, time_s, params, codes, pre=2, post=None, tables=None):
         self.t, self.p = check_pulse(t_s, p_mv)
         self.params = check_parameters(params)
         self.ui = self.params["ui_s"]
@@ -108,17 +110,22 @@ class Link:
         self.pre = pre
         self.post = tail_length(self.t, self.p, self.time_s, self.ui) if post is None else post
         self.codes = check_codes(codes)
+        tables = dict(tables or {})
+        unknown = sorted(set(tables) - {"data", "aux"})
+        if unknown:
+            raise KeyError(f"DAC tables of unknown slicer kinds: {', '.join(unknown)}")
+        data_table, aux_table = (check_dac_table(tables.get(kind)) for kind in ("data", "aux"))
 
         self.w1 = np.array([tap_weight_mv(self.codes[f"tap1_{p}"], lsb)
                             for p, lsb in zip(PATHS, by_path(self.params, "tap1_lsb_mv"))])
         self.w2 = np.array([tap_weight_mv(self.codes[f"tap2_{p}"], lsb)
                             for p, lsb in zip(PATHS, by_path(self.params, "tap2_lsb_mv"))])
         self.data_threshold = np.array([
-            threshold_mv(self.codes[f"dac_d{p}"], step, offset)
+            threshold_mv(self.codes[f"dac_d{p}"], step, offset, data_table)
             for p, step, offset in zip(PATHS, by_path(self.params, "data_dac_step_mv"),
                                        by_path(self.params, "data_offset_mv"))])
         self.aux_threshold = np.array([
-            threshold_mv(self.codes[f"dac_a{p}"], step, offset)
+            threshold_mv(self.codes[f"dac_a{p}"], step, offset, aux_table)
             for p, step, offset in zip(PATHS, by_path(self.params, "aux_dac_step_mv"),
                                        by_path(self.params, "aux_offset_mv"))])
 

@@ -19,10 +19,22 @@ class FixtureError(ValueError):
 
 
 def check(figures):
-    """Figures usable by the logic bench: a DAC table for each slicer kind and the die's offsets."""
-    tables = figures.get("dac_bits_mv")
-    if not isinstance(tables, dict) or any(not tables.get(kind) for kind in DAC_KINDS):
-        raise FixtureError("the figures hold no DAC table (dac_bits_mv for data and aux)")
+    """Figures usable by the logic bench: a DAC table for each slicer kind and the die's offsets.
+
+    A table must reach both rails, since the logic can drive any code.
+    """
+    from model.codes import DAC_RAIL, check_dac_table
+
+    tables = figures.get("dac_tables_mv")
+    if not isinstance(tables, dict) or any(tables.get(kind) is None for kind in DAC_KINDS):
+        raise FixtureError("the figures hold no DAC table (dac_tables_mv for data and aux)")
+    for kind in DAC_KINDS:
+        try:
+            table = check_dac_table(tables[kind])
+        except ValueError as error:
+            raise FixtureError(f"the {kind} DAC table is garbled: {error}") from error
+        if not table.spans(-DAC_RAIL, DAC_RAIL):
+            raise FixtureError(f"the {kind} DAC table does not reach both rails")
     offsets = (figures.get("die") or {}).get("offsets_mv")
     names = {f"{kind}_{path}" for kind in DAC_KINDS for path in "eo"}
     if not isinstance(offsets, dict) or set(offsets) != names:

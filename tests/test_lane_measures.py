@@ -418,13 +418,18 @@ def test_aux_levels_add_the_summer_offset():
 
 
 def test_aux_levels_take_the_dac_table():
-    bits = [4.2, 7.2, 11.7, 28.0, -6.3, -10.7, -15.2, -31.6]
-    record = dict(LEVEL_RECORD, codes={"dac_ae": 5, "dac_ao": -3}, dac_bits_mv={"aux": bits})
-    levels = lane.aux_levels_mv(record, SUMMER_OFFSETS)
-    assert levels["e"] == pytest.approx(4.2 + 11.7 + 10.0 + 35.0)
-    # code -3 holds the negative part, the mean of p + n over the bits
-    # (-3.175 mV), once
-    assert levels["o"] == pytest.approx(-6.3 - 10.7 + 3.175 + 3.0 - 20.0)
+    # a table compressed beyond code 16, read at its own codes and between them
+    table = [[-127, -300.0], [-3, -11.5], [0, 0.0], [5, 16.1], [16, 58.0], [32, 96.0], [127, 250.0]]
+    record = dict(LEVEL_RECORD, codes={"dac_ae": 5, "dac_ao": -3})
+    levels = lane.aux_levels_mv(record, SUMMER_OFFSETS, table)
+    assert levels["e"] == pytest.approx(16.1 + 10.0 + 35.0)
+    assert levels["o"] == pytest.approx(-11.5 + 3.0 - 20.0)
+    record = dict(LEVEL_RECORD, codes={"dac_ae": 24, "dac_ao": 20})
+    levels = lane.aux_levels_mv(record, SUMMER_OFFSETS, table)
+    assert levels["e"] == pytest.approx(77.0 + 10.0 + 35.0)
+    assert levels["o"] == pytest.approx(67.5 + 3.0 - 20.0)
+    with pytest.raises(ValueError):
+        lane.aux_levels_mv(record, SUMMER_OFFSETS, [[0, 0.0], [16, 58.0]])
 
 
 def test_pairing_needs_the_summer_offset_with_its_sign():
@@ -452,7 +457,7 @@ def test_aux_levels_garbled_input_fails(garble):
 
 
 # ----------------------------------------------------------------------------
-# Slicer figures of the die and the nominal staircases
+# Slicer figures of the die and the DAC table
 # ----------------------------------------------------------------------------
 
 def die_entry(name, data_mv, aux_mv, summer_mv):
@@ -463,11 +468,13 @@ def die_entry(name, data_mv, aux_mv, summer_mv):
 
 def test_die_figures_map_seeds_to_paths():
     entries = [die_entry("juniper", 12.8, 47.4, -12.77), die_entry("ibis", -12.4, 22.2, 3.69)]
-    die = lane.die_figures(entries, [48e-12, 50e-12, 52e-12], [1.0] * 8, {"data": 3.5, "aux": 3.6})
+    tables = {"data": [[-127, -400.0], [127, 400.0]], "aux": [[-127, -380.0], [127, 380.0]]}
+    die = lane.die_figures(entries, [48e-12, 50e-12, 52e-12], tables, {"data": 3.5, "aux": 3.6})
     assert die["offsets"] == {"data_e": -12.4, "aux_e": 22.2, "data_o": 12.8, "aux_o": 47.4}
     assert die["summer_offsets"] == {"e": 3.69, "o": -12.77}
     assert die["clk_to_q_ps"] == pytest.approx(50.0)
     assert die["steps"] == {"data": 3.5, "aux": 3.6}
+    assert die["tables"] == tables
 
 
 @pytest.mark.parametrize("garble", ["missing seed", "no delays", "nan summer"])
@@ -481,43 +488,45 @@ def test_die_figures_garbled_input_fails(garble):
     else:
         entries[1]["summer_offset_mv"] = float("nan")
     with pytest.raises(ValueError):
-        lane.die_figures(entries, delays, [1.0] * 8, {"data": 3.5, "aux": 3.6})
+        lane.die_figures(entries, delays, {}, {"data": 3.5, "aux": 3.6})
 
 
-def test_staircase_paths_share_one_cycle_count():
+def test_die_slicers_build_the_tables_from_every_deck(tmp_path, monkeypatch):
+    from concurrent.futures import ThreadPoolExecutor
+
     from benches import offset
 
-    gain = 0.8
-    paths = lane.staircase_paths(gain)
-    assert [p["name"] for p in paths[:-1]] == [p["name"] for p in offset.bit_paths(gain)]
-    step = paths[-1]
-    assert len({len(p["levels_v"]) for p in paths}) == 1
-    assert step["codes"] == {"data": 16, "aux": 20}
-    assert all(value == 0.0 for value in step["dvt"].values()) and len(step["dvt"]) == 6
-    levels_mv = np.asarray(step["levels_v"]) * 1e3 * gain
-    assert levels_mv[1] == pytest.approx(30.0) and np.diff(levels_mv[1:-1]) == pytest.approx(2.5)
-    # an auxiliary step of 7 mV at code 20 lies inside the staircase
-    assert levels_mv[-2] > 20 * 7.0
-    assert step["staircase"] == {"data": (1, len(levels_mv) - 1), "aux": (1, len(levels_mv) - 1)}
+    # each kind at its own step, 0.5 mV off at code 0
+    slope = {"data": 3.0, "aux": 2.5}
+    searched = []
 
+    def run_table(folder, header_text, cells_text, vdd, common, path):
+        assert common == 0.49
+        searched.append(path["name"])
+        return {kind: {s["code"]: (slope[kind] * s["code"] + 0.5, 0.6) for s in path["schedule"]}
+                for kind in ("data", "aux")}
 
-def test_dac_steps_known_answer():
-    entry = {"name": "step", "data": {"threshold_mv": 56.0}, "aux": {"threshold_mv": 74.0}}
-    # data at code 16, auxiliary at code 20
-    assert lane.dac_steps(entry) == pytest.approx({"data": 3.5, "aux": 3.7})
+    def run_slicers(folder, header_text, cells_text, vdd, common, paths, name):
+        assert name == "die" and [p["name"] for p in paths] == list(lane.DIE_SEEDS)
+        return [die_entry("ibis", -12.4, 22.2, 3.69), die_entry("juniper", 12.8, 47.4, -12.77)], [50e-12]
 
-
-@pytest.mark.parametrize("garble", ["other path", "negative", "missing aux"])
-def test_dac_steps_garbled_input_fails(garble):
-    entry = {"name": "step", "data": {"threshold_mv": 56.0}, "aux": {"threshold_mv": 74.0}}
-    if garble == "other path":
-        entry["name"] = "bits_1_2"
-    elif garble == "negative":
-        entry["aux"]["threshold_mv"] = -74.0
-    else:
-        del entry["aux"]
-    with pytest.raises((ValueError, KeyError)):
-        lane.dac_steps(entry)
+    monkeypatch.setattr(offset, "common_mode", lambda folder, vdd: (0.49, 0.52, {}))
+    monkeypatch.setattr(offset, "run_table", run_table)
+    monkeypatch.setattr(offset, "run_slicers", run_slicers)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        die = lane.die_slicers(tmp_path, "", "", 0.7, pool=pool)
+    assert sorted(searched) == sorted(p["name"] for p in offset.table_paths())
+    for kind in ("data", "aux"):
+        assert [code for code, _ in die["tables"][kind]] == list(offset.table_codes())
+        assert dict(die["tables"][kind]) == pytest.approx({c: slope[kind] * c for c in offset.table_codes()})
+    assert die["steps"] == pytest.approx(slope)
+    assert die["zeros"] == pytest.approx({"data": 0.5, "aux": 0.5})
+    assert die["bracket_mv"] == pytest.approx(0.6)
+    assert die["offsets"]["aux_o"] == pytest.approx(47.4)
+    record = lane.figures_record({"slicer": {}, "phases": {"ck_minus_ci_ps": {}, "clkbuf_delay_ps": 1.0},
+                                  "pulse": {}, "response": {}, "params": {}, "input_cm": 0.5,
+                                  "ctle_cm": 0.49, "vdd": 0.7, "die": die})
+    assert record["dac_tables_mv"]["aux"][0] == [-127, pytest.approx(-317.5)]
 
 
 # ----------------------------------------------------------------------------

@@ -204,26 +204,50 @@ def test_offset_moves_the_trim_crossing_by_offset_over_step(slicer, name, path):
 
 
 def test_dac_table_moves_the_trim_crossing():
-    # +12 mV on data_e: with steps of 3 mV the crossing is code -4. With bits
-    # 0 and 1 dead on the negative side the negative part, the mean of each
-    # bit's positive plus negative shift, is +2.25 mV and a negative code holds
-    # it once, so code -3 sits at 12 - 2.25 mV. With bit 2 at three quarters
-    # of its share the part is +0.75 mV, code -5 sits at 12 - 12 - 0.75 mV
-    # and the crossing moves to code -5.
+    # +12 mV on data_e: with steps of 3 mV the crossing is code -4. A table
+    # of 2.4 mV a code on the negative side puts code -5 at 12 - 12 mV, and
+    # the crossing moves there, while the auxiliary slicers keep the step.
     params = {"noise_sigma_mv": 2.0}
+    table = [(code, 2.4 * code) for code in (-127, -20, -5, -4, -3, 0)] + [(127, 3.0 * 127)]
     model = lane(params=params)
     model.set_offsets(data_e=12.0)
-    model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, 0.0, 0.0, -12.0, -24.0])
-    assert model.data_level_mv(-3, "e") == pytest.approx(9.75)
-    assert model.data_level_mv(-4, "e") == pytest.approx(0.0)
+    model.set_dac_table("data", table)
+    assert model.data_level_mv(-5, "e") == pytest.approx(0.0)
+    assert model.data_level_mv(-4, "e") == pytest.approx(2.4)
+    assert model.data_level_mv(-10, "e") == pytest.approx(-12.0)
+    assert model.data_level_mv(40, "e") == pytest.approx(12.0 + 120.0)
     assert model.level_mv(-3, "e") == pytest.approx(-9.0 + model.aux_offset[0])
-    model = lane(params=params)
-    model.set_offsets(data_e=12.0)
-    model.set_dac_bits("data", [3.0, 6.0, 12.0, 24.0, -3.0, -6.0, -9.0, -24.0])
-    assert model.data_level_mv(-5, "e") == pytest.approx(-0.75)
     assert trim_crossing(model, "dac_de", 0) == -5
+    model.set_dac_table("data", None)
+    assert trim_crossing(model, "dac_de", 0) == -4
+
+
+def test_dac_table_must_reach_both_rails():
+    model = lane()
+    with pytest.raises(ValueError, match="rails"):
+        model.set_dac_table("aux", [(-20, -60.0), (0, 0.0), (70, 210.0)])
     with pytest.raises(ValueError):
-        model.set_dac_bits("scan", [0.0] * 8)
+        model.set_dac_table("aux", [(-127, -381.0), (127, float("nan"))])
+    with pytest.raises(ValueError):
+        model.set_dac_table("scan", [(-127, -381.0), (127, 381.0)])
+    assert model.dac_tables == {"data": None, "aux": None}
+    # the names of the single-bit table reach the same tables
+    model.set_dac_bits("aux", [(-127, -381.0), (127, 381.0)])
+    assert model.dac_bits is model.dac_tables
+    assert model.level_mv(10, "e") == pytest.approx(30.0 + model.aux_offset[0])
+
+
+def test_figures_give_each_kind_its_table():
+    figures = json.loads((CASES / "blocks_tt.json").read_text())
+    figures.pop("dac_bits_mv", None)
+    data = [[-127, -500.0], [0, 0.0], [127, 500.0]]
+    aux = [[-127, -254.0], [0, 0.0], [64, 100.0], [127, 254.0]]
+    figures["dac_tables_mv"] = {"data": data, "aux": aux}
+    model = LaneModel.from_figures(figures)
+    model.set_offsets(data_e=0.0, data_o=0.0, aux_e=0.0, aux_o=0.0)
+    assert model.data_level_mv(10, "o") == pytest.approx(500.0 * 10 / 127)
+    assert model.level_mv(32, "e") == pytest.approx(50.0)
+    assert model.level_mv(-127, "o") == pytest.approx(-254.0)
 
 
 def test_offset_on_one_slicer_leaves_the_others():

@@ -264,6 +264,30 @@ def test_offsets_shift_decisions_not_the_eye():
     assert Link(t, p, peak, params, trimmed).errors() == (0, 508)
 
 
+def test_link_thresholds_take_each_kinds_table():
+    t, p, peak = made_up_pulse([0, 5, 100, 40, 10, -5])
+    params = dict(BASE, tap1_lsb_mv_e=4.0, tap1_lsb_mv_o=4.0, data_offset_mv_e=90.0, aux_offset_mv_o=5.0)
+    codes = dict(ZERO, tap1_e=10, tap1_o=10, dac_de=-30, dac_ae=20, dac_ao=-10)
+    # code -30 at 3 mV a code cancels the offset, and a table that
+    # compresses it to -60 mV leaves 30 mV, within the 80 mV half eye
+    data = [(-127, -160.0), (-30, -60.0), (0, 0.0), (127, 160.0)]
+    aux = [(-127, -381.0), (-10, -40.0), (0, 0.0), (20, 50.0), (127, 381.0)]
+    link = Link(t, p, peak, params, codes, tables={"data": data, "aux": aux})
+    assert link.data_threshold == pytest.approx([30.0, 0.0])
+    assert link.aux_threshold == pytest.approx([50.0, -35.0])
+    assert link.errors() == (0, 508)
+    # the auxiliary table leaves the data slicers at code times step
+    link = Link(t, p, peak, params, codes, tables={"aux": aux})
+    assert link.data_threshold == pytest.approx([0.0, 0.0])
+    assert link.aux_threshold == pytest.approx([50.0, -35.0])
+    with pytest.raises(KeyError):
+        Link(t, p, peak, params, codes, tables={"scan": aux})
+    with pytest.raises(ValueError):
+        Link(t, p, peak, params, codes, tables={"data": [(-127, -160.0), (0, float("nan"))]})
+    with pytest.raises(ValueError):
+        Link(t, p, peak, params, codes, tables={"data": [(-20, -60.0), (20, 60.0)]})
+
+
 def test_codes_beyond_range_are_refused():
     t, p, peak = made_up_pulse([0, 5, 100, 40, 10, -5])
     with pytest.raises(ValueError):

@@ -426,30 +426,31 @@ def test_aux_residuals_against_the_trained_levels():
         offset.aux_residuals(residual, paths[:1])
 
 
-def test_step_path_rises_with_both_slicers_coded():
-    path = offset.step_paths(0.5)[0]
+def test_transfer_path_steps_fine_where_the_levels_lie():
+    path = offset.transfer_path(0.5)
     summer_mv = 0.5e3 * np.asarray(path["levels_v"])
-    assert path["codes"] == {"data": offset.DATA_STEP_CODE, "aux": offset.AUX_STEP_CODE}
+    assert path["codes"] == {"data": 0, "aux": 0} and path["staircase"] == {}
     assert set(path["dvt"].values()) == {0.0}
+    assert path["fit"] == (1, len(summer_mv) - 1)
+    assert len(summer_mv) == offset.TRANSFER_LEVELS + 2
+    low, high, _ = offset.TRANSFER_MV
+    assert summer_mv[1] == pytest.approx(low) and summer_mv[-2] == pytest.approx(high)
     assert np.all(np.diff(summer_mv[1:-1]) > 0)
-    assert path["staircase"] == {"data": (1, len(summer_mv) - 1), "aux": (1, len(summer_mv) - 1)}
-
-
-def test_dac_paths_step_fine_where_its_thresholds_lie():
-    paths = offset.dac_paths(0.5)
-    assert [p["name"] for p in paths] == ["step"] + [p["name"] for p in offset.bit_paths(0.5)]
-    assert len({len(p["levels_v"]) for p in paths}) == 1
-    step = 0.5e3 * np.asarray(paths[0]["levels_v"])
-    assert paths[0]["codes"] == {"data": offset.DATA_STEP_CODE, "aux": offset.AUX_STEP_CODE}
-    low, high, _ = offset.STEP_STAIRCASE_MV
-    assert step[1] == pytest.approx(low) and step[-2] == pytest.approx(high)
-    assert np.all(np.diff(step[1:-1]) > 0)
-    # 2 mV steps over 46 to 100 mV, where the thresholds at codes 16 and 20 lie
-    fine = step[(step >= 46.0) & (step <= 100.0)]
+    # 2 mV steps over 46 to 100 mV, where the trained levels lie
+    fine = summer_mv[(summer_mv >= 46.0) & (summer_mv <= 100.0)]
     assert fine[0] == pytest.approx(46.0) and fine[-1] == pytest.approx(100.0)
     assert np.allclose(np.diff(fine), 2.0)
     with pytest.raises(ValueError):
-        offset.step_paths(0.5, 30)
+        offset.transfer_path(0.5, 30)
+
+
+def test_transfer_deck_reads_the_summer_alone(tmp_path):
+    path = offset.transfer_path(0.5)
+    stop = synthetic_deck(tmp_path, (500.0, 500.0), 0.5, 1.0, path["levels_v"])
+    results, _ = offset.read_deck(tmp_path, ["v(clk0)"] + offset.path_vectors(0), [path], VDD, stop)
+    entry = results[0]
+    assert "data" not in entry and "aux" not in entry
+    assert entry["summer_mv"] == pytest.approx(list(0.5e3 * np.asarray(path["levels_v"][1:-1]) + 1.0))
 
 
 def test_aux_to_data():
@@ -519,46 +520,265 @@ def test_report_keeps_its_stream(capsys):
 
 
 # ----------------------------------------------------------------------------
-# DAC table from the single-bit paths
+# DAC table
 # ----------------------------------------------------------------------------
 
-def bit_entries(shifts):
-    entries = []
-    for data_code, aux_code in offset.BIT_PATHS:
-        entries.append({"name": f"bits_{data_code}_{aux_code}",
-                        "data": {"threshold_mv": shifts[data_code]},
-                        "aux": {"threshold_mv": shifts[aux_code]}})
-    return entries
+def test_table_codes_dense_near_zero_and_on_a_grid_over_the_levels():
+    codes = offset.table_codes()
+    assert list(codes) == sorted(set(codes))
+    assert set(range(-8, 9)) <= set(codes)
+    assert set(range(-72, 73, 4)) <= set(codes)
+    assert codes[0] == -127 and codes[-1] == 127
+    assert {-80, -96, -112, 80, 96, 112} <= set(codes)
+    assert not {-9, -21, -70, 10, 71, 88, 120} & set(codes)
+    assert offset.table_codes((-4, 4), ((127, 64),)) == (-127, -64, -4, -3, -2, -1, 0, 1, 2, 3, 4, 64, 127)
+    # the offset bench: the dense span, the level grid and the rails
+    assert offset.table_codes(grid=offset.OFFSET_GRID) == (
+        -127, *range(-72, -8, 4), *range(-8, 9), *range(12, 73, 4), 127)
+    for dense, grid in (((10, -10), ((127, 8),)), ((-20, 70), ((64, 8),)), ((-20, 70), ((127, 0),)),
+                        ((-20, 200), ((127, 8),))):
+        with pytest.raises(ValueError):
+            offset.table_codes(dense, grid)
 
 
-def test_bit_table_in_the_models_order():
-    shifts = {1: 0.1, 2: 0.2, 4: 7.0, 8: 26.0, -1: -0.3, -2: -0.4, -4: -7.3, -8: -27.5}
-    assert offset.dac_bits_table(bit_entries(shifts)) == [0.1, 0.2, 7.0, 26.0, -0.3, -0.4, -7.3, -27.5]
+def test_search_trials_reach_the_resolution():
+    for half in (5.0, 23.0, 72.0, 484.5):
+        trials = offset.search_trials(half)
+        last = (1 - offset.SEARCH_RATIO) * offset.SEARCH_RATIO ** (trials - 2) * half
+        assert last <= offset.SEARCH_RESOLUTION_MV < last / offset.SEARCH_RATIO or trials == 2
+    assert offset.search_trials(1.0) == 2
+    assert offset.search_trials(23.0) == 6
+    with pytest.raises(ValueError):
+        offset.search_trials(0.0)
 
 
-def test_bit_table_rejects_a_swapped_or_missing_path():
-    shifts = {1: 0.1, 2: 0.2, 4: 7.0, 8: 26.0, -1: -0.3, -2: -0.4, -4: -7.3, -8: -27.5}
-    entries = bit_entries(shifts)
-    with pytest.raises(offset.MeasureError):
-        offset.dac_bits_table(entries[::-1])
-    with pytest.raises(offset.MeasureError):
-        offset.dac_bits_table(entries[:3])
-    entries[0]["aux"]["threshold_mv"] = float("nan")
-    with pytest.raises(offset.MeasureError):
-        offset.dac_bits_table(entries)
+def test_schedule_tracks_from_the_first_code():
+    segments = offset.search_schedule([8, 9, 17])
+    first, second, third = segments
+    assert first["first"] == 1 and first["centre_mv"] == pytest.approx(8 * offset.SEARCH_STEP_MV)
+    assert first["half_mv"] == pytest.approx(8 * offset.SEARCH_STEP_MV + offset.SEARCH_START_MV)
+    # one cycle for the DAC to settle before each later code
+    assert second["first"] == first["first"] + first["trials"] + 1
+    assert third["first"] == second["first"] + second["trials"] + 1
+    assert second["centre_mv"] is None
+    assert third["half_mv"] > second["half_mv"] == pytest.approx(offset.SEARCH_TRACK_MV + 2 * offset.SEARCH_STEP_MV)
+    assert offset.schedule_cycles(segments) == third["first"] + third["trials"] + 1
 
 
-def test_bit_paths_rise_over_their_codes_side():
-    paths = offset.bit_paths(0.5)
-    assert [tuple(p["codes"].values()) for p in paths] == list(offset.BIT_PATHS)
+def test_runs_cover_every_code_once_and_walk_away_from_zero():
+    codes = offset.table_codes()
+    runs = offset.table_runs(codes, offset.TABLE_PATHS)
+    assert sorted(code for run in runs for code in run) == list(codes)
+    for run in runs:
+        steps = np.diff(run)
+        assert np.all(steps > 0) or np.all(steps < 0)
+        assert abs(run[0]) <= abs(run[-1]) or run[0] < 0 < run[-1]
+    cycles = [offset.schedule_cycles(offset.search_schedule(run)) for run in runs]
+    assert max(cycles) < 1.2 * min(cycles)
+    with pytest.raises(ValueError):
+        offset.table_runs(codes[:3], 4)
+
+
+def test_table_paths_search_every_code_once():
+    paths = offset.table_paths()
+    searched = [segment["code"] for path in paths for segment in path["schedule"]]
+    assert sorted(searched) == list(offset.table_codes())
     for path in paths:
-        levels = np.asarray(path["levels_v"]) * 0.5e3
-        assert np.all(np.diff(levels[1:-1]) > 0)
-        sign = 1 if path["codes"]["data"] > 0 else -1
-        # the staircase reaches 60 mV on the code's own side and 12 mV on the other
-        # code 8 moves 47.2 mV at ss_hot, and more with doubled wires
-        assert max(sign * levels) == pytest.approx(60.0)
-        assert min(sign * levels) == pytest.approx(-12.0)
+        assert path["cycles"] == offset.schedule_cycles(path["schedule"])
+        assert set(path["dvt"].values()) == {0.0} and len(path["dvt"]) == 6
+
+
+def test_table_deck_times_at_full_precision():
+    path = offset.table_paths()[0]
+    deck, vectors, stop = offset.table_deck(VDD, 0.4941221, path)
+    second = path["schedule"][1]
+    step_start = offset.edge_time(path["schedule"][0]["first"]) + offset.SEARCH_WINDOW[0]
+    change = offset.edge_time(second["first"] - 2) + offset.CODE_CHANGE
+    assert f" {step_start:.17g} 0 " in deck
+    assert f" {change:.17g} " in deck
+    assert vectors == VECTORS
+    assert stop == pytest.approx(offset.FIRST_EDGE + (path["cycles"] - 0.5) * offset.PERIOD)
+    # each slicer's level in series with the summer output, half on each side, both at one code
+    for tag in "da":
+        assert f"bsp{tag} ip{tag} sump0 v = " in deck and f"bsn{tag} in{tag} sumn0 v = -(" in deck
+        assert f"xsa{tag} ip{tag} in{tag} clk0 sp{tag} sn{tag} code_7" in deck
+        assert f"v(q{tag}) - v(qb{tag})" in deck
+    assert "dvtp" not in deck
+
+
+def test_code_sources_change_between_searches():
+    segments = offset.search_schedule([-1, 0, 1])
+    nets, lines = offset.code_sources(segments, VDD)
+    assert nets.split() == [f"code_{bit}" for bit in range(7, -1, -1)]
+    levels = {line.split()[0]: [float(v) for v in line.split("pwl(")[1].rstrip(")").split()[1::2]]
+              for line in lines}
+    # -1, 0, +1 in sign and magnitude: the sign bit falls, bit 0 falls and rises
+    assert levels["vcode_7"] == [VDD, VDD, 0.0, 0.0, 0.0]
+    assert levels["vcode_0"] == [VDD, VDD, 0.0, 0.0, VDD]
+    assert levels["vcode_3"] == [0.0] * 5
+    times = [float(v) for v in lines[0].split("pwl(")[1].rstrip(")").split()[0::2]]
+    assert times[1] == pytest.approx(offset.edge_time(segments[1]["first"] - 2) + offset.CODE_CHANGE)
+    assert times[2] - times[1] == pytest.approx(offset.CODE_EDGE)
+
+
+def sar_levels(threshold, segments, inverted=False):
+    """Trial levels and decisions of one slicer's behavioural search, cycle by cycle."""
+    level = segments[0]["centre_mv"]
+    levels, decisions = {}, {}
+    for segment in segments:
+        for trial in range(segment["trials"]):
+            cycle = segment["first"] + trial
+            levels[cycle] = level
+            decisions[cycle] = (level > threshold(segment["code"])) != inverted
+            if trial < segment["trials"] - 1:
+                size = (1 - offset.SEARCH_RATIO) * offset.SEARCH_RATIO ** trial * segment["half_mv"]
+                level += -size if decisions[cycle] else size
+    return levels, decisions
+
+
+def synthetic_table_deck(folder, path, thresholds, inverted=False):
+    """table.txt of one table path whose slicers part at known levels."""
+    cycles = path["cycles"]
+    stop = offset.FIRST_EDGE + (cycles - 1) * offset.PERIOD + offset.PERIOD / 2
+    time = np.arange(0, stop + 1e-12, 1e-12)
+    edges = offset.FIRST_EDGE + np.arange(cycles) * offset.PERIOD
+    phase = (time - offset.FIRST_EDGE + offset.PERIOD) % offset.PERIOD
+    clock = np.where(phase < offset.PERIOD / 2, VDD, 0.0)
+    clock[time < offset.FIRST_EDGE] = 0.0
+    columns = [clock]
+    for kind in ("data", "aux"):
+        levels, decisions = sar_levels(thresholds[kind], path["schedule"], inverted)
+        level, latch = np.zeros_like(time), np.zeros_like(time)
+        current = path["schedule"][0]["centre_mv"]
+        for cycle, edge in enumerate(edges):
+            # levels move after each decision, and the latch follows 40 ps after the edge
+            current = levels.get(cycle, current)
+            level[time >= edge - offset.PERIOD + 110e-12] = current
+            if cycle in decisions:
+                latch[time >= edge + 40e-12] = VDD if decisions[cycle] else 0.0
+        columns += [level * 1e-3, latch]
+    np.savetxt(folder / "table.txt", np.column_stack([time] + columns), header="time vectors", comments="")
+    return stop
+
+
+VECTORS = ["v(clk0)", "v(ipd,ind)", "v(qdd)", "v(ipa,ina)", "v(qda)"]
+
+
+def test_table_deck_known_thresholds(tmp_path):
+    path = offset.table_paths()[2]
+    # two slicers 2.8 mV apart, compressed far out
+    thresholds = {"data": lambda code: 3.1 * code - 0.004 * code * abs(code) + 0.7,
+                  "aux": lambda code: 3.1 * code - 0.004 * code * abs(code) - 2.1}
+    stop = synthetic_table_deck(tmp_path, path, thresholds)
+    found = offset.read_table_deck(tmp_path, VECTORS, path, VDD, stop)
+    for kind in ("data", "aux"):
+        assert sorted(found[kind]) == sorted(s["code"] for s in path["schedule"])
+        for code, (threshold, bracket) in found[kind].items():
+            assert threshold == pytest.approx(thresholds[kind](code), abs=offset.SEARCH_RESOLUTION_MV / 2)
+            assert 0 < bracket <= offset.SEARCH_RESOLUTION_MV
+
+
+def test_table_deck_wide_first_search(tmp_path):
+    path = offset.table_paths()[0]
+    assert path["schedule"][0]["code"] < 0 and path["schedule"][-1]["code"] == -127
+    thresholds = {kind: (lambda code: 300.0 * math.tanh(code / 90.0) - 1.3) for kind in ("data", "aux")}
+    stop = synthetic_table_deck(tmp_path, path, thresholds)
+    found = offset.read_table_deck(tmp_path, VECTORS, path, VDD, stop)
+    for code, (threshold, _) in found["aux"].items():
+        assert threshold == pytest.approx(thresholds["aux"](code), abs=offset.SEARCH_RESOLUTION_MV / 2)
+
+
+def test_table_deck_with_swapped_decisions_fails(tmp_path):
+    path = offset.table_paths()[2]
+    thresholds = {"data": lambda code: 3.1 * code, "aux": lambda code: 3.0 * code}
+    stop = synthetic_table_deck(tmp_path, path, thresholds, inverted=True)
+    with pytest.raises(MeasureError, match="table_2"):
+        offset.read_table_deck(tmp_path, VECTORS, path, VDD, stop)
+
+
+def test_table_deck_short_or_missing_fails(tmp_path):
+    path = offset.table_paths()[2]
+    thresholds = {"data": lambda code: 3.1 * code, "aux": lambda code: 3.0 * code}
+    with pytest.raises(spicelib.SimulationError):
+        offset.read_table_deck(tmp_path, VECTORS, path, VDD, 1e-9)
+    stop = synthetic_table_deck(tmp_path, path, thresholds)
+    with pytest.raises(spicelib.SimulationError):
+        offset.read_table_deck(tmp_path, VECTORS, path, VDD, stop + 1e-9)
+    with pytest.raises(spicelib.SimulationError):
+        offset.read_table_deck(tmp_path, VECTORS[:-1], path, VDD, stop)
+
+
+def test_search_threshold_known_answers():
+    levels = [0.0, -10.0, -4.5, -7.5, -5.8, -6.7]
+    decisions = [1, 0, 1, 0, 1, 0]
+    assert offset.search_threshold(levels, decisions) == pytest.approx((-6.25, 0.9))
+    # the last trials hold one decision, so an earlier one bounds the other side
+    assert offset.search_threshold([0.0, 10.0, 5.5, 8.0, 9.5, 9.9], [0, 1, 0, 0, 0, 0]) == \
+        pytest.approx((9.95, 0.1))
+    with pytest.raises(MeasureError, match="outside"):
+        offset.search_threshold([0.0, 10.0, 15.0, 17.0], [0, 0, 0, 0])
+    with pytest.raises(MeasureError, match="contradict"):
+        offset.search_threshold([0.0, -10.0, -4.5, -7.5], [0, 1, 0, 1])
+    for levels, decisions in (([1.0], [1]), ([0.0, math.nan], [0, 1]), ([0.0, 1.0], [0, 2]),
+                              ([0.0, 1.0, 2.0], [0, 1])):
+        with pytest.raises(MeasureError):
+            offset.search_threshold(levels, decisions)
+
+
+def table_found(data, aux):
+    """Two table decks that share the codes of data and aux between them."""
+    codes = sorted(set(data) | set(aux))
+    half = len(codes) // 2
+    decks = []
+    for part in (codes[:half], codes[half:]):
+        decks.append({"data": {c: (data[c], 0.5) for c in part if c in data},
+                      "aux": {c: (aux[c], 0.5 + abs(c) / 100) for c in part if c in aux}})
+    return decks
+
+
+def test_dac_tables_shift_from_each_kinds_code_zero():
+    codes = (-127, -1, 0, 1, 8, 127)
+    data = {c: 3.0 * c + 0.8 for c in codes}
+    aux = {c: 2.5 * c - 0.4 for c in codes}
+    tables, zeros = offset.dac_tables(table_found(data, aux), codes)
+    assert zeros == pytest.approx({"data": 0.8, "aux": -0.4})
+    assert [c for c, _ in tables["data"]] == list(codes) == [c for c, _ in tables["aux"]]
+    assert dict(tables["data"]) == pytest.approx({c: 3.0 * c for c in codes})
+    assert dict(tables["aux"]) == pytest.approx({c: 2.5 * c for c in codes})
+    assert offset.table_steps({"data": [[16, 48.0], [-16, -52.0]], "aux": [[20, 70.0], [-20, -78.0]]}) == \
+        pytest.approx({"data": 3.125, "aux": 3.7})
+    with pytest.raises(MeasureError):
+        offset.table_steps({"data": [[16, 48.0]], "aux": [[20, 70.0], [-20, -78.0]]})
+
+
+def test_dac_tables_missing_doubled_or_garbled_fail():
+    codes = (-127, 0, 127)
+    good = {c: 3.0 * c for c in codes}
+    with pytest.raises(MeasureError, match=r"aux table decks miss codes \[-127\]"):
+        offset.dac_tables(table_found(good, {0: 0.0, 127: 381.0}), codes)
+    with pytest.raises(MeasureError, match="others"):
+        offset.dac_tables(table_found(good, {**good, 5: 15.0}), codes)
+    doubled = table_found(good, good)
+    doubled[0]["aux"][0] = (0.3, 0.5)
+    with pytest.raises(MeasureError, match="twice"):
+        offset.dac_tables(doubled, codes)
+    with pytest.raises(MeasureError, match="finite"):
+        offset.dac_tables(table_found(good, {**good, 127: math.nan}), codes)
+    with pytest.raises(MeasureError, match="code 0"):
+        offset.dac_tables(table_found(good, good), (-127, 127))
+
+
+def test_worst_bracket_in_both_orders():
+    found = table_found({0: 0.0, 8: 24.0}, {0: 0.0, 90: 270.0})
+    assert offset.worst_bracket(found) == pytest.approx(1.4)
+    assert offset.worst_bracket(found[::-1]) == pytest.approx(1.4)
+    with pytest.raises(MeasureError):
+        offset.worst_bracket([{"data": {}, "aux": {}}])
+
+
+def test_table_line_names_both_kinds():
+    tables = {"data": [[-1, -3.2], [0, 0.0], [1, 3.3]], "aux": [[-1, -3.0], [0, 0.0], [1, 2.9], [8, 26.0]]}
+    assert offset.table_line(tables, (-1, 8)) == "data -1 -3.20; aux -1 -3.00, +8 +26.00"
 
 
 # ----------------------------------------------------------------------------

@@ -22,8 +22,9 @@ each response into a pulse through the channel description and sweeps the
 codes with the taps at the nearest codes of h1 and h2. The best code whose
 taps and error level lie two codes inside their rails is chosen.
 
-The error level's DAC range takes the DAC step of the die's staircase
-deck (section 1.4), which runs beside the front-end, tap and phase decks.
+The error level's DAC range takes the DAC step read from the die's DAC
+table (section 1.4), whose decks run beside the front-end, tap and phase
+decks.
 The pulse deck waits for both, so it runs once, at the code that the sweep
 chooses with every parameter. The model repeats the sweep when it reads the
 record and refuses a pulse taken at another code.
@@ -106,49 +107,136 @@ tap-1 settling deck takes as its input level.
 --------------
 
 The model places a slicer's threshold at its offset plus the shift of its
-DAC code. Every slicer figure of the model comes from the latched decisions
-of StrongARMs on staircases at the summer output, in the offset bench's
-decks (``offset.run_slicers``), at the CTLE output common mode with cal_en
-set. The decks and what each gives are listed below.
+DAC code, and the shift comes from a table measured on nominal paths at the
+corner being judged, one table for each slicer kind. A code of the table
+reads its own shift. A code between two codes of the table reads the
+straight line between them (linear interpolation), and a code beyond the
+table is an error. A table must reach both rails, since the logic can drive
+any code. The lane object, ``Link``, the lane bench's auxiliary levels and
+the offset bench's trained levels read the tables through
+``model.codes.DacTable``, and so does the eye scan's conversion of codes to
+millivolts. Where the scan's far codes leave the trim pair's linear range,
+the auxiliary slicer of the model therefore decides at the measured shift.
+Without a table, as in the made-up lanes of the model's tests, a shift is
+the code times the step.
+
+The codes of the table are the codes in use, listed below (105 in all).
+
+=================  =======  ====================================================
+Codes              Spacing  Use
+=================  =======  ====================================================
+-20 to +70         1        trim of both slicers, auxiliary levels at every corner
+-64 to -24         8        eye scan below the data threshold
+-112 to -80,       16       eye scan, a trim held at its rail
++80 to +112
+-127 and +127               rails
+=================  =======  ====================================================
+
+Every figure of the slicers comes from the offset bench's decks, at the
+CTLE output common mode with cal_en set. The decks are listed below.
 
 =========================  ==============================================  ==========================
 Deck                       Paths                                           Figures
 =========================  ==============================================  ==========================
-bits (51 cycles)           the four nominal paths of ``offset.bit_paths``  DAC table, data and
-                           and a step path with the data slicer at code    auxiliary DAC steps
-                           16 and the auxiliary slicer at code 20, on a
-                           staircase of 2.5 mV a cycle from 30 mV
+table (six decks, 112 to   one nominal path each, both slicers at each     DAC tables, data and
+120 cycles)                code of a run of codes                          auxiliary DAC steps
 die (9 cycles)             the die's two paths (seeds ibis and juniper)    slicer and summer offsets,
                            at code 0, each level held for two cycles       clock-to-output delay
 =========================  ==============================================  ==========================
 
-A nominal slicer's threshold at code 0 is zero at the summer output by
-symmetry, so the step path's threshold over its code is the step, and the
-nominal data and auxiliary offsets of the model parameters are zero until
-the die's own offsets replace them before training. The clock-to-output
-delay is the median over the die's four slicers from the clock rise to the
-qd rise. The blocks bench took these figures from slow threshold ramps
-(a coarse ramp and a fine ramp up and down at code 0, 40 and -40) until the
-staircases replaced them. The ramps gave a far smaller step (2.17 mV a code
-at tt against 3.65 mV from the step path) and cost 123 CPU seconds at tt
-where the step path adds 19 to the bits deck. The StrongARM DAC does not move its threshold by its share of the
-step at codes 1 to 4 (slicer notes, sections 3.10 and 3.14), so the model holds a
-table of the shifts that codes 1, 2, 4, 8, -1, -2, -4 and -8 give alone,
-measured on nominal paths of summer, data slicer and auxiliary slicer at
-the CTLE output common mode (``offset.bit_paths``, latched decisions on
-staircases of 1.5 mV). The four low bits of a code's magnitude add their
-shifts for the code's sign, a negative code holds the part by which the
-negative shifts exceed the positive ones once, and the higher bits go at
-the step of code 8 of the code's sign (section 3.5). At ss_hot the lane's even
-auxiliary slicer at code 12 agreed with the table's level (no error bit
-against the summer for levels from 68 to 80 mV, 73.9 mV from the table) and
-not with the step of the slow ramps (53.7 mV).
-Without a table, as in the logic bench's figures, a shift is the code times
-the step. The lane bench measures the table beside the die's offsets and
-the offset bench beside its DAC steps, and both give the same table to the
-data and auxiliary slicers. ``Link``, which gives the model eye and its
-margins, keeps the code times the step, and its eye and margins are taken
-at the summer output without the thresholds.
+A table deck (``offset.table_paths``) holds a bias cell, the clock driver,
+a summer whose inputs sit at the CTLE output common mode, and the data and
+auxiliary StrongARMs with their latches and the lane's loads. A series
+source between the summer output and each slicer adds that slicer's search
+level, half on each side, so a threshold beyond the summer's output range
+is reached at the summer's impedance and common mode. Both slicers sit at
+the same code at every moment, so each one's kick reaches the other at
+about the level that it sees itself, as on the lane's summer output
+(section 3.6).
+
+A deck walks a run of neighbouring codes in one transient, and each code
+is searched once on each slicer by successive approximation. After each
+trial a behavioural integrator in the deck moves the slicer's level
+against its latched decision, between 90 and 135 ps after the clock edge,
+by a step 0.55 times the one before, so a wrong early decision can still
+be undone. A search ends when its last step is 1.5 mV or less. The first
+code of a run is searched in a wide window. Every later code starts at the
+level where the code before ended, after one clock cycle in which its DAC
+settles, in a window that grows with the code difference. The settings are
+listed below.
+
+=====================================  ===============================================
+Setting                                Value
+=====================================  ===============================================
+Step ratio                             0.55
+Last step                              1.5 mV or less
+Window of a run's first code           code x 3.5 mV, plus or minus the code's
+                                       magnitude x 3.5 mV + 40 mV
+Window of a later code                 the last level, plus or minus 12.5 mV + 7 mV
+                                       a code of difference
+Trials of neighbouring codes           5, after one cycle for the DAC to settle
+Maximum time step                      2 ps
+=====================================  ===============================================
+
+Each trial's level is read at the slicer input 2 ps before the clock edge,
+and its decision from qd at the next edge. The threshold is the middle of
+the highest level decided 0 and the lowest level decided 1 over the last
+four trials, or over more trials of the same search where the last four
+took one decision. A search whose trials all took one decision fails the
+bench, and so does a decision 1 more than 3 mV below a decision 0, as a
+swapped decision would give. A shift is the threshold less the same
+slicer's threshold at code 0.
+
+The data and auxiliary DAC steps of the model parameters are read from the
+tables, the shift at code +16 less that at -16 over 32 and at +20 less
+-20 over 40. They set the error level's range in the CTLE choice and the
+level's rail margin, and no threshold. The nominal data and auxiliary
+offsets are zero until the die's own offsets replace them before training.
+The clock-to-output delay is the median over the die's four slicers from
+the clock rise to the qd rise.
+
+The blocks bench was run with ``python3 -m benches.lane --corner CORNER
+--blocks-only`` (schematic) on the tree of commit e31089d with the summer
+and CTLE netlisted from the working tree after it, at tt with the StrongARM
+of that commit (its DAC of unit cells) and at ss_cold with the StrongARM of
+commit a1c2307 (its trim pair), the cell netlists of each run frozen into
+one file named through ``SIGNOFF_NETLIST``. The figures of the tables are
+listed below, shifts in mV.
+
+=====================================  =================  =================
+Figure                                 tt, unit cells     ss_cold, trim pair
+=====================================  =================  =================
+Shift of code -127                     -262.79            -354.52
+Shift of code -64                      -139.17            -185.98
+Shift of code -20                      -47.28             -58.92
+Shift of code -8                       -19.54             -23.27
+Shift of code -1                       -1.30              -2.74
+Shift of code +1                       +2.75              +2.74
+Shift of code +8                       +21.17             +23.26
+Shift of code +20                      +51.79             +58.62
+Shift of code +40                      +96.85             +117.50
+Shift of code +70                      +158.54            +203.16
+Shift of code +127                     +262.00            +355.13
+Data DAC step, codes +-16 (mV/code)    2.532              2.943
+Auxiliary DAC step, codes +-20         2.477              2.938
+Threshold at code 0, both kinds        -0.72              -0.33
+Widest search bracket                  1.46               1.46
+blocks_cpu_s                           1414               1402
+Whole bench with training (CPU s)      1456               1445
+=====================================  =================  =================
+
+The data and auxiliary tables of each run are equal, as two equal cells
+at one code on one summer must give. The unit cells compress beyond code
++20 (2.59 mV a code up to +20, 1.96 mV a code from there to +127), and
+their codes -1 to -20 lie 1.4 to 4.5 mV nearer zero than the positive
+codes of the same size. The trim pair is nearly linear, 2.93 mV a code up
+to +20 and 2.80 mV a code on average to +127.
+
+``Link``, which gives the model eye and its margins, reads the tables when
+they are handed to it. The benches build its eye without them at present,
+so there its data slicers stand at the code times the step. The eye is
+taken at the summer output, so the data threshold moves it only where a
+decision lies within a few millivolts of it.
 
 1.5 Results
 -----------
@@ -214,13 +302,43 @@ Bits, and the step path                58.5 (62.2 loaded)  81.2
 Die                                    5.1                 about 5
 =====================================  ==================  ==================
 
-The characterisation runs two threads: the front-end, tap and phase decks
-in one, the common-mode, bits and die decks in the other. The pulse deck
-follows both, since its CTLE code needs the DAC step, so it runs once and
-no more than two ngspice runs are ever active. The whole blocks bench with
-its RTL training took 146 CPU seconds at tt and 147 at ff_cold (``make
-blocks``, commit 42610b0, load average 3 to 5), against 292 at tt for commit
-a73b4c8 on an idle machine.
+The characterisation runs two threads. The front-end, tap and phase decks
+run in one while the common-mode deck runs in the other, and then the six
+table decks and the die deck take whichever thread is free. The pulse deck
+follows them all, since its CTLE code needs the DAC step, so it runs once
+and no more than two ngspice runs are ever active. The whole blocks bench
+with its RTL training took 146 CPU seconds at tt and 147 at ff_cold
+(``make blocks``, commit 42610b0, load average 3 to 5), against 292 at tt
+for commit a73b4c8 on an idle machine.
+
+The DAC table replaced the bits deck and its step path. Both benches below
+were run with ``python3 -m benches.lane --corner tt --blocks-only`` on the
+tree of commit e31089d (schematic), one after the other on a machine with a
+load average of 4 to 5, first with the bits deck and then with the table.
+Each deck's figure is its ngspice analysis time, and the bench's figures
+are the CPU time of the bench and its ngspice processes.
+
+=====================================  ==================  ==================
+Figure (CPU s)                         Bits deck           DAC table
+=====================================  ==================  ==================
+Bits and step path, five paths         276.4               none
+Six table decks, 702 cycles            none                728.2
+Pulse                                  117.6               141.3
+Pairing                                251.1               290.5
+Characterisation (blocks_cpu_s)        806.1               1318.0
+Whole bench with training              839.1               1355.2
+=====================================  ==================  ==================
+
+The pulse and pairing decks did not change, so the 63 s by which they grew
+is the load. The same bench took 318 CPU s in the CI run of commit f953bfc
+(datasheet, section 7), so this machine ran about 2.6 times slower than CI
+did, and the table adds about 170 s of CI time to a blocks run, about 490 s
+in all against the 500 s of the architecture's budget (Cinra architecture,
+section 3.5). The runs of section 1.4, at a load average of about 6, took
+1456 CPU s at tt and 1445 s at ss_cold, under the 1,500 s that no bench
+run may exceed. A first layout, in which each slicer of a path walked a run
+of its own over 113 codes, took 984 cycles in all and 143 s for one deck
+of 163 cycles.
 
 Note that ngspice's analysis time on this machine follows the wall clock
 (11.5 s against 10.4 s of user time on the tap deck), so the CPU figures
@@ -389,3 +507,55 @@ positive codes compose as before. Heron's auxiliary slicer at code +29
 stays 15.6 mV below its level at ss_hot. Its pair carries +29.16 and
 -15.26 mV of ``delvtrand``, so its own DAC gain differs from that of the
 nominal table, which no composition of that table can give.
+
+Fixed. The composition is gone, and the model reads every code from the
+table measured over the codes in use (section 1.4). The table of the blocks
+bench at tt and the composition of the single-bit shifts that the bits deck
+gave on the same tree just before (+2.63, +5.61, +14.56, +30.88, -4.84,
+-7.83, -15.31 and -31.73 mV) are listed below in mV (``python3 -m
+benches.lane --corner tt --blocks-only``, schematic, commit e31089d).
+
+=====  ========  ===========
+Code   Table     Composition
+=====  ========  ===========
+-64    -193.20   -243.27
+-20    -68.29    -75.75
+-8     -29.74    -31.73
+-1     -4.08     -4.84
++1     +2.75     +2.63
++8     +30.36    +30.88
++16    +60.39    +61.76
++20    +72.34    +76.32
++24    +85.35    +92.64
++30    +101.32   +112.81
++40    +133.74   +154.40
++70    +211.99   +267.22
++127   +339.07   +486.01
+=====  ========  ===========
+
+The composition lies 4.0 mV above the DAC at code +20, 11.5 mV at +30 and
+20.7 mV at +40, where the trained levels of the offset bench's seeds lie,
+since the DAC compresses above code 16. The table follows the DAC there
+by construction, so the offset bench's level error now shows the seeds'
+own DAC gains and the searches' resolution (offset bench notes, section
+4.6).
+
+3.6 Slicers searched at unlike levels
+-------------------------------------
+
+The first table decks gave each slicer of a path its own run of codes, so
+that a path searched two codes at once, with each slicer's level on a
+series source of its own. At tt the data table lay 2.0 to 2.6 mV below the
+auxiliary table over codes +5 to +18, which two equal cells on one summer
+cannot give. Those data codes were searched beside an auxiliary slicer
+at codes -7 to -20, whose level sat 50 to 120 mV away. With the data
+slicer at codes 0, 8, 9 and 10 beside an auxiliary slicer at codes -15 to
+-18 and then at codes +30 to +33, its thresholds moved by 0.85 to 1.76 mV.
+The other slicer's kick into the summer output follows its own input, and
+on the lane's summer output both slicers see one input.
+
+Fixed. Both slicers of a table path sit at the same code at every moment,
+each on its own search, so their levels stay within their own difference
+(section 1.4). The two tables of a path now agree, and each code is still
+searched once on each slicer.
+

@@ -20,8 +20,12 @@ It is run as ``make offset CORNER=CORNER`` (``python3 -m benches.offset
 Figure                                Meaning
 ====================================  ======================================================
 ``offset.raw_offset_mv``              worst slicer offset before trim, summer included
-``offset.data_dac_step_mv``           data slicer's threshold at code +16 over 16
-``offset.aux_dac_step_mv``            auxiliary slicer's threshold at code +20 over 20
+``offset.data_dac_step_mv``           data slicer's table at code +16 less -16, over 32
+``offset.aux_dac_step_mv``            auxiliary slicer's table at code +20 less -20, over 40
+``offset.dac_table_codes``            codes of each slicer kind's DAC table (section 1.4)
+``offset.dac_table_bracket_mv``       widest search bracket of the tables
+``offset.dac_zero_data_mv``,          nominal slicer's threshold at code 0, from which the
+``offset.dac_zero_aux_mv``            table's shifts are taken
 ``offset.clk_to_q_ps``                clock to qd, median over the raw decks (section 1.3)
 ``offset.residual_offset_mv``         worst of the data slicers at their retrim codes and the
                                       auxiliary slicers at their trim codes (section 1.6)
@@ -82,16 +86,19 @@ stepping succeeds (section 4.4).
 The summer input changes once a clock cycle, between edges. The first cycle
 is never read, because the first evaluation after the operating point differs
 from the later ones (section 4.2). The summer output is read 2 ps before each
-clock edge. The groups of decks are listed below.
+clock edge. The table decks hold the summer at zero input and move each
+slicer's input with a series source of its own instead (section 1.4). The
+groups of decks are listed below.
 
-==========  =====  ======  ============================================
-Group       Decks  Cycles  Slicer codes
-==========  =====  ======  ============================================
-raw         8      9       0 and 0, every seed
-dac         5      43      +16 and +20, and four pairs of single bits
-residual    8      43      retrim codes, every seed
-trim        8      23      trim codes, every seed
-==========  =====  ======  ============================================
+==========  =====  ==========  ============================================
+Group       Decks  Cycles      Slicer codes
+==========  =====  ==========  ============================================
+raw         8      9           0 and 0, every seed
+table       6      93 to 106   both slicers at every code of the table
+summer      1      43          0 and 0, nominal path, summer transfer
+residual    8      43          retrim codes, every seed
+trim        8      23          trim codes, every seed
+==========  =====  ==========  ============================================
 
 1.3 Raw offsets
 ---------------
@@ -123,35 +130,27 @@ tt. From the second edge on it is 55.7 ps with either method.
 1.4 DAC steps and table
 -----------------------
 
-Away from code 0 the readings of section 1.3 miss the DAC's effect (section
-4.1), so the DAC figures come from latched decisions on rising staircases,
-one cycle a level. Each slicer's decision is read from its latch at the
-next clock edge, and its threshold lies between the levels of the last
-decision 0 and the first decision 1, counted as on a slow ramp. A nominal
-slicer's threshold at code 0 is zero at the summer output by symmetry, so
-each threshold is its code's shift. The ``dac`` group holds five
-mismatch-free paths.
+The model reads every slicer threshold from a DAC table of each slicer
+kind, measured in the table decks of this bench and searched there once a
+code on each slicer (model notes, section 1.4). This bench scans no eye,
+so its tables hold every code from -20 to +70, where the trim and the
+trained levels land at every corner, and the two rails, 93 codes. A code
+between -20 and -127 or between +70 and +127 reads the straight line
+between them. Away from code 0 the readings of section 1.3 miss the DAC's
+effect (section 4.1), so the searches use latched decisions, as the
+staircases do.
 
-The step path holds its data slicer at code +16 and its auxiliary slicer at
-code +20. Its summer output rises from 10 mV to 160 mV, in 2 mV steps from
-46 mV to 100 mV, where both thresholds lie at every corner, in 6 mV steps
-below and in steps of about 8.6 mV above, 41 levels. Each threshold over
-its code is printed as the step. The summer's line fit is not used here,
-because the summer compresses over this staircase (section 4.8). The
-auxiliary step is taken at code 20 because the summer output stops rising
-at about 135 mV at ss_hot, where code 30 put the threshold beyond it. The
-step path's summer transfer also places the level staircase of section 1.6.
+The steps are read from the tables, the shift at code +16 less that at
+-16 over 32 for the data slicer and at +20 less -20 over 40 for the
+auxiliary slicer. The trained levels and the residual decks take the
+table itself (section 1.6).
 
-The DAC's single-bit codes do not move the threshold by their shares of the
-step (slicer notes, section 3.10), so the four other paths measure them.
-They hold their data and auxiliary slicers at codes +1 and +2, +4 and +8,
--1 and -2, and -4 and -8, on summer outputs that rise from -12 mV to +60 mV
-(negative codes from -60 mV to +12 mV) in 1.5 mV steps, 49 levels. Code 8
-moves the threshold by 47.2 mV at ss_hot, and the doubled wires took it
-beyond the earlier top of 48 mV. The
-eight shifts go into the model's figures (``dac_bits_mv``) for the data and
-auxiliary slicers alike, and the model composes every code from them
-(model notes, section 3.5). The bench prints the shifts as a comment line.
+The summer path holds a mismatch-free path whose summer output rises from
+10 mV to 160 mV, in 2 mV steps from 46 mV to 100 mV, where the trained
+levels lie at every corner, in 6 mV steps below and in steps of about 8.6
+mV above, 41 levels. Its slicers sit at code 0 and are not read. The
+summer compresses over this staircase (section 4.8), and its measured
+transfer places the level staircase of section 1.6.
 
 The auxiliary slicer's code also moves the data slicer's threshold (section
 4.5). ``offset.aux_to_data_mv_per_code`` is taken from the seeds whose data
@@ -167,7 +166,7 @@ seed.
 
 The link model is built from this bench's own front-end deck (section 1.7),
 the tap weights of the operating-point deck, the interpolator phases of the
-blocks bench's phase deck, and the DAC table and clock-to-output delay of
+blocks bench's phase deck, and the DAC tables and clock-to-output delay of
 the slicer decks. The model takes the small-signal response of every CTLE
 code. Each lane's four raw offsets are loaded into the model's lane object,
 and the logic is brought up from reset in Icarus to ready. Once the status
@@ -216,7 +215,7 @@ mV, 21 cycles in all.
 The trained level is the level that the model gives the trained code, that
 is, the model's shift of the trained code (section 1.4) plus the slicer's
 raw offset. Near the level the summer compresses by a few mV (section 4.8),
-so the summer inputs of this staircase come from the step path's measured
+so the summer inputs of this staircase come from the summer path's measured
 transfer, scaled by the ratio of the seed's summer gain to the nominal one.
 The auxiliary threshold less the summer offset less the trained level is
 the level error, known to plus or minus 1.5 mV within 12 mV of the level
@@ -246,6 +245,82 @@ nominal value.
 
 2.1 Present bench
 -----------------
+
+The bench as described in section 1, with the measured DAC tables, was run
+with ``python3 -m benches.offset --corner CORNER`` on the tree of commit
+e31089d with the summer and CTLE netlisted from the working tree after it,
+each run's netlists frozen into one file named through ``SIGNOFF_NETLIST``
+(section 4.13). It was run at tt with the StrongARM of commit e31089d (its
+DAC of unit cells), and at tt and ss_cold with the StrongARM of commit
+a1c2307 (its trim pair). The bench of commit e31089d, which composes the
+codes from the single-bit shifts (model notes, section 3.5), was run at tt
+on the netlists of the first run for comparison. Every run shared the
+machine with other work at a load average of 4 to 7. The figures are listed
+below.
+
+====================================  ============  ============  ============  ============
+Figure                                tt, unit      tt, unit      tt, trim      ss_cold,
+                                      cells,        cells,        pair, table   trim pair,
+                                      composed      table                       table
+====================================  ============  ============  ============  ============
+``offset.raw_offset_mv``              52.11         52.11         51.89         52.90
+``offset.residual_offset_mv``         2.51 (heron   3.52 (egret   1.51 (cinder  2.52 (egret
+                                      aux)          aux)          aux)          data)
+``offset.aux_level_error_mv``         20.56         4.20          3.62          3.36
+                                      (heron)       (garnet)      (fennel)      (egret)
+``offset.data_dac_step_mv``           2.664         2.530         2.871         2.930
+``offset.aux_dac_step_mv``            2.626         2.452         2.872         2.957
+``offset.aux_to_data_mv_per_code``    +0.007        +0.008        +0.008        +0.019
+``offset.clk_to_q_ps``                56.6          56.6          57.4          71.6
+``offset.dac_table_bracket_mv``                     1.46          1.44          1.45
+``offset.cpu_s``                      970           1196          1481          1737
+====================================  ============  ============  ============  ============
+
+Every lane reached ready in every run. ``offset.residual_offset_mv`` meets
+its limit of 8 mV in every run, and ``offset.aux_level_error_mv`` now
+meets the 8 mV that a row will hold in the three runs with the table. With
+the unit cells at tt heron's level error is -1.06 mV at its level code
++63, where the composition left it 20.56 mV below its level at code +54.
+The level errors of six seeds there are positive, by 1.7 to 2.7 mV, so the
+table's searches put a threshold about 2 mV below the rising staircases
+of the residual decks. With the trim pair every level error lies between
+-0.52 and +3.62 mV at tt and ss_cold. The run at ss_cold took 1737 CPU s,
+beyond the 1,500 s that no bench run may exceed, at a load average of
+about 7 (section 4.4). The seeds with the unit cells at tt are listed
+below, in mV at the summer output and in signed codes (data, auxiliary).
+
+==========  ========  ========  ========  =============  ========  ========  ===========
+Seed        Raw data  Raw aux   Trim      Trim residual  Retrim    Residual  Level
+                                codes     data, aux      codes     data      error
+==========  ========  ========  ========  =============  ========  ========  ===========
+alder       -2.27     +5.18     +1 -3     -0.50 -1.51    +1 +36    -0.50     +2.69
+basalt      +15.66    +3.52     -7 -2     -0.50 -0.50    -7 +36    +0.51     +2.20
+cinder      -22.98    -1.89     +8 +1     -1.50 +0.51    +8 +39    -1.50     +1.72
+dunlin      -6.10     -4.53     +3 +2     +0.50 -0.50    +2 +40    -1.51     +2.67
+egret       -26.15    +42.89    +10 -19   -0.50 -3.52    +10 +19   -0.50     -0.07
+fennel      +6.22     -12.00    -3 +5     -0.50 +0.51    -3 +44    -0.50     +2.28
+garnet      -13.40    -0.69     +5 0      -2.51 -0.50    +5 +39    -1.50     -4.20
+heron       -24.73    -52.11    +9 +21    -0.50 -0.50    +9 +63    -0.50     -1.06
+==========  ========  ========  ========  =============  ========  ========  ===========
+
+The seeds with the trim pair at ss_cold are listed below in the same way.
+
+==========  ========  ========  ========  =============  ========  ========  ===========
+Seed        Raw data  Raw aux   Trim      Trim residual  Retrim    Residual  Level
+                                codes     data, aux      codes     data      error
+==========  ========  ========  ========  =============  ========  ========  ===========
+alder       -1.74     +5.14     +1 -2     +1.51 -0.50    +1 +38    +1.51     +0.07
+basalt      +14.99    +2.82     -5 -1     +0.51 -0.50    -5 +39    +0.51     +2.33
+cinder      -24.06    -2.64     +8 +1     -0.50 +0.51    +8 +41    +0.51     +1.96
+dunlin      -5.28     -3.82     +2 +1     +0.50 -1.51    +2 +41    +1.51     +0.03
+egret       -25.31    +42.77    +9 -15    +1.51 -1.51    +9 +25    +2.52     +3.36
+fennel      +5.38     -11.76    -2 +4     -0.50 -0.50    -2 +44    +0.51     -0.52
+garnet      -13.75    -1.45     +5 0      +0.51 -1.51    +5 +40    +1.51     +2.05
+heron       -25.31    -52.90    +9 +18    +1.51 +1.51    +9 +58    +2.52     +2.20
+==========  ========  ========  ========  =============  ========  ========  ===========
+
+The runs of commit 4cdc14f that follow came before the present StrongARM
+and with the composed codes.
 
 The bench as described in section 1 was run with ``make offset
 CORNER=CORNER`` at every corner on the tree of commit 4cdc14f, every wire load at its
@@ -600,6 +675,18 @@ ff_cold. The levers and their effect are listed below.
 * The phase deck repeats the blocks bench's. Benches share no results, and
   the model's alignment and so the trained levels rest on its table of 64
   codes, so it stays.
+* The six table decks replaced the dac group (section 1.4). At tt with
+  the unit cells (section 2.1) they took 482 s of ngspice analysis against
+  226 s for the dac group of commit e31089d, and the bench took 1196 CPU s
+  against 970 s, both run on one machine with a load average of 4 to 6.
+  The bench of commit f953bfc took 344 CPU s at tt in CI (datasheet,
+  section 7), about 2.8 times less than the 970 s there, which puts the
+  present bench at about 420 CPU s in CI against the 700 s of its budget.
+  The later runs of section 2.1, at a load average of 6 to 7, took 1481 s
+  at tt and 1737 s at ss_cold, with the table decks at 742 and 864 s. The
+  ss_cold run's raw and residual decks, which did not change, took 133
+  and 444 s against 68 and 302 s at tt, and the bench of commit f953bfc
+  took 349 CPU s at ss_cold in CI.
 
 4.5 Residual set by the DAC near code 0
 ---------------------------------------
@@ -704,6 +791,15 @@ five of the other six lie between -4.8 and -10.3 mV. A model with each
 slicer's own DAC gain, or a table of the upper bits measured at the
 trained codes, would be needed to meet 8 mV. The logic does not measure a
 slicer's DAC gain, and the bench gives the model nominal tables only.
+
+Fixed in the model. The model now reads every code from the table
+measured over the codes in use (section 1.4 and model notes, section 1.4),
+so the level error judges the DAC at each seed's own code and not a
+composition. On the same netlists at tt the worst level error fell from
+20.56 mV (heron, code +54, composed) to 4.20 mV (garnet, code +39), and
+heron's from -20.56 to -1.06 mV (section 2.1). What is left is each seed's
+own DAC gain against the nominal table and the difference between the
+table's searches and the residual decks' staircases, about 2 mV.
 
 4.7 Adaptation failure at ss_cold
 ---------------------------------
@@ -840,3 +936,23 @@ of code 8 of each sign (model notes, section 3.5). With that rule egret's
 auxiliary slicer trims to code -7 and keeps +2.52 mV, and the worst
 residual at ss_hot is fennel's auxiliary slicer at code +3, 5.57 mV
 (``make offset CORNER=ss_hot``, commit 7f4260f).
+
+4.13 Netlists rewritten during a run
+------------------------------------
+
+The decks include the cell netlists of build/netlists by name, so a
+netlist written again while the bench runs changes the cells between one
+deck and the next. A run at tt on the working tree of commit e31089d with
+the measured tables took its tables with one summer and CTLE and its trim
+decks with another, netlisted during the run. Every slicer's DAC step fell
+from about 3.5 to about 2.5 mV a code between the two, so heron's
+auxiliary slicer, trimmed on the model to code +15, lay 16.9 mV below its
+offset's cancellation in the trim deck and the bench stopped at its 14 mV
+staircase. A staircase at code 15 on heron's path with the later cells
+alone gave the same -16.9 mV.
+
+Fixed in procedure. A run by hand whose figures go into these notes
+freezes the cell netlists into one file and names it through
+``SIGNOFF_NETLIST``, as sign-off does (section 2.1), so every deck of the
+run sees one set of cells.
+
