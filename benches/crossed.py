@@ -51,8 +51,11 @@ BENCHES = [
      "checks": [("margin_tail_mv", "min", 60.0, None),
                 ("margin_pair_mv", "min", 60.0, None),
                 ("margin_dac_mv", "min", 60.0, None),
-                ("margin_dump_mv", "min", 60.0, None)],
-     "show": ["margin_tail_mv", "margin_pair_mv", "margin_dac_mv", "margin_dump_mv"]},
+                ("margin_dump_mv", "min", 60.0, None),
+                ("margin_bias_mv", "min", 60.0, None)],
+     "show": ["margin_tail_zero_mv", "margin_pair_zero_mv", "margin_dac_zero_mv", "margin_dump_zero_mv",
+              "margin_tail_lane_mv", "margin_pair_lane_mv", "margin_dac_lane_mv", "margin_dump_lane_mv",
+              "margin_bias_mv"]},
     {"block": "pi", "bench": "pi_sweep", "command": ["-m", "benches.pi_sweep"],
      "checks": [("pi_steps_per_ui", "min", 32.0, None),
                 ("pi_reversals", "max", 0.0, None),
@@ -85,7 +88,10 @@ BENCHES = [
 
 
 def header(name):
-    """Model, temperature and parameter lines of one crossing, as spicelib.header writes a corner."""
+    """Model, temperature and parameter lines of one crossing, as spicelib.header writes a corner.
+
+    crossed_corner tells a deck that the corner has no lane of its own.
+    """
     crossing = CROSSINGS[name]
     lines = [
         f"* {name}",
@@ -95,6 +101,7 @@ def header(name):
         f".param rscale={crossing['rscale']}",
         f".param cscale={crossing['cscale']}",
         f".param wire_scale={WIRE_SCALE}",
+        ".param crossed_corner=1",
     ]
     return "\n".join(lines) + "\n"
 

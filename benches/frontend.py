@@ -12,6 +12,7 @@ import numpy as np
 
 from benches import spicelib
 from benches.measure import MeasureError, waveform
+from channel import description
 from channel.description import LAUNCH_MVPPD, UI_S
 
 CODES = range(16)
@@ -31,6 +32,8 @@ RAMP_STOP_S = 6e-9
 RAMP_MAX_STEP = 2e-12
 SETTLE_FRACTION = 0.01
 CM_SWEEP = (0.35, 0.65, 0.0025)
+LANE_SAMPLES_PER_UI = 32
+LANE_SPAN_UI = 128
 CM_FOLLOW_V = 0.010
 CTLE_INPUT_WINDOW = (0.45, 0.55)
 
@@ -113,6 +116,54 @@ def compression_db(v_in, v_out, amplitude):
     if small == 0 or large == 0 or np.sign(small) != np.sign(large):
         raise MeasureError("gain is zero or changes sign over the sweep")
     return float(20 * np.log10(small / large))
+
+
+def transfer_on_grid(freq, transfer, grid):
+    """A measured transfer on another frequency grid.
+
+    Magnitude in dB and unwrapped phase are interpolated linearly in
+    frequency. Below the first point the magnitude is held and the phase runs
+    to the nearest multiple of pi at DC, and above the last point the
+    transfer is zero.
+    """
+    freq = np.asarray(freq, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    _finite(freq, transfer)
+    if freq.ndim != 1 or freq.shape != transfer.shape or freq.size < 4:
+        raise MeasureError("transfer needs at least 4 points on a 1-D frequency axis")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequencies must be positive and increasing")
+    if np.any(transfer == 0):
+        raise MeasureError("transfer is zero at a measured frequency")
+    phase = np.unwrap(np.angle(transfer))
+    if np.any(np.abs(np.diff(phase)) > 0.75 * np.pi):
+        raise MeasureError("frequency points too sparse to follow the phase")
+    magnitude_db = 20 * np.log10(np.abs(transfer))
+    points = np.concatenate(([0.0], freq))
+    magnitude_db = np.concatenate(([magnitude_db[0]], magnitude_db))
+    phase = np.concatenate(([np.pi * np.round(phase[0] / np.pi)], phase))
+    grid = np.asarray(grid, dtype=float)
+    result = 10 ** (np.interp(grid, points, magnitude_db) / 20) * np.exp(1j * np.interp(grid, points, phase))
+    result[grid > freq[-1]] = 0
+    return result
+
+
+def lane_peak_mv(freq, pad_transfer, launch_mv=LAUNCH_MVPPD, ui=UI,
+                 samples_per_ui=LANE_SAMPLES_PER_UI, span_ui=LANE_SPAN_UI):
+    """Largest one-sided output for the worst bit pattern through the channel, mV.
+
+    The channel's pad pulse for a 1 V source pulse goes through the measured
+    pad-to-output transfer. At each phase of the UI the worst pattern gives
+    every bit the sign of its cursor, so the peak is the sum of the cursors'
+    magnitudes, and the largest phase is taken. A launch of 1000 mVppd is a
+    source of plus and minus 1000 mV.
+    """
+    time, pad = description.pulse(ui, samples_per_ui, span_ui)
+    steps = 2 * pad.size
+    grid = np.fft.rfftfreq(steps, time[1] - time[0])
+    response = launch_mv * np.fft.irfft(np.fft.rfft(pad, steps) * transfer_on_grid(freq, pad_transfer, grid), steps)
+    rows = response[: (steps // samples_per_ui) * samples_per_ui].reshape(-1, samples_per_ui)
+    return float(np.abs(rows).sum(axis=0).max())
 
 
 def rms_ac(time_s, signal, start, stop, points=20000):
@@ -270,11 +321,12 @@ def join_continuations(lines):
 SWITCH_GATES = {"ctle": r"code\[\d\]", "rx_term": r"cal_en|cal_b"}
 
 
-def margin_lines(text, cell, instance, connections):
+def margin_lines(text, cell, instance, connections, label="margin"):
     """Control lines printing Vds and vdssat of every transistor in a current path.
 
     Diode-connected devices are saturated by construction, and switches (gates
-    on code or cal_en) are meant to be in triode, so both are left out.
+    on code or cal_en) are meant to be in triode, so both are left out. Each
+    line starts with label.
     """
     ports, devices = subckt_devices(text, cell)
     mapping = dict(zip(ports, connections))
@@ -289,7 +341,7 @@ def margin_lines(text, cell, instance, connections):
             continue
         key = f"{instance}_{name}"
         lines.append(f"let vds_{key} = abs({node(drain)} - {node(source)})")
-        lines.append(f'echo "margin {key} $&vds_{key} $&@n.{instance}.{name}[vdssat]"')
+        lines.append(f'echo "{label} {key} $&vds_{key} $&@n.{instance}.{name}[vdssat]"')
     return lines
 
 
@@ -332,6 +384,9 @@ def build_deck(text, has_summer):
     ctle_connections = "term_outp term_outn ctle_outp ctle_outn code3 code2 code1 code0 vbn vddc 0".split()
     margins = (margin_lines(text, "ctle", "xctle", ctle_connections) +
                margin_lines(text, "rx_term", "xterm", term_connections))
+    swing = {side: margin_lines(text, "ctle", "xctle", ctle_connections, f"swing_{side}") +
+             margin_lines(text, "rx_term", "xterm", term_connections, f"swing_{side}")
+             for side in ("pos", "neg")}
 
     code_blocks = []
     for code in CODES:
@@ -404,6 +459,28 @@ alter rtxn 50
 
 dc vtxp -0.6 0.6 0.005
 wrdata dc_sweep.txt v(term_outp) v(term_outn) v(ctle_outp) v(ctle_outn)
+
+* operating points at the largest lane input on the CTLE gates, both signs
+let gate_diff = v(term_outp) - v(term_outn)
+let swing_pos_v = 0
+let swing_neg_v = 0
+meas dc swing_pos_v when gate_diff={2 * SWING_PER_SIDE!r}
+meas dc swing_neg_v when gate_diff={-2 * SWING_PER_SIDE!r}
+echo "swing_pos_v = $&swing_pos_v"
+echo "swing_neg_v = $&swing_neg_v"
+set swing_pos = "$&swing_pos_v"
+set swing_neg = "$&swing_neg_v"
+alter vtxp dc = $swing_pos
+op
+let swing_gate_pos_v = v(term_outp) - v(term_outn)
+echo "swing_gate_pos_v = $&swing_gate_pos_v"
+{chr(10).join(swing["pos"])}
+alter vtxp dc = $swing_neg
+op
+let swing_gate_neg_v = v(term_outp) - v(term_outn)
+echo "swing_gate_neg_v = $&swing_gate_neg_v"
+{chr(10).join(swing["neg"])}
+alter vtxp dc = 0
 dc vtxcm {CM_SWEEP[0]!r} {CM_SWEEP[1]!r} {CM_SWEEP[2]!r}
 wrdata cm_sweep.txt v(xterm.vcm) v(term_outp) v(term_outn)
 
@@ -484,11 +561,37 @@ def read_ac(path):
     return freq, z_diff, out / (pad_p - pad_n), out / (gate_p - gate_n)
 
 
-def vds_margins(log_text):
+def vds_margins(log_text, label="margin"):
     margins = {}
-    for match in re.finditer(r"^margin (\S+) (\S+) (\S+)", log_text, re.M):
+    for match in re.finditer(rf"^{label} (\S+) (\S+) (\S+)", log_text, re.M):
         margins[match.group(1)] = float(match.group(2)) - float(match.group(3))
     return margins
+
+
+def swing_margins(log_text, values, expected, amplitude=2 * SWING_PER_SIDE, tolerance=0.002):
+    """Least Vds margin of the CTLE and termination devices at the largest input, and the CTLE's worst device.
+
+    Both signs must have reached the gate swing within the tolerance and
+    printed every device, else the figure cannot stand.
+    """
+    worst = {}
+    for side, sign in (("pos", 1), ("neg", -1)):
+        gate = values.get(f"swing_gate_{side}_v")
+        source = values.get(f"swing_{side}_v")
+        if gate is None or source is None or sign * source <= 0 or abs(gate - sign * amplitude) > tolerance:
+            raise MeasureError(f"the {side} operating point did not put {sign * amplitude:g} V on the CTLE gates")
+        margins = vds_margins(log_text, f"swing_{side}")
+        if len(margins) != expected:
+            raise MeasureError(f"{len(margins)} of {expected} Vds margins printed at the {side} input")
+        for key, margin in margins.items():
+            if key not in worst or margin < worst[key][0]:
+                worst[key] = (margin, side)
+    ctle = {k: v for k, v in worst.items() if k.startswith("xctle")}
+    term = [v[0] for k, v in worst.items() if k.startswith("xterm")]
+    if not ctle or not term:
+        raise MeasureError("no CTLE or termination device at the largest input")
+    device = min(ctle, key=lambda k: ctle[k][0])
+    return 1e3 * ctle[device][0], 1e3 * min(term), f"{device} ({ctle[device][1]})"
 
 
 def evaluate(folder, log_text, expected_margins):
@@ -507,10 +610,11 @@ def evaluate(folder, log_text, expected_margins):
     figures["ctle_vds_margin_mv"] = 1e3 * min(ctle)
     figures["term_vds_margin_mv"] = 1e3 * min(term)
 
-    rows, worst = [], []
+    rows, worst, peaks = [], [], []
     for code in CODES:
         freq, z_diff, pad_gain, gate_gain = read_ac(folder / f"ac_code{code}.txt")
         worst.append(worst_in_band(freq, return_loss_db(z_diff), *RETURN_LOSS_BAND))
+        peaks.append(lane_peak_mv(freq, pad_gain))
         figures[f"ctle_peaking_db_code{code}"] = peaking_db(freq, gate_gain)
         if code == 15:
             figures["ctle_dc_gain_db_code15"] = gain_db_at(freq, gate_gain, freq.min())
@@ -518,10 +622,14 @@ def evaluate(folder, log_text, expected_margins):
         for f, h_pad, h_gate in zip(freq, pad_gain, gate_gain):
             rows.append((code, f, h_pad.real, h_pad.imag, h_gate.real, h_gate.imag))
     figures["return_loss_db"] = max(worst)
+    figures["ctle_lane_peak_mv"] = max(peaks)
+    figures["ctle_lane_peak_code"] = float(CODES[int(np.argmax(peaks))])
 
     sweep = read_table(folder / "dc_sweep.txt", 5)
     figures["compression_db"] = compression_db(sweep[:, 1] - sweep[:, 2], sweep[:, 3] - sweep[:, 4],
                                                2 * SWING_PER_SIDE)
+    figures["ctle_swing_margin_mv"], figures["term_swing_margin_mv"], figures["ctle_swing_worst"] = \
+        swing_margins(log_text, values, expected_margins)
 
     window = ((SETTLE_BITS + 1) * UI, (SETTLE_BITS + MEASURED_BITS + 1) * UI)
     level = {}
@@ -558,6 +666,7 @@ def evaluate_ramp(folder, log_text):
 ORDER = ["return_loss_db", "isolation_db", "compression_db", "ctle_peaking_db_code15",
          "ctle_dc_gain_db_code15", "ctle_hf_gain_db_code15", "ctle_out_cm_v", "vcm_v", "vcm_no_tx_v",
          "term_power_mw", "ctle_power_mw", "ctle_vds_margin_mv", "term_vds_margin_mv",
+         "ctle_swing_margin_mv", "term_swing_margin_mv", "ctle_lane_peak_mv", "ctle_lane_peak_code",
          "vcm_settle_ns", "tx_cm_min_v", "tx_cm_max_v"]
 
 
@@ -601,6 +710,7 @@ def main():
     _, load = load_lines(has_summer)
     print(f"# corner {spicelib.current_corner()}, schematic, CTLE load: {load}")
     print(f"# per-code transfer in {folder / 'frontend_ac.csv'}")
+    print(f"# least CTLE margin at the largest input in {figures['ctle_swing_worst']}")
     for name in ORDER:
         print(f"{name} = {figures[name]:.6g}")
     for code in CODES:

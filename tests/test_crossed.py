@@ -17,6 +17,7 @@ def test_header_of_slow_cold_crossing():
     assert ".param vdd=0.665" in lines
     assert ".param rscale=0.85" in lines and ".param cscale=0.85" in lines
     assert ".param wire_scale=1.0" in lines
+    assert ".param crossed_corner=1" in lines
 
 
 def test_header_of_fast_hot_crossing():
@@ -87,3 +88,13 @@ def test_stopped_bench_is_shortened():
                "['Error: Transient op failed, timestep too small', 'Error: other']")
     assert crossed.short(failure) == "bench stopped: Error: Transient op failed, timestep too small"
     assert crossed.short("latch_ps 16 > 15") == "latch_ps 16 > 15"
+
+
+def test_summer_row_judges_every_group():
+    summer = next(b for b in crossed.BENCHES if b["bench"] == "tb_summer_headroom")
+    groups = {figure for figure, kind, limit, crossings in summer["checks"] if kind == "min" and limit == 60.0}
+    assert groups == {f"margin_{g}_mv" for g in ("tail", "pair", "dac", "dump", "bias")}
+    figures = {name: 75.0 for name in groups}
+    assert crossed.judge(figures, summer["checks"], "x_ff_hot_lowv") == []
+    figures["margin_bias_mv"] = 59.0
+    assert crossed.judge(figures, summer["checks"], "x_ff_hot_lowv") == ["margin_bias_mv 59 < 60"]

@@ -120,6 +120,120 @@ def test_short_sweep_fails():
 
 
 # ----------------------------------------------------------------------------
+# Largest lane input
+# ----------------------------------------------------------------------------
+
+def lane_band():
+    return np.logspace(6, np.log10(50e9), 185)
+
+
+def test_transfer_on_grid_keeps_gain_and_delay():
+    freq = lane_band()
+    delay = 30e-12
+    grid = np.array([0.0, 5e5, 1e9, 6e9, 40e9, 60e9])
+    h = fe.transfer_on_grid(freq, 0.5 * np.exp(-2j * np.pi * freq * delay), grid)
+    assert np.allclose(np.abs(h[:5]), 0.5, rtol=1e-3)
+    assert h[0] == pytest.approx(0.5)
+    assert np.angle(h[3]) == pytest.approx(np.angle(np.exp(-2j * np.pi * 6e9 * delay)), abs=0.01)
+    assert h[5] == 0
+
+
+def test_transfer_on_grid_of_an_inverting_stage_is_negative_at_dc():
+    h = fe.transfer_on_grid(lane_band(), -np.ones(185), np.array([0.0]))
+    assert h[0] == pytest.approx(-1.0)
+
+
+def test_flat_transfer_gives_the_long_run_level():
+    # the pad pulse has no negative cursor, so the worst pattern is a long run
+    # of ones: 1000 mV from the source times the channel's DC transfer
+    from channel import description
+    dc_level = 1000 * abs(description.transfer(np.array([1e3]))[0])
+    assert fe.lane_peak_mv(lane_band(), np.ones(185)) == pytest.approx(dc_level, rel=0.01)
+
+
+def test_lane_peak_scales_and_ignores_sign_and_delay():
+    freq = lane_band()
+    one = fe.lane_peak_mv(freq, np.ones(185))
+    assert fe.lane_peak_mv(freq, 2 * np.ones(185)) == pytest.approx(2 * one, rel=1e-9)
+    assert fe.lane_peak_mv(freq, -np.ones(185)) == pytest.approx(one, rel=1e-9)
+    delayed = np.exp(-2j * np.pi * freq * 40e-12)
+    assert fe.lane_peak_mv(freq, delayed) == pytest.approx(one, rel=0.002)
+
+
+def test_peaking_raises_the_lane_peak_above_the_long_run_level():
+    # a zero at 1 GHz and a pole at 10 GHz over-equalises the channel, and the
+    # negative cursors it makes add to the worst pattern
+    freq = lane_band()
+    peaked = zero_pole(freq, gain=0.1)
+    assert fe.lane_peak_mv(freq, peaked) > 1.1 * fe.lane_peak_mv(freq, np.full(185, 0.1))
+
+
+def test_garbled_transfer_fails():
+    freq = lane_band()
+    with pytest.raises(fe.MeasureError):
+        fe.lane_peak_mv(freq, np.where(freq > 1e9, np.nan, 1.0))
+    with pytest.raises(fe.MeasureError):
+        fe.lane_peak_mv(freq[::-1], np.ones(185))
+    with pytest.raises(fe.MeasureError):
+        fe.lane_peak_mv(freq[:3], np.ones(3))
+    with pytest.raises(fe.MeasureError):
+        fe.lane_peak_mv(freq, np.zeros(185))
+    # 0.9 pi of phase between points is too sparse to follow
+    sparse = np.linspace(1e6, 50e9, 20)
+    with pytest.raises(fe.MeasureError):
+        fe.lane_peak_mv(sparse, np.exp(-2j * np.pi * sparse * 0.45 / (sparse[1] - sparse[0])))
+
+
+# ----------------------------------------------------------------------------
+# Margins at the largest input
+# ----------------------------------------------------------------------------
+
+def swing_log(pos, neg):
+    lines = []
+    for side, margins in (("pos", pos), ("neg", neg)):
+        for key, (vds, vdsat) in margins.items():
+            lines.append(f"swing_{side} {key} {vds} {vdsat}")
+    return "\n".join(lines) + "\n"
+
+
+SWING_VALUES = {"swing_pos_v": 0.47, "swing_neg_v": -0.47, "swing_gate_pos_v": 0.25, "swing_gate_neg_v": -0.25}
+
+
+@pytest.mark.parametrize("worse", ["pos", "neg"])
+def test_swing_margin_takes_the_worse_sign(worse):
+    low = {"xctle_n1": (0.10, 0.15), "xctle_n3": (0.30, 0.14), "xterm_n14": (0.17, 0.10)}
+    high = {"xctle_n1": (0.40, 0.12), "xctle_n3": (0.28, 0.14), "xterm_n14": (0.18, 0.10)}
+    pos, neg = (low, high) if worse == "pos" else (high, low)
+    ctle, term, device = fe.swing_margins(swing_log(pos, neg), SWING_VALUES, 3)
+    assert ctle == pytest.approx(-50.0)
+    assert term == pytest.approx(70.0)
+    assert device == f"xctle_n1 ({worse})"
+
+
+@pytest.mark.parametrize("change", [
+    {"swing_gate_pos_v": 0.0},
+    {"swing_gate_neg_v": 0.25},
+    {"swing_pos_v": 0.0},
+    {"swing_neg_v": 0.47},
+])
+def test_swing_point_off_the_largest_input_fails(change):
+    margins = {"xctle_n1": (0.3, 0.1), "xterm_n14": (0.2, 0.1)}
+    values = dict(SWING_VALUES, **change)
+    with pytest.raises(fe.MeasureError):
+        fe.swing_margins(swing_log(margins, margins), values, 2)
+
+
+def test_missing_swing_margins_fail():
+    margins = {"xctle_n1": (0.3, 0.1), "xterm_n14": (0.2, 0.1)}
+    with pytest.raises(fe.MeasureError):
+        fe.swing_margins(swing_log(margins, {"xctle_n1": (0.3, 0.1)}), SWING_VALUES, 2)
+    values = dict(SWING_VALUES)
+    del values["swing_gate_neg_v"]
+    with pytest.raises(fe.MeasureError):
+        fe.swing_margins(swing_log(margins, margins), values, 2)
+
+
+# ----------------------------------------------------------------------------
 # Isolation
 # ----------------------------------------------------------------------------
 
@@ -342,5 +456,7 @@ N17 cmfb_x cmfb_x vdd vdd pmos_slvt nfin=32 l=20n
     lines = fe.margin_lines(netlist, "ctle", "xctle", connections)
     assert lines == ["let vds_xctle_n1 = abs(v(d) - v(xctle.sp))",
                      'echo "margin xctle_n1 $&vds_xctle_n1 $&@n.xctle.n1[vdssat]"']
+    labelled = fe.margin_lines(netlist, "ctle", "xctle", connections, "swing_neg")
+    assert labelled[1] == 'echo "swing_neg xctle_n1 $&vds_xctle_n1 $&@n.xctle.n1[vdssat]"'
     with pytest.raises(fe.MeasureError):
         fe.margin_lines(netlist, "rx_term", "xterm", connections)

@@ -41,10 +41,10 @@ C {lab_pin.sym} 320 -280 0 1 {name=l13 lab=sn}
 C {lab_pin.sym} 280 -250 0 0 {name=l14 lab=vbn}
 C {lab_pin.sym} 320 -220 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 320 -250 0 1 {name=l16 lab=vss}
-C {asap7/res.sym} 600 -450 0 0 {name=R1 value=1.3k}
+C {asap7/res.sym} 600 -450 0 0 {name=R1 value=1.4k}
 C {lab_pin.sym} 600 -480 0 0 {name=l17 lab=sp}
 C {lab_pin.sym} 600 -420 0 0 {name=l18 lab=sn}
-T {RS: sets the DC gain near 0 dB} 640 -410 0 0 0.18 0.18 {}
+T {RS: 8 dB of peaking at 6 GHz with the passives 15% low} 640 -410 0 0 0.18 0.18 {}
 T {loads and bleed} 900 -560 0 0 0.3 0.3 {}
 C {asap7/res.sym} 900 -450 0 0 {name=R2 value=800}
 C {lab_pin.sym} 900 -480 0 0 {name=l19 lab=vdd}

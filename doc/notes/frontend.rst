@@ -21,7 +21,7 @@ and vcm_ref follows the supply ramp at power-up without delay. The divider
 draws 1 uA, and the capacitors draw no steady current.
 
 The CTLE (``ctle``) is an SLVT pair of 120 fins per side with split tails of
-100 nmos_lvt fins (0.5 mA each, mirrored from vbn), RS = 1.3 kohm between the
+100 nmos_lvt fins (0.5 mA each, mirrored from vbn), RS = 1.4 kohm between the
 sources and a binary capacitor bank of 14, 28, 56 and 112 fF from each source
 to vss through NMOS switches of 12, 24, 48 and 96 fins. The 800 ohm loads
 carry only about half the tail current. A 500-fin pmos_lvt bleed source on
@@ -59,8 +59,22 @@ edges, code 15) with cal_en = 1 relative to the same with cal_en = 0.
 Compression is the small-signal gain over the average gain across plus and
 minus 125 mV per side at the gates, from a DC sweep of the transmitter, so a
 positive figure means gain lost. The Vds margins are Vds minus the model's
-vdssat at the operating point, over every transistor in a current path
-(diode-connected devices and switches are left out).
+vdssat over every transistor in a current path (diode-connected devices and
+switches are left out), at the operating point (ctle_vds_margin_mv,
+term_vds_margin_mv) and at the largest input of the lane, plus and minus
+125 mV per side at the CTLE gates, where the transmitter is set from the
+same DC sweep and the worse sign is taken (ctle_swing_margin_mv,
+term_swing_margin_mv). A long run of PRBS7 puts that input on the gates.
+
+The largest lane input of the summer (ctle_lane_peak_mv) is the largest
+one-sided CTLE output for the worst bit pattern through the channel. The
+channel description's pad pulse for a 1 V source pulse goes through the
+measured pad-to-output transfer of each code, every cursor takes the sign
+that adds to the peak, and the largest sum over the phases of a UI and over
+the 16 codes is taken (ctle_lane_peak_code gives the code). A launch of
+1000 mVppd is a source of plus and minus 1000 mV. The figure is linear, so
+it bounds a compressed CTLE output from above. The summer's headroom deck
+takes it, with ctle_out_cm_v, as its lane input.
 
 The settling time of vcm_ref (``vcm_settle_ns``) comes from a second deck
 of bias, termination and CTLE (code 0, no summer load). Its supply and the
@@ -78,10 +92,9 @@ and 0.55 V, with each end interpolated between sweep points.
 2. Results
 ==========
 
-The figures below come from the schematic in the tree of commit c51667a, one ``make
-frontend CORNER=NAME`` run per corner, with the summer cells of both paths as
-the load. The isolation transient holds 64 bits of PRBS7 after 8 settling
-bits.
+The figures below come from the schematic, one ``python3 -m benches.frontend
+--corner C`` run per corner with the summer cells of both paths as the load. The
+isolation transient holds 64 bits of PRBS7 after 8 settling bits.
 
 .. list-table::
    :header-rows: 1
@@ -100,35 +113,35 @@ bits.
      - -107
      - -58
      - -126
-     - -166
+     - -168
    * - compression_db
-     - 0.83
-     - 1.30
-     - 0.64
-     - 0.45
+     - 0.72
+     - 1.18
+     - 0.51
+     - 0.37
    * - ctle_peaking_db_code15
-     - 9.46
-     - 9.04
-     - 10.53
-     - 8.65
+     - 9.91
+     - 9.44
+     - 10.96
+     - 9.12
    * - ctle_dc_gain_db_code15
-     - -0.61
-     - -1.15
-     - -0.31
-     - -0.38
+     - -1.05
+     - -1.54
+     - -0.73
+     - -0.84
    * - ctle_hf_gain_db_code15
-     - 8.85
-     - 7.89
-     - 10.22
-     - 8.27
+     - 8.86
+     - 7.90
+     - 10.23
+     - 8.28
    * - ctle_peaking_db_code0
      - -0.18
-     - -0.05
-     - -0.23
+     - -0.03
+     - -0.22
      - -0.17
    * - ctle_out_cm_v
      - 0.494
-     - 0.465
+     - 0.464
      - 0.469
      - 0.520
    * - vcm_v (transmitter at 0.5 V)
@@ -142,10 +155,10 @@ bits.
      - 0.476
      - 0.528
    * - term_power_mw
-     - 0.043
-     - 0.038
-     - 0.032
-     - 0.055
+     - 0.117
+     - 0.108
+     - 0.102
+     - 0.133
    * - ctle_power_mw
      - 0.69
      - 0.65
@@ -161,6 +174,21 @@ bits.
      - 60
      - 104
      - 174
+   * - ctle_swing_margin_mv
+     - -54
+     - -86
+     - -52
+     - -27
+   * - term_swing_margin_mv
+     - 122
+     - 60
+     - 104
+     - 174
+   * - ctle_lane_peak_mv (code 15)
+     - 246.8
+     - 253.8
+     - 301.3
+     - 221.3
    * - vcm_settle_ns
      - 0.099
      - 0.099
@@ -177,10 +205,52 @@ bits.
      - 0.551
      - 0.550
    * - CPU s of the run, ngspice included
-     - 17.8
-     - 18.9
-     - 18.6
-     - 19.3
+     - 64.8
+     - 94.7
+     - 64.8
+     - 62.2
+
+At the largest input the worst CTLE device is the pair device with the
+high gate (N1 or N2) at every corner. Section 3.12 lists the others.
+
+The same bench at the crossed corners, from ``make crossed`` on the
+schematic with its rows run again by ``python3 -m benches.crossed --only
+frontend`` on the final cells, gave the figures below. The crossed rows hold return loss and
+peaking at every crossing and compression at the two cold ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - x_ss_cold_rlow
+     - x_ff_hot_lowv
+     - x_ff_hot_highv
+     - x_ss_cold_highv
+   * - return_loss_db
+     - -17.3
+     - -14.7
+     - -17.3
+     - -14.7
+   * - ctle_peaking_db_code15
+     - 8.36
+     - 10.42
+     - 8.26
+     - 11.10
+   * - compression_db
+     - 0.53
+     - 1.74
+     - 1.05
+     - 0.04
+   * - ctle_swing_margin_mv
+     - -48
+     - -99
+     - -68
+     - -17
+   * - ctle_lane_peak_mv (code 15)
+     - 217.1
+     - 255.0
+     - 203.4
+     - 309.2
 
 vcm_ref enters its 1% band when the ramp reaches 99% of vdd and stays within
 0.24 mV of its final value from 150 ps on at every corner. With the
@@ -208,7 +278,8 @@ was in triode. The swing at the output, with a DC gain near 0 dB, leaves too
 little room between a gate 125 mV above vcm and a drain 125 mV below the
 output common mode. RS was raised to 1.3 kohm (DC gain -0.6 dB at tt), the
 pair went to 120 fins so that its Vgs rises, and the common-mode target came
-down to 5/7 of vdd. Compression at ss_cold is now 0.64 dB.
+down to 5/7 of vdd. Compression at ss_cold was then 0.64 dB, and 0.51 dB
+since section 3.11.
 
 3.2 Raising the output common mode made it worse
 ------------------------------------------------
@@ -317,12 +388,46 @@ before, -126.05 dB after) and ff_cold (-166.1 dB before, -165.9 dB after),
 which sits at the numerical floor of the off gates. Adding 500 fF on
 vcm_ref changed none of the operating points.
 
+3.11 Peaking short at the crossed corners
+-----------------------------------------
+
+With the passives 15% low (x_ss_cold_rlow and x_ff_hot_highv) the
+degeneration and the bank capacitors shrink together, so the zero moves up
+and the boost at 6 GHz falls. ``make crossed`` gave 7.93 and 7.81 dB at code
+15 against 8 dB. RS went from 1.3 to 1.4 kohm, which lowers the DC gain and
+leaves the gain at 6 GHz, where the bank shorts the degeneration, nearly as
+it was. The same run now gives 8.36 and 8.26 dB, and 10.42 and 11.10 dB at the other two
+crossings. The DC gain at tt fell from -0.61 to -1.05 dB and the peaking at
+tt rose from 9.46 to 9.91 dB, while the gain at 6 GHz stayed within 0.02 dB.
+Compression fell to 0.51 dB at ss_cold (0.53 and 0.04 dB at the cold
+crossings) and to 1.18 dB at ss_hot. The largest lane input of the summer
+barely moves (253.8 mV at ss_hot, 301.3 mV at ss_cold), because it is set by
+the peaking at code 15 rather than by the long runs.
+
+3.12 CTLE margins at the largest input
+--------------------------------------
+
+The Vds margins were judged at the operating point only. At plus and minus
+125 mV per side on the gates, which a long run of PRBS7 gives in the lane,
+the source of the pair device with the high gate follows its gate while its
+drain falls with the output, and it goes into triode: -54, -86, -52 and
+-27 mV at tt, ss_hot, ss_cold and ff_cold. The tail under the low side keeps
+1.2 mV at ss_hot and 0.4 mV at ss_cold, and the bleed PMOS on the rising
+output -16.4 mV at ss_hot and 9.7 mV at ss_cold. The margins are now printed
+at that input (ctle_swing_margin_mv). The CTLE was changed here only for its
+peaking (section 3.11), so this stays open (section 4).
+
 4. Open points
 ==============
 
-Compression at ss_hot is 1.3 dB. The 1 dB limit holds at ss_cold, where it
-is specified. Lowering it at ss_hot would need a lower DC gain (RS = 1.5 kohm
-gives 1.07 dB and -1.45 dB of DC gain at tt).
+Compression at ss_hot is 1.18 dB. The 1 dB limit holds at ss_cold, where it
+is specified. Lowering it at ss_hot would need a lower DC gain.
+
+At the largest lane input (plus and minus 125 mV per side on the gates) the
+CTLE's pair device with the high gate is in triode at every corner, and the
+tail and bleed fall below 60 mV at the slow corners (section 3.12). The
+summer it drives misses in the same way at its own lane input (summer notes,
+section 3.17).
 
 The isolation figure has no mismatch behind it, since the models have none,
 and the off gates couple only through the model's capacitances. It shows that
