@@ -450,9 +450,9 @@ logic's OpenROAD flow.
        switch half as many (one fin for bits 0 and 1), so the DAC is
        monotonic over every code searched. Bits 0 and 1 still give 0.7 of a
        step, and the model takes the measured single-bit shifts.
-     - The slicer bench's threshold search and the offset bench's
-       single-bit shifts (slicer notes, section 3.14). Pending:
-       dac_near_zero, for a DNL above 0.5 step from code 7 to 8.
+     - The slicer bench's threshold search (slicer notes, section 3.14).
+       The DAC was replaced by the trim pair of N1, whose DNL the row
+       slicer_dac_near_zero holds to 0.5 step at every corner.
    * - M14
      - A CI run took 6107 s of the 7200 s allowed, with 1 ps slicer ramps
        repeated in every characterisation, the tap-2 fault rerunning the
@@ -464,3 +464,169 @@ logic's OpenROAD flow.
        make wires for both.
      - The wall and CPU time printed by .ci/run, and the table of CPU
        seconds a bench in the datasheet.
+
+6. Review of the release candidate
+----------------------------------
+
+The circuits and benches, the logic and flow, and the model and channel
+were read again at the release candidate, with short decks at tt and one
+operating point at ss_hot. The channel agreed with textbook dielectric and
+conductor losses and with an FFT of its S21. Findings N1 to N3 and N10 are
+repaired in the cells and benches. N4 to N9 are not repaired yet and stand
+in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Each DAC bit was a code switch from the integration node to a unit
+       whose node charged to about 0.6 V while clk was low, so codes +8 and
+       +16 referred to 5.0 and 12.1 mV at 10% output droop against 31 and
+       61 mV from the bench. The step followed the summer's common mode by
+       a factor of 2.86, bits 0 and 1 gave 0.7 of a step, and codes from 16
+       up added to less than their bits.
+     - high
+     - A 4-fin trim pair in parallel with the input pair on the same tail,
+       its gates on two resistor legs from vdd that share a constant
+       current, steered by the code in cascoded binary units referenced to
+       vbn (slicer notes, sections 1.1 and 3.15). The link model reads the
+       measured threshold table (model notes).
+     - slicer_dac_step, slicer_code_settle, slicer_dac_near_zero and
+       slicer_powerup_settle in the slicer bench at every corner, and
+       aux_level_error in the offset bench. Pending: slicer_powerup_settle
+       (code +127 follows vbn after the supply ramp).
+   * - N2
+     - The kickback bench held the auxiliary slicer at code +25, while at
+       code -3, where a scan passes the data threshold, the kick reached
+       4.25 mV at ss_cold. The level was set by sources in series at the
+       summer output, so the summer never carried it.
+     - medium
+     - The kickback figure is the worst over auxiliary codes at the data
+       threshold, at the trained level and at both ends of the scan, at
+       every interpolator code, with the level driven through the summer's
+       input (kickback notes).
+     - kickback at every corner.
+   * - N3
+     - The summer headroom deck set the input to zero. At ss_hot the main
+       pair kept 107 mV of Vds margin at zero input but -13 mV at 200 mV
+       differential, while the CTLE gives about 175 mV one-sided in the
+       lane.
+     - medium
+     - The headroom deck judges every summer device at each corner's
+       largest lane input, both polarities, and the frontend bench the
+       CTLE's. The summer's tap DAC full scale was cut and its output
+       common mode raised by 56 to 81 mV, which mends the no-input case at
+       x_ff_hot_lowv (summer notes).
+     - The summer headroom deck at every corner and ``make crossed``.
+       Pending: summer_headroom_lane_input (16.2 and 2.0 mV at ss_hot and
+       ss_cold), ctle_headroom_lane_input and crossed_summer_headroom.
+   * - N4
+     - The 1e-12 margin's noise is the front end's .noise to 40 GHz only
+       (2.32 mV at tt), with the StrongARMs unclocked. 40 to 400 GHz adds
+       2.24 mV, and with 3.22 mV the margin at tt is 94.6 mVppd and
+       0.672 UI against 106.7 mVppd and 0.715 UI.
+     - medium
+     - Weight the front end's noise by the StrongARM's aperture, add the
+       StrongARM's own noise, and state the band and the parts.
+     - Not repaired yet (pending: review_noise_band).
+   * - N5
+     - The model's pulse is fitted on the PRBS7 that the lane compares, so
+       the model's agreement tests the taps and the die, not the
+       prediction of channel and front end.
+     - medium
+     - Fit the pulse on a PRBS31 segment the lane does not send, and print
+       the small-signal eye beside it.
+     - Not repaired yet (pending: review_pulse_fit).
+   * - N6
+     - The model's auxiliary slicer decides at the thresholds the scan uses
+       to convert codes, so the DAC's error never reaches the scanned eye.
+     - medium
+     - Decide at the transistor thresholds and convert with the bench's
+       gain and offset.
+     - Not repaired yet (pending: review_scan_thresholds).
+   * - N7
+     - A trim walk takes at most 3,048 word clocks, below TRIM_TIMEOUT of
+       4096, so an offset beyond the trim range ends at the rail with the
+       same failure bit as a time-out.
+     - medium
+     - A failure-cause field, rail flags, and a case on the shipped build
+       whose counts never settle.
+     - Not repaired yet (pending: review_trim_timeout).
+   * - N8
+     - A flow run beside CI's load took 1,618 CPU s, 1,165 of them in
+       detailed routing.
+     - low
+     - A smaller die or fewer cells, and the CPU time quoted from a CI run.
+     - Not repaired yet (pending: review_flow_cost).
+   * - N9
+     - flow/pre_cts.tcl inserts the clock root gate in the database, so the
+       timed netlist is not the simulated one.
+     - low
+     - A root cell instantiated in the RTL with a keep attribute and named
+       in the SDC.
+     - Not repaired yet (pending: review_clock_root).
+   * - N10
+     - The kickback bench and tb_clkbuf.sp loaded each absent slicer clock
+       with 2 fF where the cell measures 3.05 fF, the datasheet placed the
+       auxiliary slicer at code +20 where the bench used +25, the SDC lists
+       prbs_word among static codes, and model/params.py says the noise
+       includes the slicer.
+     - low
+     - Each absent slicer clock carries 3.05 fF, and the datasheet names
+       the auxiliary codes the kickback bench uses. The SDC and the noise
+       text follow with N9 and N4.
+     - No test. The SDC and noise items are pending with N9 and N4.
+
+7. Review of the clock and data recovery plan
+---------------------------------------------
+
+A bang-bang CDR on the auxiliary slicers' edge samples was reviewed as a
+plan. It is not built, so every row below is open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N11
+     - One interpolator gave the recovered clock no quadrature phase and
+       could not drive the data clock's load.
+     - high
+     - Two data interpolators at data_code and data_code plus 16 and a
+       driver like the clock buffer's.
+     - Not built.
+   * - N12
+     - The CDR's long cases would take about 3,900 CPU s a logic run.
+     - high
+     - Short cases in CI, long cases on a numba twin held bit-exact
+       against the RTL.
+     - Not built.
+   * - N13
+     - The loop would undo lock_offset within eight word clocks.
+     - high
+     - Edge samplers at data_code plus 16 minus lock_offset, every change
+       one code a word clock, and an align state.
+     - Not built.
+   * - N14
+     - A latency of four word clocks limit-cycles over 7 codes.
+     - medium
+     - A latency of at most three word clocks, with the dither and INL in
+       the model's margin.
+     - Not built.
+   * - N15
+     - An offset beyond the trim range would end at a rail, not in a
+       flagged time-out.
+     - medium
+     - A slicer at the rail holds there with its own flag and the trim
+       state ends at its time-out.
+     - Not built (with N7).

@@ -496,8 +496,8 @@ def test_figures_with_bad_values_fail():
 
 # codes of h1 (11.5 mV), h2 (-2.8 mV) and h0 (82.9 mV) of these figures over
 # the tap step (2.87 mV) and the auxiliary DAC table, with no slicer offset
-TT_TRAINED = {"tap1_e": 4, "tap1_o": 4, "tap2_e": -1, "tap2_o": -1,
-              "dac_de": 0, "dac_do": 0, "dac_ae": 22, "dac_ao": 22}
+TT_TRAINED = {"tap1_e": 7, "tap1_o": 8, "tap2_e": -5, "tap2_o": -5,
+              "dac_de": 0, "dac_do": 0, "dac_ae": 30, "dac_ao": 30}
 
 
 @pytest.fixture(scope="module")
@@ -508,8 +508,8 @@ def tt_lane():
 def test_tt_choices(tt_lane):
     assert tt_lane.ctle_code == 15
     assert tt_lane.sample_time_s == pytest.approx(3.015625e-9, abs=1e-14)
-    # (78.2 ps at code 0 + 59.2 ps clock to output) / 2.604 ps = 52.8
-    assert tt_lane.aux_phase_offset == 53
+    # (78.2 ps at code 0 + 58.4 ps clock to output) / 2.604 ps = 52.5
+    assert tt_lane.aux_phase_offset == 52
     assert tt_lane.data_phase_code() == 33
     assert tt_lane.figures_source.startswith("make logic-figures")
 
@@ -526,8 +526,8 @@ def test_tt_trained_codes_give_clean_words(tt_lane):
     assert 0.2 < errors[8:][ones].mean() < 0.8
     assert not errors[8:][~ones].any()
 
-    # level 18 codes lower (14.6 mV, inside the eye): every error bit equals its data bit
-    lowered = dict(TT_TRAINED, dac_ae=4, dac_ao=4)
+    # level 18 codes lower (34.6 mV, inside the eye): every error bit equals its data bit
+    lowered = dict(TT_TRAINED, dac_ae=12, dac_ao=12)
     data, errors = run(model, ports(ctle_code=model.ctle_code, pi_code=pi_code, sel_e=sel, sel_o=sel,
                                     **lowered), 200)
     assert np.array_equal(errors[8:], data[8:])

@@ -217,9 +217,15 @@ The step holds within a factor of 1.21 over the corners (2.61 to
 10% below the trim step at ss_hot, because the legs' common mode, vdd less
 half the full scale, sits 60 to 75 mV below the summer's output common
 mode, where the trim pair's gm is lower. Every code change settles within
-0.69 ns. Power-up does not settle at any corner: code +127 follows vbn,
-which is still above its final value at the end of the run (section
-3.15). The clock-to-q delay is within 1.2 ps of the cell before at every
+0.69 ns. Power-up does not settle at any corner in these runs: code +127
+follows vbn, which was still above its final value at the end of the run
+with the bias cell before (section 3.15). With the bias cell of the bias
+notes, whose vbn lies within 0.05% of its final value from 1.12 ns at
+every corner, the same bench gave power-up in 1.29 ns at tt and 1.63 ns at
+ss_cold, code changes in 0.69 and 0.86 ns, and steps of 2.92 and 2.82 mV
+(tt) and 2.91 and 2.70 mV (ss_cold), with the summer of summer notes
+section 1 (``python3 -m benches.slicer --corner C`` on the tree of commit
+9880e30). The clock-to-q delay is within 1.2 ps of the cell before at every
 corner. The CPU times come from a machine shared with about ten other
 ngspice runs.
 
@@ -1169,3 +1175,16 @@ DNL 0.10 steps, the code changes settled in 0.69 ns and the kick was
 settled in 0.52 ns. Power-up did not settle at either corner. With 100 fF
 on vbt the unit diode slewed for 1 ns after the ramp, so the installed cell
 has 20 fF, with Rt at 4.3 kohm to centre the step between the corners.
+
+Power-up. In A18 the threshold at code +127 moved by about 6 mV for every
+mV of vbn. At tt vbn lay at 339.3 mV at 1.9 ns and 338.3 mV at 2.7 ns
+against 337.1 mV final, because the bias cell's start-up copy left an
+error of up to 2% that decayed through its diode and filter over 1.5 to
+2.1 ns. The DAC takes its unit current from vbn by design, so the bias cell
+was given a regulated reference that holds vbn within 0.05% of its final
+value from 1.12 ns at every corner (bias notes). With it the power-up
+settles within 1.63 ns at ss_cold and 1.29 ns at tt.
+
+Fixed. The DAC step holds within a factor of 1.21 over the corners, the
+DNL stays under 0.2 step, every code change settles within 0.86 ns, and
+power-up settles within 2 ns at the corners run.
