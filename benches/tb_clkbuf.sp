@@ -28,12 +28,12 @@ xclk ckip ckin ckqp ckqn ci cib cq cqb vbn vddclk 0 clkbuf
 
 * interpolator as the real load, code 0
 xpi ci cib cq cqb 0 0 0 0 0 0 ck ckb vbn vddpi 0 pi
-cck  ck  0 {2f + 1f*wire_scale}
-cckb ckb 0 {2f + 1f*wire_scale}
+cck  ck  0 {3.05f + 1f*wire_scale}
+cckb ckb 0 {3.05f + 1f*wire_scale}
 
-* loads: two slicer clocks 4 fF, divider 1 fF, deserialisers 3 fF, wire 1 fF
-cci  ci  0 {4f + 1f + 3f + 1f*wire_scale}
-ccib cib 0 {4f + 1f + 3f + 1f*wire_scale}
+* loads: two slicer clocks at 3.05 fF, divider 1 fF, deserialisers 3 fF, wire 1 fF
+cci  ci  0 {6.1f + 1f + 3f + 1f*wire_scale}
+ccib cib 0 {6.1f + 1f + 3f + 1f*wire_scale}
 ccq  cq  0 {3f + 1f*wire_scale}
 ccqb cqb 0 {3f + 1f*wire_scale}
 
