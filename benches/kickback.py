@@ -274,11 +274,6 @@ def acting_edges(ends, aux_edges):
     return acting
 
 
-def last_decisions(times, aux_edges, aux_outp, aux_outn, time, read_after=0.3 * PERIOD):
-    """The auxiliary decision latest before each time."""
-    return decisions_at(time, latest_before(times, aux_edges), aux_outp, aux_outn, read_after)
-
-
 def check_data_decisions(time, edges, outp, outn, level):
     """The reference data slicer must decide the sign of its input at every edge read."""
     time, level = waveform(time, level)

@@ -173,15 +173,14 @@ def test_decision_split_by_the_auxiliary_decision():
         kickback.decision_split([1e-3], [1])
 
 
-def test_last_decisions_read_the_latest_auxiliary_edge():
+def test_decisions_of_the_latest_auxiliary_edges():
     time = np.arange(0, 4 * PERIOD, STEP)
     aux_edges = np.array([20e-12, 20e-12 + PERIOD, 20e-12 + 2 * PERIOD])
     outp, outn = strongarm_outputs(time, aux_edges, [True, False, True])
     data_edges = aux_edges + 60e-12
-    decided = kickback.last_decisions(data_edges, aux_edges, outp, outn, time)
-    assert decided.tolist() == [True, False, True]
-    with pytest.raises(MeasureError):
-        kickback.last_decisions([10e-12], aux_edges, outp, outn, time)
+    latest = kickback.latest_before(data_edges, aux_edges)
+    assert kickback.decisions_at(time, latest, outp, outn).tolist() == [True, False, True]
+    assert kickback.decisions_at(time, latest, outn, outp).tolist() == [False, True, False]
     with pytest.raises(MeasureError):
         kickback.decisions_at(time, [time[-1] - 10e-12], outp, outn)
     with pytest.raises(MeasureError):
