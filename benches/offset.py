@@ -43,7 +43,7 @@ SPEC_MV      = 8.0
 RAW_LEVELS_MV      = (48.0, -48.0, -48.0, -16.0, -16.0, 16.0, 16.0, 48.0, 48.0)
 # codes whose shifts and those of their negatives give the DAC steps
 DATA_STEP_CODE     = 16
-AUX_STEP_CODE      = 20
+AUX_STEP_CODE      = 24
 # The summer's transfer, which places the level staircase where the summer
 # compresses, comes from a rising staircase over these outputs (mV), fine
 # where the trained levels lie.
@@ -552,17 +552,17 @@ def run_slicers(folder, header_text, cells_text, vdd, common, paths, name):
 # DAC table
 # ----------------------------------------------------------------------------
 
-# Codes in use: every code near 0, where the trim codes lie, every fourth
+# Codes in use: every code near 0, where the trim codes lie, every eighth
 # code over the auxiliary levels that training reaches at any corner, and
-# every sixteenth out to the rails for the eye scan and a trim held at its
+# a coarser grid out to the rails for the eye scan and a trim held at its
 # rail. The trim pair's DNL stays under 0.2 steps at every corner (slicer
 # notes, section 2.1), so a code between grid codes reads the straight line
 # between them to within about half a step.
-TABLE_DENSE = (-8, 8)
-TABLE_GRID  = ((72, 4), (127, 16))
-TABLE_PATHS = 6
+TABLE_DENSE = (-4, 4)
+TABLE_GRID  = ((72, 8), (127, 32))
+TABLE_PATHS = 5
 # This bench scans no eye, so beyond the level codes it measures the rails alone.
-OFFSET_GRID = ((72, 4), (127, 127))
+OFFSET_GRID = ((72, 8), (127, 127))
 
 # Both slicers of a table path walk one run of codes in one transient, and
 # each searches every code by successive approximation. A series source

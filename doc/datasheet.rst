@@ -247,60 +247,28 @@ Interpolator reversals, 0                0         0         0         0
 Interpolator INL (degrees), 15           4.78      5.01      6.36      3.35
 =======================================  ========  ========  ========  ========
 
-The StrongARM threshold DAC is given below (``make slicer CORNER=...``).
-Each bit k has units and sign switches of 2^k fins, and the idle bank's
-unit sources are reset to vdd while the clock is low (slicer notes,
-sections 1.1 and 3.14). Each StrongARM hangs on a summer loaded as in the
-lane, whose inputs sit at the CTLE output common mode of the corner behind
-800 ohm a side, and a series source adds the level at the summer output.
-The trim step is taken over codes -40 to +40 and the level step over codes
-+40 to +127, and the row judges whichever lies farther from 2.94 mV.
+The StrongARM's threshold is set by a trim pair in parallel with its input
+pair, of the same 4 fins on the same tail, whose gates sit on two resistor
+legs from vdd that share a constant current of 254 units. The code steers
+binary, cascoded units from one leg to the other, so the threshold is the
+legs' voltage difference, and the unit current is a copy of vbn's (slicer
+notes, sections 1.1 and 3.15). Each StrongARM hangs on a summer loaded as
+in the lane, whose inputs sit at the CTLE output common mode of the corner
+behind 800 ohm a side, and a series source adds the level at the summer
+output. The trim step is taken over codes -40 to +40 and the level step
+over codes +40 to +127, and the row judges whichever lies farther from
+2.94 mV. The DNL covers codes -8 to +8 and the gaps from code 7 to 8 and
+15 to 16. The figures below come from the slicer bench
+(``make slicer CORNER=...``) SLICERRUN.
 
-==================================  ========  ========  ========  ========
-Figure                              tt        ss_hot    ss_cold   ff_cold
-==================================  ========  ========  ========  ========
-Summer output common mode (V)       0.516     0.453     0.459     0.580
-DAC step, codes -40 to +40 (mV)     3.36      4.77      3.91      2.18
-DAC step, codes +40 to +127 (mV)    2.46      3.21      2.67      1.67
-Threshold at code 127 (mV)          351.2     472.5     389.1     237.6
-Settling after a code change (ns)   0.53      0.53      0.53      0.36
-Settling after power-up (ns)        none      none      none      none
-Shift for +12 mV on Ninp (mV)       -11.98    -12.08    -12.10    -12.02
-Kick of the auxiliary slicer (mV)   1.31      0.78      2.00      2.67
-Clock to output (ps)                29.5      41.8      36.9      21.6
-==================================  ========  ========  ========  ========
+SLICERTABLE
 
-Every code change settles within 0.53 ns. The step follows the summer
-output common mode, so over the corners the trim step spans a factor of
-2.19 against the 1.5 that slicer_dac_step allows, and the row is met at tt
-alone, 0.06 mV above its lower limit. The power-up at code +127 still ends
-on a decision other than the expected one at the end of the 2.6 ns run at
-every corner, so no settling time is given ("none"). Every DAC node is now
-set in every cycle, and at tt the code +127 threshold follows the bias
-cell's vbn, which moves by 4 mV from 1.2 to 2.56 ns after the supply ramp
-(slicer notes, section 3.14). Both rows are listed in section 8. The kick
-is the disturbance of the data slicer's input at its sampling instant by
-the auxiliary slicer at code +20, clocked 8 ps ahead, through the shared
-summer output.
-
-The shifts of the single-bit codes, from which the link model composes
-every code (model notes, section 3.5), are given below in mV at the summer
-output, from nominal paths of summer, data slicer and auxiliary slicer on
-the offset bench's staircases.
-
-========  =======  =======  =======  =======  =======  =======  =======  =======
-Corner    +1       +2       +4       +8       -1       -2       -4       -8
-========  =======  =======  =======  =======  =======  =======  =======  =======
-tt        +2.63    +5.61    +14.56   +30.88   -4.84    -7.83    -15.32   -31.74
-ss_hot    +4.30    +10.28   +22.26   +47.22   -7.73    -12.24   -25.69   -47.77
-ss_cold   +3.98    +8.47    +18.95   +38.33   -5.03    -9.52    -20.02   -39.42
-ff_cold   +2.06    +5.05    +9.53    +21.48   -2.43    -3.92    -9.89    -18.81
-========  =======  =======  =======  =======  =======  =======  =======  =======
-
-Bits 0 and 1 give about 0.7 of a step at tt, so the gap from code 7 to 8
-is 2.1 steps there, and the bits of codes 16 and up add up to less than
-their sum as the tail rises with the DAC current (slicer notes, section
-3.14).
+The step holds within a factor of SLICERSPREAD over the corners, where
+the DAC before spanned 2.86, and the level step lies up to 10% below the
+trim step, because the legs' common mode sits 60 to 75 mV below the
+summer's. The kick is the disturbance of the data slicer's input at its
+sampling instant by the auxiliary slicer at code +20, clocked 8 ps ahead,
+through the shared summer output, driven from the bench's series source.
 
 The auxiliary slicer's kick on the data slicer over every interpolator
 code is given below (``make kickback CORNER=...``). One transient holds the
@@ -559,30 +527,31 @@ multiplied the CPU time of the Python parts.
 ----------
 
 Every part of the specification is built. The rows and cases that are not
-met are listed below with their best figures, each from the sign-off run in
-CI of commit f953bfc unless another run is named. Each stands in
-``signoff/pending`` with its reason, and none is yet shown out of reach.
+met are listed below with their best figures and the run that made them.
+Each stands in ``signoff/pending`` with its reason, and none is yet shown
+out of reach.
 
-=========================  ===========================================  ==========================================
-Item                       Best figure                                  Cause
-=========================  ===========================================  ==========================================
-aux_level_error            15.0 mV at tt (15.0 to 27.3 mV over the      the model composes codes 16 and up from
-(project, 8 mV)            corners; 10.5 to 21.2 mV with the            the shift of code 8, while the DAC adds
-                           StrongARM before, commit ab60d6d)            up to less as its current lifts the tail
-slicer_dac_step            met at tt (2.46 mV), 4.77 mV at ss_hot,      the step follows the summer output
-(project, 2.4 to 3.6 mV)   3.91 at ss_cold, 1.67 at ff_cold             common mode
-slicer_powerup_settle      no settling within the 2.62 ns run at any    the code +127 threshold follows vbn as
-(project, 2 ns)            corner                                       the bias cell settles
-dac_near_zero              DNL of 2.1 steps from code 7 to 8 at tt      bits 0 and 1 give 0.7 of a step
-logic_trim_round_offsets   two trim codes kept where their neighbours   a 128-bit count cannot resolve
-                           are nearer 50% by 0.035 and 0.005            densities so close
-crossed_ctle_peaking       7.81 dB at x_ff_hot_highv against 8 dB       degeneration resistor at -15% with a
-                           (``make crossed``, commit c51667a)           weak pair
-crossed_summer_headroom    -5.0 mV of Vds margin against 60 mV at       0.55 V at the summer input at 0.665 V
-                           x_ff_hot_lowv (commit c51667a)
-model_pairing_half_turn    no bench case compares the model and the     the two give the sample half a turn from
-                           logic at that code                           the data code to different data bits
-=========================  ===========================================  ==========================================
+=============================  =============================================  ==========================================
+Item                           Best figure                                    Cause
+=============================  =============================================  ==========================================
+kickback                       6.16 mV at ss_hot (9.29 tt, 7.97 ss_cold,      the auxiliary StrongARM's input pair
+(5 mV)                         12.13 ff_cold), auxiliary code +127,           takes and returns channel charge from
+                               kickback bench on the trim pair, five-code     the summer outputs at its clock edges,
+                               form (kickback notes, section 3)               4 to 6% of the level, and the summer's
+                                                                              loads hold it through integration
+summer_headroom_lane_input     2.0 mV of Vds margin at ss_cold and 16.2 mV    the tail at the largest lane input
+(60 mV at both slow            at ss_hot against 60 (make                     (CTLE output 253.8 and 301.3 mV one-
+corners)                       deck-summer_headroom, commit 9880e30)          sided at ss_hot and ss_cold)
+ctle_headroom_lane_input       input device in triode at every corner at      the CTLE was changed only for its
+                               its largest input (-27 to -86 mV)              crossed peaking
+crossed_summer_headroom        -40.9 mV (pair) at x_ff_hot_lowv, 3.5 mV       as summer_headroom_lane_input, at the
+                               (tail) at x_ss_cold_highv, at the lane's       crossed corners (make crossed on the
+                               largest input                                  cells of commit 9880e30)
+model_pairing_half_turn        no bench case compares the model and the       the two give the sample half a turn from
+                               logic at that code                             the data code to different data bits
+review_noise_band and          design review findings N4 to N10, not          section 6 of the design review
+five more                      repaired yet
+=============================  =============================================  ==========================================
 
 The density slip that the planted layout fault was meant to be routes clean
 on this design (section 6), so the layout fault is the router's iteration

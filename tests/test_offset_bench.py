@@ -526,15 +526,15 @@ def test_report_keeps_its_stream(capsys):
 def test_table_codes_dense_near_zero_and_on_a_grid_over_the_levels():
     codes = offset.table_codes()
     assert list(codes) == sorted(set(codes))
-    assert set(range(-8, 9)) <= set(codes)
-    assert set(range(-72, 73, 4)) <= set(codes)
+    assert set(range(-4, 5)) <= set(codes)
+    assert set(range(-72, 73, 8)) <= set(codes)
     assert codes[0] == -127 and codes[-1] == 127
-    assert {-80, -96, -112, 80, 96, 112} <= set(codes)
-    assert not {-9, -21, -70, 10, 71, 88, 120} & set(codes)
+    assert {-96, 96} <= set(codes)
+    assert not {-5, -12, -70, 6, 71, 80, 112} & set(codes)
     assert offset.table_codes((-4, 4), ((127, 64),)) == (-127, -64, -4, -3, -2, -1, 0, 1, 2, 3, 4, 64, 127)
     # the offset bench: the dense span, the level grid and the rails
     assert offset.table_codes(grid=offset.OFFSET_GRID) == (
-        -127, *range(-72, -8, 4), *range(-8, 9), *range(12, 73, 4), 127)
+        -127, *range(-72, -4, 8), *range(-4, 5), *range(8, 73, 8), 127)
     for dense, grid in (((10, -10), ((127, 8),)), ((-20, 70), ((64, 8),)), ((-20, 70), ((127, 0),)),
                         ((-20, 200), ((127, 8),))):
         with pytest.raises(ValueError):
@@ -745,10 +745,10 @@ def test_dac_tables_shift_from_each_kinds_code_zero():
     assert [c for c, _ in tables["data"]] == list(codes) == [c for c, _ in tables["aux"]]
     assert dict(tables["data"]) == pytest.approx({c: 3.0 * c for c in codes})
     assert dict(tables["aux"]) == pytest.approx({c: 2.5 * c for c in codes})
-    assert offset.table_steps({"data": [[16, 48.0], [-16, -52.0]], "aux": [[20, 70.0], [-20, -78.0]]}) == \
+    assert offset.table_steps({"data": [[16, 48.0], [-16, -52.0]], "aux": [[24, 84.0], [-24, -93.6]]}) == \
         pytest.approx({"data": 3.125, "aux": 3.7})
     with pytest.raises(MeasureError):
-        offset.table_steps({"data": [[16, 48.0]], "aux": [[20, 70.0], [-20, -78.0]]})
+        offset.table_steps({"data": [[16, 48.0]], "aux": [[24, 84.0], [-24, -93.6]]})
 
 
 def test_dac_tables_missing_doubled_or_garbled_fail():
