@@ -259,41 +259,69 @@ output. The trim step is taken over codes -40 to +40 and the level step
 over codes +40 to +127, and the row judges whichever lies farther from
 2.94 mV. The DNL covers codes -8 to +8 and the gaps from code 7 to 8 and
 15 to 16. The figures below come from the slicer bench
-(``make slicer CORNER=...``) SLICERRUN.
+(``make slicer CORNER=...``, schematic), at tt and ss_cold on the tree of
+commit 9880e30 and at ss_hot and ff_cold on that of commit a1c2307 with the
+same summer output common mode and the bias cell before, whose power-up
+did not settle within the run (slicer notes, section 2.1).
 
-SLICERTABLE
+==================================  ========  ========  ========  ========
+Figure                              tt        ss_hot    ss_cold   ff_cold
+==================================  ========  ========  ========  ========
+Summer output common mode (V)       0.585     0.535     0.540     0.636
+DAC step, codes -40 to +40 (mV)     2.92      3.17      2.91      2.62
+DAC step, codes +40 to +127 (mV)    2.82      2.86      2.70      2.61
+Threshold at code 127 (mV)          361.8     375.8     351.7     332.0
+DNL, codes -8 to +8 and gaps        0.20      0.19      0.07      0.15
+Gap, code 7 to 8 (steps)            1.13      1.06      1.04      0.98
+Gap, code 15 to 16 (steps)          0.82      1.01      1.03      1.01
+Settling after a code change (ns)   0.69      0.69      0.86      0.52
+Settling after power-up (ns)        1.29      none      1.63      none
+Shift over +12 mV on Ninp (ratio)   -0.970    -0.971    -0.989    -0.990
+Kick of the auxiliary slicer (mV)   0.44      0.54      0.97      0.94
+Clock to output (ps)                29.0      42.9      37.6      20.4
+==================================  ========  ========  ========  ========
 
-The step holds within a factor of SLICERSPREAD over the corners, where
+The step holds within a factor of 1.21 over the corners, where
 the DAC before spanned 2.86, and the level step lies up to 10% below the
 trim step, because the legs' common mode sits 60 to 75 mV below the
 summer's. The kick is the disturbance of the data slicer's input at its
 sampling instant by the auxiliary slicer at code +20, clocked 8 ps ahead,
 through the shared summer output, driven from the bench's series source.
+The sign-off run holds every corner to these rows on the present cells.
 
 The auxiliary slicer's kick on the data slicer over every interpolator
-code is given below (``make kickback CORNER=...``). One transient holds the
-clock receiver, the interpolator and two copies of one lane path on
-summers loaded as in the lane, the auxiliary slicer at code +25 (about +80
-mV) clocked by the interpolator in one copy and held in the other, and
-steps pi_code through all 64 codes, three periods each, with levels that
-make the auxiliary slicer decide both ways (kickback notes, section 1).
-Each figure is the largest difference of the data slicer's differential
-input between the two copies, from the data clock's 50% crossing to the end
-of its integration.
+code and over auxiliary codes is given below (``make kickback
+CORNER=...``). One transient holds the clock receiver, the interpolator, a
+reference path whose auxiliary clock is held low and one path for each
+auxiliary code, each on a summer loaded as in the lane, with the level
+driven through the summers' inputs behind the CTLE's 800 ohm. It steps
+pi_code through all 64 codes, two data edges each (kickback notes,
+section 1). Each figure is the largest difference of the data slicer's
+differential input from the reference path's, from the data clock's 50%
+crossing to the end of its integration. The figures below come from the
+five-code form of the bench (auxiliary codes 0, +10, +55, -127 and +127)
+on the trim pair, ``python3 -m benches.kickback --corner C`` with the cells
+of commit 9880e30 at ff_cold and an earlier bias and summer at the other
+corners (kickback notes, section 3.1). The sign-off form runs codes 0,
++25, -127 and +127.
 
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
 ==================================  ========  ========  ========  ========
-Kickback, worst code (mV), 5        2.16      2.78      2.86      3.00
-Worst code                          1         57        28        39
-At the clock crossing alone (mV)    1.96      2.72      2.74      3.00
-After an auxiliary decision 1 (mV)  1.64      1.48      2.86      3.00
-After an auxiliary decision 0 (mV)  2.16      2.78      2.65      2.98
+Kickback (mV), 5                    9.29      6.16      7.97      12.13
+Auxiliary code of the worst         +127      +127      +127      +127
+Interpolator code of the worst      35        29        31        41
+At auxiliary code 0 (mV)            8.20      5.18      6.95      10.70
+At auxiliary code -127 (mV)         8.12      4.93      7.32      11.27
 ==================================  ========  ========  ========  ========
 
-The worst codes move with the corner because the interpolator's phase at
-code 0 does. The largest kicks come from the auxiliary slicer integrating
-and regenerating while the data slicer integrates.
+The row is missed at every corner (section 8). Every kick above 5 mV lies
+at a data edge where the summer output sits at its high level, and it
+follows that level and the auxiliary slicer's clock edges rather than its
+code. With the level driven through the summer, the auxiliary StrongARM's
+input pair takes and returns channel charge from the summer outputs at its
+clock edges, 4 to 6% of the level, which the bench before did not see
+because it added the level in series at the summer outputs.
 
 Both transistor deserialisers, on one divider, were run at all 64
 interpolator codes in the blocks bench (``make blocks CORNER=...``), with
