@@ -108,7 +108,12 @@ Mismatch                           12 mV sigma of threshold voltage on each summ
 
 The figures below come from the sign-off run in CI of commit f953bfc
 (``signoff run signoff/cinra.toml``, every bench at every corner), on the
-schematic with estimated wire loads. The lane bench characterises the
+schematic with estimated wire loads. That run predates the StrongARM's trim
+pair, the regulated bias cell and the summer's headroom change, so the
+table describes those earlier cells. The present cells' slicer, kickback
+and summer figures are in section 5 and the slicer, kickback, summer and
+bias notes, and the lane and offset rows at every corner are rerun by the
+sign-off run of the present commit. The lane bench characterises the
 blocks at the corner, measures the four slicer offsets, the summer offsets
 and the DAC step of its mismatched die (seeds ibis and juniper) and the DAC
 shifts of the single-bit codes on nominal paths, all on staircases of the

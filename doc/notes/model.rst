@@ -120,15 +120,19 @@ the auxiliary slicer of the model therefore decides at the measured shift.
 Without a table, as in the made-up lanes of the model's tests, a shift is
 the code times the step.
 
-The codes of the table are the codes in use, listed below (105 in all).
+The codes of the table are the codes in use, listed below (31 in all). The
+trim pair's DNL stays under 0.2 steps at every corner (slicer notes,
+section 2.1), so a code between grid codes reads the straight line between
+them to within about half a step. An earlier form measured every code
+from -20 to +70 and a grid beyond (105 codes), which took the blocks bench
+to 1445 to 1456 CPU s on a loaded machine.
 
 =================  =======  ====================================================
 Codes              Spacing  Use
 =================  =======  ====================================================
--20 to +70         1        trim of both slicers, auxiliary levels at every corner
--64 to -24         8        eye scan below the data threshold
--112 to -80,       16       eye scan, a trim held at its rail
-+80 to +112
+-4 to +4           1        trim near code 0, where the trim codes lie
+-72 to +72         8        trim and auxiliary levels at every corner, eye scan
+-96 and +96                 eye scan, a trim held at its rail
 -127 and +127               rails
 =================  =======  ====================================================
 
@@ -138,8 +142,8 @@ CTLE output common mode with cal_en set. The decks are listed below.
 =========================  ==============================================  ==========================
 Deck                       Paths                                           Figures
 =========================  ==============================================  ==========================
-table (six decks, 112 to   one nominal path each, both slicers at each     DAC tables, data and
-120 cycles)                code of a run of codes                          auxiliary DAC steps
+table (five decks)         one nominal path each, both slicers at each     DAC tables, data and
+                           code of a run of codes                          auxiliary DAC steps
 die (9 cycles)             the die's two paths (seeds ibis and juniper)    slicer and summer offsets,
                            at code 0, each level held for two cycles       clock-to-output delay
 =========================  ==============================================  ==========================

@@ -133,10 +133,10 @@ tt. From the second edge on it is 55.7 ps with either method.
 The model reads every slicer threshold from a DAC table of each slicer
 kind, measured in the table decks of this bench and searched there once a
 code on each slicer (model notes, section 1.4). This bench scans no eye,
-so its tables hold every code from -20 to +70, where the trim and the
-trained levels land at every corner, and the two rails, 93 codes. A code
-between -20 and -127 or between +70 and +127 reads the straight line
-between them. Away from code 0 the readings of section 1.3 miss the DAC's
+so its tables hold every code from -4 to +4, every eighth code to +-72,
+where the trim and the trained levels land at every corner, and the two
+rails, 29 codes. A code between them reads the straight line between its
+neighbours. Away from code 0 the readings of section 1.3 miss the DAC's
 effect (section 4.1), so the searches use latched decisions, as the
 staircases do.
 

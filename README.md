@@ -22,7 +22,9 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 ## Results
 
 The figures below are the datasheet's headline figures, from the sign-off
-run in CI of commit f953bfc (`signoff run signoff/cinra.toml`), on the
+run in CI of commit f953bfc (`signoff run signoff/cinra.toml`), before the
+StrongARM's trim pair, the regulated bias cell and the summer's headroom
+change of the present cells, on the
 schematic with estimated wire loads and a die with mismatch (12 mV sigma
 delvtrand on every summer and slicer input device, seeds ibis and juniper).
 The lane's codes come from the SystemVerilog logic, trained in Icarus on
@@ -42,11 +44,11 @@ random jitter.
 | Adaptation from reset (word clocks) | 50,000 | 1798 | 1642 | 1762 | 1999 | RTL on the model |
 | Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.153 | 0.134 | 0.129 | 0.180 | schematic, lane |
 | Slicer offset after trim, 8 seeds, every slicer (mV) | 8 | 4.54 | 3.54 | 3.50 | 3.54 | schematic, offset bench |
-| Kickback over all 64 interpolator codes (mV) | 5 | 2.16 | 2.78 | 2.86 | 3.00 | schematic, kickback bench |
+| Kickback over all 64 interpolator codes and the auxiliary codes (mV), present cells | 5 | 9.29 | 6.16 | 7.97 | 12.13 | schematic, kickback bench (unmet) |
 | Interpolator INL (degrees), 32 steps a UI, no reversal | 15 | 4.78 | 5.01 | 6.36 | 3.35 | schematic, pi bench |
 | Return loss to 6 GHz (dB) | -10 | -17.1 | -14.7 | -14.7 | -17.3 | schematic, frontend bench |
 | Eye scan against the transistor eye (%) | 10 (stretch) | 2.4 | 5.1 | 4.2 | 8.5 | RTL on the model, schematic |
-| Auxiliary level error, 8 seeds (mV) | 8 (project) | 15.0 | 15.5 | 27.3 | 26.3 | schematic, offset bench (unmet) |
+| Slicer DAC step, worse of trim and level (mV), present cells | 2.4 to 3.6 (project) | 2.82 | 2.86 | 2.70 | 2.61 | schematic, slicer bench |
 
 The logic routes through the stock OpenROAD flow on the kit's asap7
 platform with no violation, and with a 5% derate its worst setup and hold
@@ -56,16 +58,19 @@ the model passes every case but one listed miss. Both transistor
 deserialisers keep every error bit beside its own data bit at all 64
 interpolator codes.
 
-The auxiliary slicers miss their trained levels by more than the
-project's 8 mV, because the model composes the DAC's codes from 16 up out
-of the shift of code 8, while the DAC adds up to less as its current
-grows. The slicer bench, which drives the StrongARM from a loaded summer,
-finds that the power-up at code +127 does not settle within its run and
-that the DAC step lies outside its row at three corners. The per-corner
-results, the blocks, the logic, the doubled wires, the crossed corners, the
-CPU time of each bench and the list of what is not met, each with the run
-that made it, are in the datasheet. Every open item is listed in
-`signoff/pending` with its reason.
+Each StrongARM sets its threshold with a trim pair beside its input pair,
+whose gates sit on two resistor legs from vdd that share a constant current
+steered by the code, so the step holds within a factor of 1.21 over the
+corners and the DNL stays under 0.2 step (slicer bench). The link model
+reads each slicer's thresholds from a table measured on the die's decks.
+The kickback bench now drives the level through the summer's input and
+covers the auxiliary codes of a scan, and the auxiliary slicer's kick
+misses the 5 mV row at every corner. The summer still misses its 60 mV of
+Vds margin at the lane's largest input at both slow corners. The
+per-corner results, the blocks, the logic, the doubled wires, the crossed
+corners, the CPU time of each bench and the list of what is not met, each
+with the run that made it, are in the datasheet. Every open item is listed
+in `signoff/pending` with its reason.
 
 ## Use
 
