@@ -79,7 +79,9 @@ ff_cold      ff       0.735    -40       0.85              1
 ===========  =======  =======  ========  ================  ==========
 
 The loads and sources of the lane bench are listed below. The block
-benches apply the same wire loads and load each block with its next stage.
+benches apply the same wire loads and load each block with its next stage,
+except the interpolator bench, which loads the clock nets with fixed
+capacitors (section 5).
 Section 9 gives the crossed corners, and section 4 the lane with every wire
 load doubled (wire_scale 2).
 
@@ -156,12 +158,12 @@ The RTL scans each path of the model of the corner's die at the trained
 pi_code, and the scan row takes the worse path's height against the
 transistor eye of the same path. The kickback and pairing rows come from
 their own benches (section 5), and the offset rows from the offset bench's
-eight seeds (section 5). The auxiliary level error misses the project's
-8 mV at every corner and is listed in section 8.
+eight seeds (section 5). In that run the auxiliary level error missed the
+project's 8 mV at every corner.
 
-The die's slicer offsets, measured at the summer outputs in the cal state,
-were -12.1 and +12.9 mV (data, even and odd) and +21.8 and +46.9 mV
-(auxiliary) at tt, and its summers' own offsets +3.6 and -12.9 mV. The
+In that run the die's slicer offsets, measured at the summer outputs in
+the cal state, were -12.1 and +12.9 mV (data, even and odd) and +21.8 and
++46.9 mV (auxiliary) at tt, and its summers' own offsets +3.6 and -12.9 mV. The
 logic trimmed the data slicers to codes +4 and -3 at tt and trained the
 auxiliary levels to codes 17 and 10.
 
@@ -230,14 +232,15 @@ ss_hot from -46.32 to -47.77 mV.
 
 The block figures below come from the blocks' own benches on the
 schematic at each corner (command named with each table), in the sign-off
-run in CI of commit f953bfc unless another run is named. The front end and
-interpolator figures are the same as in the run of commit 05fa22b to the
-digits given.
+run in CI of commit f953bfc, before the trim pair, the regulated bias cell
+and the summer change, unless another run is named.
 
 The front end and the interpolator are given below (``make frontend
 CORNER=...`` and ``make pi CORNER=...``). Return loss is the worst from 10
 MHz to 6 GHz at the pad, referred to 100 ohm, and the CTLE loads are both
-summers.
+summers. The interpolator bench loads ci and cib with 9 fF, cq and cqb with
+4 fF and ck and ckb with 3 fF in place of the cells, so its INL leaves out
+the unequal loading of the I and Q clocks.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold
@@ -329,12 +332,12 @@ clock edges, 4 to 6% of the level, which the bench before did not see
 because it added the level in series at the summer outputs.
 
 Both transistor deserialisers, on one divider, were run at all 64
-interpolator codes in the blocks bench (``make blocks CORNER=...``), with
-the sel and the error-stream shift that the logic gives each code, and the
-auxiliary input changing at each code's interpolator phase plus the die's
-clock-to-output delay. One auxiliary bit a code and path is compared, and
-the word in flight at each change of sel is not compared, as the logic
-discards it (deserialiser notes, section 7).
+interpolator codes in the blocks bench (``make blocks CORNER=...``, run of
+commit f953bfc), with the sel and the error-stream shift that the logic
+gives each code, and the auxiliary input changing at each code's
+interpolator phase plus the die's clock-to-output delay. One auxiliary bit
+a code and path is compared, and the word in flight at each change of sel
+is not compared, as the logic discards it (deserialiser notes, section 7).
 
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
@@ -345,9 +348,9 @@ Codes taken one bit early           2         0         0         9
 Codes taken one bit late            0         10        4         0
 ==================================  ========  ========  ========  ========
 
-The bias cell's start-up is given below (``make deck-bias CORNER=...`` at
-commit 4c56c7c, supply and iref ramped from 0 in 100 ps, 660 fins of load
-on vbn).
+The start-up of the bias cell before its regulated reference is given below
+(``make deck-bias CORNER=...`` at commit 4c56c7c, supply and iref ramped
+from 0 in 100 ps, 660 fins of load on vbn).
 
 ==================================  ========  ========  ========  ========
 Figure                              tt        ss_hot    ss_cold   ff_cold
@@ -364,7 +367,8 @@ the six input devices of one path. Its figures are given below
 (``make offset CORNER=...``). Offsets are referred to the summer output and
 include the summer's own. The residual is the worst of the data slicers at
 their retrim codes and the auxiliary slicers at the codes of the trim
-state, and the slicer that sets it is named.
+state, and the slicer that sets it is named. The figures are those of the
+cells of commit f953bfc.
 
 ===================================  ===========  ===========  ===========  ===========
 Figure                               tt           ss_hot       ss_cold      ff_cold
@@ -378,11 +382,12 @@ Level code of that slicer            +38          +22          +35          +54
 
 Every lane of seeds reached ready at every corner. The level error is the
 auxiliary threshold at its trained code less the level that the model
-gives that code, and the project's row holds it to 8 mV, which it misses
-at every corner. The worst is heron's at every corner, at the highest
+gives that code, and the project's row holds it to 8 mV, which those cells
+miss at every corner. The worst is heron's at every corner, at the highest
 level code of the eight seeds, and every seed's error has the same sign.
-The model composes the bits of codes 16 and up at the shift of code 8 over
-8, while the DAC's codes add up to less as its current lifts the tail. In
+The model of that commit composed the bits of codes 16 and up at the shift
+of code 8 over 8, while the DAC's codes added up to less as its current
+lifted the tail. In
 the slicer bench's search at tt, code 32 lay 8.8 mV and code 40 17 mV
 below that composition (slicer notes, section 3.14, and offset notes,
 section 4.6). The auxiliary slicer's code moved the data slicer's
@@ -404,7 +409,8 @@ and aux_phase_offset, which are accepted only while the sequencer is idle,
 and then sets run. The registers, states and design failures are in the
 logic notes. The codes that the logic trained on the tt model of the
 lane's die, which the tt lane uses, are listed below (lane bench at tt in
-the sign-off run of commit f953bfc, RTL in Icarus on the model).
+the sign-off run of commit f953bfc, before the trim pair, RTL in Icarus on
+the model).
 
 ==================  ==========  ==========
 Register            Even        Odd
@@ -426,7 +432,8 @@ of tests/cases/blocks_tt.json, which ``make logic-figures`` writes from a
 tt blocks run of the present cells, with their DAC tables and the die's
 slicer offsets. The bench refuses a figures file without the DAC tables.
 Its cases and their results in the sign-off run of commit f953bfc (29 s of
-CPU time) are listed below.
+CPU time), on that commit's fixture of the cells before the trim pair, are
+listed below.
 
 =========================  ==================================================  ===========
 Case                       Figures                                             Result
@@ -612,7 +619,7 @@ its own rows there.
 ==========  ===================  ================  ================  ================  ================
 Block       Bench                x_ss_cold_rlow    x_ff_hot_lowv     x_ff_hot_highv    x_ss_cold_highv
 ==========  ===================  ================  ================  ================  ================
-frontend    frontend             peaking 7.93 dB   pass              peaking 7.81 dB   pass
+frontend    frontend             pass              pass              pass              pass
 summer      tb_summer_headroom   pass              pair -5.0 mV      pass              pass
 pi          pi_sweep             pass              pass              pass              pass
 clkbuf      tb_clkbuf            pass              pass              pass              pass
@@ -623,28 +630,33 @@ slicer      tb_slicer            pass              pass              pass       
 slicer      tb_slicer_dac        pass              pass              pass              pass
 ==========  ===================  ================  ================  ================  ================
 
-The CTLE peaks 7.93 and 7.81 dB at code 15 against 8 dB where its
-degeneration resistor is at -15% with a weak pair, and the summer's input
-pair has -5.0 mV of Vds margin (the dump pair 39.6 mV) against 60 mV at
-x_ff_hot_lowv with 0.55 V at its input. Return loss stays between -14.7 and
--17.3 dB, the interpolator keeps 32 steps a UI with no reversal and at most
-6.6 degrees of INL, the deserialiser keeps at least 29.3 ps of setup and
-hold, vbn settles within 4.0 ns, and the DAC step of the present StrongARM
-(tb_slicer_dac, 200 ohm source at 0.5 V) lies between 2.65 and 3.82 mV. At
+The CTLE's gain at 6 GHz over DC at code 15 is 8.36 and 8.26 dB against
+8 dB at x_ss_cold_rlow and x_ff_hot_highv, where its degeneration resistor
+is at -15% (frontend notes, section 3.11). The summer before its headroom
+change had -5.0 mV of Vds margin in its input pair (the dump pair 39.6 mV)
+against 60 mV at x_ff_hot_lowv with 0.55 V at its input. Return loss
+stays between -14.7 and -17.3 dB, the interpolator keeps 32 steps a UI with
+no reversal and at most 6.6 degrees of INL, the deserialiser keeps at least
+29.3 ps of setup and hold, vbn settles within 4.0 ns, and the DAC step of
+the StrongARM of commit 1d60d5b (tb_slicer_dac, 200 ohm source at 0.5 V)
+lies between 2.65 and 3.82 mV. At
 x_ff_hot_lowv one threshold of tb_slicer_dac's search stayed unresolved,
-which its row does not judge. The three misses are listed in
+which its row does not judge. The present summer misses its Vds margin at
+the lane's largest input at three crossings, listed in section 8 and in
 ``signoff/pending``.
 
 These results come from ``make crossed`` (``python3 -m benches.crossed``)
-run in parts with ``--only``: the front end, summer, interpolator and bias
-at commit c51667a, the clock buffer, deserialiser, divider and
+run in parts with ``--only``: the front end at commit 9880e30, the summer,
+interpolator and bias at commit c51667a, before the summer change and the
+regulated bias cell, the clock buffer, deserialiser, divider and
 tb_slicer_dac at commit 1d60d5b, and tb_slicer at commit 7f4260f. At commit
 1d60d5b tb_slicer stopped at both cold crossings, because the operating
 point of the present StrongARM at -40 C failed without a shunt on every
 node. The deck now carries the 10 Gohm shunt that the lane and the other
 slicer decks use, and passes at every crossing. The StrongARM of slicer
-notes section 3.14 has not been run at the crossings, so the two slicer
-rows of the table are those of the cell before it.
+notes section 3.14 and its trim pair (section 3.15) have not been run at
+the crossings, so the two slicer rows of the table are those of the cell
+before them.
 
 10. Plots
 ---------

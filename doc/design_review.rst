@@ -582,6 +582,13 @@ in ``signoff/pending``.
        the auxiliary codes the kickback bench uses. The SDC and the noise
        text follow with N9 and N4.
      - No test. The SDC and noise items are pending with N9 and N4.
+   * - D1
+     - Earlier cells' energy and CTLE peaking stood as the present cells',
+       and the interpolator bench's fixed clock loads as the cells'.
+     - low
+     - Each figure names its run; energy from the present cells' sign-off
+       run.
+     - No test.
 
 7. Review of the clock and data recovery plan
 ---------------------------------------------
