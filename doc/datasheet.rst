@@ -59,7 +59,7 @@ the termination's buffer holds vcm only with the pads open. The CTLE input
 stays within its window of 0.45 to 0.55 V for a transmitter common mode of
 0.450 to 0.550 V at every corner, where vcm follows the transmitter within
 1.7 mV (frontend bench, tx_cm_min_v and tx_cm_max_v, sign-off run of commit
-ab60d6d).
+ab60d6d; the range holds in the sign-off run of commit 51ebe53).
 
 3. Operating conditions
 -----------------------
@@ -112,10 +112,12 @@ The figures below come from the sign-off run in CI of commit f953bfc
 (``signoff run signoff/cinra.toml``, every bench at every corner), on the
 schematic with estimated wire loads. That run predates the StrongARM's trim
 pair, the regulated bias cell and the summer's headroom change, so the
-table describes those earlier cells. The present cells' slicer, kickback
-and summer figures are in section 5 and the slicer, kickback, summer and
-bias notes, and the lane and offset rows at every corner are rerun by the
-sign-off run of the present commit. The lane bench characterises the
+table describes those earlier cells, except the energy row, which comes
+from the lane runs of the present cells in the sign-off run in CI of commit
+51ebe53 (256 to 258 bits compared, no error). The present cells' slicer,
+kickback and summer figures are in section 5 and the slicer, kickback,
+summer and bias notes, and the lane and offset rows at every corner are
+rerun by the sign-off run of the present commit. The lane bench characterises the
 blocks at the corner, measures the four slicer offsets, the summer offsets
 and the DAC step of its mismatched die (seeds ibis and juniper) and the DAC
 shifts of the single-bit codes on nominal paths, all on staircases of the
@@ -138,7 +140,7 @@ Eye width, worse summer (UI)           0.30 at ss    0.90        0.87        0.9
 Error bits on a sent zero (lane)       0             0           0           0           0
 Error bits against the summer (lane)   0             0           0           0           0
 Both error values occur (lane)         yes           yes         yes         yes         yes
-Energy (pJ/bit)                        1.2 at tt     0.153       0.134       0.129       0.180
+Energy (pJ/bit)                        1.2 at tt     0.165       0.155       0.143       0.182
 Model eye height (mVppd, model)                      141.3       125.4       192.1       131.9
 Model eye against transistors (%)      20            1.7         4.9         2.9         1.0
 Adaptation (word clocks, RTL, model)   50,000        1798        1642        1762        1999
@@ -175,24 +177,22 @@ guard band agrees at every corner. Without the summer offsets the tt lane
 had 21 disagreements, and 29 with their sign reversed (lane notes, section
 11).
 
-The energy is broken down below, from the six group supplies of the same
-lane runs, in pJ/bit. The logic is excluded.
+The energy of the present cells is broken down below, from the six group
+supplies of the lane runs in the sign-off run in CI of commit 51ebe53
+(schematic), in pJ/bit. The termination bias group holds the bias cell and
+the 20 uA reference. The logic is excluded.
 
 ==========================  ========  ========  ========  ========
 Group                       tt        ss_hot    ss_cold   ff_cold
 ==========================  ========  ========  ========  ========
-termination bias            0.0036    0.0032    0.0027    0.0046
-CTLE                        0.0573    0.0538    0.0528    0.0607
-summers with DFE            0.0234    0.0221    0.0214    0.0246
-slicers and latches         0.0329    0.0234    0.0247    0.0480
-clock distribution          0.0292    0.0258    0.0225    0.0355
+termination bias            0.0098    0.0090    0.0085    0.0110
+CTLE                        0.0575    0.0540    0.0529    0.0609
+summers with DFE            0.0161    0.0150    0.0143    0.0174
+slicers and latches         0.0466    0.0452    0.0404    0.0503
+clock distribution          0.0288    0.0255    0.0222    0.0349
 deserialisers               0.0062    0.0059    0.0049    0.0072
-total                       0.153     0.134     0.129     0.180
+total                       0.165     0.155     0.143     0.182
 ==========================  ========  ========  ========  ========
-
-The slicers' share at tt rose from 0.028 to 0.033 pJ/bit with the DAC of
-slicer notes section 3.14, whose 64 code switch fins and resets load each
-integration node and the clock.
 
 Every wire load doubled (wire_scale 2) stands in for layout on this kit.
 The sign-off run reruns the lane at ss_hot and the offset and interpolator
@@ -235,10 +235,11 @@ schematic at each corner (command named with each table), in the sign-off
 run in CI of commit f953bfc, before the trim pair, the regulated bias cell
 and the summer change, unless another run is named.
 
-The front end and the interpolator are given below (``make frontend
-CORNER=...`` and ``make pi CORNER=...``). Return loss is the worst from 10
-MHz to 6 GHz at the pad, referred to 100 ohm, and the CTLE loads are both
-summers. The interpolator bench loads ci and cib with 9 fF, cq and cqb with
+The front end and the interpolator of the present cells are given below
+(``make frontend CORNER=...`` and ``make pi CORNER=...``, in the sign-off
+run in CI of commit 51ebe53; the frontend notes, section 2, give the
+gain within 0.01 dB). Return loss is the worst from 10 MHz to 6 GHz at the
+pad, referred to 100 ohm, and the CTLE loads are both summers. The interpolator bench loads ci and cib with 9 fF, cq and cqb with
 4 fF and ck and ckb with 3 fF in place of the cells, so its INL leaves out
 the unequal loading of the I and Q clocks.
 
@@ -246,13 +247,13 @@ the unequal loading of the I and Q clocks.
 Figure                                   tt        ss_hot    ss_cold   ff_cold
 =======================================  ========  ========  ========  ========
 Return loss (dB), -10                    -17.05    -14.69    -14.67    -17.29
-Isolation with cal_en (dB)               -106.7    -58.1     -126.0    -166.9
-Compression at +-125 mV (dB)             0.83      1.30      0.64      0.45
-CTLE peaking, code 15 (dB)               9.47      9.05      10.54     8.65
+Isolation with cal_en (dB)               -106.7    -58.1     -126.0    -166.5
+Compression at +-125 mV (dB)             0.72      1.18      0.51      0.37
+Gain at 6 GHz over DC, code 15 (dB)      9.91      9.44      10.97     9.11
 vcm_ref within 1% after the ramp (ns)    0.099     0.099     0.099     0.099
 Interpolator steps a UI, 32              32        32        32        32
 Interpolator reversals, 0                0         0         0         0
-Interpolator INL (degrees), 15           4.78      5.01      6.36      3.35
+Interpolator INL (degrees), 15           4.79      5.04      6.37      3.35
 =======================================  ========  ========  ========  ========
 
 The StrongARM's threshold is set by a trim pair in parallel with its input

@@ -24,7 +24,8 @@ eye monitor, so the eye that is scanned is the eye that the data slicer sees.
 The figures below are the datasheet's headline figures, from the sign-off
 run in CI of commit f953bfc (`signoff run signoff/cinra.toml`), before the
 StrongARM's trim pair, the regulated bias cell and the summer's headroom
-change of the present cells, on the
+change of the present cells, except the rows marked present cells (energy,
+return loss and INL from the sign-off run in CI of commit 51ebe53), on the
 schematic with estimated wire loads and a die with mismatch (12 mV sigma
 delvtrand on every summer and slicer input device, seeds ibis and juniper).
 The lane's codes come from the SystemVerilog logic, trained in Icarus on
@@ -42,11 +43,11 @@ random jitter.
 | Model eye against transistors (%) | 20 | 1.7 | 4.9 | 2.9 | 1.0 | model and schematic |
 | Error bits against the summer minus the level | 0 | 0 | 0 | 0 | 0 | schematic, lane |
 | Adaptation from reset (word clocks) | 50,000 | 1798 | 1642 | 1762 | 1999 | RTL on the model |
-| Energy per bit, logic excluded (pJ/bit) | 1.2 at tt | 0.153 | 0.134 | 0.129 | 0.180 | schematic, lane |
+| Energy per bit, logic excluded (pJ/bit), present cells | 1.2 at tt | 0.165 | 0.155 | 0.143 | 0.182 | schematic, lane |
 | Slicer offset after trim, 8 seeds, every slicer (mV) | 8 | 4.54 | 3.54 | 3.50 | 3.54 | schematic, offset bench |
 | Kickback over all 64 interpolator codes and the auxiliary codes (mV), present cells | 5 | 9.29 | 6.16 | 7.97 | 12.13 | schematic, kickback bench (unmet) |
-| Interpolator INL (degrees), 32 steps a UI, no reversal | 15 | 4.78 | 5.01 | 6.36 | 3.35 | schematic, pi bench |
-| Return loss to 6 GHz (dB) | -10 | -17.1 | -14.7 | -14.7 | -17.3 | schematic, frontend bench |
+| Interpolator INL (degrees), 32 steps a UI, no reversal, present cells | 15 | 4.79 | 5.04 | 6.37 | 3.35 | schematic, pi bench, fixed clock loads |
+| Return loss to 6 GHz (dB), present cells | -10 | -17.1 | -14.7 | -14.7 | -17.3 | schematic, frontend bench |
 | Eye scan against the transistor eye (%) | 10 (stretch) | 2.4 | 5.1 | 4.2 | 8.5 | RTL on the model, schematic |
 | Slicer DAC step, worse of trim and level (mV), present cells | 2.4 to 3.6 (project) | 2.82 | 2.86 | 2.70 | 2.61 | schematic, slicer bench |
 
