@@ -117,18 +117,19 @@ from the lane runs of the present cells in the sign-off run in CI of commit
 51ebe53 (256 to 258 bits compared, no error). The present cells' slicer,
 kickback and summer figures are in section 5 and the slicer, kickback,
 summer and bias notes, and the lane and offset rows at every corner are
-rerun by the sign-off run of the present commit. The lane bench characterises the
-blocks at the corner, measures the four slicer offsets, the summer offsets
-and the DAC step of its mismatched die (seeds ibis and juniper) and the DAC
-shifts of the single-bit codes on nominal paths, all on staircases of the
-summer input, trains the SystemVerilog logic in Icarus on the link model
-built from them, sets the bench clock phase at the model's eye centre, and
-simulates the transistor lane of that die with the logic's codes for 333
-UI at a 2 ps maximum step (1 ps for the fast process), comparing 256 to 258
-bits of PRBS7 after 24 settling bits. A run this short proves no low error
-rate, and the devices are noiseless in transient. Model figures are
-estimates with the noise of the front end's .noise run at CTLE code 15
-(2.18 to 2.49 mV rms over the corners) and 1 ps rms random jitter.
+rerun by the sign-off run of the present commit. The lane bench
+characterises the blocks at the corner, measures the four slicer offsets,
+the summer offsets and the DAC step of its mismatched die (seeds ibis and
+juniper) and the DAC shifts of the single-bit codes on nominal paths, all
+on staircases of the summer input, trains the SystemVerilog logic in Icarus
+on the link model built from them, sets the bench clock phase at the
+model's eye centre, and simulates the transistor lane of that die with the
+logic's codes for 333 UI at a 2 ps maximum step (1 ps for the fast
+process), comparing 256 to 258 bits of PRBS7 after 24 settling bits. A run
+this short proves no low error rate, and the devices are noiseless in
+transient. Model figures are estimates with the noise of the front end's
+.noise run at CTLE code 15 (2.18 to 2.49 mV rms over the corners) and 1 ps
+rms random jitter.
 
 =====================================  ============  ==========  ==========  ==========  ==========
 Figure                                 Limit         tt          ss_hot      ss_cold     ff_cold
@@ -163,9 +164,9 @@ their own benches (section 5), and the offset rows from the offset bench's
 eight seeds (section 5). In that run the auxiliary level error missed the
 project's 8 mV at every corner.
 
-In that run the die's slicer offsets, measured at the summer outputs in
-the cal state, were -12.1 and +12.9 mV (data, even and odd) and +21.8 and
-+46.9 mV (auxiliary) at tt, and its summers' own offsets +3.6 and -12.9 mV. The
+In that run the die's slicer offsets, measured at the summer outputs in the
+cal state, were -12.1 and +12.9 mV (data, even and odd) and +21.8 and +46.9
+mV (auxiliary) at tt, and its summers' own offsets +3.6 and -12.9 mV. The
 logic trimmed the data slicers to codes +4 and -3 at tt and trained the
 auxiliary levels to codes 17 and 10.
 
@@ -239,9 +240,10 @@ The front end and the interpolator of the present cells are given below
 (``make frontend CORNER=...`` and ``make pi CORNER=...``, in the sign-off
 run in CI of commit 51ebe53; the frontend notes, section 2, give the
 gain within 0.01 dB). Return loss is the worst from 10 MHz to 6 GHz at the
-pad, referred to 100 ohm, and the CTLE loads are both summers. The interpolator bench loads ci and cib with 9 fF, cq and cqb with
-4 fF and ck and ckb with 3 fF in place of the cells, so its INL leaves out
-the unequal loading of the I and Q clocks.
+pad, referred to 100 ohm, and the CTLE loads are both summers. The
+interpolator bench loads ci and cib with 9 fF, cq and cqb with 4 fF and ck
+and ckb with 3 fF in place of the cells, so its INL leaves out the unequal
+loading of the I and Q clocks.
 
 =======================================  ========  ========  ========  ========
 Figure                                   tt        ss_hot    ss_cold   ff_cold

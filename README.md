@@ -25,7 +25,8 @@ The figures below are the datasheet's headline figures, from the sign-off
 run in CI of commit f953bfc (`signoff run signoff/cinra.toml`), before the
 StrongARM's trim pair, the regulated bias cell and the summer's headroom
 change of the present cells, except the rows marked present cells (energy,
-return loss and INL from the sign-off run in CI of commit 51ebe53), on the
+return loss and INL from the sign-off run in CI of commit 51ebe53, kickback
+and DAC step from the benches named in datasheet section 5), on the
 schematic with estimated wire loads and a die with mismatch (12 mV sigma
 delvtrand on every summer and slicer input device, seeds ibis and juniper).
 The lane's codes come from the SystemVerilog logic, trained in Icarus on
